@@ -1,0 +1,49 @@
+"""Command line: python3 -m skysizer build [--out build]."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import bitcell, layout, lef, netlist
+from .sizing import first_sizes
+
+
+def build(out: Path) -> list[Path]:
+    sizes = first_sizes()
+    cell = bitcell.bitcell(sizes)
+    array = bitcell.array2x2(cell)
+    geometry = layout.bitcell_geometry(sizes, cell.name)
+    written = [netlist.write(out / "spice" / f"{cell.name}.spice", cell),
+               netlist.write(out / "spice" / f"{array.name}.spice", array.as_cell(), cell),
+               lef.write(out / "lef" / f"{cell.name}.lef", cell, geometry)]
+
+    alone = db.Layout()
+    alone.dbu = 0.001
+    layout.to_cell(alone, geometry)
+    written.append(layout.write_gds(out / "gds" / f"{cell.name}.gds", alone))
+
+    tiled = db.Layout()
+    tiled.dbu = 0.001
+    leaf = layout.to_cell(tiled, geometry)
+    top = layout.mirrored_array(tiled, leaf, geometry, array.rows, array.columns, array.name)
+    layout.label_array(tiled, top, geometry, array)
+    written.append(layout.write_gds(out / "gds" / f"{array.name}.gds", tiled))
+    return written
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="skysizer")
+    parser.add_argument("command", choices=["build"])
+    parser.add_argument("--out", default="build", type=Path)
+    args = parser.parse_args(argv)
+    for path in build(args.out):
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
