@@ -88,6 +88,10 @@ class Plan:
     top: int
     cross_a: int
     cross_b: int
+    cross_a_low: int
+    cross_b_low: int
+    pg_contact_low: int
+    vss_rail_low: int
     left: int
     right: int
 
@@ -137,9 +141,8 @@ def plan(sizes: Sizes) -> Plan:
     pg_contact_low = r.POLY_SPACE // 2 + r.CONT_POLY_ENCLOSURE
     if pg_contact_low + r.CONT + r.POLY_CONT_ACTIV_SPACE > nmos_bottom:
         raise ValueError("no room for the access gate contact under the strip")
-    word_line_top = pg_contact_low + r.CONT // 2 + r.M2_WIDTH // 2
-    vss_via_top = word_line_top + r.M2_SPACE + r.M2_WIDTH - r.M2_VIA1_ENCLOSURE
-    vss_column_top = vss_via_top + r.M1_VIA1_ENCLOSURE
+    vss_rail_low = pg_contact_low + r.CONT // 2 + r.M2_WIDTH // 2 + r.M2_SPACE
+    vss_column_top = vss_rail_low + r.M2_WIDTH - r.M2_VIA1_ENCLOSURE + r.M1_VIA1_ENCLOSURE
     nmos_top_inner = nmos_bottom + max(vss_height, pd_w)
     cross_a_low = max(vss_column_top + r.M1_SPACE, nmos_top_inner + r.POLY_CONT_ACTIV_SPACE)
     cross_b_low = cross_a_low + r.CONT + 2 * r.CONT_POLY_ENCLOSURE + r.POLY_SPACE
@@ -154,7 +157,7 @@ def plan(sizes: Sizes) -> Plan:
     right = 2 * center - left
     return Plan(pd_w, pg_w, pu_w, length, bl_contact, pg_gate, q_contact, pd_gate, center,
                 pu_q_contact, pg_poly_contact, nmos_bottom, pmos_bottom, top,
-                cross_a, cross_b, left, right)
+                cross_a, cross_b, cross_a_low, cross_b_low, pg_contact_low, vss_rail_low, left, right)
 
 
 def _strip(geometry, p: Plan, contacts, gates, bottom):
@@ -211,7 +214,7 @@ def bitcell_geometry(sizes: Sizes, name: str = "sram6t_cell") -> Geometry:
 
     # gates
     pad = c + 2 * r.CONT_POLY_ENCLOSURE
-    pg_contact_low = r.POLY_SPACE // 2 + r.CONT_POLY_ENCLOSURE
+    pg_contact_low = p.pg_contact_low
     for gate_x, contact_x in ((p.pg_gate, p.pg_poly_contact), (mirror(p.pg_gate + length), mirror(p.pg_poly_contact + c))):
         pad_low = pg_contact_low - r.CONT_POLY_ENCLOSURE
         g.add("GatPoly", gate_x, pad_low, gate_x + length, p.nmos_bottom + p.pg_w + r.POLY_ENDCAP, "WL")
@@ -219,8 +222,7 @@ def bitcell_geometry(sizes: Sizes, name: str = "sram6t_cell") -> Geometry:
         g.add("Cont", contact_x, pg_contact_low, contact_x + c, pg_contact_low + c, "WL")
     gate_low = p.nmos_bottom - r.POLY_ENDCAP
     gate_high = p.pmos_bottom + p.pu_w + r.POLY_ENDCAP
-    cross_a_low = _cross_a_low(p)
-    cross_b_low = cross_a_low + c + 2 * r.CONT_POLY_ENCLOSURE + r.POLY_SPACE
+    cross_a_low, cross_b_low = p.cross_a_low, p.cross_b_low
     for gate_x, contact_x, low, net in ((p.pd_gate, p.cross_a, cross_a_low, "QB"),
                                         (right_gate, p.cross_b, cross_b_low, "Q")):
         g.add("GatPoly", gate_x, gate_low, gate_x + length, gate_high, net)
@@ -246,7 +248,7 @@ def bitcell_geometry(sizes: Sizes, name: str = "sram6t_cell") -> Geometry:
     # supplies
     column = r.VIA1 + 2 * r.M1_VIA1_ENDCAP
     via_half = r.VIA1 // 2
-    vss_rail_low = pg_contact_low + c // 2 + r.M2_WIDTH // 2 + r.M2_SPACE
+    vss_rail_low = p.vss_rail_low
     vss_via_low = vss_rail_low + r.M2_VIA1_ENCLOSURE
     g.add("Metal1", p.center - column // 2, -c // 2, p.center + column // 2, vss_via_low + r.VIA1 + r.M1_VIA1_ENCLOSURE, "VSS")
     g.add("Via1", p.center - via_half, vss_via_low, p.center + via_half, vss_via_low + r.VIA1, "VSS")
@@ -273,14 +275,6 @@ def bitcell_geometry(sizes: Sizes, name: str = "sram6t_cell") -> Geometry:
 
     g.add("prBoundary", p.left, 0, p.right, p.top)
     return g
-
-
-def _cross_a_low(p: Plan) -> int:
-    cd, c = r.CONTACT_DIFFUSION, r.CONT
-    pg_contact_low = r.POLY_SPACE // 2 + r.CONT_POLY_ENCLOSURE
-    word_line_top = pg_contact_low + c // 2 + r.M2_WIDTH // 2
-    vss_column_top = word_line_top + r.M2_SPACE + r.M2_WIDTH - r.M2_VIA1_ENCLOSURE + r.M1_VIA1_ENCLOSURE
-    return max(vss_column_top + r.M1_SPACE, p.nmos_bottom + max(cd, p.pd_w) + r.POLY_CONT_ACTIV_SPACE)
 
 
 def area_um2(sizes: Sizes) -> float:
