@@ -1,0 +1,101 @@
+from dataclasses import replace
+
+import klayout.db as db
+import pytest
+
+from skysizer import layout, lef, rules, sizing
+from skysizer.bitcell import bitcell
+
+SIZED = sizing.first_sizes()
+VARIANTS = [SIZED, replace(SIZED, pg_w=0.60), replace(SIZED, pd_w=0.45), replace(SIZED, pu_w=0.30)]
+
+
+def drawn(sizes):
+    geometry = layout.bitcell_geometry(sizes)
+    target = db.Layout()
+    target.dbu = 0.001
+    return geometry, layout.to_cell(target, geometry), target
+
+
+@pytest.mark.parametrize("sizes", VARIANTS, ids=["sized", "pg060", "pd045", "pu030"])
+def test_area_model_holds_the_drawn_bounding_box(sizes):
+    _, cell, _ = drawn(sizes)
+    box = cell.bbox()
+    grid_step = 0.005
+    width, height = box.width() / 1000, box.height() / 1000
+    model = layout.area_um2(sizes)
+    assert abs(model - width * height) <= grid_step * max(width, height)
+
+
+def test_sized_cell_area_is_within_the_specification():
+    assert layout.area_um2(SIZED) <= 10
+
+
+def test_every_cell_carries_both_ties():
+    geometry, cell, target = drawn(SIZED)
+    region = lambda name: db.Region(cell.begin_shapes_rec(target.layer(*layout.LAYERS[name])))
+    activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
+    substrate_ties = (activ & psd) - nwell
+    well_ties = (activ & nwell) - psd
+    assert not substrate_ties.is_empty()
+    assert not well_ties.is_empty()
+    contacts = region("Cont")
+    assert not contacts.interacting(substrate_ties).is_empty()
+    assert not contacts.interacting(well_ties).is_empty()
+
+
+def test_ties_are_symmetric_about_their_edges():
+    geometry, _, _ = drawn(SIZED)
+    top = geometry.boundary[3]
+    for shape in geometry.shapes:
+        if shape.layer in ("Activ", "Cont", "pSD") and shape.net in ("VSS", "VDD_CELL") and shape.box[1] < 0:
+            assert shape.box[1] == -shape.box[3]
+        if shape.layer in ("Activ", "Cont") and shape.net == "VDD_CELL" and shape.box[3] > top:
+            assert shape.box[3] - top == top - shape.box[1]
+
+
+def test_every_port_is_labelled_on_metal():
+    geometry, _, _ = drawn(SIZED)
+    labelled = {text for layer, text, _, _ in geometry.labels if layer.startswith("Metal")}
+    assert labelled == set(bitcell().port_names())
+
+
+def test_shapes_are_on_the_grid():
+    for sizes in VARIANTS:
+        geometry, _, _ = drawn(sizes)
+        assert all(value % 5 == 0 for shape in geometry.shapes for value in shape.box)
+
+
+def test_access_gate_wider_than_the_cell_strip_still_plans():
+    plan = layout.plan(replace(SIZED, pg_w=0.60))
+    assert plan.pd_gate - plan.pg_poly_contact - rules.CONT - rules.CONT_POLY_ENCLOSURE >= rules.POLY_SPACE
+
+
+def test_mixed_gate_lengths_are_refused():
+    with pytest.raises(ValueError):
+        layout.plan(replace(SIZED, pu_l=0.20))
+
+
+def test_array_mirrors_share_edges():
+    geometry, cell, target = drawn(SIZED)
+    top = layout.mirrored_array(target, cell, geometry, 2, 2, "array")
+    box = top.bbox()
+    x0, y0, x1, y1 = geometry.boundary
+    assert box.width() == 2 * (x1 - x0)
+    assert box.bottom == cell.bbox().bottom and box.top == 2 * (y1 - y0) - cell.bbox().bottom
+
+
+def test_lef_pins_follow_the_layout():
+    geometry, _, _ = drawn(SIZED)
+    text = lef.lef_text(bitcell(), geometry)
+    assert "SIZE 2.730 BY 2.945 ;" in text
+    assert "PIN WL" in text and "LAYER Metal2 ;" in text
+    assert "RECT 0.000 0.000 0.160 2.375 ;" in text
+
+
+def test_lef_refuses_a_port_without_metal():
+    geometry, _, _ = drawn(SIZED)
+    geometry.labels = [label for label in geometry.labels if label[1] != "WL"]
+    geometry.shapes = [shape for shape in geometry.shapes if not (shape.layer == "Metal2" and shape.net == "WL")]
+    with pytest.raises(ValueError):
+        lef.lef_text(bitcell(), geometry)
