@@ -16,7 +16,7 @@ def build(out: Path) -> list[Path]:
     sizes = first_sizes()
     cell = bitcell.bitcell(sizes)
     array = bitcell.array2x2(cell)
-    geometry = layout.bitcell_geometry(sizes, cell.name)
+    geometry = layout.bitcell_geometry(layout.sizes_of(cell), cell.name)
     written = [netlist.write(out / "spice" / f"{cell.name}.spice", cell),
                netlist.write(out / "spice" / f"{array.name}.spice", array.as_cell(), cell),
                lef.write(out / "lef" / f"{cell.name}.lef", cell, geometry)]

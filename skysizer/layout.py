@@ -16,6 +16,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import rules as r
+from .model import Cell
 from .sizing import Sizes
 
 LAYERS = {
@@ -97,6 +98,21 @@ class Plan:
 
     def mirror(self, x: int) -> int:
         return 2 * self.center - x
+
+
+def sizes_of(cell: Cell) -> Sizes:
+    """The six widths and lengths as the cell's devices hold them; both halves must match."""
+    devices = {device.name: device for device in cell.devices}
+    try:
+        halves = [(devices[f"{kind}L"], devices[f"{kind}R"]) for kind in ("PD", "PG", "PU")]
+    except KeyError as missing:
+        raise ValueError(f"{cell.name} has no device {missing}") from None
+    for left, right in halves:
+        if (left.w_um, left.l_um) != (right.w_um, right.l_um):
+            raise ValueError(f"{cell.name}: {left.name} and {right.name} differ, and the layout draws them alike")
+    (pd, _), (pg, _), (pu, _) = halves
+    return Sizes(pd.w_um, pd.l_um, pg.w_um, pg.l_um, pu.w_um, pu.l_um,
+                 round(pd.w_um / pg.w_um, 4), round(pu.w_um / pg.w_um, 4))
 
 
 def plan(sizes: Sizes) -> Plan:

@@ -99,3 +99,18 @@ def test_lef_refuses_a_port_without_metal():
     geometry.shapes = [shape for shape in geometry.shapes if not (shape.layer == "Metal2" and shape.net == "WL")]
     with pytest.raises(ValueError):
         lef.lef_text(bitcell(), geometry)
+
+
+def test_layout_follows_the_cell_devices():
+    cell = bitcell(replace(SIZED, pg_w=0.555))
+    assert layout.sizes_of(cell).pg_w == 0.555
+
+
+def test_unequal_halves_are_refused_in_both_orders():
+    from skysizer.model import Device
+    for widened in ("PGL", "PGR"):
+        cell = bitcell()
+        cell.devices = [Device(d.name, d.model, d.drain, d.gate, d.source, d.bulk, 0.25, d.l_um) if d.name == widened else d
+                        for d in cell.devices]
+        with pytest.raises(ValueError):
+            layout.sizes_of(cell)

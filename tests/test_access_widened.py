@@ -1,0 +1,77 @@
+import dataclasses
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from skysizer import bitcell, netlist, snm, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCH = ROOT / "tests/faults/access_widened.patch"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+ACCESS = re.compile(r'^\+\s*Device\("(PG[LR])",\s*NMOS,(?:\s*"\w+",){4}\s*([0-9.]+),', re.M)
+
+
+def patched_width():
+    text = PATCH.read_text()
+    widths = dict(ACCESS.findall(text))
+    assert set(widths) == {"PGL", "PGR"}, f"the patch sets no width of {'/'.join({'PGL', 'PGR'} - set(widths))}"
+    assert widths["PGL"] == widths["PGR"], widths
+    return float(widths["PGL"])
+
+
+def test_patch_header_names_width_corner_and_snm():
+    header = PATCH.read_text().split("\n--- ", 1)[0]
+    width = patched_width()
+    assert "deliberate test bug" in header.lower()
+    assert f"{width:g} um" in header
+    assert "ff 125 C" in header
+    assert re.search(r"read SNM of \d+(\.\d+)? mV", header)
+
+
+def test_patch_changes_the_access_widths_and_nothing_else(tmp_path):
+    assert shutil.which("patch"), "patch is not on PATH"
+    shutil.copytree(ROOT / "skysizer", tmp_path / "skysizer", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    script = "from skysizer import bitcell, netlist; print(netlist.spice_text(bitcell.bitcell()))"
+    patched = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
+                             env=os.environ | {"PYTHONPATH": str(tmp_path)})
+    assert patched.returncode == 0, patched.stderr
+    sizes = dataclasses.replace(sizing.first_sizes(), pg_w=patched_width())
+    assert patched.stdout == netlist.spice_text(bitcell.bitcell(sizes)) + "\n"
+
+
+def test_read_snm_at_ff_125_with_the_patched_width(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert SPICEINIT.is_file(), f"{SPICEINIT} is missing"
+    width = patched_width()
+    assert width > sizing.first_sizes().pd_w
+
+    sizes = dataclasses.replace(sizing.first_sizes(), pg_w=width)
+    cell = netlist.write(tmp_path / "sram6t_cell.spice", bitcell.bitcell(sizes))
+    assert f"w={width:.3f}u" in cell.read_text()
+
+    deck = (ROOT / "benches/cell_butterfly.sp").read_text()
+    deck = deck.replace(".lib cornerMOSlv.lib mos_tt", ".lib cornerMOSlv.lib mos_ff")
+    deck = deck.replace(".include ../build/spice/sram6t_cell.spice", f".include {cell}")
+    deck = re.sub(r"(?m)^\.end\s*$", ".temp 125\n.end", deck)
+    (tmp_path / "deck.sp").write_text(deck)
+    shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
+
+    environment = os.environ | {"PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    assert "TEMP = 125" in log
+    assert not re.search(r"(?im)^\s*error", log), log
+
+    read = snm.butterfly(tmp_path, "read", 1.2)
+    assert 0.060 < read.snm < 0.120, read
+    assert read.q_low == pytest.approx(read.q_high, abs=0.002)
