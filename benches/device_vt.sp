@@ -7,7 +7,7 @@ vgate gate 0 0
 egate_p gate_p 0 vdd gate 1
 
 * drains at the full supply. A unit suffix after a brace expression (w={width}u)
-* left the operating point unsolved, so sizes are scaled by hand.
+* left the operating point unsolved, so the sizes are scaled to metres in the expression.
 vsense_n vdd drain_n 0
 xmn drain_n gate 0 0 sg13_lv_nmos w={width * 1e-6} l={length * 1e-6} ng=1
 vsense_p vdd source_p 0

@@ -2,7 +2,7 @@ Design review
 =============
 
 The architecture was reviewed before design work by reviewers who saw only the
-requirements and the plan (findings R1 to R10), and read a second time later
+requirements and the architecture (findings R1 to R10), and read a second time later
 (cases C1 to C3). Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
 part and stays open until it lands.
