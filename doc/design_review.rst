@@ -45,7 +45,7 @@ part and stays open until it lands.
      - The planned sign-off is about 15 CPU-hours against a 60-minute CI.
      - high
      - Short forms are fixed from a measured cost of the extracted tile.
-     - The bitcell sign-off took 21 s on 8 cores. The tile's cost is measured in the tile part.
+     - On commit ea7afb1, ``CI=true bash .ci/run`` took 33 s on 8 cores (unit tests and sign-off), and ``taskset -c 0,1 make signoff`` 59 s on 2 cores. The tile's cost is measured in the tile part.
      - open (tile)
    * - R6
      - Full March, fault campaign and false-alarm study run to thousands of core-hours.
