@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -229,13 +230,13 @@ def test_main_fails_without_a_folder(monkeypatch):
 
 # benches on the schematic
 
-def ngspice_run(deck, folder, corner="tt", temp=None):
+def ngspice_run(deck, folder, corner="tt", temp=None, cell=None):
     """Run a copy of a bench in folder on a fresh schematic netlist, at a corner of cornerMOSlv.lib."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert SPICEINIT.is_file(), f"{SPICEINIT} is missing"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
-    cell = netlist.write(folder / "sram6t_cell.spice", bitcell.bitcell())
+    cell = netlist.write(folder / "sram6t_cell.spice", cell or bitcell.bitcell())
 
     text = deck if isinstance(deck, str) else deck.read_text()
     text = text.replace(".lib cornerMOSlv.lib mos_tt", f".lib cornerMOSlv.lib mos_{corner}")
@@ -306,6 +307,24 @@ def test_butterfly_bench_against_brute_force(tmp_path):
         # the grid search can only fall short, by less than two of its steps
         assert expected - 1 <= printed[f"{kind}_snm_mv"] <= expected + 10, (kind, squares, printed)
     assert 0 < printed["read_snm_mv"] < printed["hold_snm_mv"] < 600
+
+
+def test_lopsided_cell_keeps_its_lobes_apart(tmp_path):
+    # a stronger left pull-down and a weaker right one make the two lobes differ,
+    # so swapped or mislabelled curves show here where a symmetric cell hides them
+    cell = bitcell.bitcell()
+    widths = {"PDL": 0.60, "PDR": 0.20}
+    cell.devices = [replace(device, w_um=widths.get(device.name, device.w_um)) for device in cell.devices]
+    run = tmp_path / "lopsided"
+    log = ngspice_run(ROOT / "benches/cell_butterfly.sp", run, cell=cell)
+    assert not re.search(r"(?im)^\s*error", log), log
+
+    forward, reverse = snm.CURVES["read"]
+    found = snm.butterfly(run, "read", VDD)
+    squares = brute_force_square(np.loadtxt(run / forward), np.loadtxt(run / reverse))
+    assert abs(found.q_low - found.q_high) > 0.02, found
+    for lobe in ("q_low", "q_high"):
+        assert squares[lobe] - 0.001 <= getattr(found, lobe) <= squares[lobe] + 0.010, (lobe, found, squares)
 
 
 def test_brute_force_finds_the_hand_value():
