@@ -88,7 +88,13 @@ bitcell_area_stretch  <= 6 um2    8.04 um2, missed
 
 The benches are DC sweeps, so the extracted wiring capacitance (3.0 fF in all)
 does not move the margins, and the extracted figures equal those of the
-schematic in reports/bitcell_schematic.md. The write bench starts from Q high
+schematic in reports/bitcell_schematic.md. The mismatch row is the exception:
+with the same 40 seeds, ``signoff sim signoff/sram6t.toml cell_butterfly
+--corner tt --samples 40`` gives a read SNM sigma of 12 mV and 188.02 mV at mean
+minus three sigma on the extracted netlist, against 8.7 mV and 200.35 mV with
+``--schematic``. The extracted netlist lists the six devices in another order,
+so the same seed may draw other offsets for each device. That cause was not
+confirmed, and both figures are far above the 30 mV limit. The write bench starts from Q high
 and voids the run when Q - QB at the start of the sweep is below half the
 supply. The 0.9 VDD_CELL level used elsewhere cannot serve here, because with
 the word line and BLB high the '0' node already sits on the read bump, and the
