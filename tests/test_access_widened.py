@@ -8,12 +8,11 @@ from pathlib import Path
 
 import pytest
 
+from benchrun import ngspice_run
 from skysizer import bitcell, netlist, snm, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/faults/access_widened.patch"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 ACCESS = re.compile(r'^\+\s*Device\("(PG[LR])",\s*NMOS,(?:\s*"\w+",){4}\s*([0-9.]+),', re.M)
 
 
@@ -49,26 +48,12 @@ def test_patch_changes_the_access_widths_and_nothing_else(tmp_path):
 
 
 def test_read_snm_at_ff_125_with_the_patched_width(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert SPICEINIT.is_file(), f"{SPICEINIT} is missing"
     width = patched_width()
     assert width > sizing.first_sizes().pd_w
 
-    sizes = dataclasses.replace(sizing.first_sizes(), pg_w=width)
-    cell = netlist.write(tmp_path / "sram6t_cell.spice", bitcell.bitcell(sizes))
-    assert f"w={width:.3f}u" in cell.read_text()
-
-    deck = (ROOT / "benches/cell_butterfly.sp").read_text()
-    deck = deck.replace(".lib cornerMOSlv.lib mos_tt", ".lib cornerMOSlv.lib mos_ff")
-    deck = deck.replace(".include ../build/spice/sram6t_cell.spice", f".include {cell}")
-    deck = re.sub(r"(?m)^\.end\s*$", ".temp 125\n.end", deck)
-    (tmp_path / "deck.sp").write_text(deck)
-    shutil.copy(SPICEINIT, tmp_path / ".spiceinit")
-
-    environment = os.environ | {"PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=environment,
-                          capture_output=True, text=True, timeout=300)
-    log = done.stdout + done.stderr
+    cell = bitcell.bitcell(dataclasses.replace(sizing.first_sizes(), pg_w=width))
+    log = ngspice_run(ROOT / "benches/cell_butterfly.sp", tmp_path, corner="ff", temp=125, cell=cell)
+    assert f"w={width:.3f}u" in (tmp_path / "sram6t_cell.spice").read_text()
     assert "TEMP = 125" in log
     assert not re.search(r"(?im)^\s*error", log), log
 
