@@ -2,18 +2,22 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/sram6t.toml
+JOBS ?= $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: all build signoff test unit views clean
+MC_SAMPLES := 1000
+MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
+
+.PHONY: all build signoff test unit views tables size mc clean
 
 all: signoff
 
 $(PY):
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(PY) -m pip install --no-cache-dir --quiet pytest
+	$(PY) -m pip install --no-cache-dir --quiet pytest scipy
 
 build:
 	$(PYTHON) -m skysizer build
@@ -25,6 +29,19 @@ unit: $(PY) build
 	$(PY) -m pytest -q
 
 test: unit signoff
+
+# device tables from ngspice sweeps, committed under data/tables
+tables:
+	$(PYTHON) -m skysizer.tables -j $(JOBS)
+
+# chosen sizes from the tables, committed as data/sizes.toml
+size: $(PY)
+	$(PY) -m skysizer.optimise -j $(JOBS)
+
+# 1000 mismatch samples of the extracted bitcell at tt, reported in reports/mc_bitcell.md
+mc: build
+	$(MC_SIM)
+	$(PYTHON) -m skysizer.mc build/mc --samples $(MC_SAMPLES) --out reports/mc_bitcell.md --command "$(MC_SIM)"
 
 # refresh the committed views after a change that moves them
 views: build

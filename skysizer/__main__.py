@@ -9,11 +9,11 @@ from pathlib import Path
 import klayout.db as db
 
 from . import bitcell, layout, lef, netlist
-from .sizing import first_sizes
+from .sizing import read_sizes
 
 
 def build(out: Path) -> list[Path]:
-    sizes = first_sizes()
+    sizes = read_sizes()
     cell = bitcell.bitcell(sizes)
     array = bitcell.array2x2(cell)
     geometry = layout.bitcell_geometry(layout.sizes_of(cell), cell.name)

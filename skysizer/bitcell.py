@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from .model import Array, Cell, Device, Port
-from .sizing import Sizes, first_sizes
+from .sizing import Sizes, read_sizes
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
@@ -17,7 +17,7 @@ PORTS = [
 
 
 def bitcell(sizes: Sizes | None = None, name: str = "sram6t_cell") -> Cell:
-    s = sizes or first_sizes()
+    s = sizes or read_sizes()
     devices = [
         Device("PDL", NMOS, "Q", "QB", "VSS", "VSS", s.pd_w, s.pd_l),
         Device("PUL", PMOS, "Q", "QB", "VDD_CELL", "VDD_CELL", s.pu_w, s.pu_l),

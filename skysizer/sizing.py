@@ -10,9 +10,15 @@ velocity saturation of the classic 6T analysis.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
 
 from .model import L_MIN_UM, W_MIN_UM, snap_up
+
+SIZES_FILE = Path(__file__).resolve().parents[1] / "data" / "sizes.toml"
 
 
 @dataclass(frozen=True)
@@ -84,6 +90,23 @@ class Sizes:
     pull_up_ratio: float
 
 
+def inputs_from_tables(corner: str = "tt", length_um: float = L_MIN_UM) -> Inputs:
+    """Thresholds and the saturation-current ratio read from the device tables, in place of device_vt.sp."""
+    from . import tables
+
+    found = {}
+    for kind in ("nmos", "pmos"):
+        table = tables.tables()[kind]
+        width = float(table.widths[-1])
+        device = table.sized(corner, width, length_um)
+        vgs = np.linspace(0, 1.2, 1201)
+        current = device.channel(vgs, 1.2)
+        level = tables.VT_CURRENT_A * width / length_um
+        found[kind] = (float(np.interp(math.log(level), np.log(current), vgs)), float(device.channel(1.2, 1.2)) / width)
+    (vtn, idsat_n), (vtp, idsat_p) = found["nmos"], found["pmos"]
+    return replace(Inputs(), vtn=round(vtn, 3), vtp=round(vtp, 3), mobility_ratio=round(idsat_p / idsat_n, 3))
+
+
 def first_sizes(p: Inputs = Inputs()) -> Sizes:
     cell_ratio = least_cell_ratio(p)
     pull_up_limit = greatest_pull_up_ratio(p)
@@ -95,3 +118,17 @@ def first_sizes(p: Inputs = Inputs()) -> Sizes:
         raise ValueError(f"a {pu_w} um pull-up exceeds the pull-up ratio limit {pull_up_limit}")
     return Sizes(pd_w, p.length_um, p.access_w_um, p.length_um, pu_w, p.length_um,
                  round(pd_w / p.access_w_um, 4), round(pu_w / p.access_w_um, 4))
+
+
+def read_sizes(path: Path = SIZES_FILE) -> Sizes:
+    """The optimiser's chosen sizes, as make size wrote them."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file; run make size")
+    try:
+        data = tomllib.loads(path.read_text())["sizes"]
+        values = {key: float(data[key]) for key in ("pd_w", "pd_l", "pg_w", "pg_l", "pu_w", "pu_l")}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path}: {error!r}") from None
+    return Sizes(**values, cell_ratio=round(values["pd_w"] / values["pg_w"], 4),
+                 pull_up_ratio=round(values["pu_w"] / values["pg_w"], 4))

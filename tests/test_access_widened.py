@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from benchrun import ngspice_run
-from skysizer import bitcell, netlist, snm, sizing
+from skysizer import bitcell, cellmodel, netlist, snm, sizing, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/faults/access_widened.patch"
@@ -43,15 +43,15 @@ def test_patch_changes_the_access_widths_and_nothing_else(tmp_path):
     patched = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
                              env=os.environ | {"PYTHONPATH": str(tmp_path)})
     assert patched.returncode == 0, patched.stderr
-    sizes = dataclasses.replace(sizing.first_sizes(), pg_w=patched_width())
+    sizes = dataclasses.replace(sizing.read_sizes(), pg_w=patched_width())
     assert patched.stdout == netlist.spice_text(bitcell.bitcell(sizes)) + "\n"
 
 
 def test_read_snm_at_ff_125_with_the_patched_width(tmp_path):
     width = patched_width()
-    assert width > sizing.first_sizes().pd_w
+    assert width > sizing.read_sizes().pd_w
 
-    cell = bitcell.bitcell(dataclasses.replace(sizing.first_sizes(), pg_w=width))
+    cell = bitcell.bitcell(dataclasses.replace(sizing.read_sizes(), pg_w=width))
     log = ngspice_run(ROOT / "benches/cell_butterfly.sp", tmp_path, corner="ff", temp=125, cell=cell)
     assert f"w={width:.3f}u" in (tmp_path / "sram6t_cell.spice").read_text()
     assert "TEMP = 125" in log
@@ -60,3 +60,14 @@ def test_read_snm_at_ff_125_with_the_patched_width(tmp_path):
     read = snm.butterfly(tmp_path, "read", 1.2)
     assert 0.060 < read.snm < 0.120, read
     assert read.q_low == pytest.approx(read.q_high, abs=0.002)
+
+
+def test_table_model_puts_the_patched_width_near_90_mv_at_the_binding_corner():
+    header = PATCH.read_text().split("\n--- ", 1)[0]
+    sizes = dataclasses.replace(sizing.read_sizes(), pg_w=patched_width())
+    reads = {c.name: cellmodel.butterfly(cellmodel.cell(sizes, c.name), read=True).snm * 1e3
+             for c in tables.specification_corners()}
+    binding = min(reads, key=reads.get)
+    assert binding == "ff_125"
+    assert reads[binding] == pytest.approx(90, abs=5)
+    assert f"{reads[binding]:.1f} mV" in header

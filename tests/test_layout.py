@@ -6,8 +6,9 @@ import pytest
 from skysizer import layout, lef, rules, sizing
 from skysizer.bitcell import bitcell
 
-SIZED = sizing.first_sizes()
-VARIANTS = [SIZED, replace(SIZED, pg_w=0.60), replace(SIZED, pd_w=0.45), replace(SIZED, pu_w=0.30)]
+SIZED = sizing.read_sizes()
+FIRST = sizing.first_sizes()
+VARIANTS = [SIZED, FIRST, replace(FIRST, pg_w=0.60), replace(FIRST, pd_w=0.45), replace(FIRST, pu_w=0.30)]
 
 
 def drawn(sizes):
@@ -17,7 +18,7 @@ def drawn(sizes):
     return geometry, layout.to_cell(target, geometry), target
 
 
-@pytest.mark.parametrize("sizes", VARIANTS, ids=["sized", "pg060", "pd045", "pu030"])
+@pytest.mark.parametrize("sizes", VARIANTS, ids=["sized", "first", "pg060", "pd045", "pu030"])
 def test_area_model_holds_the_drawn_bounding_box(sizes):
     _, cell, _ = drawn(sizes)
     box = cell.bbox()

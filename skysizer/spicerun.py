@@ -1,0 +1,118 @@
+"""The bitcell benches in plain ngspice on a schematic netlist, for second simulations outside the sign-off."""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import netlist, snm, tables
+from .model import Cell
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+TIMEOUT_S = 600
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def spiceinit() -> Path:
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing")
+    return path
+
+
+def run(deck, folder: Path, cell: Cell, process: str = "tt", temp: float | None = None, seed: int | None = None) -> str:
+    """A copy of a bench in folder with the cell's netlist, the process's library and the temperature.
+
+    With a seed, the process's mismatch library is used and ngspice draws from that seed.
+    """
+    if not shutil.which("ngspice"):
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit(), folder / ".spiceinit")
+    path = netlist.write(folder / f"{cell.name}.spice", cell)
+
+    text = deck if isinstance(deck, str) else Path(deck).read_text()
+    library = f"mos_{process}" + ("_mismatch" if seed is not None else "")
+    text, found = re.subn(r"(?m)^\.lib cornerMOSlv\.lib mos_tt\s*$", f".lib cornerMOSlv.lib {library}", text)
+    if found != 1:
+        raise SpiceError("the deck has no '.lib cornerMOSlv.lib mos_tt' line")
+    text, found = re.subn(r"(?m)^\.include \.\./build/spice/\w+\.spice\s*$", f".include {path}", text)
+    if found != 1:
+        raise SpiceError("the deck has no '.include ../build/spice/CELL.spice' line")
+    extra = ""
+    if temp is not None:
+        extra += f".temp {temp:g}\n"
+    if seed is not None:
+        extra += f".option seed={seed}\n"
+    text = re.sub(r"(?m)^\.end\s*$", f"{extra}.end", text)
+    (folder / "deck.sp").write_text(text)
+
+    environment = os.environ | {"PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "PDK": "ihp-sg13g2",
+                                "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=TIMEOUT_S)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", log):
+        raise SpiceError(f"ngspice failed in {folder}")
+    return log
+
+
+def figure(log: str, name: str) -> float:
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise SpiceError(f"the log gives {len(found)} values of {name}, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SpiceError(f"{name} = {found[0]} is not a number") from None
+
+
+@dataclass(frozen=True)
+class SpiceFigures:
+    corner: str
+    hold_snm_mv: float
+    read_snm_mv: float
+    write_margin_mv: float
+
+
+def process_of(corner: str) -> tuple[str, float]:
+    for known in tables.all_corners():
+        if known.name == corner:
+            return known.process, known.temp
+    raise SpiceError(f"no corner {corner}")
+
+
+def corner_figures(cell: Cell, corner: str, folder: Path) -> SpiceFigures:
+    process, temp = process_of(corner)
+    run(BENCHES / "cell_butterfly.sp", folder / "butterfly", cell, process, temp)
+    hold = snm.butterfly(folder / "butterfly", "hold", 1.2).snm
+    read = snm.butterfly(folder / "butterfly", "read", 1.2).snm
+    log = run(BENCHES / "cell_write.sp", folder / "write", cell, process, temp)
+    return SpiceFigures(corner, hold * 1e3, read * 1e3, figure(log, "margin_mv"))
+
+
+def leakage_pa(cell: Cell, corner: str, folder: Path) -> float:
+    process, temp = process_of(corner)
+    log = run(BENCHES / "cell_leakage.sp", folder, cell, process, temp)
+    if figure(log, "state_gap_v") < 0.9 * 1.2:
+        raise SpiceError(f"{folder}: the cell lost its state, so the leakage is void")
+    return figure(log, "leakage_pa")
+
+
+def read_snm_samples(cell: Cell, samples: int, folder: Path, first_seed: int = 1) -> list[float]:
+    """Read SNM of fixed-seed mismatch samples at tt, in mV."""
+    values = []
+    for seed in range(first_seed, first_seed + samples):
+        run(BENCHES / "cell_butterfly.sp", folder / f"sample_{seed}", cell, "tt", 27.0, seed=seed)
+        values.append(snm.butterfly(folder / f"sample_{seed}", "read", 1.2).snm * 1e3)
+    return values
