@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/sram6t.toml
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
