@@ -36,6 +36,8 @@ def test_patch_header_names_width_corner_and_snm():
 def test_patch_changes_the_access_widths_and_nothing_else(tmp_path):
     assert shutil.which("patch"), "patch is not on PATH"
     shutil.copytree(ROOT / "skysizer", tmp_path / "skysizer", ignore=shutil.ignore_patterns("__pycache__"))
+    (tmp_path / "data").mkdir()
+    shutil.copy(ROOT / "data" / "sizes.toml", tmp_path / "data" / "sizes.toml")
     done = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from skysizer import agreement, bitcell, cellmodel, spicerun, tables
+from skysizer import agreement, bitcell, cellmodel, snm, spicerun, tables
 from skysizer.sizing import read_sizes
 
 CORNERS = ("tt", "ss_m40")
@@ -88,7 +88,8 @@ def test_a_doubled_pull_down_current_fails_the_check(sizes, spice):
 
 def test_a_pull_up_gate_on_the_wrong_node_fails_the_check(sizes, spice):
     c = replaced(cellmodel.cell(sizes, "tt"), GateOnDrain, ("PUL", "PUR"))
-    with pytest.raises(cellmodel.ModelError):
+    # the butterfly loses its lobes, so the figure cannot even be formed
+    with pytest.raises(snm.CurveError):
         model_figures(c)
 
 

@@ -87,8 +87,8 @@ def test_array_mirrors_share_edges():
 
 
 def test_lef_pins_follow_the_layout():
-    geometry, _, _ = drawn(SIZED)
-    text = lef.lef_text(bitcell(), geometry)
+    geometry, _, _ = drawn(FIRST)
+    text = lef.lef_text(bitcell(FIRST), geometry)
     assert "SIZE 2.730 BY 2.945 ;" in text
     assert "PIN WL" in text and "LAYER Metal2 ;" in text
     assert "RECT 0.000 0.000 0.160 2.375 ;" in text

@@ -1,6 +1,6 @@
 import pytest
 
-from skysizer import bitcell, netlist
+from skysizer import sizing, bitcell, netlist
 from skysizer.model import Device, Port, snap_up
 
 
@@ -32,7 +32,7 @@ def test_snap_up():
 
 
 def test_bitcell_netlist():
-    text = netlist.spice_text(bitcell.bitcell())
+    text = netlist.spice_text(bitcell.bitcell(sizing.first_sizes()))
     assert ".subckt sram6t_cell BL BLB WL VDD_CELL VSS" in text
     assert text.count("sg13_lv_nmos") == 4 and text.count("sg13_lv_pmos") == 2
     assert "XPGL BL WL Q VSS sg13_lv_nmos w=0.200u l=0.130u" in text

@@ -6,7 +6,7 @@ MACRO sram6t_cell
   CLASS BLOCK ;
   ORIGIN 0.175 0.180 ;
   FOREIGN sram6t_cell -0.175 -0.180 ;
-  SIZE 2.730 BY 2.945 ;
+  SIZE 2.680 BY 2.945 ;
   SYMMETRY X Y ;
   PIN BL
     DIRECTION INOUT ;
@@ -21,7 +21,7 @@ MACRO sram6t_cell
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.220 0.000 2.380 2.375 ;
+        RECT 2.170 0.000 2.330 2.375 ;
     END
   END BLB
   PIN WL
@@ -29,7 +29,7 @@ MACRO sram6t_cell
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT -0.175 0.140 2.555 0.340 ;
+        RECT -0.175 0.140 2.505 0.340 ;
     END
   END WL
   PIN VDD_CELL
@@ -37,7 +37,7 @@ MACRO sram6t_cell
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT -0.175 2.275 2.555 2.475 ;
+        RECT -0.175 2.275 2.505 2.475 ;
     END
   END VDD_CELL
   PIN VSS
@@ -45,23 +45,23 @@ MACRO sram6t_cell
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT -0.175 0.550 2.555 0.750 ;
+        RECT -0.175 0.550 2.505 0.750 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.520 0.550 0.780 0.710 ;
-      RECT 0.490 1.785 0.750 1.945 ;
-      RECT 0.540 0.550 0.730 1.945 ;
-      RECT 1.600 0.550 1.860 0.710 ;
-      RECT 1.630 1.785 1.890 1.945 ;
-      RECT 1.650 0.550 1.840 1.945 ;
-      RECT 0.950 0.935 1.860 1.095 ;
-      RECT 0.520 1.415 1.430 1.575 ;
-      RECT 1.045 -0.080 1.335 0.755 ;
-      RECT 1.045 1.785 1.335 2.480 ;
+      RECT 0.465 0.550 0.725 0.710 ;
+      RECT 0.465 1.785 0.725 1.945 ;
+      RECT 0.515 0.550 0.675 1.945 ;
+      RECT 1.605 0.550 1.865 0.710 ;
+      RECT 1.605 1.785 1.865 1.945 ;
+      RECT 1.655 0.550 1.815 1.945 ;
+      RECT 0.925 0.935 1.865 1.095 ;
+      RECT 0.465 1.415 1.405 1.575 ;
+      RECT 1.020 -0.080 1.310 0.755 ;
+      RECT 1.020 1.785 1.310 2.480 ;
       RECT 0.340 0.135 0.770 0.345 ;
-      RECT 1.610 0.135 2.040 0.345 ;
+      RECT 1.560 0.135 1.990 0.345 ;
   END
 END sram6t_cell
 
