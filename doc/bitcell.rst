@@ -2,12 +2,11 @@
 ==========
 
 ``sram6t_cell`` is a six-transistor cell of thin-oxide devices at 1.2 V. Its
-first sizes come from the classic read and write constraints in
-``skysizer.sizing``: the smallest cell ratio, in steps of 0.25, that keeps the
-read bump of the '0' node below 0.4 VTn, and the weakest pull-up the model
-allows, checked against the largest pull-up ratio that still writes the '1'
-node 0.1 V below VTn. The threshold and saturation-current inputs were
-measured with ``benches/device_vt.sp``.
+sizes are chosen by ``make size`` from the device tables alone (see the sizing
+note) and read by the generator from data/sizes.toml. The classic read and
+write equations in ``skysizer.sizing`` give the starting point, PD 0.30, PG
+0.20 and PU 0.15 um, with thresholds and the saturation-current ratio taken
+from the tables.
 
 Devices
 -------
@@ -15,15 +14,21 @@ Devices
 =======  ============  ========  ========  =========================
 device   model         W (um)    L (um)    nets (D G S B)
 =======  ============  ========  ========  =========================
-PDL      sg13_lv_nmos  0.30      0.13      Q QB VSS VSS
+PDL      sg13_lv_nmos  0.175     0.13      Q QB VSS VSS
 PUL      sg13_lv_pmos  0.15      0.13      Q QB VDD_CELL VDD_CELL
-PGL      sg13_lv_nmos  0.20      0.13      BL WL Q VSS
-PDR      sg13_lv_nmos  0.30      0.13      QB Q VSS VSS
+PGL      sg13_lv_nmos  0.30      0.13      BL WL Q VSS
+PDR      sg13_lv_nmos  0.175     0.13      QB Q VSS VSS
 PUR      sg13_lv_pmos  0.15      0.13      QB Q VDD_CELL VDD_CELL
-PGR      sg13_lv_nmos  0.20      0.13      BLB WL QB VSS
+PGR      sg13_lv_nmos  0.30      0.13      BLB WL QB VSS
 =======  ============  ========  ========  =========================
 
-Cell ratio is 1.5 and pull-up ratio 0.75.
+Cell ratio is 0.58 and pull-up ratio 0.5. A cell ratio below 1 is unusual.
+It holds here because the 0.175 um pull-down carries about 20 % more current
+per width than a 0.3 um device, and because the access device works with its
+source raised to the read bump and its bulk at VSS. The access width of 0.30 um
+equals the contact diffusion, which saves 50 nm of pitch against a narrower
+access gate. The read SNM at ff 125 C is the binding row, 11 mV above its
+limit.
 
 Ports
 -----
@@ -56,14 +61,18 @@ edges, and columns about the left and right edges, where the diffusions of
 neighbouring columns keep the 0.21 um of Act.b. In a mirrored array the VSS
 lines of a row pair are separate pieces, joined by the level above.
 
-========================  ============
-figure                    value
-========================  ============
-pitch (x by y)            2.73 by 2.375 um
-pitch area                6.48 um2
-bounding box              2.73 by 2.945 um
-bounding box area         8.04 um2
-========================  ============
+========================  ================  ================
+figure                    chosen sizes      first sizes
+========================  ================  ================
+pitch (x by y)            2.68 by 2.375 um  2.73 by 2.375 um
+pitch area                6.37 um2          6.48 um2
+bounding box              2.68 by 2.945 um  2.73 by 2.945 um
+bounding box area         7.89 um2          8.04 um2
+standby current, tt       14.6 pA           18.3 pA
+========================  ================  ================
+
+Standby current is that of ``benches/cell_leakage.sp`` on the schematic, with
+WL low, both bit lines high and Q = 0.
 
 The bounding box includes the half ties, their pSD and the N-well around the
 top tie, which reach 0.18 um below and 0.39 um above the pitch. The area model
@@ -72,30 +81,31 @@ top tie, which reach 0.18 um below and 0.39 um above the pitch. The area model
 Results
 -------
 
-Figures from ``signoff run signoff/sram6t.toml`` on commit 46f41e2, on the
-netlist extracted from the layout.
+Figures from ``signoff run signoff/sram6t.toml`` on commit 57b2800, on the
+netlist extracted from the layout. The margin is the distance to the limit at
+the worst corner.
 
-====================  ==========  ================  ============
-row                   limit       worst             corner
-====================  ==========  ================  ============
-cell_hold_snm         >= 300 mV   422.7 mV          ff_125
-cell_read_snm         >= 120 mV   181.03 mV         ff_125
-cell_write_margin     >= 200 mV   333.59 mV         ss_m40
-cell_read_snm_3sigma  >= 30 mV    188.02 mV         tt, 40 samples
-bitcell_area          <= 10 um2   8.04 um2          
-bitcell_area_stretch  <= 6 um2    8.04 um2, missed  
-====================  ==========  ================  ============
+====================  ==========  ==========  ==============  ===========
+row                   limit       worst       corner          margin
+====================  ==========  ==========  ==============  ===========
+cell_hold_snm         >= 300 mV   420.05 mV   ff_125          120.05 mV
+cell_read_snm         >= 120 mV   131.17 mV   ff_125          11.17 mV
+cell_write_margin     >= 200 mV   393.60 mV   ss_m40          193.60 mV
+cell_read_snm_3sigma  >= 30 mV    130.60 mV   tt, 40 samples  100.60 mV
+bitcell_area          <= 10 um2   7.89 um2                    2.11 um2
+bitcell_area_stretch  <= 6 um2    7.89 um2                    missed
+====================  ==========  ==========  ==============  ===========
 
 The benches are DC sweeps, so the extracted wiring capacitance (3.0 fF in all)
 does not move the margins, and the extracted figures equal those of the
-schematic in reports/bitcell_schematic.md. The mismatch row is the exception:
-with the same 40 seeds, ``signoff sim signoff/sram6t.toml cell_butterfly
---corner tt --samples 40`` gives a read SNM sigma of 12 mV and 188.02 mV at mean
-minus three sigma on the extracted netlist, against 8.7 mV and 200.35 mV with
-``--schematic``. The extracted netlist lists the six devices in another order,
-so the same seed may draw other offsets for each device. That cause was not
-confirmed, and both figures are far above the 30 mV limit. The write bench starts from Q high
-and voids the run when Q - QB at the start of the sweep is below half the
-supply. The 0.9 VDD_CELL level used elsewhere cannot serve here, because with
-the word line and BLB high the '0' node already sits on the read bump, and the
-start gap is 0.83 VDD_CELL at ff 125 C.
+schematic within 0.01 mV. The mismatch row is the exception. With the same 40
+seeds the extracted netlist gives 130.60 mV at mean minus three sigma and the
+schematic 156.31 mV (sigma 9.73 mV). The extracted netlist lists the six devices
+in another order, so the same seed may draw other offsets for each device. That
+cause was not confirmed. The 1000-sample run of ``make mc`` is reported in
+reports/mc_bitcell.md.
+
+The write bench starts from Q high and voids the run when Q - QB at the start
+of the sweep is below half the supply. The 0.9 VDD_CELL level used elsewhere
+cannot serve here, because with the word line and BLB high the '0' node
+already sits on the read bump.

@@ -32,9 +32,9 @@ part and stays open until it lands.
    * - R3
      - Tables at VSB = 0 make the write margin 13 to 18 % optimistic.
      - high
-     - The NMOS tables carry a VSB axis from 0 to 1.2 V.
-     - Table against ngspice within 10 % at tt and ss -40 C, with a case that ignores VSB, in the sizing part.
-     - open (sizing)
+     - The NMOS tables carry a VSB axis from 0 to 1.2 V in 0.3 V steps, and each access device is evaluated with its own source and bulk. Without the axis the table model puts the write margin of the first sizes at 437.8 mV against 377.6 mV in ngspice at tt (+16 %).
+     - ``tests/test_cellmodel.py``: ``test_table_model_agrees_with_ngspice`` (hold SNM, read SNM, write margin and standby current of the chosen cell within 10 % at tt and ss_m40) and ``test_ignoring_vsb_of_the_access_devices_fails_the_check``.
+     - closed
    * - R4
      - A bitcell without ties breaks LU.a and LU.b alone, and shared shapes make the judged area larger than the pitch.
      - high
@@ -56,8 +56,8 @@ part and stays open until it lands.
    * - R7
      - Widening PG just past PD leaves read SNM above 140 mV, so the fault catches nothing.
      - medium
-     - access_widened sets PGL and PGR to 0.555 um, where the read SNM is 90.0 mV at ff 125 C, the binding corner at every width from 0.20 to 0.80 um. The patched cell stays clean in DRC and LVS.
-     - ``signoff run`` faults: access_widened caught on spec:cell_read_snm at 90.01 mV, ff_125. ``tests/test_access_widened.py`` simulates the read SNM at the patched width. The table model's figure at that width follows with the sizing part.
+     - access_widened sets PGL and PGR of the sized cell to 0.445 um, the narrowest width on the grid at which the table model gives about 90 mV (90.2 mV) at ff 125 C, the binding corner. ngspice gives 91.2 mV on the schematic.
+     - ``signoff run`` faults: access_widened caught on spec:cell_read_snm at 91.18 mV, ff_125. ``tests/test_access_widened.py`` holds the table model's figure and binding corner at the patched width and simulates the schematic.
      - closed
    * - R8
      - Committed golden peaks shift 39 % with the time step and 9 % with extraction.
@@ -74,9 +74,9 @@ part and stays open until it lands.
    * - R10
      - Tables of four quantities overflow a 1 MB cap.
      - low
-     - Drain current only, compressed float32, with a 4 MB cap.
-     - Size and agreement test of the tables, in the sizing part.
-     - open (sizing)
+     - Drain current and gate current (the latter at VSB = 0 only), compressed float32, with a 4 MB cap. The tables take 3.70 MB. gm, gds and gm/ID are derived in code.
+     - ``tests/test_tables.py``: ``test_size_cap_and_provenance`` and ``test_off_grid_current_matches_ngspice``, the agreement of drain current with ngspice at an off-grid size at all five corners, with gm against a central difference.
+     - closed
    * - C1
      - A decoder that ignores A, or raises several rows, passes the March with zero errors, and swapped data columns pass too.
      - high
@@ -95,6 +95,31 @@ part and stays open until it lands.
      - The reference and each faulted copy run as separate processes, or on a trimmed tile, and every bench states a measured wall-time budget.
      - ``skysizer:stretch:iddt_coverage:ci_time`` in signoff/pending until the screen lands.
      - open (screen)
+
+   * - S1
+     - A width grid of 0.15, 0.3 and 0.6 um puts the current of a 0.2 um NMOS 12 % high at VGS = 1.2 V, because current per width falls by a quarter from 0.15 to 0.2 um. The table model then read the first cell's read SNM 7 % low and its write margin 11 % high at tt.
+     - high
+     - The width grid is dense at the narrow end (0.15, 0.16, 0.18, 0.2, 0.25 um) and interpolates in 1/W.
+     - ``tests/test_tables.py`` compares currents at off-grid widths with ngspice at all five corners within 3 %.
+     - closed
+   * - S2
+     - Gate tunnelling carries about a third of the cell's standby current. A drain-only model gave the standby current 11 to 12 % low at ff_m40 and ss_m40.
+     - medium
+     - A gate current table at VSB = 0 is kept beside the drain table, and the standby solution includes gate currents at both storage nodes and the access gates.
+     - ``test_table_model_agrees_with_ngspice`` holds the standby current within 10 % at tt and ss_m40.
+     - closed
+   * - S3
+     - Between the two tabulated lengths (0.13 and 0.18 um) the current near threshold is 22 % off at tt and 67 % at ss_m40.
+     - medium
+     - The optimiser takes its gate length from the two tabulated values only. A third length does not fit under the 4 MB cap with the present grids.
+     - ``tests/test_tables.py::test_length_between_grid_lengths`` stays as an expected failure and a listed miss. ``tests/test_optimise.py::test_a_length_off_the_table_is_refused``.
+     - open, listed
+   * - S4
+     - Two runs of the optimiser from random populations ended on different cells, one with a cost 1.4 % above the other, because the drawn area steps where a width reaches the contact diffusion.
+     - medium
+     - The population starts with the first sizes and a lattice of pull-down and access widths, and a coordinate search follows the last generation.
+     - ``tests/test_optimise.py::test_polish_walks_to_the_least_cost``. The committed run is recorded in data/sizes.toml.
+     - closed
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
 of the three was simulated here, because the tile, the sense amplifier and the

@@ -28,10 +28,12 @@ def spiceinit() -> Path:
     return path
 
 
-def run(deck, folder: Path, cell: Cell, process: str = "tt", temp: float | None = None, seed: int | None = None) -> str:
+def run(deck, folder: Path, cell: Cell, process: str = "tt", temp: float | None = None, seed: int | None = None,
+        check: bool = True) -> str:
     """A copy of a bench in folder with the cell's netlist, the process's library and the temperature.
 
-    With a seed, the process's mismatch library is used and ngspice draws from that seed.
+    With a seed, the process's mismatch library is used and ngspice draws from that seed. Without
+    check, the log is returned whatever ngspice reported, for tests of decks that must fail.
     """
     if not shutil.which("ngspice"):
         raise SpiceError("ngspice is not on PATH")
@@ -62,7 +64,7 @@ def run(deck, folder: Path, cell: Cell, process: str = "tt", temp: float | None 
                           capture_output=True, text=True, timeout=TIMEOUT_S)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", log):
+    if check and (done.returncode != 0 or re.search(r"(?im)^\s*error", log)):
         raise SpiceError(f"ngspice failed in {folder}")
     return log
 
