@@ -7,6 +7,8 @@ import numbers
 from dataclasses import dataclass
 
 TOLERANCE = 0.10
+# margins are held to half their guard band in the optimiser
+MARGIN_LIMIT_MV = 5.0
 
 
 class AgreementError(ValueError):
@@ -45,6 +47,20 @@ def gaps(model: dict, spice: dict) -> list[Gap]:
     return found
 
 
-def disagreements(model: dict, spice: dict, tolerance: float = TOLERANCE) -> list[Gap]:
-    """Figures whose model value lies more than tolerance away from ngspice, relative to ngspice."""
-    return [gap for gap in gaps(model, spice) if abs(gap.relative) > tolerance]
+def disagreements(model: dict, spice: dict, tolerance: float = TOLERANCE, absolute: dict | None = None) -> list[Gap]:
+    """Figures whose model value lies more than tolerance away from ngspice, relative to ngspice.
+
+    A figure named in absolute is held to that many of its own units instead.
+    """
+    absolute = absolute or {}
+    unknown = set(absolute) - set(spice)
+    if unknown:
+        raise AgreementError(f"absolute limits for figures that are not compared: {sorted(unknown)}")
+    found = []
+    for gap in gaps(model, spice):
+        if gap.figure in absolute:
+            if abs(gap.model - gap.spice) > _value(f"limit of {gap.figure}", absolute[gap.figure]):
+                found.append(gap)
+        elif abs(gap.relative) > tolerance:
+            found.append(gap)
+    return found

@@ -34,8 +34,8 @@ SHORTFALL_COST_PER_MV = 1.0
 UNDRAWABLE_COST = 1e4
 
 # Guard bands in mV over each limit. They cover the largest gap between the table model and
-# the schematic in ngspice over the five corners at the first sizes and at the chosen sizes
-# (reports/sizing.md), rounded up, and the extracted cell gives the schematic's DC figures.
+# the schematic in ngspice at the first sizes and at the chosen sizes (reports/sizing.md),
+# which tests hold below 5 mV, and the extracted cell gives the schematic's DC figures.
 # The mismatch row also covers the gap between the schematic and the extracted netlist.
 GUARD_MV = {"hold": 10.0, "read": 10.0, "write": 10.0, "read_3sigma": 15.0}
 
@@ -58,14 +58,20 @@ class Limits:
     corners: tuple[str, ...]
 
 
-def limits(path: Path = tables.LIMITS) -> Limits:
+def limits(path: Path = tables.LIMITS, crossings: bool = True) -> Limits:
+    """The bitcell rows of the specification, held at its corners and, by default, at the crossings too.
+
+    The crossing corners (sf and fs at -40 C and 125 C) are not rows of the specification. They
+    are held because a cell sized at the five corners alone read 122.8 mV at fs 125 C.
+    """
     spec = tomllib.loads(Path(path).read_text())
     rows = {row["name"]: row for row in spec.get("spec", [])}
     try:
+        corners = tuple(corner["name"] for corner in spec["corner"])
         return Limits(float(rows["cell_hold_snm"]["min"]), float(rows["cell_read_snm"]["min"]),
                       float(rows["cell_write_margin"]["min"]), float(rows["cell_read_snm_3sigma"]["min"]),
                       float(rows["bitcell_area"]["max"]),
-                      tuple(corner["name"] for corner in spec["corner"]))
+                      corners + (tuple(name for name, _, _ in tables.CROSSINGS) if crossings else ()))
     except KeyError as missing:
         raise SizingError(f"{path}: no {missing}") from None
 

@@ -406,7 +406,8 @@ class DeviceTable:
                            drain * w_um / l_um, gate * w_um / l_um)
 
 
-def load(path: Path) -> DeviceTable:
+def _archive(path: Path, names: set[str]):
+    """An open table archive that holds every name, or a TableError."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such table; run make tables")
@@ -414,10 +415,17 @@ def load(path: Path) -> DeviceTable:
         data = np.load(path)
     except (OSError, ValueError, zipfile.BadZipFile) as error:
         raise TableError(f"{path}: {error}") from None
-    with data:
-        missing = {"kind", "corners", "temps", "widths", "lengths", "vgs", "vds", "vsb", "gate_vgs", "drain", "gate"} - set(data.files)
-        if missing:
-            raise TableError(f"{path}: no {', '.join(sorted(missing))}")
+    missing = names - set(data.files)
+    if missing:
+        data.close()
+        raise TableError(f"{path}: no {', '.join(sorted(missing))}")
+    return data
+
+
+def load(path: Path) -> DeviceTable:
+    path = Path(path)
+    names = {"kind", "corners", "temps", "widths", "lengths", "vgs", "vds", "vsb", "gate_vgs", "drain", "gate"}
+    with _archive(path, names) as data:
         table = DeviceTable(str(data["kind"]), tuple(str(c) for c in data["corners"]),
                             *(np.round(data[k].astype(float), 6) for k in ("temps", "widths", "lengths", "vgs", "vds", "vsb", "gate_vgs")),
                             data["drain"].astype(float), data["gate"].astype(float))
@@ -444,17 +452,7 @@ class Mismatch:
 
 
 def mismatch(folder: Path = DATA) -> Mismatch:
-    path = Path(folder) / "mismatch.npz"
-    if not path.is_file():
-        raise TableError(f"{path}: no such table; run make tables")
-    try:
-        data = np.load(path)
-    except (OSError, ValueError, zipfile.BadZipFile) as error:
-        raise TableError(f"{path}: {error}") from None
-    with data:
-        missing = {"samples"} | {f"a_vt_{kind}" for kind in MODELS}
-        if missing - set(data.files):
-            raise TableError(f"{path}: no {', '.join(sorted(missing - set(data.files)))}")
+    with _archive(Path(folder) / "mismatch.npz", {"samples"} | {f"a_vt_{kind}" for kind in MODELS}) as data:
         return Mismatch(int(data["samples"]), {kind: float(data[f"a_vt_{kind}"]) for kind in MODELS})
 
 

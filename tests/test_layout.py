@@ -115,3 +115,10 @@ def test_unequal_halves_are_refused_in_both_orders():
                         for d in cell.devices]
         with pytest.raises(ValueError):
             layout.sizes_of(cell)
+
+
+def test_pitch_of_the_plan_is_the_drawn_boundary():
+    geometry, cell, target = drawn(SIZED)
+    plan = layout.plan(SIZED)
+    boundary = db.Region(cell.begin_shapes_rec(target.layer(*layout.LAYERS["prBoundary"]))).bbox()
+    assert (boundary.width(), boundary.height()) == (plan.right - plan.left, plan.top) == (2680, 2375)

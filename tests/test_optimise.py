@@ -23,7 +23,8 @@ def limits_plus_guard():
 
 def test_limits_come_from_the_specification():
     assert (BOUND.hold_mv, BOUND.read_mv, BOUND.write_mv, BOUND.read_3sigma_mv, BOUND.area_um2) == (300, 120, 200, 30, 10)
-    assert BOUND.corners == ("tt", "ff_m40", "ff_125", "ss_m40", "ss_125")
+    assert optimise.limits(crossings=False).corners == ("tt", "ff_m40", "ff_125", "ss_m40", "ss_125")
+    assert BOUND.corners == ("tt", "ff_m40", "ff_125", "ss_m40", "ss_125", "sf_m40", "sf_125", "fs_m40", "fs_125")
 
 
 def test_a_specification_without_a_row_fails(tmp_path):
