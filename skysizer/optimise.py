@@ -40,6 +40,7 @@ UNDRAWABLE_COST = 1e4
 GUARD_MV = {"hold": 10.0, "read": 10.0, "write": 10.0, "read_3sigma": 15.0}
 
 SEED = 1
+POLISH_STARTS = 6
 POPULATION = 12
 GENERATIONS = 25
 
@@ -194,6 +195,22 @@ def initial_population(first: np.ndarray, seed: int) -> np.ndarray:
     return population
 
 
+def plateau_leaders(cache: dict, count: int) -> list[tuple[int, ...]]:
+    """The cheapest drawable candidate of each drawn area, for the count cheapest areas.
+
+    The area is flat between the steps of the drawing plan, so the search polishes one
+    member on each low plateau. A single start missed a cheaper cell on another plateau.
+    """
+    leaders: dict[float, tuple[int, ...]] = {}
+    for key, evaluation in sorted(cache.items()):
+        if not evaluation.drawable:
+            continue
+        plateau = round(evaluation.area_um2, 4)
+        if plateau not in leaders or evaluation.cost < cache[leaders[plateau]].cost:
+            leaders[plateau] = key
+    return sorted(leaders.values(), key=lambda key: (cache[key].cost, key))[:count]
+
+
 def polish(search: "Search", start: tuple[int, ...], strides=(8, 4, 2, 1)) -> tuple[int, ...]:
     """Discrete coordinate search from the best member, each stride until no neighbour is cheaper."""
     limits_of = bounds()
@@ -235,8 +252,9 @@ def optimise(jobs: int | None = None, seed: int = SEED, generations: int = GENER
         result = differential_evolution(
             search, bounds(), init=population, integrality=[True] * len(lows), seed=seed,
             maxiter=generations, tol=0, polish=False, vectorized=True, updating="deferred")
-        best_key = polish(search, tuple(int(round(v)) for v in result.x))
-        best = search.cache[best_key]
+        starts = plateau_leaders(search.cache, POLISH_STARTS) + [tuple(int(round(v)) for v in result.x)]
+        finishes = [polish(search, start) for start in dict.fromkeys(starts)]
+        best = min((search.cache[key] for key in finishes), key=lambda evaluation: evaluation.cost)
         start_evaluation = search.cache[tuple(int(v) for v in first)]
         evaluations = list(search.cache.values())
     if not best.feasible:

@@ -7,7 +7,8 @@ import pytest
 from skysizer import agreement, bitcell, cellmodel, snm, spicerun, tables
 from skysizer.sizing import read_sizes
 
-CORNERS = ("tt", "ss_m40")
+CORNERS = tuple(corner.name for corner in tables.all_corners())
+MARGINS = {name: agreement.MARGIN_LIMIT_MV for name in ("hold_snm_mv", "read_snm_mv", "write_margin_mv")}
 
 
 @pytest.fixture(scope="module")
@@ -17,7 +18,7 @@ def sizes():
 
 @pytest.fixture(scope="module")
 def spice(sizes, tmp_path_factory):
-    """ngspice figures of the schematic cell at the two comparison corners."""
+    """ngspice figures of the schematic cell at every corner of the tables."""
     cell = bitcell.bitcell(sizes)
     found = {}
     for corner in CORNERS:
@@ -73,6 +74,15 @@ def replaced(c, make, names):
 def test_table_model_agrees_with_ngspice(sizes, spice, corner):
     model = model_figures(cellmodel.cell(sizes, corner))
     assert agreement.disagreements(model, spice[corner]) == []
+    assert agreement.disagreements(model, spice[corner], absolute=MARGINS) == []
+
+
+def test_a_table_swept_at_the_wrong_temperature_fails_the_check(sizes, spice, monkeypatch):
+    right = cellmodel._sized
+    monkeypatch.setattr(cellmodel, "_sized", lambda kind, corner, w, l: right(kind, "ff_m40" if corner == "ff_125" else corner, w, l))
+    model = model_figures(cellmodel.cell(sizes, "ff_125"))
+    failed = {gap.figure for gap in agreement.disagreements(model, spice["ff_125"], absolute=MARGINS)}
+    assert "read_snm_mv" in failed
 
 
 def test_ignoring_vsb_of_the_access_devices_fails_the_check(sizes, spice):
@@ -105,6 +115,16 @@ def test_agreement_just_inside_and_just_past_the_tolerance():
     assert agreement.disagreements({"x": 90.01}, {"x": 100.0}) == []
     assert [g.figure for g in agreement.disagreements({"x": 110.01}, {"x": 100.0})] == ["x"]
     assert [g.figure for g in agreement.disagreements({"x": 89.99}, {"x": 100.0})] == ["x"]
+
+
+def test_absolute_limit_just_inside_and_just_past():
+    limit = {"x": 5.0}
+    assert agreement.disagreements({"x": 104.99}, {"x": 100.0}, absolute=limit) == []
+    assert agreement.disagreements({"x": 95.01}, {"x": 100.0}, absolute=limit) == []
+    assert [g.figure for g in agreement.disagreements({"x": 105.01}, {"x": 100.0}, absolute=limit)] == ["x"]
+    assert [g.figure for g in agreement.disagreements({"x": 94.99}, {"x": 100.0}, absolute=limit)] == ["x"]
+    with pytest.raises(agreement.AgreementError):
+        agreement.disagreements({"x": 1.0}, {"x": 1.0}, absolute={"y": 5.0})
 
 
 def test_agreement_refuses_missing_and_garbled_figures():

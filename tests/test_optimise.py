@@ -173,3 +173,19 @@ def test_initial_population_holds_the_first_sizes_and_stays_in_bounds():
     for axis, (low, high) in enumerate(optimise.bounds()):
         assert population[:, axis].min() >= low and population[:, axis].max() <= high
     assert np.array_equal(population, optimise.initial_population(first, optimise.SEED))
+
+
+def stub(steps, area, leakage, drawable=True):
+    return optimise.Evaluation(optimise.sizes_from_steps(steps), area_um2=area, leakage_pa=leakage,
+                               shortfall_mv=0.0, drawable=drawable)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_plateau_leaders_take_the_cheapest_of_each_area_in_either_order(order):
+    entries = [((1, 1, 1, 0), 8.0, 20.0), ((2, 1, 1, 0), 8.0, 10.0), ((3, 1, 1, 0), 7.9, 30.0),
+               ((4, 1, 1, 0), 7.9, 25.0), ((5, 1, 1, 0), 8.5, 0.0), ((6, 1, 1, 0), 7.0, 0.0)]
+    cache = {key: stub(key, area, leakage) for key, area, leakage in entries[::order]}
+    cache[(6, 1, 1, 0)].drawable = False
+    # costs 8.5 (area 8.0), 9.15 (area 7.9) and 8.5 (area 8.5); a tie goes to the lower key
+    assert optimise.plateau_leaders(cache, 2) == [(2, 1, 1, 0), (5, 1, 1, 0)]
+    assert optimise.plateau_leaders(cache, 5) == [(2, 1, 1, 0), (5, 1, 1, 0), (4, 1, 1, 0)]
