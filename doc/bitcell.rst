@@ -14,21 +14,28 @@ Devices
 =======  ============  ========  ========  =========================
 device   model         W (um)    L (um)    nets (D G S B)
 =======  ============  ========  ========  =========================
-PDL      sg13_lv_nmos  0.175     0.13      Q QB VSS VSS
+PDL      sg13_lv_nmos  0.22      0.13      Q QB VSS VSS
 PUL      sg13_lv_pmos  0.15      0.13      Q QB VDD_CELL VDD_CELL
 PGL      sg13_lv_nmos  0.30      0.13      BL WL Q VSS
-PDR      sg13_lv_nmos  0.175     0.13      QB Q VSS VSS
+PDR      sg13_lv_nmos  0.22      0.13      QB Q VSS VSS
 PUR      sg13_lv_pmos  0.15      0.13      QB Q VDD_CELL VDD_CELL
 PGR      sg13_lv_nmos  0.30      0.13      BLB WL QB VSS
 =======  ============  ========  ========  =========================
 
-Cell ratio is 0.58 and pull-up ratio 0.5. A cell ratio below 1 is unusual.
-It holds here because the 0.175 um pull-down carries about 20 % more current
+Cell ratio is 0.73 and pull-up ratio 0.5. A cell ratio below 1 is unusual.
+It holds here because the 0.22 um pull-down carries about 8 % more current
 per width than a 0.3 um device, and because the access device works with its
 source raised to the read bump and its bulk at VSS. The access width of 0.30 um
 equals the contact diffusion, which saves 50 nm of pitch against a narrower
-access gate. The read SNM at ff 125 C is the binding row, 11 mV above its
-limit.
+access gate. Read SNM binds at ff 125 C among the corners of the
+specification (19.9 mV above its limit) and at fs 125 C among the crossings
+that the optimiser also holds (130.7 mV on the schematic).
+
+The corner rows are judged without mismatch. Under mismatch the read SNM of a
+cell at the hot fast corners is lower: the table model gives a mean of 127.1 mV
+and 92.0 mV at mean minus three sigma at ff 125 C, and 118.1 and 81.7 mV at
+fs 125 C. These figures are not rows of the specification and were not
+sampled in ngspice.
 
 Ports
 -----
@@ -68,7 +75,7 @@ pitch (x by y)            2.68 by 2.375 um  2.73 by 2.375 um
 pitch area                6.37 um2          6.48 um2
 bounding box              2.68 by 2.945 um  2.73 by 2.945 um
 bounding box area         7.89 um2          8.04 um2
-standby current, tt       14.6 pA           18.3 pA
+standby current, tt       16.4 pA           18.3 pA
 ========================  ================  ================
 
 Standby current is that of ``benches/cell_leakage.sp`` on the schematic, with
@@ -81,17 +88,17 @@ top tie, which reach 0.18 um below and 0.39 um above the pitch. The area model
 Results
 -------
 
-Figures from ``signoff run signoff/sram6t.toml`` on commit 57b2800, on the
+Figures from ``signoff run signoff/sram6t.toml`` (``make signoff``) on commit d1a64df, on the
 netlist extracted from the layout. The margin is the distance to the limit at
 the worst corner.
 
 ====================  ==========  ==========  ==============  ===========
 row                   limit       worst       corner          margin
 ====================  ==========  ==========  ==============  ===========
-cell_hold_snm         >= 300 mV   420.05 mV   ff_125          120.05 mV
-cell_read_snm         >= 120 mV   131.17 mV   ff_125          11.17 mV
-cell_write_margin     >= 200 mV   393.60 mV   ss_m40          193.60 mV
-cell_read_snm_3sigma  >= 30 mV    130.60 mV   tt, 40 samples  100.60 mV
+cell_hold_snm         >= 300 mV   422.86 mV   ff_125          122.86 mV
+cell_read_snm         >= 120 mV   139.90 mV   ff_125          19.90 mV
+cell_write_margin     >= 200 mV   390.59 mV   ss_m40          190.59 mV
+cell_read_snm_3sigma  >= 30 mV    141.88 mV   tt, 40 samples  111.88 mV
 bitcell_area          <= 10 um2   7.89 um2                    2.11 um2
 bitcell_area_stretch  <= 6 um2    7.89 um2                    missed
 ====================  ==========  ==========  ==============  ===========
@@ -99,11 +106,11 @@ bitcell_area_stretch  <= 6 um2    7.89 um2                    missed
 The benches are DC sweeps, so the extracted wiring capacitance (3.0 fF in all)
 does not move the margins, and the extracted figures equal those of the
 schematic within 0.01 mV. The mismatch row is the exception. With the same 40
-seeds the extracted netlist gives 130.60 mV at mean minus three sigma and the
-schematic 156.31 mV (sigma 9.73 mV). The extracted netlist lists the six devices
+seeds the extracted netlist gives 141.88 mV at mean minus three sigma and the
+schematic 164.12 mV (sigma 8.98 mV). The extracted netlist lists the six devices
 in another order, so the same seed may draw other offsets for each device. That
-cause was not confirmed. The 1000-sample run of ``make mc`` is reported in
-reports/mc_bitcell.md.
+cause was not confirmed. The 1000 samples of ``make mc`` on the extracted
+netlist give 151.37 mV (sigma 12.40 mV), reported in reports/mc_bitcell.md.
 
 The write bench starts from Q high and voids the run when Q - QB at the start
 of the sweep is below half the supply. The 0.9 VDD_CELL level used elsewhere

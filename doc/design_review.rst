@@ -3,7 +3,11 @@ Design review
 
 The architecture was reviewed before design work by reviewers who saw only the
 requirements and the architecture (findings R1 to R10), and read a second time later
-(cases C1 to C3). Each row gives the failing case, its severity, the fix and
+(cases C1 to C3). Findings S1 to S4 arose while the sizing was built. The sizing
+change, which chose a cell ratio below 1, was then reviewed by one reviewer who
+saw only the requirements, the architecture and the sizing note (findings V1 to
+V4, worked on the schematic of PD 0.175, PG 0.30 and PU 0.15 um, the cell chosen
+before the crossings were held). Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
 part and stays open until it lands.
 
@@ -117,9 +121,34 @@ part and stays open until it lands.
    * - S4
      - Two runs of the optimiser from random populations ended on different cells, one with a cost 1.4 % above the other, because the drawn area steps where a width reaches the contact diffusion.
      - medium
-     - The population starts with the first sizes and a lattice of pull-down and access widths, and a coordinate search follows the last generation.
-     - ``tests/test_optimise.py::test_polish_walks_to_the_least_cost``. The committed run is recorded in data/sizes.toml.
+     - The population starts with the first sizes and a lattice of pull-down and access widths. After the last generation a coordinate search starts from the cheapest member of each of the six cheapest area plateaus, because a search from the best member alone ended at a cost of 8.799 where another plateau held 8.738.
+     - ``tests/test_optimise.py``: ``test_polish_walks_to_the_least_cost`` and ``test_plateau_leaders_take_the_cheapest_of_each_area_in_either_order``. The committed run is recorded in data/sizes.toml.
      - closed
+
+   * - V1
+     - The chosen cell already has its access device wider than its pull-down and meets the read row, so access_widened is caught at ff 125 C alone. A run without that corner would pass the patched copy.
+     - medium
+     - None beyond what stands. The patch sets an absolute width (0.485 um for the present cell), and the sign-off holds every cell row at all five corners of the specification, ff_125 among them.
+     - ``tests/test_access_widened.py`` asserts that ff_125 is the binding corner of the table model at the patched width. ``signoff run`` faults: access_widened caught on spec:cell_read_snm at 90.88 mV, ff_125.
+     - closed
+   * - V2
+     - The agreement check ran at tt and ss_m40 only, and its 10 % (20 to 23 mV of read SNM) is wider than the 10 mV guard band. An ff 125 C table swept at the wrong temperature would pass it and lead the optimiser to a cell near 85 mV of read SNM.
+     - medium
+     - The check runs at all nine corners of the tables and holds each margin within 5 mV of the schematic, half the guard band. The largest gap measured is 0.9 mV.
+     - ``tests/test_cellmodel.py``: ``test_table_model_agrees_with_ngspice`` (nine corners) and ``test_a_table_swept_at_the_wrong_temperature_fails_the_check``.
+     - closed
+   * - V3
+     - The optimiser saw the five corners of the specification only. The cell then chosen read 122.8 mV at fs 125 C. With VDD_CELL below VDD during an access (word line and bit lines from VDD), read SNM falls by about 0.46 mV for each mV of difference.
+     - medium
+     - The optimiser holds the bitcell rows at sf and fs, -40 C and 125 C, with the same guard band. The present cell reads 130.7 mV at fs 125 C. With VDD_CELL at 1.14 V and VDD at 1.2 V it reads 111.6 mV at ff 125 C and 101.0 mV at fs 125 C, which is not held yet.
+     - ``tests/test_optimise.py::test_limits_come_from_the_specification``. The split-supply case is listed as ``skysizer:crossings:study:split_supply`` in signoff/pending.
+     - closed for sf and fs, open for the split supply
+   * - V4
+     - The corner rows are judged without mismatch. At ff 125 C, 200 mismatch samples of the cell then chosen gave a read SNM mean of 116.7 mV and 74.1 mV at mean minus three sigma, so most cells lie below 120 mV there.
+     - low
+     - None, because the specification sets the mismatch row at tt only and holds the corner rows nominally. For the present cell the table model gives 92.0 mV at mean minus three sigma at ff 125 C and 81.7 mV at fs 125 C, and the datasheet states both.
+     - doc/bitcell.rst gives the figures. No test.
+     - open, stated
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
 of the three was simulated here, because the tile, the sense amplifier and the

@@ -16,8 +16,8 @@ The long runs have targets of their own. Their outputs are committed, so neither
 | command | what it does | time on 8 cores |
 | --- | --- | --- |
 | `make tables` | sweeps both devices in ngspice at nine corners and writes the current and mismatch tables in data/tables | about 1.5 min |
-| `make size` | searches the cell sizes on the tables and writes data/sizes.toml, which the generator reads | about 8 min |
-| `make mc` | runs 1000 mismatch samples of the extracted bitcell at tt and writes reports/mc_bitcell.md | about 4 min |
+| `make size` | searches the cell sizes on the tables and writes data/sizes.toml, which the generator reads | about 10 min |
+| `make mc` | runs 1000 mismatch samples of the extracted bitcell at tt and writes reports/mc_bitcell.md | about 2 min |
 
 ## Sign-off
 
