@@ -42,7 +42,7 @@ part and stays open until it lands.
    * - R4
      - A bitcell without ties breaks LU.a and LU.b alone, and shared shapes make the judged area larger than the pitch.
      - high
-     - The cell carries a substrate tie on its bottom edge and an N-well tie on its top edge, drawn whole and symmetric about the edge. The area model returns the bounding box, 8.04 um2 against a pitch of 6.48 um2.
+     - The cell carries a substrate tie on its bottom edge and an N-well tie on its top edge, drawn whole and symmetric about the edge. The area model returns the bounding box, 7.89 um2 against a pitch of 6.37 um2 for the chosen sizes.
      - ``signoff run`` drc of sram6t_cell and sram6t_array2x2 (no violation). ``tests/test_layout.py``: ``test_every_cell_carries_both_ties``, ``test_ties_are_symmetric_about_their_edges`` and ``test_area_model_holds_the_drawn_bounding_box`` (four sizes, within one grid step).
      - closed
    * - R5

@@ -1,6 +1,6 @@
 # Bitcell on the schematic
 
-The sized 6T cell (`sram6t_cell`) uses PD 0.30/0.13 um, PG 0.20/0.13 um and PU 0.15/0.13 um, with sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The figures below come from the schematic netlist written by `skysizer.netlist`. No layout extraction was simulated. The netlist, benches and SNM code of these runs are those of commit 46f41e2.
+The first 6T cell (`sram6t_cell` before `make size`) used PD 0.30/0.13 um, PG 0.20/0.13 um and PU 0.15/0.13 um, with sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The figures below come from the schematic netlist written by `skysizer.netlist`. No layout extraction was simulated. The netlist, benches and SNM code of these runs are those of commit 46f41e2. The optimiser's sizes have since replaced this cell, and reports/sizing.md gives their figures.
 
 ## Margins at the five corners
 
