@@ -22,10 +22,10 @@ class SpiceError(RuntimeError):
 
 
 def spiceinit() -> Path:
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not path.is_file():
-        raise SpiceError(f"{path} is missing")
-    return path
+    try:
+        return tables.spiceinit()
+    except tables.TableError as error:
+        raise SpiceError(str(error)) from None
 
 
 def run(deck, folder: Path, cell: Cell, process: str = "tt", temp: float | None = None, seed: int | None = None,

@@ -115,7 +115,7 @@ def mismatch_deck(kind: str, w: float, l: float, samples: int = MISMATCH_SAMPLES
     return "\n".join(lines) + "\n"
 
 
-def _spiceinit() -> Path:
+def spiceinit() -> Path:
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     path = pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if not path.is_file():
@@ -129,7 +129,7 @@ def run_deck(job: tuple[str, str, Path]) -> Path:
     if not shutil.which("ngspice"):
         raise TableError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(_spiceinit(), folder / ".spiceinit")
+    shutil.copy(spiceinit(), folder / ".spiceinit")
     (folder / "deck.sp").write_text(text)
     environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1",
                                 "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
