@@ -48,6 +48,13 @@ Only two lengths fit under the cap. Between them the current near threshold is
 22 to 67 % off, so the optimiser takes its length from the table's two values
 and never between them.
 
+The figures in the last two paragraphs that lead to the grid (the 44 % and
+12 % of the width grid, and the 11 to 12 % of a drain-only standby current on
+the cell of PD 0.195, PG 0.30 and PU 0.185 um) come from scratch ngspice
+sweeps run while the tables were built, which were not kept. The 22 to 67 %
+between lengths comes from ``tests/test_tables.py``. The table sizes and A_VT
+below come from ``python3 -m skysizer.tables`` at commit cea3d01.
+
 A second sweep at tt draws 200 instances of every size from the kit's
 mismatch library with seed 1 and takes the constant-current threshold of each
 (100 nA x W/L at a VDS of 1.2 V). A least-squares fit of sigma(VT) against
