@@ -50,7 +50,7 @@ and never between them.
 
 The figures in the last two paragraphs that lead to the grid (the 44 % and
 12 % of the width grid, and the 11 to 12 % of a drain-only standby current on
-the cell of PD 0.195, PG 0.30 and PU 0.185 um) come from scratch ngspice
+the cell of PD 0.195, PG 0.30 and PU 0.15 um) come from scratch ngspice
 sweeps run while the tables were built, which were not kept. The 22 to 67 %
 between lengths comes from ``tests/test_tables.py``. The table sizes and A_VT
 below come from ``python3 -m skysizer.tables`` at commit cea3d01.
