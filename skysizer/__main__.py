@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import bitcell, layout, lef, netlist
+from . import bitcell, layout, lef, netlist, periphery
 from .sizing import read_sizes
 
 
@@ -32,7 +32,27 @@ def build(out: Path) -> list[Path]:
     top = layout.mirrored_array(tiled, leaf, geometry, array.rows, array.columns, array.name)
     layout.label_array(tiled, top, geometry, array)
     written.append(layout.write_gds(out / "gds" / f"{array.name}.gds", tiled))
+
+    for name in PERIPHERY:
+        written += build_periphery(out, name)
     return written
+
+
+# periphery cells built so far, in the order of skysizer.periphery.MODULES
+PERIPHERY: tuple[str, ...] = ()
+
+
+def build_periphery(out: Path, name: str) -> list[Path]:
+    source = periphery.module(name)
+    sizes = periphery.read_sizes(name)
+    cell = source.cell(sizes)
+    geometry = source.geometry(sizes)
+    drawn = db.Layout()
+    drawn.dbu = 0.001
+    layout.to_cell(drawn, geometry)
+    return [netlist.write(out / "spice" / f"{cell.name}.spice", cell),
+            lef.write(out / "lef" / f"{cell.name}.lef", cell, geometry),
+            layout.write_gds(out / "gds" / f"{cell.name}.gds", drawn)]
 
 
 def main(argv=None) -> int:

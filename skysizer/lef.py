@@ -7,7 +7,7 @@ from pathlib import Path
 from .layout import Geometry
 from .model import Cell
 
-METALS = ("Metal1", "Metal2")
+METALS = ("Metal1", "Metal2", "Metal3")
 
 
 def _rect(box):

@@ -35,33 +35,59 @@ def run(deck, folder: Path, cell: Cell, process: str = "tt", temp: float | None 
     With a seed, the process's mismatch library is used and ngspice draws from that seed. Without
     check, the log is returned whatever ngspice reported, for tests of decks that must fail.
     """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = netlist.write(folder / f"{cell.name}.spice", cell)
+    return run_deck(deck, folder, {cell.name: path}, process, temp, seed, check)
+
+
+def run_deck(deck, folder: Path, netlists: dict[str, Path], process: str = "tt", temp: float | None = None,
+             seed: int | None = None, check: bool = True) -> str:
+    """A bench run on given netlists, one per '.include ../build/<view>/NAME.spice' line of the deck.
+
+    Every such line must name a netlist that is given, and every given netlist must be used, so a
+    deck never runs on a stale file from build/.
+    """
     if not shutil.which("ngspice"):
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit(), folder / ".spiceinit")
-    path = netlist.write(folder / f"{cell.name}.spice", cell)
 
     text = deck if isinstance(deck, str) else Path(deck).read_text()
     library = f"mos_{process}" + ("_mismatch" if seed is not None else "")
     text, found = re.subn(r"(?m)^\.lib cornerMOSlv\.lib mos_tt\s*$", f".lib cornerMOSlv.lib {library}", text)
     if found != 1:
         raise SpiceError("the deck has no '.lib cornerMOSlv.lib mos_tt' line")
-    text, found = re.subn(r"(?m)^\.include \.\./build/spice/\w+\.spice\s*$", f".include {path}", text)
-    if found != 1:
-        raise SpiceError("the deck has no '.include ../build/spice/CELL.spice' line")
+    used = set()
+
+    def include(match):
+        name = match.group(1)
+        if name not in netlists:
+            raise SpiceError(f"the deck includes {name}, and no netlist of it was given")
+        used.add(name)
+        return f".include {Path(netlists[name]).resolve()}"
+
+    text = re.sub(r"(?m)^\.include \.\./build/\w+/(\w+)\.spice\s*$", include, text)
+    if used != set(netlists):
+        raise SpiceError(f"the deck does not include {sorted(set(netlists) - used)}")
     extra = ""
     if temp is not None:
         extra += f".temp {temp:g}\n"
     if seed is not None:
         extra += f".option seed={seed}\n"
-    text = re.sub(r"(?m)^\.end\s*$", f"{extra}.end", text)
+    text, found = re.subn(r"(?m)^\.end\s*$", f"{extra}.end", text)
+    if found != 1:
+        raise SpiceError("the deck has no '.end' line")
     (folder / "deck.sp").write_text(text)
 
     environment = os.environ | {"PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "PDK": "ihp-sg13g2",
                                 "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=TIMEOUT_S)
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if check and (done.returncode != 0 or re.search(r"(?im)^\s*error", log)):
