@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
-.PHONY: all build signoff test unit views tables size mc clean
+.PHONY: all build signoff test unit views tables size mc periphery periphery-size clean
 
 all: signoff
 
@@ -42,6 +42,14 @@ size: $(PY)
 mc: build
 	$(MC_SIM)
 	$(PYTHON) -m skysizer.mc build/mc --samples $(MC_SAMPLES) --out reports/mc_bitcell.md --command "$(MC_SIM)"
+
+# periphery sizes from the tables and the loads, committed as data/periphery.toml
+periphery-size:
+	$(PYTHON) -m skysizer.periphery size
+
+# periphery benches at the five corners on the extracted cells, reported in reports/periphery.md
+periphery: build
+	$(PYTHON) -m skysizer.periphery characterise -j $(JOBS)
 
 # refresh the committed views after a change that moves them
 views: build
