@@ -1,0 +1,113 @@
+Periphery cells
+===============
+
+The 16x16 tile has four periphery cells of its own: the precharge, the write
+driver and the sense amplifier, one of each per column, and the row decoder,
+one per tile. Each is a sign-off cell of its own in signoff/sram6t.toml and is
+drawn with klayout.db from the same typed model as its netlist. Sizes come from
+``make periphery-size`` (data/periphery.toml), which sizes every driver from
+its load and the timing targets below, and the sense amplifier's input pair
+from its offset target, using the device tables.
+
+Floorplan
+---------
+
+The column cells are as wide as the bitcell (2.68 um) and carry BL and BLB on
+the bitcell's Metal1 tracks, so that they join the array by abutment. The
+layers are those of the drawn bitcell (bit lines on Metal1, word line on
+Metal2, see the bitcell notes), which differ from the Metal2 and Metal3 of the
+architecture's bitcell section. Odd
+columns are mirrored about x, as the bitcells are. Above the array lie the
+precharge and then the write driver, which takes D at its far edge. Below the
+array lies the sense amplifier, mirrored about y, which gives Q at its far edge.
+Control signals and supplies run across the column cells on Metal2 rails from
+edge to edge, so that the rails of neighbouring columns join. Every cell
+carries its own substrate tie and, where it has PMOS devices, its own N-well
+tie on VDD, so that it passes the kit's latch-up rules (LU.a, LU.b) alone.
+
+The row decoder lies left of the array. Its word line pins are Metal2 stubs on
+the bitcells' word line tracks at the array's left edge. The predecoders and
+the address and WLEN pins lie below the row slices, left of the sense
+amplifiers.
+
+The array's edges set keep-out bands for the periphery:
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - band
+     - reason
+   * - array top and bottom
+     - 0.4 um, bit line Metal1 only
+     - the substrate tie's pSD reaches 0.18 um past the edge and the word line Metal2 lies 0.14 um inside it
+   * - array top and bottom
+     - 0.4 um to an N-well on VDD
+     - the array's N-well (VDD_CELL) ends 1.405 um inside, and NW.b1 asks 1.8 um between wells on different nets
+   * - array left
+     - 0.4 um, word line Metal2 only
+     - the array's VSS and VDD_CELL rails end on the edge
+   * - array left
+     - 1.8 um to an N-well on VDD
+     - the array's N-well runs out to the edge (NW.b1)
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contents
+     - ports
+   * - sram6t_precharge
+     - PMOS pull-ups from BL and BLB to VDD and a PMOS equaliser, all gated by PRE_N
+     - BL, BLB, PRE_N, VDD
+   * - sram6t_write_driver
+     - an inverter from D to DB and two NMOS stacks, BL to VSS through WE and DB, BLB to VSS through WE and D
+     - BL, BLB, D, WE, VDD, VSS
+   * - sram6t_sense_amp
+     - a cross-coupled latch on S and SB with an NMOS tail gated by SAE, PMOS isolation from BL and BLB
+       gated by SAE, buffer inverters on S and SB, and an SR latch of NAND2 gates set through NAND2 gates of
+       SAE with the buffered nodes
+     - BL, BLB, SAE, Q, VDD, VSS
+   * - sram6t_row_decoder
+     - address inverters, a 2-to-4 predecoder of A1 and A0 (NAND2 and inverter), a 2-to-4 predecoder of A3
+       and A2 that takes WLEN as a third input (NAND3 and inverter), 16 NAND2 gates and 16 word line inverters
+     - A0 to A3, WLEN, WL0 to WL15, VDD, VSS
+
+The write driver pulls BL low for D = 0 and BLB low for D = 1, and releases both
+while WE is low. The sense amplifier's latch follows the bit lines while SAE is
+low and is cut from them when SAE rises. Because the latch nodes also follow the
+full swing of a write, the output latch takes a new value only while SAE is
+high, and Q holds from one sense to the next. A cell that stores 1 keeps BL
+high, so Q reads 1. All word lines are low while WLEN is low, because WLEN
+enters the predecoder of A3 and A2.
+
+Timing targets
+--------------
+
+A March operation lasts 5 ns. The periphery is sized so that each step fits a
+fraction of it at the ss corner. With the full 1.2 V on the gate a device
+drives less at 125 C than at -40 C (the device tables give 279 against 315
+uA/um for a 0.3 um NMOS and 166 against 180 uA/um for the PMOS), while at
+0.6 V on the gate the order is reversed. Every driver is therefore sized at the
+slower of the two temperatures, and every target holds at both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - target at ss, -40 C and 125 C
+   * - precharge: bit line from 0 V back within 5 % of VDD
+     - at most 0.5 ns
+   * - write: bit line from VDD down to 10 % of VDD, 16 cells on it
+     - at most 0.5 ns
+   * - word line rise at the far end, 10 % to 90 %
+     - at most 0.2 ns
+   * - unselected word line while the decoder switches
+     - at most 100 mV
+   * - sense: SAE rising to Q settled, at the required split
+     - at most 0.5 ns
+   * - required split at SAE
+     - the offset's absolute mean plus 3 sigma plus 25 mV
