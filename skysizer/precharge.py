@@ -138,29 +138,35 @@ def restore_ns(pullup_w: float, load_ff: float, corner: str = SIZING_CORNER, ste
     return float(np.sum(load_ff * 1e-15 * np.diff(volts) / amps) * 1e9)
 
 
-def on_resistance_ohm(pullup_w: float, corner: str) -> float:
-    """Large-signal resistance of a pull-up, VDD over its current with the full supply across it."""
-    return VDD / float(-current("pmos", corner, pullup_w, 0.0, 0.0, VDD, VDD))
+def on_resistance_ohm(pullup_w: float, corner: str, steps: int = 200) -> float:
+    """A pull-up's Vds / I from the table, averaged over the restore swing."""
+    vds = np.linspace((1 - RESTORE_FRACTION) * VDD, VDD, steps)
+    amps = -current("pmos", corner, pullup_w, 0.0, VDD - vds, VDD, VDD)
+    return float(np.mean(vds / amps))
 
 
-def rc_restore_ns(pullup_w: float, load_ff: float, corner: str) -> float:
+def average_rc_restore_ns(pullup_w: float, load_ff: float, corner: str) -> float:
     return on_resistance_ohm(pullup_w, corner) * load_ff * 1e-15 * math.log(1 / (1 - RESTORE_FRACTION)) * 1e9
 
 
+# stacks are centred on a 5 nm grid point, so their widths keep to 10 nm
+WIDTH_STEP_UM = 0.01
+
+
 def narrowest(meets, low: float = W_MIN_UM, high: float = W_MAX_UM) -> float:
-    """The narrowest width on the 5 nm grid for which meets(width) holds."""
+    """The narrowest width on the width grid for which meets(width) holds."""
     if not meets(high):
         raise periphery.PeripheryError(f"no width up to {high} um meets the target")
     if meets(low):
         return low
-    low_step, high_step = round(low / 0.005), round(high / 0.005)
+    low_step, high_step = round(low / WIDTH_STEP_UM), round(high / WIDTH_STEP_UM)
     while high_step - low_step > 1:
         middle = (low_step + high_step) // 2
-        if meets(middle * 0.005):
+        if meets(middle * WIDTH_STEP_UM):
             high_step = middle
         else:
             low_step = middle
-    return round(high_step * 0.005, 3)
+    return round(high_step * WIDTH_STEP_UM, 3)
 
 
 def size() -> dict[str, float]:
@@ -294,3 +300,72 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     g.boundary = (left, 0, right, top)
     g.add("prBoundary", left, 0, right, top)
     return g
+
+
+# characterisation
+
+CORNERS = ("tt", "ff_m40", "ff_125", "ss_m40", "ss_125")
+CELLS = ("sram6t_cell", NAME, "sram6t_write_driver")
+RESTORE_DECK = BENCHES / "sram6t_precharge_restore.sp"
+STANDBY_DECK = BENCHES / "sram6t_precharge_standby.sp"
+
+
+def _run(job) -> str:
+    deck, folder, netlists, corner = job
+    process, temp = spicerun.process_of(corner)
+    return spicerun.run_deck(deck, folder, netlists, process, temp)
+
+
+def run_corners(deck: Path, folder: Path, corners, jobs: int) -> dict[str, str]:
+    """The deck at each corner on the extracted column, one folder and one thread a run."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    netlists = periphery.extract(list(CELLS))
+    work = [(deck, Path(folder) / corner, netlists, corner) for corner in corners]
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(work)))) as pool:
+        logs = list(pool.map(_run, work))
+    return dict(zip(corners, logs))
+
+
+def standby(folder: Path) -> dict[str, float]:
+    log = run_corners(STANDBY_DECK, folder, ("tt",), 1)["tt"]
+    if spicerun.figure(log, "least_gap_v") < 0.9 * VDD:
+        raise periphery.PeripheryError(f"{folder}: a cell lost its state, so the standby run is void")
+    return {name: spicerun.figure(log, name) for name in ("precharge_na", "write_driver_na", "array_na")}
+
+
+def characterise(folder: Path, jobs: int):
+    sizes = periphery.read_sizes("precharge")
+    logs = run_corners(RESTORE_DECK, Path(folder) / "restore", CORNERS, jobs)
+    figures = []
+    for corner, log in logs.items():
+        if spicerun.figure(log, "unset_cells") != 0:
+            raise periphery.PeripheryError(f"{folder}: a cell starts unset at {corner}, so the run is void")
+        figures.append(periphery.Figure(NAME, "precharge_ns", corner, spicerun.figure(log, "precharge_ns"), "ns",
+                                        periphery.PRECHARGE_RESTORE_NS, "max"))
+        figures.append(periphery.Figure(NAME, "precharge_both_low_ns", corner,
+                                        spicerun.figure(log, "precharge_both_low_ns"), "ns"))
+    current = standby(Path(folder) / "standby")
+    figures.append(periphery.Figure(NAME, "standby_na", "tt", current["precharge_na"], "nA"))
+
+    width, load_ff = sizes["pullup_w"], sizes["load_ff"]
+    simulated = spicerun.figure(logs[SIZING_CORNER], "precharge_both_low_ns")
+    notes = [
+        f"The precharge restore is measured from PRE_N at half VDD to BL at 95 % of VDD, on one column of 16 extracted "
+        f"bitcells (checkerboard states by .ic, word lines low) with the extracted precharge and write driver. "
+        f"precharge_ns starts from BL at 0 V and BLB at VDD, as after a write. precharge_both_low_ns starts with both "
+        f"lines at 0 V, where the equaliser carries no current and one pull-up restores each line.",
+        f"The pull-ups are {width:.2f}/{sizes['length']:.2f} um, sized at {SIZING_CORNER} for a bit line load of "
+        f"{load_ff:.2f} fF by integrating C dV / I over the PMOS table current, without the equaliser's help. The "
+        f"load is the charge of 16 extracted bitcells over a slow ramp of the bit line in ngspice, plus the drains of "
+        f"the periphery devices from the same run and the bitcell's own bit line wiring per um over the periphery's "
+        f"height. The equaliser takes the pull-up width, so all three devices share one diffusion.",
+        f"At {SIZING_CORNER} the table integral gives {restore_ns(width, load_ff):.3f} ns and the RC estimate "
+        f"ln(20) R C, with R the pull-up's Vds / I averaged over the swing from the table, gives "
+        f"{average_rc_restore_ns(width, load_ff, SIZING_CORNER):.3f} ns, against {simulated:.3f} ns simulated with both "
+        f"lines low. The RC estimate reads high because the pull-up stays saturated over most of the swing.",
+        f"Standby at tt with PRE_N, WE and D low: precharge {current['precharge_na']:.3g} nA from its VDD, which "
+        f"includes the bit line leakage of the 16 cells and of the write driver's stacks; write driver "
+        f"{current['write_driver_na']:.3g} nA from its own VDD; the 16 cells {current['array_na']:.3g} nA from VDD_CELL.",
+    ]
+    return figures, notes

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import draw, floorplan, periphery, precharge, rules as r
+from . import draw, floorplan, periphery, precharge, rules as r, spicerun
 from .layout import Geometry, up5
 from .model import Cell, Device, Port
 from .precharge import LENGTH_UM, NMOS, PMOS, SIZING_CORNER, VDD, WRITE_FRACTION, current, narrowest
@@ -50,20 +50,16 @@ def flip_level(corner: str) -> float:
     return data["predicted"][corner]["write_margin_mv"] / 1000
 
 
-def fight_current(bit_line, corner: str = SIZING_CORNER, rounds: int = 40) -> np.ndarray:
-    """What the cell being overwritten returns to the bit line through its pull-up and access device, until it flips."""
+def fight_current(bit_line, corner: str = SIZING_CORNER) -> np.ndarray:
+    """Bound on what the cell being overwritten returns to the bit line until it flips.
+
+    Its pull-up is taken fully on with Q at the bit line voltage. A balance of pull-up and
+    access device alone gave a pull time a third short of the extracted column's.
+    """
     s = bitcell_sizes()
     pull_up = precharge.tables.tables()["pmos"].sized(corner, s.pu_w, s.pu_l)
-    access = precharge.tables.tables()["nmos"].sized(corner, s.pg_w, s.pg_l)
     bit_line = np.asarray(bit_line, dtype=float)
-    low, high = bit_line.copy(), np.full_like(bit_line, VDD)
-    for _ in range(rounds):
-        node = (low + high) / 2
-        into_node = -pull_up.current(0.0, node, VDD, VDD)
-        out_of_node = access.current(VDD, node, bit_line, 0.0)
-        low, high = np.where(into_node > out_of_node, node, low), np.where(into_node > out_of_node, high, node)
-    amps = access.current(VDD, (low + high) / 2, bit_line, 0.0)
-    return np.where(bit_line > flip_level(corner), amps, 0.0)
+    return np.where(bit_line > flip_level(corner), -pull_up.current(0.0, bit_line, VDD, VDD), 0.0)
 
 
 def pull_ns(driver_w: float, load_ff: float, corner: str = SIZING_CORNER, steps: int = 200) -> float:
@@ -288,3 +284,47 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     g.boundary = (left, 0, right, top)
     g.add("prBoundary", left, 0, right, top)
     return g
+
+
+# characterisation
+
+WRITE_DECK = precharge.BENCHES / "sram6t_write_driver_write.sp"
+
+
+def characterise(folder: Path, jobs: int):
+    sizes = periphery.read_sizes("write_driver")
+    logs = precharge.run_corners(WRITE_DECK, Path(folder) / "write", precharge.CORNERS, jobs)
+    figures = []
+    for corner, log in logs.items():
+        if spicerun.figure(log, "unset_cells") != 0:
+            raise periphery.PeripheryError(f"{folder}: a cell starts unset at {corner}, so the run is void")
+        for value in ("0", "1"):
+            if spicerun.figure(log, f"written{value}_v") < 0.9 * VDD:
+                raise periphery.PeripheryError(f"{folder}: the cell was not written to {value} at {corner}")
+            figures.append(periphery.Figure(NAME, f"write{value}_pull_ns", corner,
+                                            spicerun.figure(log, f"write{value}_pull_ns"), "ns",
+                                            periphery.WRITE_PULL_NS, "max"))
+            figures.append(periphery.Figure(NAME, f"write{value}_flip_ns", corner,
+                                            spicerun.figure(log, f"write{value}_flip_ns"), "ns"))
+        figures.append(periphery.Figure(NAME, "free_pull_ns", corner, spicerun.figure(log, "free_pull_ns"), "ns"))
+    current = precharge.standby(Path(folder) / "standby")
+    figures.append(periphery.Figure(NAME, "standby_na", "tt", current["write_driver_na"], "nA"))
+
+    width, load_ff = sizes["driver_w"], sizes["load_ff"]
+    free = spicerun.figure(logs[SIZING_CORNER], "free_pull_ns")
+    fought = spicerun.figure(logs[SIZING_CORNER], "write0_pull_ns")
+    notes = [
+        f"The write is measured from WE at half VDD, with the precharge off and both bit lines at VDD, on one column "
+        f"of 16 extracted bitcells. Row 8's word line rises with WE and that cell holds the value opposite to the one "
+        f"written. writeN_pull_ns ends at the pulled line at 10 % of VDD and writeN_flip_ns where the cell's Q and QB "
+        f"cross. free_pull_ns is the same pull of 0 with every word line low.",
+        f"The two devices of each stack are {width:.2f}/{sizes['length']:.2f} um, sized at {SIZING_CORNER} for "
+        f"{load_ff:.2f} fF by integrating C dV / I over the series current of the NMOS tables, less the selected "
+        f"cell's pull-up taken fully on until the bit line reaches the cell's predicted write margin. The inverter "
+        f"on D is {sizes['inverter_n_w']:.2f} um wide in both devices, because D settles before WE rises.",
+        f"At {SIZING_CORNER} the hand estimate C dV / I, with the stack current from the tables at the middle of the "
+        f"swing, gives {hand_pull_ns(width, load_ff, SIZING_CORNER):.3f} ns against {free:.3f} ns simulated with no "
+        f"cell fighting. The selected cell lengthens the pull to {fought:.3f} ns, and the sizing's bound on that "
+        f"gives {pull_ns(width, load_ff):.3f} ns.",
+    ]
+    return figures, notes
