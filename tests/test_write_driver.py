@@ -1,0 +1,106 @@
+import numpy as np
+import pytest
+
+from skysizer import floorplan, periphery, precharge, spicerun, write_driver
+
+SIZES = periphery.read_sizes("write_driver")
+COLUMN, _ = floorplan.frames()
+
+
+def shapes(geometry, layer, net=None):
+    return [s.box for s in geometry.shapes if s.layer == layer and (net is None or s.net == net)]
+
+
+def test_sized_driver_meets_the_target_at_the_sizing_corner():
+    assert write_driver.pull_ns(SIZES["driver_w"], SIZES["load_ff"]) <= periphery.WRITE_PULL_NS
+
+
+def test_driver_is_the_narrowest_that_meets_the_target():
+    narrower = SIZES["driver_w"] - precharge.WIDTH_STEP_UM
+    assert write_driver.pull_ns(narrower, SIZES["load_ff"]) > periphery.WRITE_PULL_NS
+
+
+def test_fighting_cell_slows_the_pull_and_stops_once_flipped():
+    volts = np.array([1.2, 0.8, 0.2])
+    fight = write_driver.fight_current(volts)
+    assert fight[1] > 0 and fight[2] == 0
+    alone = write_driver.stack_current(SIZES["driver_w"], volts)
+    assert np.all(alone > 0)
+
+
+def test_stack_current_lies_below_one_device():
+    one = precharge.current("nmos", "ss_m40", SIZES["driver_w"], 1.2, 1.2, 0.0, 0.0)
+    two = write_driver.stack_current(SIZES["driver_w"], np.array(1.2))
+    assert 0.5 * one < two < one
+
+
+def test_missing_size_fails():
+    garbled = {key: value for key, value in SIZES.items() if key != "driver_w"}
+    with pytest.raises(periphery.PeripheryError):
+        write_driver.cell(garbled)
+    with pytest.raises(periphery.PeripheryError):
+        write_driver.geometry(garbled)
+
+
+def test_too_wide_a_driver_is_refused():
+    with pytest.raises(periphery.PeripheryError):
+        write_driver.plan(SIZES | {"driver_w": 1.5})
+
+
+def test_schematic_stacks():
+    cell = write_driver.cell(SIZES)
+    gates = {d.name: d.gate for d in cell.devices}
+    assert gates == {"INVP": "D", "INVN": "D", "WEL": "WE", "DL": "DB", "DR": "D", "WER": "WE"}
+    assert "m=" not in cell.subckt()
+
+
+def test_bit_lines_enter_at_the_bottom_edge_on_the_bitcell_tracks():
+    geometry = write_driver.geometry(SIZES)
+    top = geometry.boundary[3]
+    for net, track in (("BL", COLUMN.bl), ("BLB", COLUMN.blb)):
+        assert (track[0], 0, track[1], top) in shapes(geometry, "Metal1", net)
+
+
+def test_well_starts_on_the_bottom_edge_across_the_cell():
+    geometry = write_driver.geometry(SIZES)
+    (well,) = shapes(geometry, "NWell", "VDD")
+    assert (well[0], well[1], well[2]) == (COLUMN.left, 0, COLUMN.right)
+
+
+def test_data_reaches_the_top_edge_on_metal3():
+    geometry = write_driver.geometry(SIZES)
+    assert max(box[3] for box in shapes(geometry, "Metal3", "D")) == geometry.boundary[3]
+
+
+def test_every_port_is_labelled_on_its_metal():
+    geometry = write_driver.geometry(SIZES)
+    labelled = {(layer, text) for layer, text, _, _ in geometry.labels}
+    assert labelled == {(port.layer, port.name) for port in write_driver.PORTS}
+    for net in ("WE", "VDD", "VSS"):
+        assert any(box[0] == COLUMN.left and box[2] == COLUMN.right for box in shapes(geometry, "Metal2", net))
+
+
+@pytest.fixture(scope="module")
+def write_log(tmp_path_factory):
+    netlists = periphery.extract(list(precharge.CELLS))
+    process, temp = spicerun.process_of(precharge.SIZING_CORNER)
+    return spicerun.run_deck(write_driver.WRITE_DECK, tmp_path_factory.mktemp("write"), netlists, process, temp)
+
+
+def test_hand_estimate_agrees_with_the_free_pull(write_log):
+    simulated = spicerun.figure(write_log, "free_pull_ns")
+    hand = write_driver.hand_pull_ns(SIZES["driver_w"], SIZES["load_ff"], precharge.SIZING_CORNER)
+    assert hand == pytest.approx(simulated, rel=0.25)
+
+
+def test_sizing_bound_covers_the_fought_pull(write_log):
+    fought = max(spicerun.figure(write_log, f"write{value}_pull_ns") for value in "01")
+    bound = write_driver.pull_ns(SIZES["driver_w"], SIZES["load_ff"])
+    assert fought < bound < 2 * fought
+
+
+def test_both_writes_flip_the_cell_before_the_line_settles(write_log):
+    for value in "01":
+        assert spicerun.figure(write_log, f"written{value}_v") > 0.9 * 1.2
+        assert 0 < spicerun.figure(write_log, f"write{value}_flip_ns") < spicerun.figure(write_log, f"write{value}_pull_ns")
+    assert spicerun.figure(write_log, "unset_cells") == 0
