@@ -11,7 +11,7 @@ import numpy as np
 
 from . import draw, floorplan, periphery, rules as r, spicerun, tables
 from .layout import Geometry, up5
-from .model import Cell, Device, Port, snap_up
+from .model import Cell, Device, Port
 
 NAME = "sram6t_precharge"
 PMOS, NMOS = "sg13_lv_pmos", "sg13_lv_nmos"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import draw, floorplan, periphery, precharge, rules as r, spicerun
+from . import draw, floorplan, periphery, precharge, rules as r, spicerun, tables
 from .layout import Geometry, up5
 from .model import Cell, Device, Port
 from .precharge import LENGTH_UM, NMOS, PMOS, SIZING_CORNER, VDD, WRITE_FRACTION, current, narrowest
@@ -57,7 +57,7 @@ def fight_current(bit_line, corner: str = SIZING_CORNER) -> np.ndarray:
     access device alone gave a pull time a third short of the extracted column's.
     """
     s = bitcell_sizes()
-    pull_up = precharge.tables.tables()["pmos"].sized(corner, s.pu_w, s.pu_l)
+    pull_up = tables.tables()["pmos"].sized(corner, s.pu_w, s.pu_l)
     bit_line = np.asarray(bit_line, dtype=float)
     return np.where(bit_line > flip_level(corner), -pull_up.current(0.0, bit_line, VDD, VDD), 0.0)
 
