@@ -87,9 +87,11 @@ def column_widths(load: precharge.Load | None = None, restore_target: float = pe
     pullup_w = driver_w = precharge.W_MIN_UM
     for _ in range(20):
         restore_ff = load.restore_ff(pullup_w, driver_w, height)
-        new_pullup = narrowest(lambda w: precharge.restore_ns(w, restore_ff + load.pmos_ff_per_um * (w - pullup_w)) <= restore_target)
+        new_pullup = narrowest(lambda w: max(precharge.restore_ns(w, restore_ff + load.pmos_ff_per_um * (w - pullup_w), corner)
+                                             for corner in periphery.SLOW_CORNERS) <= restore_target)
         write_ff = load.write_ff(new_pullup, driver_w, height)
-        new_driver = narrowest(lambda w: pull_ns(w, write_ff + load.nmos_ff_per_um * (w - driver_w)) <= pull_target)
+        new_driver = narrowest(lambda w: max(pull_ns(w, write_ff + load.nmos_ff_per_um * (w - driver_w), corner)
+                                             for corner in periphery.SLOW_CORNERS) <= pull_target)
         if (new_pullup, new_driver) == (pullup_w, driver_w):
             break
         pullup_w, driver_w = new_pullup, new_driver
