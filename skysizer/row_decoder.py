@@ -1,0 +1,551 @@
+"""Row decoder of the 16x16 tile: address inverters, two 2-to-4 predecoders, 16 NAND2 gates and word line drivers.
+
+The predecoder H folds WLEN into its NAND3 gates, so every word line is low
+while WLEN is low. Row r's NAND2 takes predecoder L line r mod 4 and
+predecoder H line r div 4, and its inverter drives WL r from VDD.
+
+The layout is drawn with the array's left edge at x = 0 and its bottom edge at
+y = 0. Every gate sits in a row of the array's pitch, mirrored in pairs as the
+bitcells are: NMOS at the row's even edge, PMOS straddling the odd edge where
+the two rows share their VDD diffusion and an N-well band. The predecoders and
+address inverters are rows of a second section left of the word line section,
+with Metal3 buses between and left of the sections.
+"""
+
+from __future__ import annotations
+
+import math
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import draw, periphery, spicerun, tables
+from . import rules as r
+from .floorplan import ROWS, frames
+from .layout import Geometry, nm
+from .model import Cell, Device, Port
+
+NAME = "sram6t_row_decoder"
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+
+# measured: 16 extracted sram6t_cell on one word line, bit lines at VDD, charged by
+# 10 uA in ngspice, gave 29.84 fF at ss_m40, 29.91 fF at tt and ff_125
+WORD_LINE_LOAD_FF = 30.0
+# the table estimate leaves out the driver's input slope and its own drain junctions,
+# so it is held to this share of the rise target
+RISE_SHARE = 0.6
+SIZING_CORNER = "ss_m40"
+FANOUT = 4
+LENGTH_UM = 0.13
+WIDTH_MIN_UM = draw.STACK_WIDTH_MIN / 1000
+# a stack centres its contacts on its middle, which stays on the 5 nm grid for even 10 nm widths
+WIDTH_GRID_UM = 0.01
+SWING = (0.1, 0.9)
+VDD = 1.2
+
+KEYS = ("driver_p_w", "driver_n_w", "nand_p_w", "nand_n_w", "predecode_p_w", "predecode_n_w",
+        "gate_p_w", "gate_n_w", "l")
+
+
+# sizing
+
+def _per_width(kind: str, corner: str) -> tuple[tables.SizedDevice, float]:
+    """The widest table entry of a kind and its width; wider devices scale its current per width."""
+    table = tables.tables()[kind]
+    widest = float(table.widths[-1])
+    return table.sized(corner, widest, LENGTH_UM), widest
+
+
+def hand_edge_ns(kind: str, width_um: float, corner: str = SIZING_CORNER, load_ff: float = WORD_LINE_LOAD_FF) -> float:
+    """10 % to 90 % edge of the word line driven by one device of the driver, in ns.
+
+    The charge integral t = C * integral of dV / I(V) over the swing, with the device's
+    gate fully driven; the constant-current form of the 2.2 RC estimate.
+    """
+    device, widest = _per_width(kind, corner)
+    scale = width_um / widest
+    volts = np.linspace(SWING[0] * VDD, SWING[1] * VDD, 193)
+    if kind == "pmos":
+        current = -device.current(0.0, volts, VDD, VDD) * scale
+    else:
+        current = device.current(VDD, volts, 0.0, 0.0) * scale
+    seconds = load_ff * 1e-15 * np.trapezoid(1.0 / current, volts)
+    return float(seconds * 1e9)
+
+
+def effective_resistance_ohm(kind: str, width_um: float, corner: str = SIZING_CORNER) -> float:
+    """R of the 2.2 R C form that gives the same edge as hand_edge_ns."""
+    return hand_edge_ns(kind, width_um, corner) * 1e-9 / (math.log(9) * WORD_LINE_LOAD_FF * 1e-15)
+
+
+def _snap(width_um: float) -> float:
+    """Up to the width grid, at least the stack width."""
+    steps = math.ceil(round(max(WIDTH_MIN_UM, width_um) / WIDTH_GRID_UM, 6))
+    return round(steps * WIDTH_GRID_UM, 3)
+
+
+def _width_for(kind: str, target_ns: float) -> float:
+    device_ns = hand_edge_ns(kind, 1.0)
+    return _snap(device_ns / target_ns)
+
+
+def size() -> dict[str, float]:
+    # equal fall, so that on an address change the old word line is down by the time the new one is up
+    target = RISE_SHARE * periphery.WORD_LINE_RISE_NS
+    driver_p = _width_for("pmos", target)
+    driver_n = _width_for("nmos", target)
+    p_share = driver_p / (driver_p + driver_n)
+
+    # fan-out rule: each stage drives FANOUT times its own input width, split as the driver
+    nand_p = _snap(driver_p / FANOUT)
+    nand_n = _snap(2 * driver_n / FANOUT)
+    line_load = 4 * (nand_p + nand_n)
+    predecode_p = _snap(line_load / FANOUT * p_share)
+    predecode_n = _snap(line_load / FANOUT * (1 - p_share))
+    gate_load = predecode_p + predecode_n
+    gate_p = _snap(gate_load / FANOUT * p_share)
+    gate_n = _snap(3 * gate_load / FANOUT * (1 - p_share))
+    return {"driver_p_w": driver_p, "driver_n_w": driver_n, "nand_p_w": nand_p, "nand_n_w": nand_n,
+            "predecode_p_w": predecode_p, "predecode_n_w": predecode_n, "gate_p_w": gate_p, "gate_n_w": gate_n,
+            "l": LENGTH_UM}
+
+
+def _checked(sizes: dict) -> dict[str, float]:
+    missing = [key for key in KEYS if key not in sizes]
+    if missing:
+        raise ValueError(f"{NAME}: sizes lack {', '.join(missing)}")
+    extra = sorted(set(sizes) - set(KEYS))
+    if extra:
+        raise ValueError(f"{NAME}: unknown sizes {', '.join(extra)}")
+    for key in KEYS:
+        value = sizes[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{NAME}: {key} = {value!r} is not a number")
+        if key != "l" and value < WIDTH_MIN_UM - 1e-9:
+            raise ValueError(f"{NAME}: {key} = {value} um is below the {WIDTH_MIN_UM} um stack width")
+        if key != "l" and abs(value / WIDTH_GRID_UM - round(value / WIDTH_GRID_UM)) > 1e-6:
+            raise ValueError(f"{NAME}: {key} = {value} um is off the {WIDTH_GRID_UM} um width grid")
+    return {key: float(sizes[key]) for key in KEYS}
+
+
+# logic
+
+@dataclass(frozen=True)
+class Gate:
+    """One row's gates: a first stage (an inverter, NAND2 or NAND3) and an optional inverting driver."""
+
+    prefix: str
+    section: str            # "left" or "main"
+    row: int
+    inputs: tuple[str, ...]  # column order, the last one nearest the output
+    stage_out: str
+    driver_out: str | None
+    stage_sizes: tuple[str, str]
+    driver_sizes: tuple[str, str] | None
+    tracks: tuple[str, ...]  # input track of each column
+
+    @property
+    def output(self) -> str:
+        return self.driver_out or self.stage_out
+
+    def chain(self) -> list[str]:
+        """NMOS series nodes from VSS up to the stage output."""
+        inner = [f"{self.prefix}_s{index}" for index in range(1, len(self.inputs))]
+        return ["VSS", *inner, self.stage_out]
+
+
+def gates() -> list[Gate]:
+    found = []
+    for bit in range(4):
+        found.append(Gate(f"a{bit}", "left", bit, (f"A{bit}",), f"A{bit}B", None, ("gate_p_w", "gate_n_w"),
+                          None, ("t1",)))
+    for line in range(4):
+        a1 = "A1" if line & 2 else "A1B"
+        a0 = "A0" if line & 1 else "A0B"
+        found.append(Gate(f"pl{line}", "left", 4 + line, (a1, a0), f"pl{line}_n", f"PL{line}",
+                          ("gate_p_w", "gate_n_w"), ("predecode_p_w", "predecode_n_w"), ("t2", "t1")))
+    for line in range(4):
+        a3 = "A3" if line & 2 else "A3B"
+        a2 = "A2" if line & 1 else "A2B"
+        found.append(Gate(f"ph{line}", "left", 8 + line, (a3, a2, "WLEN"), f"ph{line}_n", f"PH{line}",
+                          ("gate_p_w", "gate_n_w"), ("predecode_p_w", "predecode_n_w"), ("t2", "t1", "t0")))
+    for row in range(ROWS):
+        found.append(Gate(f"row{row}", "main", row, (f"PL{row % 4}", f"PH{row // 4}"), f"row{row}_n", f"WL{row}",
+                          ("nand_p_w", "nand_n_w"), ("driver_p_w", "driver_n_w"), ("t2", "t1")))
+    return found
+
+
+def ports() -> list[Port]:
+    found = [Port(f"A{bit}", "INPUT", layer="Metal3") for bit in range(4)]
+    found.append(Port("WLEN", "INPUT", layer="Metal3"))
+    found += [Port(f"WL{row}", "OUTPUT", layer="Metal2") for row in range(ROWS)]
+    found += [Port("VDD", "INOUT", "POWER", layer="Metal2"), Port("VSS", "INOUT", "GROUND", layer="Metal2")]
+    return found
+
+
+def cell(sizes: dict) -> Cell:
+    s = _checked(sizes)
+    length = s["l"]
+    devices = []
+    for gate in gates():
+        p_w, n_w = (s[key] for key in gate.stage_sizes)
+        chain = gate.chain()
+        for index, net in enumerate(gate.inputs):
+            devices.append(Device(f"{gate.prefix}_p{index}", PMOS, gate.stage_out, net, "VDD", "VDD", p_w, length))
+            devices.append(Device(f"{gate.prefix}_n{index}", NMOS, chain[index + 1], net, chain[index], "VSS",
+                                  n_w, length))
+        if gate.driver_out:
+            p_w, n_w = (s[key] for key in gate.driver_sizes)
+            devices.append(Device(f"{gate.prefix}_dp", PMOS, gate.driver_out, gate.stage_out, "VDD", "VDD", p_w, length))
+            devices.append(Device(f"{gate.prefix}_dn", NMOS, gate.driver_out, gate.stage_out, "VSS", "VSS", n_w, length))
+    return Cell(NAME, ports(), devices)
+
+
+# layout, in nm; row coordinates are those of an even row, from its bottom edge
+
+NMOS_BOTTOM = 105                           # half of Act.b from the even edge
+COLUMN_GAP = 700                            # a strip pad's Metal1 keeps M1.b from the column before
+T0_GAP = 60                                 # a pad on the lowest track keeps Gat.b from the gate end before it
+STRIP = (310, 170)                          # strip from left - 310 to left - 170, joining the gate ends
+PAD_OFFSET = 245                            # poly contact centre left of the column
+PAD_METAL = (345, 130)                      # pad Metal1 from centre - 345 to centre + 130, for M1.d
+PAD_VIA = 200                               # pad's Via1 left of the contact, clear of it
+VERTICAL = 210                              # Metal1 verticals carry Via1 with V1.c on both sides
+ROW_JOIN = r.CONT // 2 + r.M1_ENDCAP        # half height of a contact row's Metal1
+TRACKS = {"t0": 240, "t1": 1165, "t2": 1575}
+# the driver's pad has no via and sits midway between the stage output's row joins
+DRIVER_PAD = 1315
+VSS_RAIL = 755
+VSS_PAD_WIDE = 170                          # M1.d at the pad's 335 nm height
+WELL_REACH = 970                            # N-well band half height about the odd edge
+OUT_OFFSET = 250                            # output vertical right of the driver
+TAP_WIDTH = 410                             # Act.d at a 300 nm tall tap
+SUB_TAP_WIDTH = 640                         # pSD.k for the tap's implant
+TAP_GAP = 700                               # sub tap centre right of the section's last vertical
+WELL_TAP_GAP = 480                          # pSD.d from the row's pSD to the well tap
+BUS_PITCH = 410                             # M3 width and space
+LEFT_BUS = ("A0", "A1", "A2", "A3", "A0B", "A1B", "A2B", "A3B", "WLEN")
+MIDDLE_BUS = ("VSS", "VDD", "PL0", "PL1", "PL2", "PL3", "PH0", "PH1", "PH2", "PH3")
+
+
+@dataclass
+class Column:
+    left: int
+    p_width: int
+    n_width: int
+    net: str
+    track: str
+
+    @property
+    def width(self) -> int:
+        return max(self.p_width, self.n_width)
+
+    @property
+    def right(self) -> int:
+        return self.left + self.width
+
+    @property
+    def pad_x(self) -> int:
+        return self.left - PAD_OFFSET
+
+
+@dataclass
+class RowPlan:
+    gate: Gate
+    columns: list[Column]
+    driver: Column | None
+    stage_x: int             # stage output vertical
+    out_x: int               # output vertical (the stage's own without a driver)
+
+    @property
+    def right(self) -> int:
+        return self.out_x + VERTICAL // 2
+
+
+def _um(value: float) -> int:
+    return nm(value)
+
+
+def plan_row(gate: Gate, left: int, s: dict) -> RowPlan:
+    p_w, n_w = (_um(s[key]) for key in gate.stage_sizes)
+    columns = []
+    x = left
+    for net, track in zip(gate.inputs, gate.tracks):
+        if columns and track == "t0":
+            x += T0_GAP
+        column = Column(x, p_w, n_w, net, track)
+        columns.append(column)
+        x = column.right + COLUMN_GAP
+    driver = None
+    if gate.driver_out:
+        dp, dn = (_um(s[key]) for key in gate.driver_sizes)
+        driver = Column(x, dp, dn, gate.stage_out, "driver")
+        return RowPlan(gate, columns, driver, driver.pad_x, driver.right + OUT_OFFSET)
+    stage_x = columns[-1].right + COLUMN_GAP - PAD_OFFSET
+    return RowPlan(gate, columns, None, stage_x, stage_x)
+
+
+class Mirror:
+    """Adds row-coordinate boxes to the cell, mirrored about the row's upper edge for an odd row."""
+
+    def __init__(self, g: Geometry, row: int, pitch: int):
+        self.g, self.row, self.pitch = g, row, pitch
+
+    def y(self, value: int) -> int:
+        if self.row % 2 == 0:
+            return self.row * self.pitch + value
+        return (self.row + 1) * self.pitch - value
+
+    def add(self, layer, x0, y0, x1, y1, net=""):
+        a, b = self.y(y0), self.y(y1)
+        self.g.add(layer, x0, min(a, b), x1, max(a, b), net)
+
+
+def _local(pitch: int) -> Geometry:
+    return Geometry("row", (0, 0, 1, pitch))
+
+
+def _via1_pad(m: Mirror, x: int, y: int, net: str) -> None:
+    """Via1 onto a Metal2 track or rail that is drawn on its own, with a Metal1 pad."""
+    half = r.VIA1 // 2
+    m.add("Via1", x - half, y - half, x + half, y + half, net)
+    m.add("Metal1", x - half - r.M1_VIA1_ENDCAP, y - half - r.M1_VIA1_ENCLOSURE,
+          x + half + r.M1_VIA1_ENDCAP, y + half + r.M1_VIA1_ENCLOSURE, net)
+
+
+def _via2(m: Mirror, x: int, y: int, net: str) -> None:
+    half = draw.VIA2 // 2
+    m.add("Via2", x - half, y - half, x + half, y + half, net)
+
+
+def _track(m: Mirror, x0: int, x1: int, y: int, net: str) -> None:
+    """Metal2 track between two via centres, each end past its via by Mn.c1."""
+    reach = r.VIA1 // 2 + draw.MN_VIA_ENDCAP
+    m.add("Metal2", min(x0, x1) - reach, y - r.M2_WIDTH // 2, max(x0, x1) + reach, y + r.M2_WIDTH // 2, net)
+
+
+def draw_row(g: Geometry, plan: RowPlan, pitch: int, bus_x: dict[str, int]) -> None:
+    gate = plan.gate
+    m = Mirror(g, gate.row, pitch)
+    local = _local(pitch)
+    p_bottom = pitch - (2 * r.CONT + 2 * r.CONT_ACTIV_ENCLOSURE + 2 * r.CONT_GATE_SPACE + nm(LENGTH_UM)) + r.CONT_ACTIV_ENCLOSURE + r.CONT // 2
+    chain = gate.chain()
+    length = nm(LENGTH_UM)
+    n_stacks, p_stacks = [], []
+
+    # nmos chain: col i has its VSS-side node on top when i is even
+    low_nodes, high_nodes = [], []
+    for index, column in enumerate(plan.columns):
+        source, drain = chain[index], chain[index + 1]
+        top, bottom = (source, drain) if index % 2 == 0 else (drain, source)
+        low_nodes.append(bottom)
+        high_nodes.append(top)
+        n_stacks.append(draw.stack(local, "n", column.left + column.n_width // 2, NMOS_BOTTOM, column.n_width,
+                                   [bottom, draw.Gate(column.net, length, "none"), top]))
+        p_stacks.append(draw.stack(local, "p", column.left + column.p_width // 2, p_bottom, column.p_width,
+                                   [gate.stage_out, draw.Gate(column.net, length, "none"), "VDD"]))
+    if plan.driver:
+        d = plan.driver
+        n_stacks.append(draw.stack(local, "n", d.left + d.n_width // 2, NMOS_BOTTOM, d.n_width,
+                                   [gate.driver_out, draw.Gate(d.net, length, "none"), "VSS"]))
+        p_stacks.append(draw.stack(local, "p", d.left + d.p_width // 2, p_bottom, d.p_width,
+                                   [gate.driver_out, draw.Gate(d.net, length, "none"), "VDD"]))
+        low_nodes.append(gate.driver_out)
+        high_nodes.append("VSS")
+    draw.p_implant(local, p_stacks)
+
+    n_low, n_high = n_stacks[0].nodes[0][1], n_stacks[0].nodes[-1][1]
+    p_low = p_stacks[0].nodes[0][1]
+    gate_low = n_stacks[0].gates[0][1]
+    gate_high = p_stacks[0].gates[0][2]
+
+    # gate strips and their pads
+    everything = plan.columns + ([plan.driver] if plan.driver else [])
+    for column in everything:
+        y = TRACKS.get(column.track, DRIVER_PAD)
+        low = min(gate_low, y - draw.POLY_PAD // 2)
+        local.add("GatPoly", column.left - STRIP[0], low, column.left - STRIP[1], gate_high, column.net)
+        cx = column.pad_x
+        local.add("GatPoly", cx - draw.POLY_PAD // 2, y - draw.POLY_PAD // 2, cx + draw.POLY_PAD // 2,
+                  y + draw.POLY_PAD // 2, column.net)
+        # a pad below the nmos gate is filled up to it beside the strip, so no notch is left between them
+        if y + draw.POLY_PAD // 2 < gate_low:
+            local.add("GatPoly", column.left - STRIP[0], y, cx + draw.POLY_PAD // 2, gate_low + length, column.net)
+        local.add("Cont", cx - r.CONT // 2, y - r.CONT // 2, cx + r.CONT // 2, y + r.CONT // 2, column.net)
+        local.add("Metal1", cx - PAD_METAL[0], y - r.VIA1 // 2 - r.M1_VIA1_ENCLOSURE, cx + PAD_METAL[1],
+                  y + r.VIA1 // 2 + r.M1_VIA1_ENCLOSURE, column.net)
+
+    for shape in local.shapes:
+        m.add(shape.layer, *shape.box, shape.net)
+
+    # contact row joins
+    def join(y: int, x0: int, x1: int, net: str):
+        m.add("Metal1", x0, y - ROW_JOIN, x1, y + ROW_JOIN, net)
+
+    def metal_span(stack_: draw.Stack):
+        count = draw.contact_count(stack_.width)
+        span = count * r.CONT + (count - 1) * draw.CONTACT_SPACE
+        return stack_.x - span // 2, stack_.x - span // 2 + span
+
+    stage = len(plan.columns)
+    for index in range(stage - 1):
+        left_span, right_span = metal_span(n_stacks[index]), metal_span(n_stacks[index + 1])
+        y = n_low if index % 2 == 0 else n_high
+        join(y, left_span[0], right_span[1], chain[index + 1])
+    last = stage - 1
+    stage_y = n_high if last % 2 == 1 else n_low
+    half = VERTICAL // 2
+    join(stage_y, metal_span(n_stacks[last])[0], plan.stage_x + half, gate.stage_out)
+    join(p_low, metal_span(p_stacks[0])[0], plan.stage_x + half, gate.stage_out)
+    m.add("Metal1", plan.stage_x - half, min(stage_y, p_low) - ROW_JOIN, plan.stage_x + half, p_low + ROW_JOIN,
+          gate.stage_out)
+    if plan.driver:
+        join(n_low, metal_span(n_stacks[-1])[0], plan.out_x + half, gate.driver_out)
+        join(p_low, metal_span(p_stacks[-1])[0], plan.out_x + half, gate.driver_out)
+        out_low = TRACKS["t0"] - r.VIA1 // 2 - r.M1_VIA1_ENDCAP
+        m.add("Metal1", plan.out_x - half, out_low, plan.out_x + half, p_low + ROW_JOIN, gate.driver_out)
+
+    # supplies
+    driver_stack = n_stacks[-1] if plan.driver else None
+    for stack_, node in zip(n_stacks, high_nodes):
+        if node == "VSS":
+            # the pad grows to one side only for M1.d: the driver's away from the stage output on
+            # its left, a stage column's away from the next column's input pad on its right
+            half = r.VIA1 // 2
+            m.add("Via1", stack_.x - half, VSS_RAIL - half, stack_.x + half, VSS_RAIL + half, "VSS")
+            near, far = half + r.M1_VIA1_ENCLOSURE, VSS_PAD_WIDE
+            x0, x1 = (stack_.x - near, stack_.x + far) if stack_ is driver_stack else (stack_.x - far, stack_.x + near)
+            m.add("Metal1", x0, n_low + ROW_JOIN + r.M1_SPACE, x1,
+                  max(n_high + ROW_JOIN, VSS_RAIL + half + r.M1_VIA1_ENDCAP), "VSS")
+    for stack_ in p_stacks:
+        _via1_pad(m, stack_.x, pitch, "VDD")
+
+    # inputs from the buses
+    for column in plan.columns:
+        y = TRACKS[column.track]
+        via_x = column.pad_x - PAD_VIA
+        _via1_pad(m, via_x, y, column.net)
+        _track(m, bus_x[column.net], via_x, y, column.net)
+        _via2(m, bus_x[column.net], y, column.net)
+
+    # output
+    if gate.section == "main":
+        y = TRACKS["t0"]
+        _via1_pad(m, plan.out_x, y, gate.output)
+        m.add("Metal2", plan.out_x - r.VIA1 // 2 - draw.MN_VIA_ENDCAP, y - r.M2_WIDTH // 2, 0, y + r.M2_WIDTH // 2,
+              gate.output)
+    elif plan.driver:
+        y = TRACKS["t0"]
+        _via1_pad(m, plan.out_x, y, gate.output)
+        _track(m, plan.out_x, bus_x[gate.output], y, gate.output)
+        _via2(m, bus_x[gate.output], y, gate.output)
+    else:
+        # the stage output's vertical is the via's Metal1
+        y = TRACKS["t2"]
+        m.add("Via1", plan.out_x - r.VIA1 // 2, y - r.VIA1 // 2, plan.out_x + r.VIA1 // 2, y + r.VIA1 // 2, gate.output)
+        _track(m, plan.out_x, bus_x[gate.output], y, gate.output)
+        _via2(m, bus_x[gate.output], y, gate.output)
+
+
+@dataclass(frozen=True)
+class Layout:
+    """x positions of the sections and buses, from the sizes and the row frame."""
+
+    left_bus: dict[str, int]
+    middle_bus: dict[str, int]
+    left_x: int
+    main_x: int
+    left_tap_x: int
+    main_tap_x: int
+    left_well_tap: int
+    main_well_tap: int
+    well_left: int
+    well_right: int
+    west: int
+    main_driver_right: int
+
+
+def arrange(s: dict) -> Layout:
+    _, row = frames()
+    main_gate = [gate for gate in gates() if gate.section == "main"][0]
+    probe = plan_row(main_gate, 0, s)
+    well_right = -row.nwell_from_edge
+    main_x = well_right - r.NWELL_PMOS_ENCLOSURE - probe.driver.right
+
+    main_tap_x = main_x + probe.right + TAP_GAP
+    if main_tap_x + SUB_TAP_WIDTH // 2 + r.PSD_TIE_ENCLOSURE > -row.edge_band:
+        raise ValueError(f"{NAME}: the substrate tap reaches into the array's edge band")
+    main_well_tap = main_x - WELL_TAP_GAP - TAP_WIDTH
+    middle_right = main_x - PAD_OFFSET - PAD_VIA - BUS_PITCH
+    middle_bus = {net: middle_right - (len(MIDDLE_BUS) - 1 - index) * BUS_PITCH for index, net in enumerate(MIDDLE_BUS)}
+
+    # the left rows' outputs climb to the middle bus on Metal2, so the section ends left of it
+    left_rows = [plan_row(gate, 0, s) for gate in gates() if gate.section == "left"]
+    left_out = max(plan.out_x for plan in left_rows)
+    left_x = min(middle_bus.values()) - 500 - left_out
+    left_tap_x = left_x + left_out + TAP_GAP
+    left_well_tap = left_x - WELL_TAP_GAP - TAP_WIDTH
+    left_right = left_x - PAD_OFFSET - PAD_VIA - BUS_PITCH
+    left_bus = {net: left_right - (len(LEFT_BUS) - 1 - index) * BUS_PITCH for index, net in enumerate(LEFT_BUS)}
+    well_left = left_well_tap - r.NWELL_TIE_ENCLOSURE
+    west = min(well_left, min(left_bus.values()) - draw.M3_WIDTH // 2)
+    return Layout(left_bus, middle_bus, left_x, main_x, left_tap_x, main_tap_x, left_well_tap, main_well_tap,
+                  well_left, well_right, west, main_x + probe.driver.right)
+
+
+def geometry(sizes: dict) -> Geometry:
+    s = _checked(sizes)
+    _, row = frames()
+    pitch = row.pitch
+    top = ROWS * pitch
+    a = arrange(s)
+    g = Geometry(NAME, (a.west, 0, 0, top))
+    buses = a.left_bus | a.middle_bus
+
+    for gate in gates():
+        plan = plan_row(gate, a.main_x if gate.section == "main" else a.left_x, s)
+        draw_row(g, plan, pitch, buses)
+
+    # supply rails, wells and ties
+    rail_left = a.west
+    rail_right = a.main_tap_x + r.VIA1 // 2 + draw.MN_VIA_ENDCAP
+    for index in range(ROWS):
+        m = Mirror(g, index, pitch)
+        m.add("Metal2", rail_left, VSS_RAIL - r.M2_WIDTH // 2, rail_right, VSS_RAIL + r.M2_WIDTH // 2, "VSS")
+        _via2(m, a.middle_bus["VSS"], VSS_RAIL, "VSS")
+    for pair in range(ROWS // 2):
+        edge = (2 * pair + 1) * pitch
+        g.add("Metal2", rail_left, edge - r.M2_WIDTH // 2, rail_right, edge + r.M2_WIDTH // 2, "VDD")
+        g.add("Via2", a.middle_bus["VDD"] - draw.VIA2 // 2, edge - draw.VIA2 // 2, a.middle_bus["VDD"] + draw.VIA2 // 2,
+              edge + draw.VIA2 // 2, "VDD")
+        g.add("Metal1", a.left_well_tap, edge - ROW_JOIN, a.main_driver_right, edge + ROW_JOIN, "VDD")
+        for tap_x in (a.left_well_tap, a.main_well_tap):
+            draw.tap(g, "well", tap_x, edge - draw.STACK_WIDTH_MIN // 2, tap_x + TAP_WIDTH,
+                     edge + draw.STACK_WIDTH_MIN // 2, "VDD")
+        g.add("NWell", a.well_left, edge - WELL_REACH, a.well_right, edge + WELL_REACH, "VDD")
+    for pair in range(1, ROWS // 2):
+        edge = 2 * pair * pitch
+        for tap_x in (a.left_tap_x, a.main_tap_x):
+            draw.tap(g, "sub", tap_x - SUB_TAP_WIDTH // 2, edge - draw.STACK_WIDTH_MIN // 2, tap_x + SUB_TAP_WIDTH // 2,
+                     edge + draw.STACK_WIDTH_MIN // 2, "VSS")
+            reach = VSS_RAIL + r.VIA1 // 2 + r.M1_VIA1_ENDCAP
+            g.add("Metal1", tap_x - VERTICAL // 2, edge - reach, tap_x + VERTICAL // 2, edge + reach, "VSS")
+            for y in (edge - VSS_RAIL, edge + VSS_RAIL):
+                g.add("Via1", tap_x - r.VIA1 // 2, y - r.VIA1 // 2, tap_x + r.VIA1 // 2, y + r.VIA1 // 2, "VSS")
+
+    # buses
+    for net, x in buses.items():
+        g.add("Metal3", x - draw.M3_WIDTH // 2, 0, x + draw.M3_WIDTH // 2, top, net)
+
+    # pins
+    for net in ("A0", "A1", "A2", "A3", "WLEN"):
+        g.labels.append(("Metal3", net, a.left_bus[net], top // 2))
+    for index in range(ROWS):
+        g.labels.append(("Metal2", f"WL{index}", -r.M2_WIDTH, row.wl_center(index)))
+    g.labels.append(("Metal2", "VDD", rail_left + r.M2_WIDTH, pitch))
+    g.labels.append(("Metal2", "VSS", rail_left + r.M2_WIDTH, VSS_RAIL))
+    g.add("prBoundary", a.west, 0, 0, top)
+    return g
+
