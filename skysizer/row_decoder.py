@@ -34,8 +34,9 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 # 10 uA in ngspice, gave 29.84 fF at ss_m40, 29.91 fF at tt and ff_125
 WORD_LINE_LOAD_FF = 30.0
 # the table estimate leaves out the driver's input slope and its own drain junctions,
-# so it is held to this share of the rise target
-RISE_SHARE = 0.6
+# so it is held to this share of the rise target; the extracted rise at ss_m40 came out
+# 1.32 times the estimate at a share of 0.6
+RISE_SHARE = 0.7
 SIZING_CORNER = "ss_m40"
 FANOUT = 4
 LENGTH_UM = 0.13
@@ -86,8 +87,14 @@ def _snap(width_um: float) -> float:
     return round(steps * WIDTH_GRID_UM, 3)
 
 
+def slowest_corner(kind: str) -> str:
+    """The corner with the slowest word line edge by the tables; ss_125 for both kinds with these tables."""
+    names = [corner.name for corner in tables.specification_corners()]
+    return max(names, key=lambda name: hand_edge_ns(kind, 1.0, name))
+
+
 def _width_for(kind: str, target_ns: float) -> float:
-    device_ns = hand_edge_ns(kind, 1.0)
+    device_ns = hand_edge_ns(kind, 1.0, slowest_corner(kind))
     return _snap(device_ns / target_ns)
 
 
