@@ -556,3 +556,58 @@ def geometry(sizes: dict) -> Geometry:
     g.add("prBoundary", a.west, 0, 0, top)
     return g
 
+
+
+# characterisation
+
+BENCHES = spicerun.BENCHES
+TIMING = ("wl_rise_ns", "wlen_to_wl_ns", "wl_fall_ns", "unselected_peak_mv")
+
+
+def _run(job: tuple[str, str, Path, tuple[str, ...]]) -> tuple[str, str, dict[str, float]]:
+    bench, corner, folder, names = job
+    process, temp = spicerun.process_of(corner)
+    netlists = {NAME: periphery.EXTRACTED / f"{NAME}.spice"}
+    if bench != "standby":
+        netlists["sram6t_cell"] = periphery.EXTRACTED / "sram6t_cell.spice"
+    log = spicerun.run_deck(BENCHES / f"row_decoder_{bench}.sp", folder / bench / corner, netlists, process, temp)
+    return bench, corner, {name: spicerun.figure(log, name) for name in names}
+
+
+def characterise(folder: Path, jobs: int) -> tuple[list[periphery.Figure], list[str]]:
+    periphery.extract([NAME, "sram6t_cell"])
+    corners = [corner.name for corner in tables.specification_corners()]
+    work = [("timing", corner, Path(folder), TIMING) for corner in corners]
+    work += [("function", corner, Path(folder), ("wrong_lines",)) for corner in corners]
+    work.append(("standby", "tt", Path(folder), ("standby_na",)))
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(work)))) as pool:
+        results = {(bench, corner): values for bench, corner, values in pool.map(_run, work)}
+
+    figures = []
+    for corner in corners:
+        timing = results["timing", corner]
+        figures += [
+            periphery.Figure(NAME, "word line rise, far end, 10-90 %", corner, timing["wl_rise_ns"], "ns",
+                             periphery.WORD_LINE_RISE_NS, "max"),
+            periphery.Figure(NAME, "WLEN to word line, 50 %", corner, timing["wlen_to_wl_ns"], "ns"),
+            periphery.Figure(NAME, "unselected word line peak", corner, timing["unselected_peak_mv"], "mV",
+                             periphery.WORD_LINE_LOW_MV, "max"),
+            periphery.Figure(NAME, "wrong word lines over 16 addresses", corner,
+                             results["function", corner]["wrong_lines"], "lines", 0, "max"),
+        ]
+    figures.append(periphery.Figure(NAME, "standby current, WLEN low", "tt", results["standby", "tt"]["standby_na"], "nA"))
+
+    sizes = periphery.read_sizes("row_decoder")
+    hand = {corner: hand_edge_ns("pmos", sizes["driver_p_w"], corner) for corner in corners}
+    comparison = ", ".join(f"{corner} {results['timing', corner]['wl_rise_ns']:.3f} against {hand[corner]:.3f}"
+                           for corner in corners)
+    notes = [
+        "The row decoder is characterised on its extracted netlist with 16 extracted bitcells on every word line, "
+        "joined by the Metal2 resistance of one cell pitch (1.18 ohm) and set to a checkerboard by .ic, bit lines at VDD. "
+        "Rise, WLEN delay and the unselected peak come from one transient that selects row 5, moves to row 6 while WLEN "
+        "is low and to row 7 while it is high. The function run steps through all 16 addresses with a WLEN pulse each "
+        "and counts, with WLEN high and after it falls, the lines that differ from the decoded address.",
+        f"Word line rise in ns, extracted against the table estimate C times the integral of dV/I of the driver PMOS "
+        f"({WORD_LINE_LOAD_FF:g} fF, no input slope): {comparison}.",
+    ]
+    return figures, notes
