@@ -210,6 +210,17 @@ def cell(sizes: dict) -> Cell:
     return Cell(NAME, ports(), devices)
 
 
+
+def logic(address: int, wlen: bool) -> dict[str, bool]:
+    """Every gate's stage output and output for one address and WLEN, from the gate list."""
+    levels = {f"A{bit}": bool((address >> bit) & 1) for bit in range(4)} | {"WLEN": bool(wlen)}
+    for gate in gates():
+        levels[gate.stage_out] = not all(levels[net] for net in gate.inputs)
+        if gate.driver_out:
+            levels[gate.driver_out] = not levels[gate.stage_out]
+    return levels
+
+
 # layout, in nm; row coordinates are those of an even row, from its bottom edge
 
 NMOS_BOTTOM = 105                           # half of Act.b from the even edge
