@@ -240,10 +240,13 @@ def _standby_by_hand(a0: int) -> float:
     vdd = 1.2
 
     def leak(kind, width, on):
-        device = table[kind].sized("tt", width, SIZES["l"])
+        # past the table's widest entry its current per width is scaled
+        listed = min(width, float(table[kind].widths[-1]))
+        device = table[kind].sized("tt", listed, SIZES["l"])
+        scale = width / listed
         if kind == "nmos":
-            return float(device.gate_into(vdd, 0, 0, 0)) if on else float(device.current(0, vdd, 0, 0))
-        return -float(device.gate_into(0, vdd, vdd, vdd)) if on else -float(device.current(vdd, 0, vdd, vdd))
+            return scale * float(device.gate_into(vdd, 0, 0, 0) if on else device.current(0, vdd, 0, 0))
+        return -scale * float(device.gate_into(0, vdd, vdd, vdd) if on else device.current(vdd, 0, vdd, vdd))
 
     total = 0.0
     for gate in row_decoder.gates():
