@@ -1,15 +1,10 @@
-"""Row decoder of the 16x16 tile: address inverters, two 2-to-4 predecoders, 16 NAND2 gates and word line drivers.
+"""Row decoder of the 16x16 tile: two 2-to-4 predecoders, 16 NAND2 gates and 16 word line drivers.
 
-The predecoder H folds WLEN into its NAND3 gates, so every word line is low
-while WLEN is low. Row r's NAND2 takes predecoder L line r mod 4 and
-predecoder H line r div 4, and its inverter drives WL r from VDD.
-
-The layout is drawn with the array's left edge at x = 0 and its bottom edge at
-y = 0. Every gate sits in a row of the array's pitch, mirrored in pairs as the
-bitcells are: NMOS at the row's even edge, PMOS straddling the odd edge where
-the two rows share their VDD diffusion and an N-well band. The predecoders and
-address inverters are rows of a second section left of the word line section,
-with Metal3 buses between and left of the sections.
+Predecoder H folds WLEN into its NAND3 gates, so every word line stays low
+while WLEN is low. The gates are drawn in rows of the array's pitch, mirrored
+in pairs like the bitcells, with the NMOS at the even edges and the PMOS
+sharing a VDD diffusion and an N-well band about the odd edges. The
+predecoders and address inverters are rows of a second section to the left.
 """
 
 from __future__ import annotations
