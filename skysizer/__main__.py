@@ -39,7 +39,7 @@ def build(out: Path) -> list[Path]:
 
 
 # periphery cells built so far, in the order of skysizer.periphery.MODULES
-PERIPHERY: tuple[str, ...] = ()
+PERIPHERY: tuple[str, ...] = ("sense_amp",)
 
 
 def build_periphery(out: Path, name: str) -> list[Path]:

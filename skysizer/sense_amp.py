@@ -1,0 +1,534 @@
+"""Sense amplifier of one column: a latch fired by SAE, PMOS isolation from the bit lines and an SR output latch."""
+
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+from . import draw, tables
+from . import rules as r
+from .draw import Gate
+from .floorplan import frames
+from .layout import Geometry
+from .model import Cell, Device, Port, snap_up
+
+NAME = "sram6t_sense_amp"
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+VDD = 1.2
+
+# The required split, |mean| + 3 sigma + SENSE_MARGIN_MV, then stays near 80 mV, which the
+# slowest cell (39 uA at ss 125 C) puts on a 20 fF bit line in about 40 ps of WLEN.
+OFFSET_SIGMA_MV = 18.0
+# the pair keeps at least 1 V of gate drive when SAE fires with S = SB = VDD
+TAIL_NODE_MAX_V = 0.2
+# the latch PMOS must not hold up the falling node against a pair device
+PMOS_SHARE_MAX = 0.5
+# narrowest diffusion that draw.stack can contact
+STACK_WIDTH_UM = 0.30
+
+KEYS = ("pair_w", "pair_l", "tail_w", "tail_l", "pmos_w", "pmos_l", "logic_w", "logic_l")
+
+
+class SizingError(ValueError):
+    pass
+
+
+def pair_size(sigma_mv: float = OFFSET_SIGMA_MV, lengths=tables.LENGTHS_UM) -> tuple[float, float]:
+    """W and L of each pair device for a pair sigma of sqrt(2) sigma_vt.
+
+    The length is the shortest of the tables at which the width stays inside the tables, so
+    every table look-up of the pair is an interpolation.
+    """
+    a_vt = tables.mismatch().a_vt["nmos"]
+    area = (a_vt * math.sqrt(2) / (sigma_mv * 1e-3)) ** 2
+    widest = tables.WIDTHS_UM["nmos"][-1]
+    for length in sorted(lengths):
+        width = max(STACK_WIDTH_UM, snap_up(area / length))
+        if width <= widest:
+            return width, length
+    raise SizingError(f"a pair sigma of {sigma_mv} mV needs {area:.3f} um2, wider than {widest} um at every table length")
+
+
+def pair_sigma_mv(width: float, length: float) -> float:
+    return math.sqrt(2) * tables.mismatch().sigma_vt("nmos", width, length) * 1e3
+
+
+def tail_node(pair_w: float, pair_l: float, tail_w: float, tail_l: float, corner: str = "tt") -> float:
+    """Tail node at the instant SAE fires: both pair devices at S = SB = VDD against both tail halves."""
+    table = tables.tables()["nmos"]
+    pair, tail = table.sized(corner, pair_w, pair_l), table.sized(corner, tail_w, tail_l)
+    node = np.linspace(0, VDD / 2, 1201)
+    excess = pair.channel(VDD - node, VDD - node, node) - tail.channel(VDD, node)
+    return float(node[np.argmax(excess <= 0)])
+
+
+def tail_size(pair_w: float, pair_l: float, limit: float = TAIL_NODE_MAX_V) -> tuple[float, float]:
+    """Each tail half shares its pair device's diffusion and width; the length is the longest of
+    the tables that keeps the tail node within the limit, because the tail carries the latch's
+    standby leakage."""
+    for length in sorted(tables.LENGTHS_UM, reverse=True):
+        if tail_node(pair_w, pair_l, pair_w, length) <= limit:
+            return pair_w, length
+    raise SizingError(f"no tail length holds the tail node at {limit} V with {pair_w} um halves")
+
+
+def pmos_share(pair_w: float, pair_l: float, pmos_w: float, pmos_l: float, corner: str = "tt") -> float:
+    t = tables.tables()
+    pmos = t["pmos"].sized(corner, pmos_w, pmos_l).channel(VDD, VDD)
+    return float(pmos / t["nmos"].sized(corner, pair_w, pair_l).channel(VDD, VDD))
+
+
+def size(sigma_mv: float = OFFSET_SIGMA_MV, tail_limit: float = TAIL_NODE_MAX_V,
+         share_limit: float = PMOS_SHARE_MAX) -> dict[str, float]:
+    """Sizes in um: the pair from the offset target, the tail from the tail node, and the
+    isolation, latch PMOS and output logic at the narrowest stack at the shortest length."""
+    pair_w, pair_l = pair_size(sigma_mv)
+    tail_w, tail_l = tail_size(pair_w, pair_l, tail_limit)
+    pmos_w, pmos_l = STACK_WIDTH_UM, tables.LENGTHS_UM[0]
+    share = pmos_share(pair_w, pair_l, pmos_w, pmos_l)
+    if share > share_limit:
+        raise SizingError(f"a {pmos_w} um PMOS carries {share:.2f} of the pair's current, above {share_limit}")
+    return {"pair_w": pair_w, "pair_l": pair_l, "tail_w": tail_w, "tail_l": tail_l,
+            "pmos_w": pmos_w, "pmos_l": pmos_l, "logic_w": STACK_WIDTH_UM, "logic_l": tables.LENGTHS_UM[0]}
+
+
+def checked(sizes: dict[str, float]) -> dict[str, float]:
+    missing = [key for key in KEYS if key not in sizes]
+    if missing:
+        raise SizingError(f"{NAME}: no size {', '.join(missing)}")
+    extra = set(sizes) - set(KEYS)
+    if extra:
+        raise SizingError(f"{NAME}: unknown size {', '.join(sorted(extra))}")
+    for key in KEYS:
+        value = sizes[key]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"{NAME}: {key} = {value!r}")
+    if sizes["tail_w"] != sizes["pair_w"]:
+        raise SizingError(f"{NAME}: the tail halves share the pair's diffusion, so tail_w must equal pair_w")
+    for key in ("pmos_w", "logic_w"):
+        if sizes[key] < STACK_WIDTH_UM:
+            raise SizingError(f"{NAME}: {key} = {sizes[key]} um is narrower than a contacted stack")
+    return dict(sizes)
+
+
+PORTS = [
+    Port("BL", "INOUT", layer="Metal1"),
+    Port("BLB", "INOUT", layer="Metal1"),
+    Port("SAE", "INPUT", layer="Metal2"),
+    Port("Q", "OUTPUT", layer="Metal3"),
+    Port("VDD", "INOUT", "POWER", layer="Metal2"),
+    Port("VSS", "INOUT", "GROUND", layer="Metal2"),
+]
+
+
+def _nand(prefix: str, out: str, a: str, b: str, middle: str, w: float, l: float) -> list[Device]:
+    """a drives the upper NMOS (at the output), b the lower one (at VSS)."""
+    return [Device(f"{prefix}PA", PMOS, out, a, "VDD", "VDD", w, l),
+            Device(f"{prefix}PB", PMOS, out, b, "VDD", "VDD", w, l),
+            Device(f"{prefix}NA", NMOS, out, a, middle, "VSS", w, l),
+            Device(f"{prefix}NB", NMOS, middle, b, "VSS", "VSS", w, l)]
+
+
+def cell(sizes: dict[str, float]) -> Cell:
+    s = checked(sizes)
+    pw, pl, tw, tl = s["pair_w"], s["pair_l"], s["tail_w"], s["tail_l"]
+    mw, ml, lw, ll = s["pmos_w"], s["pmos_l"], s["logic_w"], s["logic_l"]
+    devices = [
+        # latch
+        Device("MNL", NMOS, "S", "SB", "TAIL", "VSS", pw, pl),
+        Device("MNR", NMOS, "SB", "S", "TAIL", "VSS", pw, pl),
+        Device("MTL", NMOS, "TAIL", "SAE", "VSS", "VSS", tw, tl),
+        Device("MTR", NMOS, "TAIL", "SAE", "VSS", "VSS", tw, tl),
+        Device("MPL", PMOS, "S", "SB", "VDD", "VDD", mw, ml),
+        Device("MPR", PMOS, "SB", "S", "VDD", "VDD", mw, ml),
+        # isolation
+        Device("MIL", PMOS, "S", "SAE", "BL", "VDD", mw, ml),
+        Device("MIR", PMOS, "SB", "SAE", "BLB", "VDD", mw, ml),
+        # buffers, equal loads on S and SB
+        Device("MBNL", NMOS, "SN", "S", "VSS", "VSS", lw, ll),
+        Device("MBPL", PMOS, "SN", "S", "VDD", "VDD", lw, ll),
+        Device("MBNR", NMOS, "SBN", "SB", "VSS", "VSS", lw, ll),
+        Device("MBPR", PMOS, "SBN", "SB", "VDD", "VDD", lw, ll),
+    ]
+    # a low SB sets Q, a low S resets it
+    devices += _nand("MS", "SETN", "SBN", "SAE", "XS", lw, ll)
+    devices += _nand("MR", "RSTN", "SN", "SAE", "XR", lw, ll)
+    devices += _nand("MQ", "Q", "SETN", "QN", "XQ", lw, ll)
+    devices += _nand("MQN", "QN", "RSTN", "Q", "XQN", lw, ll)
+    return Cell(NAME, list(PORTS), devices)
+
+
+# layout
+
+def _box(g: Geometry, layer: str, x0: int, y0: int, x1: int, y1: int, net: str) -> None:
+    g.add(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net)
+
+
+def _via1(g: Geometry, x: int, y: int, net: str, m1: int = 210, m2: bool = False, down: int = 0, up: int = 0) -> None:
+    """Via1 with a Metal1 pad m1 wide and 290 tall, and optionally a Metal2 pad 500 by 290.
+
+    A pad that stands alone grows by down or up along y, or takes m1 = 320, to reach M1.d,
+    and the Metal2 pad is wide for M2.d.
+    """
+    half = r.VIA1 // 2
+    g.add("Via1", x - half, y - half, x + half, y + half, net)
+    if m1:
+        g.add("Metal1", x - m1 // 2, y - 145 - down, x + m1 // 2, y + 145 + up, net)
+    if m2:
+        g.add("Metal2", x - 250, y - 145, x + 250, y + 145, net)
+
+
+def _via2(g: Geometry, x: int, y: int, net: str, m2: bool = False) -> None:
+    half = draw.VIA2 // 2
+    g.add("Via2", x - half, y - half, x + half, y + half, net)
+    if m2:
+        g.add("Metal2", x - 100, y - 145, x + 100, y + 145, net)
+
+
+def _m3(g: Geometry, x: int, y0: int, y1: int, net: str) -> None:
+    """A vertical Metal3 line between two via centres, with the via endcap past each."""
+    g.add("Metal3", x - 100, min(y0, y1) - 145, x + 100, max(y0, y1) + 145, net)
+
+
+TRACK_LENGTH_MIN = 720     # M2.d at 200 nm wide
+
+
+def _track(g: Geometry, y: int, x0: int, x1: int, net: str) -> None:
+    """A horizontal Metal2 track between two via centres, with the via endcap past each.
+
+    A short track grows at the x0 end, which callers put on the cell's outer side.
+    """
+    low, high = min(x0, x1) - 145, max(x0, x1) + 145
+    short = TRACK_LENGTH_MIN - (high - low)
+    if short > 0:
+        low, high = (low - short, high) if x0 < x1 else (low, high + short)
+    g.add("Metal2", low, y - 100, high, y + 100, net)
+
+
+def _rail(g: Geometry, y: int, net: str, left: int, right: int) -> None:
+    g.add("Metal2", left, y - 100, right, y + 100, net)
+
+
+LEFT, RIGHT = -175, 2505
+# metal3 columns: the logic outputs sit just off their stack, the inputs of the first
+# gates and SAE between them, and the supplies on lines shared with the next column
+VSS_X, VDD_X = 30, 2300
+SAE_X = 1165
+# the outer gate pads of the logic keep Gat.b to the next column's mirror image
+LOGIC_X = 435
+TRACK_PITCH = 410
+
+
+def _mirror(x: int) -> int:
+    return LEFT + RIGHT - x
+
+
+def _nm(value_um: float) -> int:
+    return int(round(value_um * 1000))
+
+
+TIE_HEIGHT = 410           # Act.d with the 300 nm width
+
+
+def _well_tap(g: Geometry, x0: int, y0: int, net: str) -> tuple[int, int]:
+    """N+ tie 300 wide with one contact and Metal1 only over the contact and its endcaps along y."""
+    size = draw.STACK_WIDTH_MIN
+    g.add("Activ", x0, y0, x0 + size, y0 + TIE_HEIGHT, net)
+    cx, cy = x0 + size // 2, y0 + TIE_HEIGHT // 2
+    g.add("Cont", cx - r.CONT // 2, cy - r.CONT // 2, cx + r.CONT // 2, cy + r.CONT // 2, net)
+    g.add("Metal1", cx - r.CONT // 2, cy - r.CONT // 2 - r.M1_ENDCAP, cx + r.CONT // 2, cy + r.CONT // 2 + r.M1_ENDCAP, net)
+    return cx, cy
+
+
+def _sub_tap(g: Geometry, x0: int, y0: int, net: str) -> tuple[int, int]:
+    cx, cy = _well_tap(g, x0, y0, net)
+    # pSD.k asks 0.25 um2, more than the enclosure alone gives
+    half = 250
+    g.add("pSD", cx - half, cy - half, cx + half, cy + half, net)
+    return cx, cy
+
+
+def _tap_above(psd_top: int) -> int:
+    return layout_up5(psd_top + r.PSD_NPLUS_SPACE)
+
+
+def layout_up5(value: float) -> int:
+    return int(-(-value // 5) * 5)
+
+
+class _Column:
+    """One logic column: an NMOS stack with its PMOS stack above, pads toward the cell's middle."""
+
+    def __init__(self, x: int, pad_side: str):
+        self.x = x
+        self.pad_side = pad_side
+        self.outer_side = "left" if pad_side == "right" else "right"
+        toward = 1 if pad_side == "right" else -1
+        self.toward = toward
+        self.out_x = x + 5 * toward
+
+
+def _link(g: Geometry, x: int, y0: int, y1: int, net: str, width: int = 160) -> None:
+    """A vertical Metal1 wire between two pad or row centres."""
+    g.add("Metal1", x - width // 2, min(y0, y1) - 130, x + width // 2, max(y0, y1) + 130, net)
+
+
+def _gate_pair(g: Geometry, y0: int, kind: str, nets: list[dict], w: int, length: int, gap: int):
+    """Two mirrored columns of one gate each (kind 'inv' or 'nand'), NMOS from y0 and PMOS above.
+
+    nets holds a, b (nand only) and out of each column. Returns the drawn stacks and the rows.
+    """
+    columns = [_Column(LOGIC_X, "right"), _Column(_mirror(LOGIC_X), "left")]
+    made = []
+    for column, net in zip(columns, nets):
+        a, out = Gate(net["a"], length, column.pad_side), net["out"]
+        if kind == "inv":
+            n_terms = ["VSS", a, out]
+        else:
+            n_terms = ["VSS", Gate(net["b"], length, column.outer_side), None, a, out]
+        nmos = draw.stack(g, "n", column.x, y0, w, n_terms)
+        made.append((column, net, nmos))
+    y1 = made[0][2].top + gap
+    result = []
+    for column, net, nmos in made:
+        a, out = Gate(net["a"], length, column.pad_side), net["out"]
+        if kind == "inv":
+            p_terms = [out, a, "VDD"]
+        else:
+            p_terms = [out, a, "VDD", Gate(net["b"], length, column.outer_side), out]
+        if kind == "inv":
+            pmos = draw.stack(g, "p", column.x, y1, w, p_terms)
+            upper = pmos
+        else:
+            # two stacks with their VDD rows facing, so that the VDD row carries enough Metal1 for its via
+            pmos = draw.stack(g, "p", column.x, y1, w, [out, a, "VDD"])
+            upper = draw.stack(g, "p", column.x, pmos.top + r.ACTIV_SPACE, w,
+                               ["VDD", Gate(net["b"], length, column.outer_side), out])
+            _link(g, column.x, pmos.node_y("VDD")[0], upper.node_y("VDD")[0], "VDD")
+        pad_x = draw.pad_x(nmos, column.pad_side)
+        outer_x = draw.pad_x(nmos, column.outer_side)
+
+        # a input, output and supplies
+        a_n = [y for n, _, y in nmos.pads if n == net["a"]][-1]
+        a_p = [y for n, _, y in pmos.pads if n == net["a"]][0]
+        _link(g, pad_x, a_n, a_p, net["a"])
+        _link(g, column.x, nmos.node_y(out)[0], pmos.node_y(out)[0], out)
+        _via1(g, column.x, nmos.node_y("VSS")[0], "VSS", down=150)
+        _via1(g, column.x, pmos.node_y("VDD")[0], "VDD", up=150 if kind == "inv" else 0)
+        if kind == "nand":
+            b_n = [y for n, _, y in nmos.pads if n == net["b"]][0]
+            b_p = [y for n, _, y in upper.pads if n == net["b"]][-1]
+            _link(g, outer_x, b_n, b_p, net["b"])
+            low, high = pmos.node_y(out)[0], upper.node_y(out)[-1]
+            _via1(g, column.out_x, low, out, m2=True)
+            _via1(g, column.out_x, high, out, m2=True, up=150)
+            for y in (low, high):
+                _via2(g, column.out_x, y, out)
+            _m3(g, column.out_x, low, high, out)
+        result.append({"column": column, "nmos": nmos, "pmos": pmos, "upper": upper, "pad_x": pad_x, "outer_x": outer_x})
+    vss_y = made[0][2].node_y("VSS")[0]
+    vdd_y = result[0]["pmos"].node_y("VDD")[0]
+    _rail(g, vss_y, "VSS", LEFT, RIGHT)
+    _rail(g, vdd_y, "VDD", LEFT, RIGHT)
+    _via2(g, VDD_X, vdd_y, "VDD")
+
+    # implant, well tie and well
+    psd = draw.p_implant(g, [item[part] for item in result for part in ("pmos", "upper")])
+    tap_y0 = _tap_above(psd[3])
+    cx, cy = _well_tap(g, 1015, tap_y0, "VDD")
+    _via1(g, cx, cy, "VDD", m1=320)
+    _rail(g, cy, "VDD", LEFT, RIGHT)
+    _via2(g, VDD_X, cy, "VDD")
+    well_bottom = y1 - r.NWELL_PMOS_ENCLOSURE
+    well_top = tap_y0 + TIE_HEIGHT + r.NWELL_TIE_ENCLOSURE
+    g.add("NWell", LEFT, well_bottom, RIGHT, well_top, "VDD")
+    return result, {"y1": y1, "well_top": well_top, "vss": vss_y, "vdd": vdd_y, "tap": cy}
+
+
+def geometry(sizes: dict[str, float]) -> Geometry:
+    s = checked(sizes)
+    frame, _ = frames()
+    if (frame.left, frame.right) != (LEFT, RIGHT):
+        raise ValueError(f"{NAME} is drawn for a column from {LEFT} to {RIGHT} nm, the frame is {frame.left} to {frame.right}")
+    pair_w, pair_l, tail_l = _nm(s["pair_w"]), _nm(s["pair_l"]), _nm(s["tail_l"])
+    pmos_w, pmos_l = _nm(s["pmos_w"]), _nm(s["pmos_l"])
+    logic_w, logic_l = _nm(s["logic_w"]), _nm(s["logic_l"])
+    g = Geometry(NAME, (LEFT, 0, RIGHT, 0))
+    bl_x = (frame.bl[0] + frame.bl[1]) // 2
+    blb_x = (frame.blb[0] + frame.blb[1]) // 2
+    half = r.CONT // 2 + r.M1_ENDCAP
+
+    # isolation and latch pmos, one stack per side on the bit line's side
+    pad = 925
+    well_bottom = frame.nwell_from_edge
+    x_p = pad - pmos_w // 2 - r.POLY_CONT_ACTIV_SPACE - r.CONT // 2
+    left = draw.stack(g, "p", x_p, well_bottom + r.NWELL_PMOS_ENCLOSURE, pmos_w,
+                      ["BL", Gate("SAE", pmos_l, "right"), "S", Gate("SB", pmos_l, "right"), "VDD"])
+    right = draw.stack(g, "p", _mirror(x_p), well_bottom + r.NWELL_PMOS_ENCLOSURE, pmos_w,
+                       ["BLB", Gate("SAE", pmos_l, "left"), "SB", Gate("S", pmos_l, "left"), "VDD"])
+    psd = [draw.p_implant(g, [stack]) for stack in (left, right)]
+    if draw.pad_x(left, "right") != pad:
+        raise ValueError(f"{NAME}: the pmos gate pads miss their column at {pad} nm")
+
+    # bit lines into the isolation devices
+    bl_y = left.node_y("BL")[0]
+    draw.pin(g, "Metal1", "BL", (frame.bl[0], 0, frame.bl[1], bl_y + half))
+    _box(g, "Metal1", frame.bl[0], bl_y - half, x_p + r.CONT // 2, bl_y + half, "BL")
+    draw.pin(g, "Metal1", "BLB", (frame.blb[0], 0, frame.blb[1], bl_y + half))
+    _box(g, "Metal1", frame.blb[1], bl_y - half, _mirror(x_p) - r.CONT // 2, bl_y + half, "BLB")
+
+    # sae of the isolation gates, up to the sae line on metal3
+    sae_1 = [y for net, _, y in left.pads if net == "SAE"][0]
+    _box(g, "Metal1", pad - 80, sae_1 - 145, _mirror(pad) + 80, sae_1 + 145, "SAE")
+    _via1(g, SAE_X, sae_1, "SAE", m1=0, m2=True)
+    _via2(g, SAE_X, sae_1, "SAE")
+
+    # supply and well tie above each pmos stack
+    vdd_1 = left.node_y("VDD")[0]
+    tap_y0 = _tap_above(max(box[3] for box in psd))
+    for stack in (left, right):
+        _via1(g, stack.x, vdd_1, "VDD")
+        cx, cy = _well_tap(g, stack.x - draw.STACK_WIDTH_MIN // 2, tap_y0, "VDD")
+        _box(g, "Metal1", stack.x - r.CONT // 2, vdd_1, stack.x + r.CONT // 2, cy, "VDD")
+    _rail(g, vdd_1, "VDD", LEFT, RIGHT)
+    well_top = tap_y0 + TIE_HEIGHT + r.NWELL_TIE_ENCLOSURE
+    g.add("NWell", LEFT, well_bottom, RIGHT, well_top, "VDD")
+
+    # cross links: S to the right gates, SB to the left gates, and both up on metal3
+    link_s = vdd_1 + TRACK_PITCH
+    link_sb = link_s + TRACK_PITCH
+    s_up, sb_up = 1685, 645
+
+    # latch nmos with the tail halves in their diffusion
+    x_n = pad - pair_w // 2 - r.POLY_CONT_ACTIV_SPACE - r.CONT // 2
+    n_bottom = well_top + r.NWELL_NPLUS_SPACE
+    terms = ["S", Gate("SB", pair_l, "right"), "TAIL", Gate("SAE", tail_l, "right"), "VSS"]
+    trial = Geometry("trial", (0, 0, 1, 1))
+    probe = draw.stack(trial, "n", x_n, 0, pair_w, terms)
+    tail_offset = probe.node_y("TAIL")[0]
+    n_bottom = max(n_bottom, link_sb + TRACK_PITCH - tail_offset)
+    n_left = draw.stack(g, "n", x_n, n_bottom, pair_w, terms)
+    n_right = draw.stack(g, "n", _mirror(x_n), n_bottom, pair_w,
+                         ["SB", Gate("S", pair_l, "left"), "TAIL", Gate("SAE", tail_l, "left"), "VSS"])
+    if n_left.left < LEFT + r.ACTIV_SPACE // 2:
+        raise ValueError(f"{NAME}: a {pair_w} nm pair device does not fit beside its gate pads")
+
+    # S and SB wires beside the stacks, and the gate columns
+    s_low, s_high = left.node_y("S")[0], n_left.node_y("S")[0]
+    wire = (-30, 130)
+    _box(g, "Metal1", wire[0], s_low - half, x_p + r.CONT // 2, s_low + half, "S")
+    _box(g, "Metal1", wire[0], s_low - half, wire[1], s_high + half, "S")
+    _box(g, "Metal1", wire[0], s_high - half, x_n + r.CONT // 2, s_high + half, "S")
+    _box(g, "Metal1", _mirror(wire[0]), s_low - half, _mirror(x_p) - r.CONT // 2, s_low + half, "SB")
+    _box(g, "Metal1", _mirror(wire[0]), s_low - half, _mirror(wire[1]), s_high + half, "SB")
+    _box(g, "Metal1", _mirror(wire[0]), s_high - half, _mirror(x_n) - r.CONT // 2, s_high + half, "SB")
+    sb_low = [y for net, _, y in left.pads if net == "SB"][0]
+    sb_high = [y for net, _, y in n_left.pads if net == "SB"][0]
+    _link(g, pad, sb_low, sb_high, "SB")
+    _link(g, _mirror(pad), sb_low, sb_high, "S")
+
+    wire_x = (wire[0] + wire[1]) // 2
+    _via1(g, wire_x, link_s, "S")
+    _via1(g, _mirror(pad), link_s, "S")
+    _via2(g, s_up, link_s, "S")
+    _track(g, link_s, wire_x, s_up, "S")
+    _via1(g, _mirror(wire_x), link_sb, "SB")
+    _via1(g, pad, link_sb, "SB")
+    _via2(g, sb_up, link_sb, "SB")
+    _track(g, link_sb, _mirror(wire_x), sb_up, "SB")
+
+    # tail halves joined on metal2
+    tail_y = n_left.node_y("TAIL")[0]
+    for stack in (n_left, n_right):
+        _via1(g, stack.x, tail_y, "TAIL", m1=320)
+    _track(g, tail_y, n_left.x, n_right.x, "TAIL")
+
+    # sae of the tail gates, up to the sae line clear of the tail track
+    sae_2 = [y for net, _, y in n_left.pads if net == "SAE"][0]
+    _box(g, "Metal1", pad - 80, sae_2 - 145, _mirror(pad) + 80, sae_2 + 145, "SAE")
+    sae_via = tail_y + 100 + r.M2_SPACE + 145
+    _box(g, "Metal1", SAE_X - 80, sae_2, SAE_X + 80, sae_via + 145, "SAE")
+    _via1(g, SAE_X, sae_via, "SAE", m2=True)
+    _via2(g, SAE_X, sae_via, "SAE")
+
+    # substrate tie above the left pair, VSS rail on it
+    vss_row = n_left.node_y("VSS")[0]
+    tie_y0 = layout_up5(max(n_left.top + 225, sae_via + 145 + r.M2_SPACE + 100 - TIE_HEIGHT // 2))
+    tx, ty = _sub_tap(g, n_left.x - draw.STACK_WIDTH_MIN // 2, tie_y0, "VSS")
+    _box(g, "Metal1", n_left.x - r.CONT // 2, vss_row, n_left.x + r.CONT // 2, ty, "VSS")
+    _via1(g, tx, ty, "VSS")
+    _box(g, "Metal1", n_right.x - r.CONT // 2, vss_row, n_right.x + r.CONT // 2, ty, "VSS")
+    _via1(g, n_right.x, ty, "VSS")
+    vss_2 = ty
+    _rail(g, vss_2, "VSS", LEFT, RIGHT)
+
+    # output logic: buffers, set and reset gates, output latch
+    out_left, out_right = LOGIC_X + 5, _mirror(LOGIC_X + 5)
+    a_base = layout_up5(max(ty + 250 + r.NWELL_NPLUS_SPACE, vss_2 + TRACK_PITCH - 150))
+    buffers, a = _gate_pair(g, a_base, "inv", [{"a": "SB", "out": "SBN"}, {"a": "S", "out": "SN"}],
+                            logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
+    in_track = a["vss"] + TRACK_PITCH
+    out_track = in_track + 500
+    pads = [item["pad_x"] for item in buffers]
+    for net, up, pad_x in (("SB", sb_up, pads[0]), ("S", s_up, pads[1])):
+        _via2(g, up, in_track, net)
+        _track(g, in_track, up, pad_x, net)
+        _via1(g, pad_x, in_track, net)
+    _m3(g, sb_up, link_sb, in_track, "SB")
+    _m3(g, s_up, link_s, in_track, "S")
+    for item, net, x in ((buffers[0], "SBN", out_left), (buffers[1], "SN", out_right)):
+        _via1(g, x, out_track, net, m2=True)
+        _via2(g, x, out_track, net)
+
+    b_base = layout_up5(a["well_top"] + r.NWELL_NPLUS_SPACE)
+    gates, b = _gate_pair(g, b_base, "nand", [{"a": "SBN", "b": "SAE", "out": "SETN"}, {"a": "SN", "b": "SAE", "out": "RSTN"}],
+                          logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
+    in_track = [y for net, _, y in gates[0]["nmos"].pads if net == "SBN"][0]
+    for item, net, x in ((gates[0], "SBN", out_left), (gates[1], "SN", out_right)):
+        _m3(g, x, out_track, in_track, net)
+        _via2(g, x, in_track, net)
+        _track(g, in_track, x, item["pad_x"], net)
+        _via1(g, item["pad_x"], in_track, net)
+    sae_rail = in_track + TRACK_PITCH
+    draw.pin(g, "Metal2", "SAE", (LEFT, sae_rail - 100, RIGHT, sae_rail + 100))
+    for item in gates:
+        _via1(g, item["outer_x"], sae_rail, "SAE")
+    _via2(g, SAE_X, sae_rail, "SAE")
+    _m3(g, SAE_X, sae_1, sae_rail, "SAE")
+
+    c_base = layout_up5(b["well_top"] + r.NWELL_NPLUS_SPACE)
+    latch, c = _gate_pair(g, c_base, "nand", [{"a": "SETN", "b": "QN", "out": "Q"}, {"a": "RSTN", "b": "Q", "out": "QN"}],
+                          logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE + 100)
+    in_track = [y for net, _, y in latch[0]["nmos"].pads if net == "SETN"][0]
+    for item, before, net, x in ((latch[0], gates[0], "SETN", out_left), (latch[1], gates[1], "RSTN", out_right)):
+        _m3(g, x, before["upper"].node_y(net)[-1], in_track, net)
+        _via2(g, x, in_track, net)
+        _track(g, in_track, x, item["pad_x"], net)
+        _via1(g, item["pad_x"], in_track, net)
+    q_track, qn_track = in_track + TRACK_PITCH, in_track + 2 * TRACK_PITCH
+    for track, net, source, target in ((q_track, "Q", latch[0], latch[1]), (qn_track, "QN", latch[1], latch[0])):
+        x = source["column"].x
+        _via1(g, x, track, net)
+        # fill the notch between this pad and the pad of the output row above it
+        row = source["pmos"].node_y(net)[0]
+        if row - track < 290 + r.M1_SPACE:
+            _box(g, "Metal1", x - 105, track, x + 105, row, net)
+        _track(g, track, x, target["outer_x"], net)
+        _via1(g, target["outer_x"], track, net)
+
+    # Q leaves upward on metal3, supplies join on metal3
+    top = c["well_top"]
+    q_low = latch[0]["upper"].node_y("Q")[-1]
+    draw.pin(g, "Metal3", "Q", (out_left - 100, q_low, out_left + 100, top))
+    _m3(g, VSS_X, vss_2, c["vss"], "VSS")
+    for y in (vss_2, a["vss"], b["vss"], c["vss"]):
+        _via2(g, VSS_X, y, "VSS")
+    _m3(g, VDD_X, vdd_1, c["tap"], "VDD")
+    _via2(g, VDD_X, vdd_1, "VDD")
+    g.labels.append(("Metal2", "VDD", LEFT + 300, vdd_1))
+    g.labels.append(("Metal2", "VSS", LEFT + 300, vss_2))
+
+    g.boundary = (LEFT, 0, RIGHT, top)
+    g.add("prBoundary", *g.boundary)
+    return g
