@@ -81,8 +81,9 @@ def pmos_share(pair_w: float, pair_l: float, pmos_w: float, pmos_l: float, corne
 
 def size(sigma_mv: float = OFFSET_SIGMA_MV, tail_limit: float = TAIL_NODE_MAX_V,
          share_limit: float = PMOS_SHARE_MAX) -> dict[str, float]:
-    """Sizes in um: the pair from the offset target, the tail from the tail node, and the
-    isolation, latch PMOS and output logic at the narrowest stack at the shortest length."""
+    """Sizes in um: the pair from the offset target, the tail from the tail node, the isolation
+    and latch PMOS at the narrowest stack and the output logic at the widest that fits, all
+    but the pair at the shortest length."""
     pair_w, pair_l = pair_size(sigma_mv)
     tail_w, tail_l = tail_size(pair_w, pair_l, tail_limit)
     pmos_w, pmos_l = STACK_WIDTH_UM, tables.LENGTHS_UM[0]
@@ -90,7 +91,22 @@ def size(sigma_mv: float = OFFSET_SIGMA_MV, tail_limit: float = TAIL_NODE_MAX_V,
     if share > share_limit:
         raise SizingError(f"a {pmos_w} um PMOS carries {share:.2f} of the pair's current, above {share_limit}")
     return {"pair_w": pair_w, "pair_l": pair_l, "tail_w": tail_w, "tail_l": tail_l,
-            "pmos_w": pmos_w, "pmos_l": pmos_l, "logic_w": STACK_WIDTH_UM, "logic_l": tables.LENGTHS_UM[0]}
+            "pmos_w": pmos_w, "pmos_l": pmos_l, "logic_w": logic_width(), "logic_l": tables.LENGTHS_UM[0]}
+
+
+def logic_width() -> float:
+    """The widest logic devices, in um, that the two mirrored logic columns hold.
+
+    The logic drives mostly wire (2.4 to 2.8 fF a net in the extraction), so its delay falls
+    with width all the way to this limit, and the resolution target is not met at 0.30 um.
+    """
+    width = 1000 * STACK_WIDTH_UM
+    while True:
+        try:
+            logic_x(int(width + 5))
+        except ValueError:
+            return round(width / 1000, 3)
+        width += 5
 
 
 def checked(sizes: dict[str, float]) -> dict[str, float]:
@@ -215,8 +231,13 @@ LEFT, RIGHT = -175, 2505
 # gates and SAE between them, and the supplies on lines shared with the next column
 VSS_X, VDD_X = 30, 2300
 SAE_X = 1165
-# the outer gate pads of the logic keep Gat.b to the next column's mirror image
-LOGIC_X = 435
+# The logic columns sit as far out as their outer gate pads allow (Gat.b to the next column's
+# mirror image) and the output line 410 nm from the supply line at VSS_X.
+def logic_x(width: int) -> int:
+    x = max(VSS_X + TRACK_PITCH - 5, LEFT + r.POLY_SPACE // 2 + draw.POLY_PAD + r.POLY_CONT_ACTIV_SPACE - draw.POLY_PAD // 2 + r.CONT // 2 + width // 2)
+    if x + width // 2 + r.POLY_CONT_ACTIV_SPACE + r.CONT // 2 + draw.POLY_PAD // 2 > (LEFT + RIGHT) // 2 - r.POLY_SPACE // 2:
+        raise ValueError(f"{NAME}: logic devices {width} nm wide do not fit two columns across the cell")
+    return x
 TRACK_PITCH = 410
 
 
@@ -279,7 +300,7 @@ def _gate_pair(g: Geometry, y0: int, kind: str, nets: list[dict], w: int, length
 
     nets holds a, b (nand only) and out of each column. Returns the drawn stacks and the rows.
     """
-    columns = [_Column(LOGIC_X, "right"), _Column(_mirror(LOGIC_X), "left")]
+    columns = [_Column(logic_x(w), "right"), _Column(_mirror(logic_x(w)), "left")]
     made = []
     for column, net in zip(columns, nets):
         a, out = Gate(net["a"], length, column.pad_side), net["out"]
@@ -396,8 +417,20 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     g.add("NWell", LEFT, well_bottom, RIGHT, well_top, "VDD")
 
     # cross links: S to the right gates, SB to the left gates, and both up on metal3
-    link_s = vdd_1 + TRACK_PITCH
-    link_sb = link_s + TRACK_PITCH
+    # The latch offset follows any difference between the loads of S and SB (0.27 fF gave 19 mV),
+    # so each link lies between two VDD shields, clear of the ties, and both risers start at the
+    # lower link; each link then crosses the other's riser once. The middle shield also keeps
+    # the S to SB coupling, which the latch sees twice, off the links.
+    link_s = layout_up5(max(vdd_1 + 2 * TRACK_PITCH, cy + 130 + 300 + 100))
+    link_sb = link_s + 2 * TRACK_PITCH
+    shields = (link_s - TRACK_PITCH, link_s + TRACK_PITCH, link_sb + TRACK_PITCH)
+    for y in shields:
+        _rail(g, y, "VDD", LEFT, RIGHT)
+        for x in (VSS_X, VDD_X):
+            _via2(g, x, y, "VDD")
+    for x in (VSS_X, VDD_X):
+        _via2(g, x, vdd_1, "VDD")
+    _m3(g, VSS_X, vdd_1, shields[-1], "VDD")
     s_up, sb_up = 1685, 645
 
     # latch nmos with the tail halves in their diffusion
@@ -407,7 +440,7 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     trial = Geometry("trial", (0, 0, 1, 1))
     probe = draw.stack(trial, "n", x_n, 0, pair_w, terms)
     tail_offset = probe.node_y("TAIL")[0]
-    n_bottom = max(n_bottom, link_sb + TRACK_PITCH - tail_offset)
+    n_bottom = max(n_bottom, shields[-1] + TRACK_PITCH - tail_offset)
     n_left = draw.stack(g, "n", x_n, n_bottom, pair_w, terms)
     n_right = draw.stack(g, "n", _mirror(x_n), n_bottom, pair_w,
                          ["SB", Gate("S", pair_l, "left"), "TAIL", Gate("SAE", tail_l, "left"), "VSS"])
@@ -452,30 +485,29 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     _via1(g, SAE_X, sae_via, "SAE", m2=True)
     _via2(g, SAE_X, sae_via, "SAE")
 
-    # substrate tie above the left pair, VSS rail on it
+    # substrate ties above the pair, VSS rail on them
     vss_row = n_left.node_y("VSS")[0]
     tie_y0 = layout_up5(max(n_left.top + 225, sae_via + 145 + r.M2_SPACE + 100 - TIE_HEIGHT // 2))
-    tx, ty = _sub_tap(g, n_left.x - draw.STACK_WIDTH_MIN // 2, tie_y0, "VSS")
-    _box(g, "Metal1", n_left.x - r.CONT // 2, vss_row, n_left.x + r.CONT // 2, ty, "VSS")
-    _via1(g, tx, ty, "VSS")
-    _box(g, "Metal1", n_right.x - r.CONT // 2, vss_row, n_right.x + r.CONT // 2, ty, "VSS")
-    _via1(g, n_right.x, ty, "VSS")
+    for stack in (n_left, n_right):
+        tx, ty = _sub_tap(g, stack.x - draw.STACK_WIDTH_MIN // 2, tie_y0, "VSS")
+        _box(g, "Metal1", stack.x - r.CONT // 2, vss_row, stack.x + r.CONT // 2, ty, "VSS")
+        _via1(g, tx, ty, "VSS")
     vss_2 = ty
     _rail(g, vss_2, "VSS", LEFT, RIGHT)
 
     # output logic: buffers, set and reset gates, output latch
-    out_left, out_right = LOGIC_X + 5, _mirror(LOGIC_X + 5)
+    out_left, out_right = logic_x(logic_w) + 5, _mirror(logic_x(logic_w) + 5)
     a_base = layout_up5(max(ty + 250 + r.NWELL_NPLUS_SPACE, vss_2 + TRACK_PITCH - 150))
     buffers, a = _gate_pair(g, a_base, "inv", [{"a": "SB", "out": "SBN"}, {"a": "S", "out": "SN"}],
                             logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
     in_track = a["vss"] + TRACK_PITCH
     out_track = in_track + 500
-    pads = [item["pad_x"] for item in buffers]
-    for net, up, pad_x in (("SB", sb_up, pads[0]), ("S", s_up, pads[1])):
+    drops = [item["pad_x"] - 45 * item["column"].toward for item in buffers]
+    for net, up, drop in (("SB", sb_up, drops[0]), ("S", s_up, drops[1])):
         _via2(g, up, in_track, net)
-        _track(g, in_track, up, pad_x, net)
-        _via1(g, pad_x, in_track, net)
-    _m3(g, sb_up, link_sb, in_track, "SB")
+        _track(g, in_track, up, drop, net)
+        _via1(g, drop, in_track, net)
+    _m3(g, sb_up, link_s, in_track, "SB")
     _m3(g, s_up, link_s, in_track, "S")
     for item, net, x in ((buffers[0], "SBN", out_left), (buffers[1], "SN", out_right)):
         _via1(g, x, out_track, net, m2=True)
@@ -488,8 +520,10 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     for item, net, x in ((gates[0], "SBN", out_left), (gates[1], "SN", out_right)):
         _m3(g, x, out_track, in_track, net)
         _via2(g, x, in_track, net)
-        _track(g, in_track, x, item["pad_x"], net)
-        _via1(g, item["pad_x"], in_track, net)
+        # the via sits 45 nm toward its own column, which keeps M2.b between the two columns' tracks
+        drop = item["pad_x"] - 45 * item["column"].toward
+        _track(g, in_track, x, drop, net)
+        _via1(g, drop, in_track, net)
     sae_rail = in_track + TRACK_PITCH
     draw.pin(g, "Metal2", "SAE", (LEFT, sae_rail - 100, RIGHT, sae_rail + 100))
     for item in gates:
@@ -504,8 +538,10 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     for item, before, net, x in ((latch[0], gates[0], "SETN", out_left), (latch[1], gates[1], "RSTN", out_right)):
         _m3(g, x, before["upper"].node_y(net)[-1], in_track, net)
         _via2(g, x, in_track, net)
-        _track(g, in_track, x, item["pad_x"], net)
-        _via1(g, item["pad_x"], in_track, net)
+        # the via sits 45 nm toward its own column, which keeps M2.b between the two columns' tracks
+        drop = item["pad_x"] - 45 * item["column"].toward
+        _track(g, in_track, x, drop, net)
+        _via1(g, drop, in_track, net)
     q_track, qn_track = in_track + TRACK_PITCH, in_track + 2 * TRACK_PITCH
     for track, net, source, target in ((q_track, "Q", latch[0], latch[1]), (qn_track, "QN", latch[1], latch[0])):
         x = source["column"].x
@@ -525,7 +561,6 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     for y in (vss_2, a["vss"], b["vss"], c["vss"]):
         _via2(g, VSS_X, y, "VSS")
     _m3(g, VDD_X, vdd_1, c["tap"], "VDD")
-    _via2(g, VDD_X, vdd_1, "VDD")
     g.labels.append(("Metal2", "VDD", LEFT + 300, vdd_1))
     g.labels.append(("Metal2", "VSS", LEFT + 300, vss_2))
 
