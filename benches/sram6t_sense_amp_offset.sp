@@ -11,7 +11,7 @@ vbl bl 0 {vdd}
 vblb blb 0 {vdd}
 vsae sae 0 pulse(0 {vdd} 1n 50p 50p 2n 10n)
 xdut bl blb sae q vdd 0 sram6t_sense_amp
-.ic v(xdut.q)=0 v(xdut.qn)={vdd}
+.ic v(q)=0 v(xdut.qn)={vdd}
 
 .control
 let vdd = 1.2

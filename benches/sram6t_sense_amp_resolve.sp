@@ -73,9 +73,28 @@ rsae fire sae_rc 1k
 csae sae_rc 0 15f
 esae sae 0 sae_rc 0 1
 xdut bl blb sae q vdd 0 sram6t_sense_amp
-.ic v(xdut.q)=0 v(xdut.qn)={vdd}
+.ic v(q)=0 v(xdut.qn)={vdd}
 
 .tran 2p 3.6n
+
+* every cell must start with its storage nodes at least 0.9 VDD apart, else the run is void
+.meas tran gap_0 find par('abs(v(xc0.q) - v(xc0.qb))') at=0
+.meas tran gap_1 find par('abs(v(xc1.q) - v(xc1.qb))') at=0
+.meas tran gap_2 find par('abs(v(xc2.q) - v(xc2.qb))') at=0
+.meas tran gap_3 find par('abs(v(xc3.q) - v(xc3.qb))') at=0
+.meas tran gap_4 find par('abs(v(xc4.q) - v(xc4.qb))') at=0
+.meas tran gap_5 find par('abs(v(xc5.q) - v(xc5.qb))') at=0
+.meas tran gap_6 find par('abs(v(xc6.q) - v(xc6.qb))') at=0
+.meas tran gap_7 find par('abs(v(xc7.q) - v(xc7.qb))') at=0
+.meas tran gap_8 find par('abs(v(xc8.q) - v(xc8.qb))') at=0
+.meas tran gap_9 find par('abs(v(xc9.q) - v(xc9.qb))') at=0
+.meas tran gap_10 find par('abs(v(xc10.q) - v(xc10.qb))') at=0
+.meas tran gap_11 find par('abs(v(xc11.q) - v(xc11.qb))') at=0
+.meas tran gap_12 find par('abs(v(xc12.q) - v(xc12.qb))') at=0
+.meas tran gap_13 find par('abs(v(xc13.q) - v(xc13.qb))') at=0
+.meas tran gap_14 find par('abs(v(xc14.q) - v(xc14.qb))') at=0
+.meas tran gap_15 find par('abs(v(xc15.q) - v(xc15.qb))') at=0
+.meas tran unset_cells param='(gap_0 < 0.9 * vdd) + (gap_1 < 0.9 * vdd) + (gap_2 < 0.9 * vdd) + (gap_3 < 0.9 * vdd) + (gap_4 < 0.9 * vdd) + (gap_5 < 0.9 * vdd) + (gap_6 < 0.9 * vdd) + (gap_7 < 0.9 * vdd) + (gap_8 < 0.9 * vdd) + (gap_9 < 0.9 * vdd) + (gap_10 < 0.9 * vdd) + (gap_11 < 0.9 * vdd) + (gap_12 < 0.9 * vdd) + (gap_13 < 0.9 * vdd) + (gap_14 < 0.9 * vdd) + (gap_15 < 0.9 * vdd)'
 
 * resolve_ns is the larger of the two reads; read_ok holds only if Q took both values
 .meas tran sae_1 when v(sae)={vdd/2} rise=1
@@ -90,6 +109,6 @@ xdut bl blb sae q vdd 0 sram6t_sense_amp
 .meas tran resolve_0_ns param='(q_2 - sae_2) * 1e9'
 .meas tran resolve_ns param='max(resolve_1_ns, resolve_0_ns)'
 .meas tran split_mv param='1000 * min(split_1, split_2)'
-.meas tran read_ok param='(q_read_1 > 0.9 * vdd) * (q_read_0 < 0.1 * vdd)'
+.meas tran read_ok param='(q_read_1 > 0.9 * vdd) * (q_read_0 < 0.1 * vdd) * (unset_cells == 0)'
 
 .end

@@ -11,7 +11,7 @@ vblb blb 0 {vdd}
 vsae sae 0 0
 xone bl blb sae q_one vdd_one 0 sram6t_sense_amp
 xzero bl blb sae q_zero vdd_zero 0 sram6t_sense_amp
-.nodeset v(xone.q)={vdd} v(xone.qn)=0 v(xzero.q)=0 v(xzero.qn)={vdd}
+.nodeset v(q_one)={vdd} v(xone.qn)=0 v(q_zero)=0 v(xzero.qn)={vdd}
 
 .control
 op

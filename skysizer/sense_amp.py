@@ -3,10 +3,14 @@
 from __future__ import annotations
 
 import math
+import re
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from . import draw, tables
+from . import draw, periphery, spicerun, tables
 from . import rules as r
 from .draw import Gate
 from .floorplan import frames
@@ -567,3 +571,183 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     g.boundary = (LEFT, 0, RIGHT, top)
     g.add("prBoundary", *g.boundary)
     return g
+
+
+# characterisation
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+OFFSET_DECK = BENCHES / "sram6t_sense_amp_offset.sp"
+RESOLVE_DECK = BENCHES / "sram6t_sense_amp_resolve.sp"
+HOLD_DECK = BENCHES / "sram6t_sense_amp_hold.sp"
+STANDBY_DECK = BENCHES / "sram6t_sense_amp_standby.sp"
+OFFSET_SAMPLES = 200
+CORNER_OFFSET_SAMPLES = 40
+FIRST_SEED = 1
+# the SAE trigger is moved until the split at SAE's 50 % crossing lies within this of the target
+SPLIT_TOLERANCE_MV = 2.0
+
+
+def with_split(deck: str, split_mv: float) -> str:
+    text, found = re.subn(r"(?m)^\.param split=.*$", f".param split={split_mv / 1000:.5f}", deck)
+    if found != 1:
+        raise ValueError("the deck has no '.param split=' line")
+    return text
+
+
+def _run(job) -> str:
+    deck, folder, netlists, process, temp, seed = job
+    return spicerun.run_deck(deck, folder, netlists, process, temp, seed)
+
+
+def _pool(jobs: list, workers: int) -> list[str]:
+    if workers <= 1 or len(jobs) == 1:
+        return [_run(job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(_run, jobs))
+
+
+def offset_samples(folder: Path, netlist: Path, corner: tables.Corner, seeds, workers: int) -> list[float]:
+    """Input offset of each seed in mV; positive when BL must lie above BLB for Q = 1."""
+    deck = OFFSET_DECK.read_text()
+    jobs = [(deck, Path(folder) / f"seed_{seed}", {NAME: netlist}, corner.process, corner.temp, seed) for seed in seeds]
+    return [spicerun.figure(log, "offset_mv") for log in _pool(jobs, workers)]
+
+
+@dataclass(frozen=True)
+class OffsetStatistics:
+    samples: int
+    mean_mv: float
+    sigma_mv: float
+    worst_mv: float
+
+    @property
+    def low_mv(self) -> float:
+        return self.mean_mv - 3 * self.sigma_mv
+
+    @property
+    def high_mv(self) -> float:
+        return self.mean_mv + 3 * self.sigma_mv
+
+    @property
+    def required_split_mv(self) -> float:
+        return abs(self.mean_mv) + 3 * self.sigma_mv + periphery.SENSE_MARGIN_MV
+
+
+def statistics(values: list[float]) -> OffsetStatistics:
+    if len(values) < 2:
+        raise ValueError("an offset sigma needs two samples at least")
+    data = np.asarray(values, dtype=float)
+    return OffsetStatistics(len(data), float(data.mean()), float(data.std(ddof=1)), float(data[np.argmax(np.abs(data))]))
+
+
+def column_run(deck_path: Path, folder: Path, netlists: dict, corner: tables.Corner, split_mv: float,
+               rounds: int = 3) -> tuple[str, float]:
+    """A column bench with the SAE trigger moved until the split at SAE's 50 % crossing is split_mv."""
+    deck = deck_path.read_text()
+    trigger = split_mv
+    for attempt in range(rounds):
+        log = spicerun.run_deck(with_split(deck, trigger), Path(folder) / f"round_{attempt}", netlists,
+                                corner.process, corner.temp)
+        if "split_mv" not in log:
+            return log, trigger
+        reached = spicerun.figure(log, "split_mv")
+        if abs(reached - split_mv) <= SPLIT_TOLERANCE_MV:
+            return log, reached
+        trigger = max(1.0, trigger - (reached - split_mv))
+    return log, reached
+
+
+def standby_estimate_na(sizes: dict[str, float], corner: str = "tt") -> float:
+    """Standby current with Q = 1 from the device tables: the off devices at full VDS, the tail
+    at its floating node, and the gate current of the NMOS whose gates sit at VDD."""
+    s = checked(sizes)
+    t = tables.tables()
+    widest_p = tables.WIDTHS_UM["pmos"][-1]
+
+    def pmos(w, l):
+        # pmos widths past the table scale from its widest row
+        return t["pmos"].sized(corner, min(w, widest_p), l), max(w, widest_p) / widest_p if w > widest_p else 1.0
+
+    p_logic, scale = pmos(s["logic_w"], s["logic_l"])
+    n_logic = t["nmos"].sized(corner, s["logic_w"], s["logic_l"])
+    pair = t["nmos"].sized(corner, s["pair_w"], s["pair_l"])
+    tail = t["nmos"].sized(corner, s["tail_w"], s["tail_l"])
+    node = np.linspace(0, VDD, 1201)
+    balance = 2 * tail.channel(0, node) - 2 * pair.channel(VDD - node, VDD - node, node)
+    tail_node_v = node[np.argmax(balance >= 0)]
+    off = (4 * scale * float(p_logic.channel(0, VDD)) + float(n_logic.channel(0, VDD))
+           + 2 * float(tail.channel(0, tail_node_v)))
+    gates = 5 * float(n_logic.gate_current(VDD, 0))
+    return (off + gates) * 1e9
+
+
+def characterise(folder: Path, jobs: int) -> tuple[list[periphery.Figure], list[str]]:
+    folder = Path(folder)
+    paths = periphery.extract([NAME, "sram6t_cell"])
+    netlists = {NAME: paths[NAME], "sram6t_cell": paths["sram6t_cell"]}
+    corners = tables.specification_corners()
+    typical = next(c for c in corners if c.process == "tt")
+    figures, notes = [], []
+
+    def figure(name, corner, value, unit, limit=None, sense=""):
+        figures.append(periphery.Figure(NAME, name, corner, value, unit, limit, sense))
+
+    # offset
+    offsets = {}
+    for corner in corners:
+        count = OFFSET_SAMPLES if corner is typical else CORNER_OFFSET_SAMPLES
+        seeds = range(FIRST_SEED, FIRST_SEED + count)
+        offsets[corner.name] = statistics(offset_samples(folder / "offset" / corner.name, paths[NAME], corner, seeds,
+                                                         min(jobs, 3)))
+    for corner in corners:
+        o = offsets[corner.name]
+        figure("offset_mean_mv", corner.name, o.mean_mv, "mV")
+        figure("offset_sigma_mv", corner.name, o.sigma_mv, "mV")
+        figure("offset_mean_minus_3sigma_mv", corner.name, o.low_mv, "mV")
+        figure("offset_mean_plus_3sigma_mv", corner.name, o.high_mv, "mV")
+        figure("offset_worst_mv", corner.name, o.worst_mv, "mV")
+        figure("required_split_mv", corner.name, o.required_split_mv, "mV")
+    s = periphery.read_sizes("sense_amp")
+    estimate = pair_sigma_mv(s["pair_w"], s["pair_l"])
+    tt = offsets[typical.name]
+    notes.append(f"The offset is the BL minus BLB split about VDD at which the latch decides the other way, found by "
+                 f"16 bisection steps between -150 and 150 mV in one ngspice run for each seed, with ideal bit line "
+                 f"sources behind the isolation devices. {tt.samples} seeds ({FIRST_SEED} to {FIRST_SEED + tt.samples - 1}) "
+                 f"were run at {typical.name} and {CORNER_OFFSET_SAMPLES} at each other corner.")
+    notes.append(f"The Pelgrom estimate of the pair alone, sqrt(2) x {tables.mismatch().a_vt['nmos'] * 1e3:.2f} mV um "
+                 f"/ sqrt(W L), is {estimate:.1f} mV; the measured sigma at {typical.name} is {tt.sigma_mv:.1f} mV "
+                 f"({tt.sigma_mv / estimate:.2f} of it).")
+
+    # resolution and hold on a column of 16 bitcells
+    resolve_jobs = []
+    for corner in corners:
+        split = offsets[corner.name].required_split_mv
+        log, reached = column_run(RESOLVE_DECK, folder / "resolve" / corner.name, netlists, corner, split)
+        if spicerun.figure(log, "read_ok") != 1:
+            raise periphery.PeripheryError(f"{NAME}: the read at {corner.name} gave the wrong Q or a cell lost its state")
+        figure("resolve_ns", corner.name, spicerun.figure(log, "resolve_ns"), "ns", periphery.SENSE_RESOLVE_NS, "max")
+        resolve_jobs.append((corner.name, split, reached, spicerun.figure(log, "resolve_1_ns"), spicerun.figure(log, "resolve_0_ns")))
+        log, _ = column_run(HOLD_DECK, folder / "hold" / corner.name, netlists, corner, split)
+        figure("hold_ok", corner.name, spicerun.figure(log, "hold_ok"), "", 1, "min")
+        figure("hold_droop_mv", corner.name, spicerun.figure(log, "droop_mv"), "mV")
+    notes.append("The resolution time runs from SAE's 50 % crossing to Q's, reading a 1 and then a 0 from a column of "
+                 "16 extracted bitcells (even rows store 1), with SAE triggered once the split reaches the corner's "
+                 "required split and rising through a 15 ps RC; resolve_ns is the slower read, which is the 0, "
+                 "where Q falls only after QN rises.")
+    notes.append("Split at SAE and the two reads: " + "; ".join(
+        f"{name} {reached:.1f} mV for {split:.1f} mV, 1 in {one:.3f} ns, 0 in {zero:.3f} ns"
+        for name, split, reached, one, zero in resolve_jobs) + ".")
+    notes.append("Q held: after each read the bit line on Q's side is pulled to 0 V for 0.4 ns with SAE low and then "
+                 "precharged; hold_ok is 1 when Q stays within 10 % of its rail throughout, and hold_droop_mv is the "
+                 "largest excursion.")
+
+    # standby
+    log = spicerun.run_deck(STANDBY_DECK, folder / "standby", {NAME: paths[NAME]}, typical.process, typical.temp)
+    if spicerun.figure(log, "state_gap_v") < 0.9 * VDD:
+        raise periphery.PeripheryError(f"{NAME}: the output latch lost its state in the standby run")
+    standby = spicerun.figure(log, "standby_na")
+    figure("standby_na", typical.name, standby, "nA")
+    notes.append(f"Standby is SAE low with both bit lines at VDD, the larger of the Q = 1 and Q = 0 operating points; "
+                 f"the table estimate (off devices, floating tail, NMOS gate current) is "
+                 f"{standby_estimate_na(s):.3f} nA against {standby:.3f} nA simulated.")
+    return figures, notes
