@@ -85,32 +85,32 @@ xdut bl blb sae q vdd 0 sram6t_sense_amp
 .tran 2p 6.2n
 
 * every cell must start with its storage nodes at least 0.9 VDD apart, else the run is void
-.meas tran gap_0 find par('abs(v(xc0.q) - v(xc0.qb))') at=0
-.meas tran gap_1 find par('abs(v(xc1.q) - v(xc1.qb))') at=0
-.meas tran gap_2 find par('abs(v(xc2.q) - v(xc2.qb))') at=0
-.meas tran gap_3 find par('abs(v(xc3.q) - v(xc3.qb))') at=0
-.meas tran gap_4 find par('abs(v(xc4.q) - v(xc4.qb))') at=0
-.meas tran gap_5 find par('abs(v(xc5.q) - v(xc5.qb))') at=0
-.meas tran gap_6 find par('abs(v(xc6.q) - v(xc6.qb))') at=0
-.meas tran gap_7 find par('abs(v(xc7.q) - v(xc7.qb))') at=0
-.meas tran gap_8 find par('abs(v(xc8.q) - v(xc8.qb))') at=0
-.meas tran gap_9 find par('abs(v(xc9.q) - v(xc9.qb))') at=0
-.meas tran gap_10 find par('abs(v(xc10.q) - v(xc10.qb))') at=0
-.meas tran gap_11 find par('abs(v(xc11.q) - v(xc11.qb))') at=0
-.meas tran gap_12 find par('abs(v(xc12.q) - v(xc12.qb))') at=0
-.meas tran gap_13 find par('abs(v(xc13.q) - v(xc13.qb))') at=0
-.meas tran gap_14 find par('abs(v(xc14.q) - v(xc14.qb))') at=0
-.meas tran gap_15 find par('abs(v(xc15.q) - v(xc15.qb))') at=0
-.meas tran unset_cells param='(gap_0 < 0.9 * vdd) + (gap_1 < 0.9 * vdd) + (gap_2 < 0.9 * vdd) + (gap_3 < 0.9 * vdd) + (gap_4 < 0.9 * vdd) + (gap_5 < 0.9 * vdd) + (gap_6 < 0.9 * vdd) + (gap_7 < 0.9 * vdd) + (gap_8 < 0.9 * vdd) + (gap_9 < 0.9 * vdd) + (gap_10 < 0.9 * vdd) + (gap_11 < 0.9 * vdd) + (gap_12 < 0.9 * vdd) + (gap_13 < 0.9 * vdd) + (gap_14 < 0.9 * vdd) + (gap_15 < 0.9 * vdd)'
+.meas tran gap_0_v find par('abs(v(xc0.q) - v(xc0.qb))') at=0
+.meas tran gap_1_v find par('abs(v(xc1.q) - v(xc1.qb))') at=0
+.meas tran gap_2_v find par('abs(v(xc2.q) - v(xc2.qb))') at=0
+.meas tran gap_3_v find par('abs(v(xc3.q) - v(xc3.qb))') at=0
+.meas tran gap_4_v find par('abs(v(xc4.q) - v(xc4.qb))') at=0
+.meas tran gap_5_v find par('abs(v(xc5.q) - v(xc5.qb))') at=0
+.meas tran gap_6_v find par('abs(v(xc6.q) - v(xc6.qb))') at=0
+.meas tran gap_7_v find par('abs(v(xc7.q) - v(xc7.qb))') at=0
+.meas tran gap_8_v find par('abs(v(xc8.q) - v(xc8.qb))') at=0
+.meas tran gap_9_v find par('abs(v(xc9.q) - v(xc9.qb))') at=0
+.meas tran gap_10_v find par('abs(v(xc10.q) - v(xc10.qb))') at=0
+.meas tran gap_11_v find par('abs(v(xc11.q) - v(xc11.qb))') at=0
+.meas tran gap_12_v find par('abs(v(xc12.q) - v(xc12.qb))') at=0
+.meas tran gap_13_v find par('abs(v(xc13.q) - v(xc13.qb))') at=0
+.meas tran gap_14_v find par('abs(v(xc14.q) - v(xc14.qb))') at=0
+.meas tran gap_15_v find par('abs(v(xc15.q) - v(xc15.qb))') at=0
+.meas tran unset_cells param='(gap_0_v < 0.9 * vdd) + (gap_1_v < 0.9 * vdd) + (gap_2_v < 0.9 * vdd) + (gap_3_v < 0.9 * vdd) + (gap_4_v < 0.9 * vdd) + (gap_5_v < 0.9 * vdd) + (gap_6_v < 0.9 * vdd) + (gap_7_v < 0.9 * vdd) + (gap_8_v < 0.9 * vdd) + (gap_9_v < 0.9 * vdd) + (gap_10_v < 0.9 * vdd) + (gap_11_v < 0.9 * vdd) + (gap_12_v < 0.9 * vdd) + (gap_13_v < 0.9 * vdd) + (gap_14_v < 0.9 * vdd) + (gap_15_v < 0.9 * vdd)'
 
 * Q must stay at 1 from the first read through 3.4 ns and at 0 from the second read to the end
-.meas tran q_read_1 find v(q) at=1.6n
-.meas tran q_low_1 min v(q) from=1.7n to=3.4n
-.meas tran q_read_0 find v(q) at=4.4n
-.meas tran q_high_0 max v(q) from=4.5n to=6.2n
+.meas tran q_read_1_v find v(q) at=1.6n
+.meas tran q_low_1_v min v(q) from=1.7n to=3.4n
+.meas tran q_read_0_v find v(q) at=4.4n
+.meas tran q_high_0_v max v(q) from=4.5n to=6.2n
 .meas tran bl_swing_v min v(bl) from=2.3n to=2.8n
 .meas tran blb_swing_v min v(blb) from=5.1n to=5.6n
-.meas tran droop_mv param='1000 * max(vdd - q_low_1, q_high_0)'
-.meas tran hold_ok param='(q_read_1 > 0.9 * vdd) * (q_read_0 < 0.1 * vdd) * (q_low_1 > 0.9 * vdd) * (q_high_0 < 0.1 * vdd) * (unset_cells == 0)'
+.meas tran droop_mv param='1000 * max(vdd - q_low_1_v, q_high_0_v)'
+.meas tran hold_ok param='(q_read_1_v > 0.9 * vdd) * (q_read_0_v < 0.1 * vdd) * (q_low_1_v > 0.9 * vdd) * (q_high_0_v < 0.1 * vdd) * (unset_cells == 0)'
 
 .end

@@ -14,13 +14,12 @@ xdut bl blb sae q vdd 0 sram6t_sense_amp
 .ic v(q)=0 v(xdut.qn)={vdd}
 
 .control
+* the control loop holds its own copy of the supply
 let vdd = 1.2
 let low = -0.15
 let high = 0.15
 let steps = 16
 let step = 0
-* the first run repeats the last one, to show that the draw holds
-let repeat_gap = 0
 while step < steps
   let split = (low + high) / 2
   let bl_level = vdd + split / 2
@@ -28,9 +27,9 @@ while step < steps
   alter vbl dc = bl_level
   alter vblb dc = blb_level
   tran 5p 2n
-  meas tran decided find v(xdut.s) at=1.9n
-  meas tran other find v(xdut.sb) at=1.9n
-  if decided > other
+  meas tran decided_v find v(xdut.s) at=1.9n
+  meas tran other_v find v(xdut.sb) at=1.9n
+  if decided_v > other_v
     let high = split
   else
     let low = split
@@ -38,7 +37,6 @@ while step < steps
   let step = step + 1
 end
 let offset = 1000 * (low + high) / 2
-print offset
 echo "offset_mv = $&offset"
 .endc
 .end

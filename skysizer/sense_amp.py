@@ -14,7 +14,7 @@ from . import draw, periphery, spicerun, tables
 from . import rules as r
 from .draw import Gate
 from .floorplan import frames
-from .layout import Geometry
+from .layout import Geometry, up5
 from .model import Cell, Device, Port, snap_up
 
 NAME = "sram6t_sense_amp"
@@ -199,11 +199,9 @@ def _via1(g: Geometry, x: int, y: int, net: str, m1: int = 210, m2: bool = False
         g.add("Metal2", x - 250, y - 145, x + 250, y + 145, net)
 
 
-def _via2(g: Geometry, x: int, y: int, net: str, m2: bool = False) -> None:
+def _via2(g: Geometry, x: int, y: int, net: str) -> None:
     half = draw.VIA2 // 2
     g.add("Via2", x - half, y - half, x + half, y + half, net)
-    if m2:
-        g.add("Metal2", x - 100, y - 145, x + 100, y + 145, net)
 
 
 def _m3(g: Geometry, x: int, y0: int, y1: int, net: str) -> None:
@@ -231,18 +229,20 @@ def _rail(g: Geometry, y: int, net: str, left: int, right: int) -> None:
 
 
 LEFT, RIGHT = -175, 2505
-# metal3 columns: the logic outputs sit just off their stack, the inputs of the first
-# gates and SAE between them, and the supplies on lines shared with the next column
+TRACK_PITCH = 410
+# metal3 columns: supplies on the outer lines, SAE on the middle one
 VSS_X, VDD_X = 30, 2300
 SAE_X = 1165
-# The logic columns sit as far out as their outer gate pads allow (Gat.b to the next column's
-# mirror image) and the output line 410 nm from the supply line at VSS_X.
+
+
 def logic_x(width: int) -> int:
-    x = max(VSS_X + TRACK_PITCH - 5, LEFT + r.POLY_SPACE // 2 + draw.POLY_PAD + r.POLY_CONT_ACTIV_SPACE - draw.POLY_PAD // 2 + r.CONT // 2 + width // 2)
+    """x of the left logic column: as far out as its outer gate pads allow (Gat.b to the left
+    neighbour's mirror image), and its output line 410 nm from the VSS line."""
+    x = max(VSS_X + TRACK_PITCH - 5,
+            LEFT + r.POLY_SPACE // 2 + draw.POLY_PAD // 2 + r.POLY_CONT_ACTIV_SPACE + r.CONT // 2 + width // 2)
     if x + width // 2 + r.POLY_CONT_ACTIV_SPACE + r.CONT // 2 + draw.POLY_PAD // 2 > (LEFT + RIGHT) // 2 - r.POLY_SPACE // 2:
         raise ValueError(f"{NAME}: logic devices {width} nm wide do not fit two columns across the cell")
     return x
-TRACK_PITCH = 410
 
 
 def _mirror(x: int) -> int:
@@ -275,11 +275,7 @@ def _sub_tap(g: Geometry, x0: int, y0: int, net: str) -> tuple[int, int]:
 
 
 def _tap_above(psd_top: int) -> int:
-    return layout_up5(psd_top + r.PSD_NPLUS_SPACE)
-
-
-def layout_up5(value: float) -> int:
-    return int(-(-value // 5) * 5)
+    return up5(psd_top + r.PSD_NPLUS_SPACE)
 
 
 class _Column:
@@ -425,7 +421,7 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     # so each link lies between two VDD shields, clear of the ties, and both risers start at the
     # lower link; each link then crosses the other's riser once. The middle shield also keeps
     # the S to SB coupling, which the latch sees twice, off the links.
-    link_s = layout_up5(max(vdd_1 + 2 * TRACK_PITCH, cy + 130 + 300 + 100))
+    link_s = up5(max(vdd_1 + 2 * TRACK_PITCH, cy + 130 + 300 + 100))
     link_sb = link_s + 2 * TRACK_PITCH
     shields = (link_s - TRACK_PITCH, link_s + TRACK_PITCH, link_sb + TRACK_PITCH)
     for y in shields:
@@ -491,7 +487,7 @@ def geometry(sizes: dict[str, float]) -> Geometry:
 
     # substrate ties above the pair, VSS rail on them
     vss_row = n_left.node_y("VSS")[0]
-    tie_y0 = layout_up5(max(n_left.top + 225, sae_via + 145 + r.M2_SPACE + 100 - TIE_HEIGHT // 2))
+    tie_y0 = up5(max(n_left.top + 225, sae_via + 145 + r.M2_SPACE + 100 - TIE_HEIGHT // 2))
     for stack in (n_left, n_right):
         tx, ty = _sub_tap(g, stack.x - draw.STACK_WIDTH_MIN // 2, tie_y0, "VSS")
         _box(g, "Metal1", stack.x - r.CONT // 2, vss_row, stack.x + r.CONT // 2, ty, "VSS")
@@ -501,7 +497,7 @@ def geometry(sizes: dict[str, float]) -> Geometry:
 
     # output logic: buffers, set and reset gates, output latch
     out_left, out_right = logic_x(logic_w) + 5, _mirror(logic_x(logic_w) + 5)
-    a_base = layout_up5(max(ty + 250 + r.NWELL_NPLUS_SPACE, vss_2 + TRACK_PITCH - 150))
+    a_base = up5(max(ty + 250 + r.NWELL_NPLUS_SPACE, vss_2 + TRACK_PITCH - 150))
     buffers, a = _gate_pair(g, a_base, "inv", [{"a": "SB", "out": "SBN"}, {"a": "S", "out": "SN"}],
                             logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
     in_track = a["vss"] + TRACK_PITCH
@@ -517,7 +513,7 @@ def geometry(sizes: dict[str, float]) -> Geometry:
         _via1(g, x, out_track, net, m2=True)
         _via2(g, x, out_track, net)
 
-    b_base = layout_up5(a["well_top"] + r.NWELL_NPLUS_SPACE)
+    b_base = up5(a["well_top"] + r.NWELL_NPLUS_SPACE)
     gates, b = _gate_pair(g, b_base, "nand", [{"a": "SBN", "b": "SAE", "out": "SETN"}, {"a": "SN", "b": "SAE", "out": "RSTN"}],
                           logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
     in_track = [y for net, _, y in gates[0]["nmos"].pads if net == "SBN"][0]
@@ -535,7 +531,7 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     _via2(g, SAE_X, sae_rail, "SAE")
     _m3(g, SAE_X, sae_1, sae_rail, "SAE")
 
-    c_base = layout_up5(b["well_top"] + r.NWELL_NPLUS_SPACE)
+    c_base = up5(b["well_top"] + r.NWELL_NPLUS_SPACE)
     latch, c = _gate_pair(g, c_base, "nand", [{"a": "SETN", "b": "QN", "out": "Q"}, {"a": "RSTN", "b": "Q", "out": "QN"}],
                           logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE + 100)
     in_track = [y for net, _, y in latch[0]["nmos"].pads if net == "SETN"][0]

@@ -294,8 +294,8 @@ def test_a_stored_1_reads_as_q_1_at_the_required_split(column_tt):
     log, reached = column_tt
     assert reached == pytest.approx(SPLIT_MV, abs=sense_amp.SPLIT_TOLERANCE_MV)
     assert spicerun.figure(log, "unset_cells") == 0
-    assert spicerun.figure(log, "q_read_1") > 0.9 * 1.2
-    assert spicerun.figure(log, "q_read_0") < 0.1 * 1.2
+    assert spicerun.figure(log, "q_read_1_v") > 0.9 * 1.2
+    assert spicerun.figure(log, "q_read_0_v") < 0.1 * 1.2
     assert spicerun.figure(log, "read_ok") == 1
 
 
@@ -340,7 +340,7 @@ def test_hold_bench_flags_a_sense_during_a_write(netlists, tmp_path):
     assert broken != deck
     log = spicerun.run_deck(sense_amp.with_split(broken, SPLIT_MV), tmp_path, netlists)
     assert spicerun.figure(log, "hold_ok") == 0
-    assert spicerun.figure(log, "q_low_1") < 0.1 * 1.2
+    assert spicerun.figure(log, "q_low_1_v") < 0.1 * 1.2
 
 
 def test_standby_against_the_table_estimate(netlists, tmp_path):

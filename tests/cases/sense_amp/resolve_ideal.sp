@@ -12,7 +12,7 @@ xdut bl blb sae q vdd 0 sram6t_sense_amp
 .ic v(q)={vdd} v(xdut.qn)=0
 
 .tran 2p 2n
-.meas tran sae_rise when v(sae)={vdd/2} rise=1
-.meas tran q_fall when v(q)={vdd/2} fall=1
-.meas tran resolve_0_ns param='(q_fall - sae_rise) * 1e9'
+.meas tran sae_rise_s when v(sae)={vdd/2} rise=1
+.meas tran q_fall_s when v(q)={vdd/2} fall=1
+.meas tran resolve_0_ns param='(q_fall_s - sae_rise_s) * 1e9'
 .end
