@@ -41,8 +41,10 @@ class SizingError(ValueError):
 def pair_size(sigma_mv: float = OFFSET_SIGMA_MV, lengths=tables.LENGTHS_UM) -> tuple[float, float]:
     """W and L of each pair device for a pair sigma of sqrt(2) sigma_vt.
 
-    The length is the shortest of the tables at which the width stays inside the tables, so
-    every table look-up of the pair is an interpolation.
+    The Pelgrom estimate holds for any W x L, but the tail and PMOS rules look the pair up in
+    the device tables, which interpolate in 1/L between 0.13 and 0.18 um (22 to 67 % off near
+    threshold midway, by the tables' own note) and refuse longer devices. The length is
+    therefore the shortest table length at which the width stays inside the tables.
     """
     a_vt = tables.mismatch().a_vt["nmos"]
     area = (a_vt * math.sqrt(2) / (sigma_mv * 1e-3)) ** 2

@@ -45,6 +45,11 @@ def test_pair_takes_the_shortest_length_that_stays_inside_the_tables():
     assert sense_amp.pair_size(30.0)[1] == 0.13
 
 
+def test_a_pair_longer_than_the_tables_is_refused_by_the_table_rules():
+    with pytest.raises(tables.TableError):
+        sense_amp.tail_node(0.4, 0.25, 0.4, 0.13)
+
+
 def test_an_offset_target_beyond_the_tables_is_refused():
     with pytest.raises(SizingError):
         sense_amp.pair_size(5.0)

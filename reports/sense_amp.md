@@ -1,6 +1,6 @@
 # Periphery characterisation
 
-Made by `make periphery` at commit efcbd7c, on the cells as extracted by `signoff extract`.
+Made by `make periphery` at commit 1749b45, on the cells as extracted by `signoff extract`.
 
 The offset is the BL minus BLB split about VDD at which the latch decides the other way, found by 16 bisection steps between -150 and 150 mV in one ngspice run for each seed, with ideal bit line sources behind the isolation devices. 200 seeds (1 to 200) were run at tt and 40 at each other corner.
 The Pelgrom estimate of the pair alone, sqrt(2) x 4.06 mV um / sqrt(W L), is 17.9 mV; the measured sigma at tt is 19.0 mV (1.06 of it).
