@@ -292,9 +292,9 @@ class _Column:
         self.out_x = x + 5 * toward
 
 
-def _link(g: Geometry, x: int, y0: int, y1: int, net: str, width: int = 160) -> None:
-    """A vertical Metal1 wire between two pad or row centres."""
-    g.add("Metal1", x - width // 2, min(y0, y1) - 130, x + width // 2, max(y0, y1) + 130, net)
+def _link(g: Geometry, x: int, y0: int, y1: int, net: str) -> None:
+    """A vertical Metal1 wire 160 wide between two pad or row centres."""
+    g.add("Metal1", x - 80, min(y0, y1) - 130, x + 80, max(y0, y1) + 130, net)
 
 
 def _gate_pair(g: Geometry, y0: int, kind: str, nets: list[dict], w: int, length: int, gap: int):
@@ -317,11 +317,7 @@ def _gate_pair(g: Geometry, y0: int, kind: str, nets: list[dict], w: int, length
     for column, net, nmos in made:
         a, out = Gate(net["a"], length, column.pad_side), net["out"]
         if kind == "inv":
-            p_terms = [out, a, "VDD"]
-        else:
-            p_terms = [out, a, "VDD", Gate(net["b"], length, column.outer_side), out]
-        if kind == "inv":
-            pmos = draw.stack(g, "p", column.x, y1, w, p_terms)
+            pmos = draw.stack(g, "p", column.x, y1, w, [out, a, "VDD"])
             upper = pmos
         else:
             # two stacks with their VDD rows facing, so that the VDD row carries enough Metal1 for its via
@@ -378,8 +374,6 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     pmos_w, pmos_l = _nm(s["pmos_w"]), _nm(s["pmos_l"])
     logic_w, logic_l = _nm(s["logic_w"]), _nm(s["logic_l"])
     g = Geometry(NAME, (LEFT, 0, RIGHT, 0))
-    bl_x = (frame.bl[0] + frame.bl[1]) // 2
-    blb_x = (frame.blb[0] + frame.blb[1]) // 2
     half = r.CONT // 2 + r.M1_ENDCAP
 
     # isolation and latch pmos, one stack per side on the bit line's side
