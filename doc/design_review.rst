@@ -7,7 +7,10 @@ requirements and the architecture (findings R1 to R10), and read a second time l
 change, which chose a cell ratio below 1, was then reviewed by one reviewer who
 saw only the requirements, the architecture and the sizing note (findings V1 to
 V4, worked on the schematic of PD 0.175, PG 0.30 and PU 0.15 um, the cell chosen
-before the crossings were held). Each row gives the failing case, its severity, the fix and
+before the crossings were held). The periphery design was reviewed by one
+reviewer who saw only the requirements, the architecture and the periphery
+design note, and who worked the cases on schematics of its own with sizes it
+chose (findings P1 to P4). Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
 part and stays open until it lands.
 
@@ -149,6 +152,30 @@ part and stays open until it lands.
      - None, because the specification sets the mismatch row at tt only and holds the corner rows nominally. For the present cell the table model gives 92.0 mV at mean minus three sigma at ff 125 C and 81.7 mV at fs 125 C, and the datasheet states both.
      - doc/bitcell.rst gives the figures. No test.
      - open, stated
+   * - P1
+     - The periphery was to be sized at ss and -40 C as the slowest corner. With the full gate voltage, ss and 125 C drives less (NMOS 290 against 331 uA/um, PMOS 165 against 182 uA/um), and a column with 0.5 um pull-ups and 0.8 um write devices precharged in 394 against 341 ps and wrote in 281 against 244 ps, about 15 % slower.
+     - medium
+     - Drivers are sized at the slower of ss -40 C and ss 125 C (``periphery.SLOW_CORNERS``), and every timing target holds at both. The chosen sizes did not move.
+     - ``make periphery`` holds each timing figure at all five corners; the precharge and write driver bind at ss_125 (reports/periphery.md).
+     - closed
+   * - P2
+     - The architecture puts the bit lines on Metal2 and the word line on Metal3, while the drawn bitcell has them on Metal1 and Metal2. Column cells drawn to the architecture would join nothing by abutment.
+     - medium
+     - The periphery takes its tracks and layers from the drawn bitcell through ``floorplan.frames()``, and the periphery design note states the difference from the architecture.
+     - ``tests/test_periphery_layers.py`` holds the column cells' bit line pins and the decoder's word line pins to the bitcell's layers and tracks.
+     - closed
+   * - P3
+     - The periphery cell table named no substrate or N-well tie, and a stand-alone cell without a substrate tie is flagged by LU.b on every NMOS.
+     - medium
+     - Every periphery cell with NMOS devices carries its own substrate tie, and every cell with PMOS devices its own N-well tie on VDD. The precharge has no NMOS and no N+ outside its well.
+     - drc of each periphery cell alone in ``signoff run``.
+     - closed
+   * - P4
+     - An operating point does not keep the sense amplifier's output latch in a state from ``.nodeset``: the symmetric SR latch settled between its states and the periphery drew 262 uA at tt.
+     - medium
+     - The tile's standby bench must force the output latches or check their state as it checks the cells, and void the run otherwise.
+     - The tile's standby bench, not built yet (``sram6t:spec:standby_current*`` in signoff/pending).
+     - open for the tile
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
 of the three was simulated here, because the tile, the sense amplifier and the

@@ -181,7 +181,12 @@ def p_implant(g: Geometry, stacks: list[Stack], net: str = "") -> tuple[int, int
 
 
 def tap(g: Geometry, kind: str, x0: int, y0: int, x1: int, y1: int, net: str) -> None:
-    """A tie along x: 'sub' is P+ to the substrate (pSD drawn), 'well' is N+ in an N-well drawn by the caller."""
+    """A tie along x: 'sub' is P+ to the substrate (pSD drawn), 'well' is N+ in an N-well drawn by the caller.
+
+    Act.d and pSD.k hold for merged shapes, so a tap that stands alone must be drawn at least
+    410 by 300 nm (Activ) and 640 by 300 nm (pSD) by the caller; a tap that merges with
+    other diffusion or implant can be smaller.
+    """
     if kind not in ("sub", "well"):
         raise ValueError(f"tap kind {kind}")
     if y1 - y0 < STACK_WIDTH_MIN:
