@@ -355,8 +355,8 @@ def characterise(folder: Path, jobs: int):
         f"bitcells (checkerboard states by .ic, word lines low) with the extracted precharge and write driver. "
         f"precharge_ns starts from BL at 0 V and BLB at VDD, as after a write. precharge_both_low_ns starts with both "
         f"lines at 0 V, where the equaliser carries no current and one pull-up restores each line.",
-        f"The pull-ups are {width:.2f}/{sizes['length']:.2f} um, sized at {SIZING_CORNER} for a bit line load of "
-        f"{load_ff:.2f} fF by integrating C dV / I over the PMOS table current, without the equaliser's help. The "
+        f"The pull-ups are {width:.2f}/{sizes['length']:.2f} um, sized at the slower of {' and '.join(periphery.SLOW_CORNERS)} for a "
+        f"bit line load of {load_ff:.2f} fF (found at {SIZING_CORNER}) by integrating C dV / I over the PMOS table current, without the equaliser's help. The "
         f"load is the charge of 16 extracted bitcells over a slow ramp of the bit line in ngspice, plus the drains of "
         f"the periphery devices from the same run and the bitcell's own bit line wiring per um over the periphery's "
         f"height. The equaliser takes the pull-up width, so all three devices share one diffusion.",

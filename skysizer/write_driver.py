@@ -320,8 +320,8 @@ def characterise(folder: Path, jobs: int):
         f"of 16 extracted bitcells. Row 8's word line rises with WE and that cell holds the value opposite to the one "
         f"written. writeN_pull_ns ends at the pulled line at 10 % of VDD and writeN_flip_ns where the cell's Q and QB "
         f"cross. free_pull_ns is the same pull of 0 with every word line low.",
-        f"The two devices of each stack are {width:.2f}/{sizes['length']:.2f} um, sized at {SIZING_CORNER} for "
-        f"{load_ff:.2f} fF by integrating C dV / I over the series current of the NMOS tables, less the selected "
+        f"The two devices of each stack are {width:.2f}/{sizes['length']:.2f} um, sized at the slower of "
+        f"{' and '.join(periphery.SLOW_CORNERS)} for {load_ff:.2f} fF (found at {SIZING_CORNER}) by integrating C dV / I over the series current of the NMOS tables, less the selected "
         f"cell's pull-up taken fully on until the bit line reaches the cell's predicted write margin. The inverter "
         f"on D is {sizes['inverter_n_w']:.2f} um wide in both devices, because D settles before WE rises.",
         f"At {SIZING_CORNER} the hand estimate C dV / I, with the stack current from the tables at the middle of the "
