@@ -28,10 +28,12 @@ OFFSET_SIGMA_MV = 18.0
 TAIL_NODE_MAX_V = 0.2
 # the latch PMOS must not hold up the falling node against a pair device
 PMOS_SHARE_MAX = 0.5
+# the Q pull-down must overcome the keeper by this much at every corner, with mismatch
+KEEPER_RATIO_MIN = 2.0
 # narrowest diffusion that draw.stack can contact
 STACK_WIDTH_UM = 0.30
 
-KEYS = ("pair_w", "pair_l", "tail_w", "tail_l", "pmos_w", "pmos_l", "logic_w", "logic_l")
+KEYS = ("pair_w", "pair_l", "tail_w", "tail_l", "pmos_w", "pmos_l", "logic_w", "logic_l", "keeper_w", "keeper_l")
 
 
 class SizingError(ValueError):
@@ -86,7 +88,7 @@ def pmos_share(pair_w: float, pair_l: float, pmos_w: float, pmos_l: float, corne
 
 
 def size(sigma_mv: float = OFFSET_SIGMA_MV, tail_limit: float = TAIL_NODE_MAX_V,
-         share_limit: float = PMOS_SHARE_MAX) -> dict[str, float]:
+         share_limit: float = PMOS_SHARE_MAX, keeper_limit: float = KEEPER_RATIO_MIN) -> dict[str, float]:
     """Sizes in um: the pair from the offset target, the tail from the tail node, the isolation
     and latch PMOS at the narrowest stack and the output logic at the widest that fits, all
     but the pair at the shortest length."""
@@ -96,8 +98,31 @@ def size(sigma_mv: float = OFFSET_SIGMA_MV, tail_limit: float = TAIL_NODE_MAX_V,
     share = pmos_share(pair_w, pair_l, pmos_w, pmos_l)
     if share > share_limit:
         raise SizingError(f"a {pmos_w} um PMOS carries {share:.2f} of the pair's current, above {share_limit}")
+    logic_w, logic_l = logic_width(), tables.LENGTHS_UM[0]
+    keeper_w, keeper_l = STACK_WIDTH_UM, tables.LENGTHS_UM[-1]
+    ratio = min(keeper_ratio(logic_w, logic_l, keeper_w, keeper_l, corner.name) for corner in tables.specification_corners())
+    if ratio < keeper_limit:
+        raise SizingError(f"the Q pull-down carries only {ratio:.2f} times the keeper's current, below {keeper_limit}")
     return {"pair_w": pair_w, "pair_l": pair_l, "tail_w": tail_w, "tail_l": tail_l,
-            "pmos_w": pmos_w, "pmos_l": pmos_l, "logic_w": logic_width(), "logic_l": tables.LENGTHS_UM[0]}
+            "pmos_w": pmos_w, "pmos_l": pmos_l, "logic_w": logic_w, "logic_l": logic_l,
+            "keeper_w": keeper_w, "keeper_l": keeper_l}
+
+
+def keeper_ratio(logic_w: float, logic_l: float, keeper_w: float, keeper_l: float, corner: str = "tt") -> float:
+    """Current of the Q pull-down stack against the keeper's PMOS pair, both at Q = VDD / 2, with
+    each device 3 sigma of threshold mismatch toward the keeper."""
+    t, spread = tables.tables(), tables.mismatch()
+    nmos = t["nmos"].sized(corner, logic_w, logic_l).shifted(3 * spread.sigma_vt("nmos", logic_w, logic_l))
+    keeper = t["pmos"].sized(corner, keeper_w, keeper_l).shifted(-3 * spread.sigma_vt("pmos", keeper_w, keeper_l))
+    return series_current(nmos, VDD / 2) / series_current(keeper, VDD / 2)
+
+
+def series_current(device: tables.SizedDevice, vds: float) -> float:
+    """Two equal devices in series, both gates at full drive; the pmos table has no body effect."""
+    middle = np.linspace(0, vds, 601)
+    upper = device.channel(VDD - middle, vds - middle, middle)
+    lower = device.channel(VDD, middle)
+    return float(upper[np.argmax(upper <= lower)])
 
 
 def logic_width() -> float:
@@ -128,7 +153,7 @@ def checked(sizes: dict[str, float]) -> dict[str, float]:
             raise SizingError(f"{NAME}: {key} = {value!r}")
     if sizes["tail_w"] != sizes["pair_w"]:
         raise SizingError(f"{NAME}: the tail halves share the pair's diffusion, so tail_w must equal pair_w")
-    for key in ("pmos_w", "logic_w"):
+    for key in ("pmos_w", "logic_w", "keeper_w"):
         if sizes[key] < STACK_WIDTH_UM:
             raise SizingError(f"{NAME}: {key} = {sizes[key]} um is narrower than a contacted stack")
     return dict(sizes)
@@ -173,11 +198,17 @@ def cell(sizes: dict[str, float]) -> Cell:
         Device("MBNR", NMOS, "SBN", "SB", "VSS", "VSS", lw, ll),
         Device("MBPR", PMOS, "SBN", "SB", "VDD", "VDD", lw, ll),
     ]
-    # a low SB sets Q, a low S resets it
+    # a low SB sets Q through SETN, a low S pulls Q down directly
     devices += _nand("MS", "SETN", "SBN", "SAE", "XS", lw, ll)
-    devices += _nand("MR", "RSTN", "SN", "SAE", "XR", lw, ll)
-    devices += _nand("MQ", "Q", "SETN", "QN", "XQ", lw, ll)
-    devices += _nand("MQN", "QN", "RSTN", "Q", "XQN", lw, ll)
+    devices += [Device("MRNA", NMOS, "Q", "SN", "XR", "VSS", lw, ll),
+                Device("MRNB", NMOS, "XR", "SAE", "VSS", "VSS", lw, ll)]
+    # output stage: Q = NAND(SETN, QN) with a weak QN pull-up, which the pull-down overrides
+    stage = _nand("MQ", "Q", "SETN", "QN", "XQ", lw, ll)
+    stage[1:2] = [Device("MQPB", PMOS, "Q", "QN", "XK", "VDD", s["keeper_w"], s["keeper_l"]),
+                  Device("MQPC", PMOS, "XK", "QN", "VDD", "VDD", s["keeper_w"], s["keeper_l"])]
+    devices += stage
+    devices += [Device("MKN", NMOS, "QN", "Q", "VSS", "VSS", lw, ll),
+                Device("MKP", PMOS, "QN", "Q", "VDD", "VDD", lw, ll)]
     return Cell(NAME, list(PORTS), devices)
 
 
@@ -297,48 +328,65 @@ def _link(g: Geometry, x: int, y0: int, y1: int, net: str) -> None:
     g.add("Metal1", x - 80, min(y0, y1) - 130, x + 80, max(y0, y1) + 130, net)
 
 
-def _gate_pair(g: Geometry, y0: int, kind: str, nets: list[dict], w: int, length: int, gap: int):
-    """Two mirrored columns of one gate each (kind 'inv' or 'nand'), NMOS from y0 and PMOS above.
+def _gate_pair(g: Geometry, y0: int, nets: list[dict], w: int, length: int, gap: int):
+    """Two mirrored logic columns, NMOS from y0 and PMOS above.
 
-    nets holds a, b (nand only) and out of each column. Returns the drawn stacks and the rows.
+    Each column holds a kind, 'inv', 'nand' or 'pull' (the NMOS stack of a nand with no PMOS),
+    and its nets a, b (nand and pull) and out. A nand may take its own pmos_a and pmos_b gates,
+    which the caller then wires, and an upper PMOS stack of its own width and length.
+    Returns the drawn stacks and the rows.
     """
     columns = [_Column(logic_x(w), "right"), _Column(_mirror(logic_x(w)), "left")]
     made = []
     for column, net in zip(columns, nets):
         a, out = Gate(net["a"], length, column.pad_side), net["out"]
-        if kind == "inv":
+        if net["kind"] == "inv":
             n_terms = ["VSS", a, out]
         else:
             n_terms = ["VSS", Gate(net["b"], length, column.outer_side), None, a, out]
         nmos = draw.stack(g, "n", column.x, y0, w, n_terms)
         made.append((column, net, nmos))
-    y1 = made[0][2].top + gap
+    y1 = max(item[2].top for item in made) + gap
     result = []
     for column, net, nmos in made:
-        a, out = Gate(net["a"], length, column.pad_side), net["out"]
+        kind, out = net["kind"], net["out"]
+        pmos_a, pmos_b = net.get("pmos_a", net["a"]), net.get("pmos_b", net.get("b"))
+        upper_w, upper_l = net.get("upper", (w, length))
+        pmos = upper = None
         if kind == "inv":
-            pmos = draw.stack(g, "p", column.x, y1, w, [out, a, "VDD"])
+            pmos = draw.stack(g, "p", column.x, y1, w, [out, Gate(pmos_a, length, column.pad_side), "VDD"])
             upper = pmos
-        else:
+        elif kind == "nand":
             # two stacks with their VDD rows facing, so that the VDD row carries enough Metal1 for its via
-            pmos = draw.stack(g, "p", column.x, y1, w, [out, a, "VDD"])
-            upper = draw.stack(g, "p", column.x, pmos.top + r.ACTIV_SPACE, w,
-                               ["VDD", Gate(net["b"], length, column.outer_side), out])
+            pmos = draw.stack(g, "p", column.x, y1, w, [out, Gate(pmos_a, length, column.pad_side), "VDD"])
+            # a narrower upper stack keeps its outer edge in line, so that the b link stays straight
+            upper_x = column.x - column.toward * ((w - upper_w) // 10) * 5
+            gates = [Gate(pmos_b, upper_l, column.outer_side)] * net.get("upper_gates", 1)
+            terms = ["VDD"] + [item for gate in gates for item in (gate, None)][:-1] + [out]
+            upper = draw.stack(g, "p", upper_x, pmos.top + r.ACTIV_SPACE, upper_w, terms)
             _link(g, column.x, pmos.node_y("VDD")[0], upper.node_y("VDD")[0], "VDD")
         pad_x = draw.pad_x(nmos, column.pad_side)
         outer_x = draw.pad_x(nmos, column.outer_side)
-
-        # a input, output and supplies
         a_n = [y for n, _, y in nmos.pads if n == net["a"]][-1]
-        a_p = [y for n, _, y in pmos.pads if n == net["a"]][0]
-        _link(g, pad_x, a_n, a_p, net["a"])
-        _link(g, column.x, nmos.node_y(out)[0], pmos.node_y(out)[0], out)
         _via1(g, column.x, nmos.node_y("VSS")[0], "VSS", down=150)
+        if kind == "pull":
+            # the output rises on metal1 to the row of the other column's pmos output
+            b_n = [y for n, _, y in nmos.pads if n == net["b"]][0]
+            result.append({"column": column, "nmos": nmos, "pmos": None, "upper": None, "pad_x": pad_x,
+                           "outer_x": outer_x, "b_low": b_n})
+            continue
+
+        # inputs, output and supplies
+        if pmos_a == net["a"]:
+            a_p = [y for n, _, y in pmos.pads if n == pmos_a][0]
+            _link(g, pad_x, a_n, a_p, net["a"])
+        _link(g, column.x, nmos.node_y(out)[0], pmos.node_y(out)[0], out)
         _via1(g, column.x, pmos.node_y("VDD")[0], "VDD", up=150 if kind == "inv" else 0)
         if kind == "nand":
             b_n = [y for n, _, y in nmos.pads if n == net["b"]][0]
-            b_p = [y for n, _, y in upper.pads if n == net["b"]][-1]
-            _link(g, outer_x, b_n, b_p, net["b"])
+            b_p = [y for n, _, y in upper.pads if n == pmos_b][-1]
+            if pmos_b == net["b"]:
+                _link(g, outer_x, b_n, b_p, net["b"])
             low, high = pmos.node_y(out)[0], upper.node_y(out)[-1]
             _via1(g, column.out_x, low, out, m2=True)
             _via1(g, column.out_x, high, out, m2=True, up=150)
@@ -347,13 +395,13 @@ def _gate_pair(g: Geometry, y0: int, kind: str, nets: list[dict], w: int, length
             _m3(g, column.out_x, low, high, out)
         result.append({"column": column, "nmos": nmos, "pmos": pmos, "upper": upper, "pad_x": pad_x, "outer_x": outer_x})
     vss_y = made[0][2].node_y("VSS")[0]
-    vdd_y = result[0]["pmos"].node_y("VDD")[0]
+    vdd_y = next(item for item in result if item["pmos"])["pmos"].node_y("VDD")[0]
     _rail(g, vss_y, "VSS", LEFT, RIGHT)
     _rail(g, vdd_y, "VDD", LEFT, RIGHT)
     _via2(g, VDD_X, vdd_y, "VDD")
 
     # implant, well tie and well
-    psd = draw.p_implant(g, [item[part] for item in result for part in ("pmos", "upper")])
+    psd = draw.p_implant(g, [item[part] for item in result for part in ("pmos", "upper") if item[part]])
     tap_y0 = _tap_above(psd[3])
     cx, cy = _well_tap(g, 1015, tap_y0, "VDD")
     _via1(g, cx, cy, "VDD", m1=320)
@@ -373,6 +421,7 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     pair_w, pair_l, tail_l = _nm(s["pair_w"]), _nm(s["pair_l"]), _nm(s["tail_l"])
     pmos_w, pmos_l = _nm(s["pmos_w"]), _nm(s["pmos_l"])
     logic_w, logic_l = _nm(s["logic_w"]), _nm(s["logic_l"])
+    keeper_w, keeper_l = _nm(s["keeper_w"]), _nm(s["keeper_l"])
     g = Geometry(NAME, (LEFT, 0, RIGHT, 0))
     half = r.CONT // 2 + r.M1_ENDCAP
 
@@ -491,10 +540,10 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     vss_2 = ty
     _rail(g, vss_2, "VSS", LEFT, RIGHT)
 
-    # output logic: buffers, set and reset gates, output latch
+    # output logic: buffers, set gate and reset pull-down, output stage with its keeper
     out_left, out_right = logic_x(logic_w) + 5, _mirror(logic_x(logic_w) + 5)
     a_base = up5(max(ty + 250 + r.NWELL_NPLUS_SPACE, vss_2 + TRACK_PITCH - 150))
-    buffers, a = _gate_pair(g, a_base, "inv", [{"a": "SB", "out": "SBN"}, {"a": "S", "out": "SN"}],
+    buffers, a = _gate_pair(g, a_base, [{"kind": "inv", "a": "SB", "out": "SBN"}, {"kind": "inv", "a": "S", "out": "SN"}],
                             logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
     in_track = a["vss"] + TRACK_PITCH
     out_track = in_track + 500
@@ -510,7 +559,8 @@ def geometry(sizes: dict[str, float]) -> Geometry:
         _via2(g, x, out_track, net)
 
     b_base = up5(a["well_top"] + r.NWELL_NPLUS_SPACE)
-    gates, b = _gate_pair(g, b_base, "nand", [{"a": "SBN", "b": "SAE", "out": "SETN"}, {"a": "SN", "b": "SAE", "out": "RSTN"}],
+    gates, b = _gate_pair(g, b_base, [{"kind": "nand", "a": "SBN", "b": "SAE", "out": "SETN"},
+                                      {"kind": "pull", "a": "SN", "b": "SAE", "out": "Q"}],
                           logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
     in_track = [y for net, _, y in gates[0]["nmos"].pads if net == "SBN"][0]
     for item, net, x in ((gates[0], "SBN", out_left), (gates[1], "SN", out_right)):
@@ -519,35 +569,49 @@ def geometry(sizes: dict[str, float]) -> Geometry:
         # the via sits 45 nm toward its own column, which keeps M2.b between the two columns' tracks
         drop = item["pad_x"] - 45 * item["column"].toward
         _track(g, in_track, x, drop, net)
-        _via1(g, drop, in_track, net)
+        # the pull-down's input pad has no link to a pmos gate, so its via pad grows for M1.d
+        _via1(g, drop, in_track, net, down=150 if item["pmos"] is None else 0)
     sae_rail = in_track + TRACK_PITCH
     draw.pin(g, "Metal2", "SAE", (LEFT, sae_rail - 100, RIGHT, sae_rail + 100))
     for item in gates:
         _via1(g, item["outer_x"], sae_rail, "SAE")
+    _link(g, gates[1]["outer_x"], gates[1]["b_low"], sae_rail, "SAE")
     _via2(g, SAE_X, sae_rail, "SAE")
     _m3(g, SAE_X, sae_1, sae_rail, "SAE")
 
+    # Q of the pull-down rises on metal1 to the height of SETN's lower output row
+    pull = gates[1]
+    q_rise = gates[0]["pmos"].node_y("SETN")[0]
+    _link(g, pull["column"].x, pull["nmos"].node_y("Q")[0], q_rise, "Q")
+    _via1(g, out_right, q_rise, "Q", m2=True)
+    _via2(g, out_right, q_rise, "Q")
+
     c_base = up5(b["well_top"] + r.NWELL_NPLUS_SPACE)
-    latch, c = _gate_pair(g, c_base, "nand", [{"a": "SETN", "b": "QN", "out": "Q"}, {"a": "RSTN", "b": "Q", "out": "QN"}],
+    latch, c = _gate_pair(g, c_base, [{"kind": "nand", "a": "SETN", "b": "QN", "out": "Q",
+                                       "upper": (keeper_w, keeper_l), "upper_gates": 2},
+                                      {"kind": "inv", "a": "Q", "out": "QN"}],
                           logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE + 100)
     in_track = [y for net, _, y in latch[0]["nmos"].pads if net == "SETN"][0]
-    for item, before, net, x in ((latch[0], gates[0], "SETN", out_left), (latch[1], gates[1], "RSTN", out_right)):
-        _m3(g, x, before["upper"].node_y(net)[-1], in_track, net)
+    for item, net, x, start in ((latch[0], "SETN", out_left, gates[0]["upper"].node_y("SETN")[-1]),
+                                (latch[1], "Q", out_right, q_rise)):
+        _m3(g, x, start, in_track, net)
         _via2(g, x, in_track, net)
-        # the via sits 45 nm toward its own column, which keeps M2.b between the two columns' tracks
         drop = item["pad_x"] - 45 * item["column"].toward
         _track(g, in_track, x, drop, net)
         _via1(g, drop, in_track, net)
     q_track, qn_track = in_track + TRACK_PITCH, in_track + 2 * TRACK_PITCH
-    for track, net, source, target in ((q_track, "Q", latch[0], latch[1]), (qn_track, "QN", latch[1], latch[0])):
+    q_drop = latch[1]["pad_x"] - 45 * latch[1]["column"].toward
+    _box(g, "Metal1", q_drop - 105, in_track, q_drop + 105, q_track, "Q")
+    for track, net, source, target in ((q_track, "Q", latch[0], q_drop),
+                                       (qn_track, "QN", latch[1], latch[0]["outer_x"])):
         x = source["column"].x
         _via1(g, x, track, net)
         # fill the notch between this pad and the pad of the output row above it
         row = source["pmos"].node_y(net)[0]
         if row - track < 290 + r.M1_SPACE:
             _box(g, "Metal1", x - 105, track, x + 105, row, net)
-        _track(g, track, x, target["outer_x"], net)
-        _via1(g, target["outer_x"], track, net)
+        _track(g, track, x, target, net)
+        _via1(g, target, track, net)
 
     # Q leaves upward on metal3, supplies join on metal3
     top = c["well_top"]

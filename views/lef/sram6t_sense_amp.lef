@@ -6,7 +6,7 @@ MACRO sram6t_sense_amp
   CLASS BLOCK ;
   ORIGIN 0.175 0.000 ;
   FOREIGN sram6t_sense_amp -0.175 0.000 ;
-  SIZE 2.680 BY 19.285 ;
+  SIZE 2.680 BY 19.815 ;
   SYMMETRY X Y ;
   PIN BL
     DIRECTION INOUT ;
@@ -43,8 +43,9 @@ MACRO sram6t_sense_amp
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.400 16.600 0.600 18.420 ;
-        RECT 0.400 18.275 0.600 19.285 ;
+        RECT 0.400 16.600 0.600 18.950 ;
+        RECT 1.730 11.590 1.930 15.615 ;
+        RECT 0.400 18.805 0.600 19.815 ;
     END
   END Q
   PIN VDD
@@ -61,7 +62,7 @@ MACRO sram6t_sense_amp
         RECT -0.175 12.145 2.505 12.345 ;
         RECT -0.175 13.730 2.505 13.930 ;
         RECT -0.175 17.155 2.505 17.355 ;
-        RECT -0.175 18.740 2.505 18.940 ;
+        RECT -0.175 19.270 2.505 19.470 ;
     END
   END VDD
   PIN VSS
@@ -134,16 +135,16 @@ MACRO sram6t_sense_amp
       RECT 0.415 7.715 0.575 7.975 ;
       RECT 0.845 7.970 1.005 8.230 ;
       RECT 0.415 8.225 0.575 8.485 ;
+      RECT 0.390 6.120 0.600 6.560 ;
       RECT 0.845 6.540 1.005 8.230 ;
       RECT 0.415 6.795 0.575 7.975 ;
-      RECT 0.390 6.120 0.600 6.560 ;
       RECT 0.390 8.210 0.600 8.650 ;
       RECT 1.755 7.715 1.915 7.975 ;
       RECT 1.325 7.970 1.485 8.230 ;
       RECT 1.755 8.225 1.915 8.485 ;
+      RECT 1.730 6.120 1.940 6.560 ;
       RECT 1.325 6.540 1.485 8.230 ;
       RECT 1.755 6.795 1.915 7.975 ;
-      RECT 1.730 6.120 1.940 6.560 ;
       RECT 1.730 8.210 1.940 8.650 ;
       RECT 1.085 8.790 1.245 9.050 ;
       RECT 1.005 8.775 1.325 9.065 ;
@@ -166,75 +167,59 @@ MACRO sram6t_sense_amp
       RECT -0.015 12.880 0.145 13.140 ;
       RECT 0.415 13.135 0.575 13.395 ;
       RECT 0.415 12.115 0.575 12.885 ;
+      RECT 0.390 9.530 0.600 9.970 ;
       RECT 0.845 10.430 1.005 12.120 ;
       RECT 0.415 10.685 0.575 11.865 ;
-      RECT 0.390 9.530 0.600 9.970 ;
       RECT 0.390 12.100 0.600 12.390 ;
       RECT -0.015 9.950 0.145 13.140 ;
       RECT 0.395 11.590 0.605 11.880 ;
       RECT 0.395 13.120 0.605 13.560 ;
-      RECT 1.755 11.605 1.915 11.865 ;
-      RECT 1.325 11.860 1.485 12.120 ;
-      RECT 1.755 12.115 1.915 12.375 ;
-      RECT 1.755 12.625 1.915 12.885 ;
-      RECT 2.185 12.880 2.345 13.140 ;
-      RECT 1.755 13.135 1.915 13.395 ;
-      RECT 1.755 12.115 1.915 12.885 ;
-      RECT 1.325 10.430 1.485 12.120 ;
-      RECT 1.755 10.685 1.915 11.865 ;
       RECT 1.730 9.530 1.940 9.970 ;
-      RECT 1.730 12.100 1.940 12.390 ;
-      RECT 2.185 9.950 2.345 13.140 ;
-      RECT 1.725 11.590 1.935 11.880 ;
-      RECT 1.725 13.120 1.935 13.560 ;
       RECT 1.085 13.700 1.245 13.960 ;
       RECT 1.005 13.685 1.325 13.975 ;
       RECT 0.775 10.415 0.985 10.705 ;
-      RECT 1.345 10.415 1.555 10.705 ;
+      RECT 1.345 10.265 1.555 10.705 ;
       RECT -0.040 10.825 0.170 11.115 ;
       RECT 2.160 10.825 2.370 11.115 ;
+      RECT 2.185 9.950 2.345 11.100 ;
+      RECT 1.755 10.685 1.915 11.865 ;
+      RECT 1.725 11.590 1.935 11.880 ;
       RECT 0.415 14.605 0.575 14.865 ;
       RECT -0.015 14.860 0.145 15.120 ;
       RECT 0.845 15.340 1.005 15.600 ;
       RECT 0.415 15.595 0.575 15.855 ;
       RECT 1.755 14.605 1.915 14.865 ;
-      RECT 2.185 14.860 2.345 15.120 ;
-      RECT 1.325 15.340 1.485 15.600 ;
-      RECT 1.755 15.595 1.915 15.855 ;
+      RECT 1.325 14.860 1.485 15.120 ;
+      RECT 1.755 15.115 1.915 15.375 ;
       RECT 0.415 16.615 0.575 16.875 ;
       RECT 0.845 16.870 1.005 17.130 ;
       RECT 0.415 17.125 0.575 17.385 ;
-      RECT 0.415 17.635 0.575 17.895 ;
-      RECT -0.015 17.890 0.145 18.150 ;
-      RECT 0.415 18.145 0.575 18.405 ;
+      RECT 0.355 17.635 0.515 17.895 ;
+      RECT -0.015 17.915 0.145 18.175 ;
+      RECT -0.015 18.395 0.145 18.655 ;
+      RECT 0.355 18.675 0.515 18.935 ;
       RECT 0.415 17.125 0.575 17.895 ;
+      RECT 0.390 14.440 0.600 14.880 ;
       RECT 0.845 15.340 1.005 17.130 ;
       RECT 0.415 15.595 0.575 16.875 ;
-      RECT 0.390 14.440 0.600 14.880 ;
       RECT 0.390 17.110 0.600 17.400 ;
-      RECT -0.015 14.860 0.145 18.150 ;
+      RECT -0.015 14.860 0.145 18.655 ;
       RECT 0.395 16.600 0.605 16.890 ;
-      RECT 0.395 18.130 0.605 18.570 ;
+      RECT 0.395 18.660 0.605 19.100 ;
       RECT 1.755 16.615 1.915 16.875 ;
       RECT 1.325 16.870 1.485 17.130 ;
       RECT 1.755 17.125 1.915 17.385 ;
-      RECT 1.755 17.635 1.915 17.895 ;
-      RECT 2.185 17.890 2.345 18.150 ;
-      RECT 1.755 18.145 1.915 18.405 ;
-      RECT 1.755 17.125 1.915 17.895 ;
-      RECT 1.325 15.340 1.485 17.130 ;
-      RECT 1.755 15.595 1.915 16.875 ;
       RECT 1.730 14.440 1.940 14.880 ;
-      RECT 1.730 17.110 1.940 17.400 ;
-      RECT 2.185 14.860 2.345 18.150 ;
-      RECT 1.725 16.600 1.935 16.890 ;
-      RECT 1.725 18.130 1.935 18.570 ;
-      RECT 1.085 18.710 1.245 18.970 ;
-      RECT 1.005 18.695 1.325 18.985 ;
+      RECT 1.325 14.860 1.485 17.130 ;
+      RECT 1.755 15.115 1.915 16.875 ;
+      RECT 1.730 17.110 1.940 17.550 ;
+      RECT 1.085 19.240 1.245 19.500 ;
+      RECT 1.005 19.225 1.325 19.515 ;
       RECT 0.775 15.325 0.985 15.615 ;
       RECT 1.345 15.325 1.555 15.615 ;
+      RECT 1.345 15.470 1.555 15.880 ;
       RECT 0.390 15.735 0.600 16.025 ;
-      RECT 2.160 15.735 2.370 16.025 ;
+      RECT 1.345 15.735 1.555 16.025 ;
       RECT 1.730 16.145 1.940 16.435 ;
       RECT 1.730 16.290 1.940 16.745 ;
       RECT -0.040 16.145 0.170 16.435 ;
@@ -248,32 +233,26 @@ MACRO sram6t_sense_amp
       RECT 1.580 7.180 2.080 7.470 ;
       RECT 0.250 11.590 0.750 11.880 ;
       RECT 0.250 13.120 0.750 13.410 ;
-      RECT 1.580 11.590 2.080 11.880 ;
-      RECT 1.580 13.120 2.080 13.410 ;
       RECT 0.305 10.460 1.025 10.660 ;
       RECT 1.305 10.460 2.025 10.660 ;
+      RECT 1.580 11.590 2.080 11.880 ;
       RECT 0.250 16.600 0.750 16.890 ;
-      RECT 0.250 18.130 0.750 18.420 ;
-      RECT 1.580 16.600 2.080 16.890 ;
-      RECT 1.580 18.130 2.080 18.420 ;
+      RECT 0.250 18.660 0.750 18.950 ;
       RECT 0.305 15.370 1.025 15.570 ;
       RECT 1.305 15.370 2.025 15.570 ;
-      RECT 0.350 15.780 2.410 15.980 ;
+      RECT 0.350 15.780 1.595 15.980 ;
       RECT -0.080 16.190 1.980 16.390 ;
     LAYER Metal3 ;
       RECT -0.070 1.735 0.130 4.350 ;
       RECT 0.545 2.830 0.745 6.970 ;
       RECT 1.585 2.830 1.785 6.970 ;
       RECT 0.400 11.590 0.600 13.410 ;
-      RECT 1.730 11.590 1.930 13.410 ;
       RECT 0.400 7.180 0.600 10.705 ;
       RECT 1.730 7.180 1.930 10.705 ;
       RECT 1.065 0.970 1.265 11.115 ;
-      RECT 1.730 16.600 1.930 18.420 ;
       RECT 0.400 13.120 0.600 15.615 ;
-      RECT 1.730 13.120 1.930 15.615 ;
       RECT -0.070 5.560 0.130 14.880 ;
-      RECT 2.200 1.735 2.400 18.985 ;
+      RECT 2.200 1.735 2.400 19.515 ;
   END
 END sram6t_sense_amp
 
