@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 import re
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -30,10 +30,13 @@ TAIL_NODE_MAX_V = 0.2
 PMOS_SHARE_MAX = 0.5
 # the Q pull-down must overcome the keeper by this much at every corner, with mismatch
 KEEPER_RATIO_MIN = 2.0
+# Q's set PMOS against the reset stack's net current, because the set edge has one gate more
+SET_DRIVE_RATIO = 2.0
 # narrowest diffusion that draw.stack can contact
 STACK_WIDTH_UM = 0.30
 
-KEYS = ("pair_w", "pair_l", "tail_w", "tail_l", "pmos_w", "pmos_l", "logic_w", "logic_l", "keeper_w", "keeper_l")
+KEYS = ("pair_w", "pair_l", "tail_w", "tail_l", "pmos_w", "pmos_l", "logic_w", "logic_l", "keeper_w", "keeper_l",
+        "restore_w", "set_fingers")
 
 
 class SizingError(ValueError):
@@ -105,7 +108,28 @@ def size(sigma_mv: float = OFFSET_SIGMA_MV, tail_limit: float = TAIL_NODE_MAX_V,
         raise SizingError(f"the Q pull-down carries only {ratio:.2f} times the keeper's current, below {keeper_limit}")
     return {"pair_w": pair_w, "pair_l": pair_l, "tail_w": tail_w, "tail_l": tail_l,
             "pmos_w": pmos_w, "pmos_l": pmos_l, "logic_w": logic_w, "logic_l": logic_l,
-            "keeper_w": keeper_w, "keeper_l": keeper_l}
+            "keeper_w": keeper_w, "keeper_l": keeper_l, "restore_w": STACK_WIDTH_UM,
+            "set_fingers": set_fingers(logic_w, logic_l, keeper_w, keeper_l)}
+
+
+def set_fingers(logic_w: float, logic_l: float, keeper_w: float, keeper_l: float) -> int:
+    """Fingers of the PMOS that sets Q, each logic_w wide.
+
+    Q's set edge passes the SETN gate ahead of this PMOS, one gate more than the reset edge, so
+    the PMOS is given SET_DRIVE_RATIO times the reset stack's current net of the keeper, at the
+    corner where that asks most.
+    """
+    t = tables.tables()
+    widest = tables.WIDTHS_UM["pmos"][-1]
+    needed = 0.0
+    for corner in tables.specification_corners():
+        stack = series_current(t["nmos"].sized(corner.name, logic_w, logic_l), VDD / 2)
+        keeper = series_current(t["pmos"].sized(corner.name, keeper_w, keeper_l), VDD / 2)
+        # pmos widths past the table scale from its widest row
+        finger = float(t["pmos"].sized(corner.name, min(logic_w, widest), logic_l).channel(VDD, VDD / 2))
+        finger *= max(1.0, logic_w / widest)
+        needed = max(needed, SET_DRIVE_RATIO * (stack - keeper) / finger)
+    return max(1, math.ceil(needed))
 
 
 def keeper_ratio(logic_w: float, logic_l: float, keeper_w: float, keeper_l: float, corner: str = "tt") -> float:
@@ -153,7 +177,9 @@ def checked(sizes: dict[str, float]) -> dict[str, float]:
             raise SizingError(f"{NAME}: {key} = {value!r}")
     if sizes["tail_w"] != sizes["pair_w"]:
         raise SizingError(f"{NAME}: the tail halves share the pair's diffusion, so tail_w must equal pair_w")
-    for key in ("pmos_w", "logic_w", "keeper_w"):
+    if sizes["set_fingers"] != int(sizes["set_fingers"]):
+        raise SizingError(f"{NAME}: set_fingers = {sizes['set_fingers']} is not a whole number")
+    for key in ("pmos_w", "logic_w", "keeper_w", "restore_w"):
         if sizes[key] < STACK_WIDTH_UM:
             raise SizingError(f"{NAME}: {key} = {sizes[key]} um is narrower than a contacted stack")
     return dict(sizes)
@@ -181,6 +207,7 @@ def cell(sizes: dict[str, float]) -> Cell:
     s = checked(sizes)
     pw, pl, tw, tl = s["pair_w"], s["pair_l"], s["tail_w"], s["tail_l"]
     mw, ml, lw, ll = s["pmos_w"], s["pmos_l"], s["logic_w"], s["logic_l"]
+    rw, fingers = s["restore_w"], int(s["set_fingers"])
     devices = [
         # latch
         Device("MNL", NMOS, "S", "SB", "TAIL", "VSS", pw, pl),
@@ -193,22 +220,24 @@ def cell(sizes: dict[str, float]) -> Cell:
         Device("MIL", PMOS, "S", "SAE", "BL", "VDD", mw, ml),
         Device("MIR", PMOS, "SB", "SAE", "BLB", "VDD", mw, ml),
         # buffers, equal loads on S and SB
-        Device("MBNL", NMOS, "SN", "S", "VSS", "VSS", lw, ll),
+        Device("MBNL", NMOS, "SN", "S", "VSS", "VSS", rw, ll),
         Device("MBPL", PMOS, "SN", "S", "VDD", "VDD", lw, ll),
-        Device("MBNR", NMOS, "SBN", "SB", "VSS", "VSS", lw, ll),
+        Device("MBNR", NMOS, "SBN", "SB", "VSS", "VSS", rw, ll),
         Device("MBPR", PMOS, "SBN", "SB", "VDD", "VDD", lw, ll),
     ]
     # a low SB sets Q through SETN, a low S pulls Q down directly
     devices += _nand("MS", "SETN", "SBN", "SAE", "XS", lw, ll)
+    devices[-4:-2] = [replace(device, w_um=rw) for device in devices[-4:-2]]
     devices += [Device("MRNA", NMOS, "Q", "SN", "XR", "VSS", lw, ll),
                 Device("MRNB", NMOS, "XR", "SAE", "VSS", "VSS", lw, ll)]
     # output stage: Q = NAND(SETN, QN) with a weak QN pull-up, which the pull-down overrides
-    stage = _nand("MQ", "Q", "SETN", "QN", "XQ", lw, ll)
-    stage[1:2] = [Device("MQPB", PMOS, "Q", "QN", "XK", "VDD", s["keeper_w"], s["keeper_l"]),
-                  Device("MQPC", PMOS, "XK", "QN", "VDD", "VDD", s["keeper_w"], s["keeper_l"])]
+    stage = _nand("MQ", "Q", "SETN", "QN", "XQ", rw, ll)
+    stage[:2] = [Device(f"MQPA{index}", PMOS, "Q", "SETN", "VDD", "VDD", lw, ll) for index in range(fingers)]
+    stage[fingers:fingers] = [Device("MQPB", PMOS, "Q", "QN", "XK", "VDD", s["keeper_w"], s["keeper_l"]),
+                              Device("MQPC", PMOS, "XK", "QN", "VDD", "VDD", s["keeper_w"], s["keeper_l"])]
     devices += stage
-    devices += [Device("MKN", NMOS, "QN", "Q", "VSS", "VSS", lw, ll),
-                Device("MKP", PMOS, "QN", "Q", "VDD", "VDD", lw, ll)]
+    devices += [Device("MKN", NMOS, "QN", "Q", "VSS", "VSS", rw, ll),
+                Device("MKP", PMOS, "QN", "Q", "VDD", "VDD", rw, ll)]
     return Cell(NAME, list(PORTS), devices)
 
 
@@ -328,12 +357,22 @@ def _link(g: Geometry, x: int, y0: int, y1: int, net: str) -> None:
     g.add("Metal1", x - 80, min(y0, y1) - 130, x + 80, max(y0, y1) + 130, net)
 
 
+def _drop(item: dict, width: int) -> int:
+    """x of the via that brings an input down onto its gate pad's link.
+
+    The via sits 45 nm toward its own column, which keeps M2.b between the two columns' tracks.
+    A narrower NMOS has its pad that much further in already, and the shift would crowd its output link.
+    """
+    return item["pad_x"] - (45 if item["nmos"].width >= width else 0) * item["column"].toward
+
+
 def _gate_pair(g: Geometry, y0: int, nets: list[dict], w: int, length: int, gap: int):
-    """Two mirrored logic columns, NMOS from y0 and PMOS above.
+    """Two mirrored logic columns, NMOS from y0 and PMOS above, every stack centred on its column.
 
     Each column holds a kind, 'inv', 'nand' or 'pull' (the NMOS stack of a nand with no PMOS),
-    and its nets a, b (nand and pull) and out. A nand may take its own pmos_a and pmos_b gates,
-    which the caller then wires, and an upper PMOS stack of its own width and length.
+    its nets a, b (nand and pull) and out, and optionally the widths nmos_w and pmos_w, a count
+    of pmos_fingers on a, and an upper PMOS stack of upper_gates series gates on b with its own
+    upper width and length. w is the width that places the columns.
     Returns the drawn stacks and the rows.
     """
     columns = [_Column(logic_x(w), "right"), _Column(_mirror(logic_x(w)), "left")]
@@ -344,64 +383,73 @@ def _gate_pair(g: Geometry, y0: int, nets: list[dict], w: int, length: int, gap:
             n_terms = ["VSS", a, out]
         else:
             n_terms = ["VSS", Gate(net["b"], length, column.outer_side), None, a, out]
-        nmos = draw.stack(g, "n", column.x, y0, w, n_terms)
+        nmos = draw.stack(g, "n", column.x, y0, net.get("nmos_w", w), n_terms)
         made.append((column, net, nmos))
     y1 = max(item[2].top for item in made) + gap
-    result = []
+    result, extra_vdd = [], []
     for column, net, nmos in made:
         kind, out = net["kind"], net["out"]
-        pmos_a, pmos_b = net.get("pmos_a", net["a"]), net.get("pmos_b", net.get("b"))
-        upper_w, upper_l = net.get("upper", (w, length))
-        pmos = upper = None
-        if kind == "inv":
-            pmos = draw.stack(g, "p", column.x, y1, w, [out, Gate(pmos_a, length, column.pad_side), "VDD"])
-            upper = pmos
-        elif kind == "nand":
-            # two stacks with their VDD rows facing, so that the VDD row carries enough Metal1 for its via
-            pmos = draw.stack(g, "p", column.x, y1, w, [out, Gate(pmos_a, length, column.pad_side), "VDD"])
-            # a narrower upper stack keeps its outer edge in line, so that the b link stays straight
-            upper_x = column.x - column.toward * ((w - upper_w) // 10) * 5
-            gates = [Gate(pmos_b, upper_l, column.outer_side)] * net.get("upper_gates", 1)
-            terms = ["VDD"] + [item for gate in gates for item in (gate, None)][:-1] + [out]
-            upper = draw.stack(g, "p", upper_x, pmos.top + r.ACTIV_SPACE, upper_w, terms)
-            _link(g, column.x, pmos.node_y("VDD")[0], upper.node_y("VDD")[0], "VDD")
+        pmos_w = net.get("pmos_w", w)
+        upper_w, upper_l = net.get("upper", (pmos_w, length))
         pad_x = draw.pad_x(nmos, column.pad_side)
         outer_x = draw.pad_x(nmos, column.outer_side)
         a_n = [y for n, _, y in nmos.pads if n == net["a"]][-1]
         _via1(g, column.x, nmos.node_y("VSS")[0], "VSS", down=150)
         if kind == "pull":
-            # the output rises on metal1 to the row of the other column's pmos output
             b_n = [y for n, _, y in nmos.pads if n == net["b"]][0]
             result.append({"column": column, "nmos": nmos, "pmos": None, "upper": None, "pad_x": pad_x,
                            "outer_x": outer_x, "b_low": b_n})
             continue
 
+        # pmos: one or two stacks on a with their VDD rows facing, so that the VDD row carries
+        # enough Metal1 for its via, then the upper stack on b
+        a_gate = Gate(net["a"], length, column.pad_side)
+        pmos = draw.stack(g, "p", column.x, y1, pmos_w, [out, a_gate, "VDD"])
+        stacks = [pmos]
+        upper = pmos
+        if kind == "nand":
+            b_gates = [Gate(net["b"], upper_l, column.outer_side)] * net.get("upper_gates", 1)
+            b_terms = [item for gate in b_gates for item in (gate, None)][:-1]
+        if kind == "nand" and net.get("pmos_fingers", 1) == 2:
+            second = draw.stack(g, "p", column.x, pmos.top + r.ACTIV_SPACE, pmos_w, ["VDD", a_gate, out])
+            _link(g, column.x, pmos.node_y("VDD")[0], second.node_y("VDD")[0], "VDD")
+            upper = draw.stack(g, "p", column.x, second.top + r.ACTIV_SPACE, upper_w, [out] + b_terms + ["VDD"])
+            _link(g, column.x, second.node_y(out)[0], upper.node_y(out)[0], out)
+            _via1(g, column.x, upper.node_y("VDD")[0], "VDD", up=150)
+            extra_vdd.append(upper.node_y("VDD")[0])
+            stacks.append(second)
+        elif kind == "nand":
+            upper = draw.stack(g, "p", column.x, pmos.top + r.ACTIV_SPACE, upper_w, ["VDD"] + b_terms + [out])
+            _link(g, column.x, pmos.node_y("VDD")[0], upper.node_y("VDD")[0], "VDD")
+            stacks.append(upper)
+        elif net.get("pmos_fingers", 1) != 1:
+            raise ValueError(f"{NAME}: only a nand takes a second pmos finger")
+
         # inputs, output and supplies
-        if pmos_a == net["a"]:
-            a_p = [y for n, _, y in pmos.pads if n == pmos_a][0]
-            _link(g, pad_x, a_n, a_p, net["a"])
+        a_p = [y for stack in stacks for n, _, y in stack.pads if n == net["a"]][-1]
+        _link(g, pad_x, a_n, a_p, net["a"])
         _link(g, column.x, nmos.node_y(out)[0], pmos.node_y(out)[0], out)
         _via1(g, column.x, pmos.node_y("VDD")[0], "VDD", up=150 if kind == "inv" else 0)
+        rows = [stack.node_y(out)[-1] for stack in stacks]
         if kind == "nand":
             b_n = [y for n, _, y in nmos.pads if n == net["b"]][0]
-            b_p = [y for n, _, y in upper.pads if n == pmos_b][-1]
-            if pmos_b == net["b"]:
-                _link(g, outer_x, b_n, b_p, net["b"])
-            low, high = pmos.node_y(out)[0], upper.node_y(out)[-1]
-            _via1(g, column.out_x, low, out, m2=True)
-            _via1(g, column.out_x, high, out, m2=True, up=150)
-            for y in (low, high):
+            b_p = [y for n, _, y in upper.pads if n == net["b"]][-1]
+            _link(g, outer_x, b_n, b_p, net["b"])
+            for index, y in enumerate(rows):
+                _via1(g, column.out_x, y, out, m2=True, up=150 if index == len(rows) - 1 else 0)
                 _via2(g, column.out_x, y, out)
-            _m3(g, column.out_x, low, high, out)
-        result.append({"column": column, "nmos": nmos, "pmos": pmos, "upper": upper, "pad_x": pad_x, "outer_x": outer_x})
+            _m3(g, column.out_x, rows[0], rows[-1], out)
+        result.append({"column": column, "nmos": nmos, "pmos": pmos, "upper": upper, "pad_x": pad_x, "outer_x": outer_x,
+                       "stacks": stacks + ([upper] if upper not in stacks else []), "top_out": rows[-1]})
     vss_y = made[0][2].node_y("VSS")[0]
     vdd_y = next(item for item in result if item["pmos"])["pmos"].node_y("VDD")[0]
     _rail(g, vss_y, "VSS", LEFT, RIGHT)
-    _rail(g, vdd_y, "VDD", LEFT, RIGHT)
-    _via2(g, VDD_X, vdd_y, "VDD")
+    for y in [vdd_y] + extra_vdd:
+        _rail(g, y, "VDD", LEFT, RIGHT)
+        _via2(g, VDD_X, y, "VDD")
 
     # implant, well tie and well
-    psd = draw.p_implant(g, [item[part] for item in result for part in ("pmos", "upper") if item[part]])
+    psd = draw.p_implant(g, [stack for item in result if item["pmos"] for stack in item["stacks"]])
     tap_y0 = _tap_above(psd[3])
     cx, cy = _well_tap(g, 1015, tap_y0, "VDD")
     _via1(g, cx, cy, "VDD", m1=320)
@@ -422,6 +470,7 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     pmos_w, pmos_l = _nm(s["pmos_w"]), _nm(s["pmos_l"])
     logic_w, logic_l = _nm(s["logic_w"]), _nm(s["logic_l"])
     keeper_w, keeper_l = _nm(s["keeper_w"]), _nm(s["keeper_l"])
+    restore_w, set_fingers = _nm(s["restore_w"]), int(s["set_fingers"])
     g = Geometry(NAME, (LEFT, 0, RIGHT, 0))
     half = r.CONT // 2 + r.M1_ENDCAP
 
@@ -543,11 +592,12 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     # output logic: buffers, set gate and reset pull-down, output stage with its keeper
     out_left, out_right = logic_x(logic_w) + 5, _mirror(logic_x(logic_w) + 5)
     a_base = up5(max(ty + 250 + r.NWELL_NPLUS_SPACE, vss_2 + TRACK_PITCH - 150))
-    buffers, a = _gate_pair(g, a_base, [{"kind": "inv", "a": "SB", "out": "SBN"}, {"kind": "inv", "a": "S", "out": "SN"}],
+    buffers, a = _gate_pair(g, a_base, [{"kind": "inv", "a": "SB", "out": "SBN", "nmos_w": restore_w},
+                                        {"kind": "inv", "a": "S", "out": "SN", "nmos_w": restore_w}],
                             logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
     in_track = a["vss"] + TRACK_PITCH
     out_track = in_track + 500
-    drops = [item["pad_x"] - 45 * item["column"].toward for item in buffers]
+    drops = [_drop(item, logic_w) for item in buffers]
     for net, up, drop in (("SB", sb_up, drops[0]), ("S", s_up, drops[1])):
         _via2(g, up, in_track, net)
         _track(g, in_track, up, drop, net)
@@ -559,15 +609,14 @@ def geometry(sizes: dict[str, float]) -> Geometry:
         _via2(g, x, out_track, net)
 
     b_base = up5(a["well_top"] + r.NWELL_NPLUS_SPACE)
-    gates, b = _gate_pair(g, b_base, [{"kind": "nand", "a": "SBN", "b": "SAE", "out": "SETN"},
+    gates, b = _gate_pair(g, b_base, [{"kind": "nand", "a": "SBN", "b": "SAE", "out": "SETN", "pmos_w": restore_w},
                                       {"kind": "pull", "a": "SN", "b": "SAE", "out": "Q"}],
                           logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
     in_track = [y for net, _, y in gates[0]["nmos"].pads if net == "SBN"][0]
     for item, net, x in ((gates[0], "SBN", out_left), (gates[1], "SN", out_right)):
         _m3(g, x, out_track, in_track, net)
         _via2(g, x, in_track, net)
-        # the via sits 45 nm toward its own column, which keeps M2.b between the two columns' tracks
-        drop = item["pad_x"] - 45 * item["column"].toward
+        drop = _drop(item, logic_w)
         _track(g, in_track, x, drop, net)
         # the pull-down's input pad has no link to a pmos gate, so its via pad grows for M1.d
         _via1(g, drop, in_track, net, down=150 if item["pmos"] is None else 0)
@@ -587,20 +636,20 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     _via2(g, out_right, q_rise, "Q")
 
     c_base = up5(b["well_top"] + r.NWELL_NPLUS_SPACE)
-    latch, c = _gate_pair(g, c_base, [{"kind": "nand", "a": "SETN", "b": "QN", "out": "Q",
-                                       "upper": (keeper_w, keeper_l), "upper_gates": 2},
-                                      {"kind": "inv", "a": "Q", "out": "QN"}],
+    latch, c = _gate_pair(g, c_base, [{"kind": "nand", "a": "SETN", "b": "QN", "out": "Q", "nmos_w": restore_w,
+                                       "pmos_fingers": set_fingers, "upper": (keeper_w, keeper_l), "upper_gates": 2},
+                                      {"kind": "inv", "a": "Q", "out": "QN", "nmos_w": restore_w, "pmos_w": restore_w}],
                           logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE + 100)
     in_track = [y for net, _, y in latch[0]["nmos"].pads if net == "SETN"][0]
     for item, net, x, start in ((latch[0], "SETN", out_left, gates[0]["upper"].node_y("SETN")[-1]),
                                 (latch[1], "Q", out_right, q_rise)):
         _m3(g, x, start, in_track, net)
         _via2(g, x, in_track, net)
-        drop = item["pad_x"] - 45 * item["column"].toward
+        drop = _drop(item, logic_w)
         _track(g, in_track, x, drop, net)
         _via1(g, drop, in_track, net)
     q_track, qn_track = in_track + TRACK_PITCH, in_track + 2 * TRACK_PITCH
-    q_drop = latch[1]["pad_x"] - 45 * latch[1]["column"].toward
+    q_drop = _drop(latch[1], logic_w)
     _box(g, "Metal1", q_drop - 105, in_track, q_drop + 105, q_track, "Q")
     for track, net, source, target in ((q_track, "Q", latch[0], q_drop),
                                        (qn_track, "QN", latch[1], latch[0]["outer_x"])):
@@ -615,7 +664,7 @@ def geometry(sizes: dict[str, float]) -> Geometry:
 
     # Q leaves upward on metal3, supplies join on metal3
     top = c["well_top"]
-    q_low = latch[0]["upper"].node_y("Q")[-1]
+    q_low = latch[0]["top_out"]
     draw.pin(g, "Metal3", "Q", (out_left - 100, q_low, out_left + 100, top))
     _m3(g, VSS_X, vss_2, c["vss"], "VSS")
     for y in (vss_2, a["vss"], b["vss"], c["vss"]):

@@ -122,7 +122,7 @@ def test_schematic_has_one_line_per_device_and_no_multiplier():
     cell = sense_amp.cell(SIZES)
     text = cell.subckt()
     assert "m=" not in text
-    assert len(cell.devices) == 25
+    assert len(cell.devices) == 26
     assert cell.port_names() == ["BL", "BLB", "SAE", "Q", "VDD", "VSS"]
     layers = {port.name: port.layer for port in cell.ports}
     assert layers == {"BL": "Metal1", "BLB": "Metal1", "SAE": "Metal2", "Q": "Metal3", "VDD": "Metal2", "VSS": "Metal2"}
