@@ -763,27 +763,31 @@ def column_run(deck_path: Path, folder: Path, netlists: dict, corner: tables.Cor
 
 
 def standby_estimate_na(sizes: dict[str, float], corner: str = "tt") -> float:
-    """Standby current with Q = 1 from the device tables: the off devices at full VDS, the tail
-    at its floating node, and the gate current of the NMOS whose gates sit at VDD."""
+    """Standby current from the device tables, the larger of the Q = 1 and Q = 0 states: the off
+    devices at full VDS, the tail at its floating node, and the gate current of the NMOS whose
+    gates sit at VDD. Two off devices in series are left out."""
     s = checked(sizes)
     t = tables.tables()
     widest_p = tables.WIDTHS_UM["pmos"][-1]
 
-    def pmos(w, l):
+    def pmos_off(w, l):
         # pmos widths past the table scale from its widest row
-        return t["pmos"].sized(corner, min(w, widest_p), l), max(w, widest_p) / widest_p if w > widest_p else 1.0
+        return float(t["pmos"].sized(corner, min(w, widest_p), l).channel(0, VDD)) * max(1.0, w / widest_p)
 
-    p_logic, scale = pmos(s["logic_w"], s["logic_l"])
-    n_logic = t["nmos"].sized(corner, s["logic_w"], s["logic_l"])
+    logic_p = pmos_off(s["logic_w"], s["logic_l"])
+    restore_p = pmos_off(s["restore_w"], s["logic_l"])
+    restore_n = t["nmos"].sized(corner, s["restore_w"], s["logic_l"])
     pair = t["nmos"].sized(corner, s["pair_w"], s["pair_l"])
     tail = t["nmos"].sized(corner, s["tail_w"], s["tail_l"])
     node = np.linspace(0, VDD, 1201)
     balance = 2 * tail.channel(0, node) - 2 * pair.channel(VDD - node, VDD - node, node)
     tail_node_v = node[np.argmax(balance >= 0)]
-    off = (4 * scale * float(p_logic.channel(0, VDD)) + float(n_logic.channel(0, VDD))
-           + 2 * float(tail.channel(0, tail_node_v)))
-    gates = 5 * float(n_logic.gate_current(VDD, 0))
-    return (off + gates) * 1e9
+
+    # buffer pmos and tail in both states, then the output stage's own off devices
+    common = 2 * logic_p + 2 * float(tail.channel(0, tail_node_v)) + 4 * float(restore_n.gate_current(VDD, 0))
+    one = common + float(restore_n.channel(0, VDD)) + restore_p
+    zero = common + float(restore_n.channel(0, VDD)) + int(s["set_fingers"]) * logic_p
+    return max(one, zero) * 1e9
 
 
 def characterise(folder: Path, jobs: int) -> tuple[list[periphery.Figure], list[str]]:
@@ -837,8 +841,8 @@ def characterise(folder: Path, jobs: int) -> tuple[list[periphery.Figure], list[
         figure("hold_droop_mv", corner.name, spicerun.figure(log, "droop_mv"), "mV")
     notes.append("The resolution time runs from SAE's 50 % crossing to Q's, reading a 1 and then a 0 from a column of "
                  "16 extracted bitcells (even rows store 1), with SAE triggered once the split reaches the corner's "
-                 "required split and rising through a 15 ps RC; resolve_ns is the slower read, which is the 0, "
-                 "where Q falls only after QN rises.")
+                 "required split and rising through a 15 ps RC. resolve_ns is the slower of the two reads. A 1 "
+                 "passes the SBN buffer, the SETN gate and the set PMOS, and a 0 the SN buffer and the pull-down stack.")
     notes.append("Split at SAE and the two reads: " + "; ".join(
         f"{name} {reached:.1f} mV for {split:.1f} mV, 1 in {one:.3f} ns, 0 in {zero:.3f} ns"
         for name, split, reached, one, zero in resolve_jobs) + ".")
