@@ -68,8 +68,9 @@ Cells
      - BL, BLB, D, WE, VDD, VSS
    * - sram6t_sense_amp
      - a cross-coupled latch on S and SB with an NMOS tail gated by SAE, PMOS isolation from BL and BLB
-       gated by SAE, buffer inverters on S and SB, and an SR latch of NAND2 gates set through NAND2 gates of
-       SAE with the buffered nodes
+       gated by SAE, buffer inverters on S and SB, and an output stage on Q: an NMOS stack of SAE and the
+       buffered S pulls Q low, a PMOS driven by the NAND2 of SAE and the buffered SB pulls it high, and a
+       keeper holds Q between senses
      - BL, BLB, SAE, Q, VDD, VSS
    * - sram6t_row_decoder
      - address inverters, a 2-to-4 predecoder of A1 and A0 (NAND2 and inverter), a 2-to-4 predecoder of A3
@@ -79,9 +80,13 @@ Cells
 The write driver pulls BL low for D = 0 and BLB low for D = 1, and releases both
 while WE is low. The sense amplifier's latch follows the bit lines while SAE is
 low and is cut from them when SAE rises. Because the latch nodes also follow the
-full swing of a write, the output latch takes a new value only while SAE is
-high, and Q holds from one sense to the next. A cell that stores 1 keeps BL
-high, so Q reads 1. All word lines are low while WLEN is low, because WLEN
+full swing of a write, Q is driven only while SAE is high, and the keeper holds
+it from one sense to the next. A cell that stores 1 keeps BL high, so Q reads 1.
+A read of 0 takes two gates after the latch (the buffer and the pull-down stack)
+and a read of 1 three (the buffer, the NAND2 and the PMOS). The keeper is an
+inverter from Q to QN with a feedback to Q whose pull-up is two weak PMOS in
+series on QN, which the pull-down stack overrides, and whose pull-down is an
+NMOS stack on QN and SETN, which lets go as soon as SETN falls. All word lines are low while WLEN is low, because WLEN
 enters the predecoder of A3 and A2.
 
 Timing targets

@@ -1,4 +1,4 @@
-"""Sense amplifier of one column: a latch fired by SAE, PMOS isolation from the bit lines and an SR output latch."""
+"""Sense amplifier of one column: a latch fired by SAE, PMOS isolation from the bit lines and an output stage with a keeper."""
 
 from __future__ import annotations
 
@@ -93,8 +93,10 @@ def pmos_share(pair_w: float, pair_l: float, pmos_w: float, pmos_l: float, corne
 def size(sigma_mv: float = OFFSET_SIGMA_MV, tail_limit: float = TAIL_NODE_MAX_V,
          share_limit: float = PMOS_SHARE_MAX, keeper_limit: float = KEEPER_RATIO_MIN) -> dict[str, float]:
     """Sizes in um: the pair from the offset target, the tail from the tail node, the isolation
-    and latch PMOS at the narrowest stack and the output logic at the widest that fits, all
-    but the pair at the shortest length."""
+    and latch PMOS at the narrowest stack, the logic on either read edge at the widest that fits,
+    with the set PMOS in fingers of it, and the logic that only restores or holds at the narrowest
+    stack. The keeper is the narrowest and longest of the tables, checked against the pull-down.
+    All but the pair and the keeper are at the shortest length."""
     pair_w, pair_l = pair_size(sigma_mv)
     tail_w, tail_l = tail_size(pair_w, pair_l, tail_limit)
     pmos_w, pmos_l = STACK_WIDTH_UM, tables.LENGTHS_UM[0]
@@ -112,12 +114,13 @@ def size(sigma_mv: float = OFFSET_SIGMA_MV, tail_limit: float = TAIL_NODE_MAX_V,
             "set_fingers": set_fingers(logic_w, logic_l, keeper_w, keeper_l)}
 
 
-def set_fingers(logic_w: float, logic_l: float, keeper_w: float, keeper_l: float) -> int:
+def set_fingers(logic_w: float, logic_l: float, keeper_w: float, keeper_l: float,
+                ratio: float = SET_DRIVE_RATIO) -> int:
     """Fingers of the PMOS that sets Q, each logic_w wide.
 
     Q's set edge passes the SETN gate ahead of this PMOS, one gate more than the reset edge, so
-    the PMOS is given SET_DRIVE_RATIO times the reset stack's current net of the keeper, at the
-    corner where that asks most.
+    the PMOS is given ratio times the reset stack's current net of the keeper, at the corner
+    where that asks most.
     """
     t = tables.tables()
     widest = tables.WIDTHS_UM["pmos"][-1]
@@ -128,7 +131,7 @@ def set_fingers(logic_w: float, logic_l: float, keeper_w: float, keeper_l: float
         # pmos widths past the table scale from its widest row
         finger = float(t["pmos"].sized(corner.name, min(logic_w, widest), logic_l).channel(VDD, VDD / 2))
         finger *= max(1.0, logic_w / widest)
-        needed = max(needed, SET_DRIVE_RATIO * (stack - keeper) / finger)
+        needed = max(needed, ratio * (stack - keeper) / finger)
     return max(1, math.ceil(needed))
 
 

@@ -83,6 +83,51 @@ def test_pmos_share_just_inside_and_just_past():
         sense_amp.size(share_limit=share - 0.001)
 
 
+def test_keeper_ratio_just_inside_and_just_past():
+    s = SIZES
+    ratio = min(sense_amp.keeper_ratio(s["logic_w"], s["logic_l"], s["keeper_w"], s["keeper_l"], corner.name)
+                for corner in tables.specification_corners())
+    assert sense_amp.size(keeper_limit=ratio - 0.001) == SIZES
+    with pytest.raises(SizingError):
+        sense_amp.size(keeper_limit=ratio + 0.001)
+
+
+def test_series_current_agrees_with_a_hand_balance():
+    # the middle node of the stack carries the same current through both devices
+    device = tables.tables()["nmos"].sized("tt", SIZES["logic_w"], SIZES["logic_l"])
+    current = sense_amp.series_current(device, 0.6)
+    middle = np.linspace(0, 0.6, 6001)
+    lower = device.channel(1.2, middle)
+    node = middle[np.argmax(lower >= current)]
+    assert device.channel(1.2 - node, 0.6 - node, node) == pytest.approx(current, rel=0.02)
+    # two in series carry between a third and two thirds of one device at the same VDS
+    assert 0.33 < current / float(device.channel(1.2, 0.6)) < 0.67
+
+
+def test_set_fingers_just_inside_and_just_past():
+    s = SIZES
+    args = (s["logic_w"], s["logic_l"], s["keeper_w"], s["keeper_l"])
+    assert sense_amp.set_fingers(*args) == s["set_fingers"] == 2
+    # the ratio at which one finger just suffices
+    low, high = 0.1, sense_amp.SET_DRIVE_RATIO
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if sense_amp.set_fingers(*args, ratio=middle) == 1 else (low, middle)
+    assert sense_amp.set_fingers(*args, ratio=low) == 1
+    assert sense_amp.set_fingers(*args, ratio=high + 1e-6) == 2
+
+
+def test_untimed_devices_take_the_narrowest_stack():
+    assert SIZES["restore_w"] == sense_amp.STACK_WIDTH_UM
+    assert SIZES["keeper_w"] == sense_amp.STACK_WIDTH_UM
+    assert SIZES["keeper_l"] == max(tables.LENGTHS_UM)
+
+
+def test_a_fractional_finger_count_is_refused():
+    with pytest.raises(SizingError):
+        sense_amp.cell(SIZES | {"set_fingers": 1.5})
+
+
 def test_logic_width_is_the_widest_the_columns_hold():
     width = round(SIZES["logic_w"] * 1000)
     sense_amp.logic_x(width)
@@ -134,6 +179,22 @@ def test_isolation_devices_face_their_own_bit_line():
     assert (devices["MIR"].source, devices["MIR"].drain) == ("BLB", "SB")
     # a low SB sets Q: the set gate takes SBN, and Q's gate takes SETN
     assert devices["MSNA"].gate == "SBN" and devices["MQNA"].gate == "SETN"
+
+
+def test_output_stage_sets_through_setn_and_resets_through_sn():
+    devices = {d.name: d for d in sense_amp.cell(SIZES).devices}
+    # the reset edge: SN over SAE straight onto Q
+    assert (devices["MRNA"].drain, devices["MRNA"].gate, devices["MRNA"].source) == ("Q", "SN", "XR")
+    assert (devices["MRNB"].drain, devices["MRNB"].gate, devices["MRNB"].source) == ("XR", "SAE", "VSS")
+    # the set edge: every finger of the set PMOS takes SETN
+    fingers = [d for name, d in devices.items() if name.startswith("MQPA")]
+    assert len(fingers) == SIZES["set_fingers"]
+    assert all((d.drain, d.gate, d.source) == ("Q", "SETN", "VDD") for d in fingers)
+    # the keeper's pull-up is a weak pair on QN, and its pull-down lets go when SETN falls
+    keeper = [devices["MQPB"], devices["MQPC"]]
+    assert all(d.gate == "QN" and d.w_um == SIZES["keeper_w"] and d.l_um == SIZES["keeper_l"] for d in keeper)
+    assert devices["MQNA"].source == devices["MQNB"].drain and devices["MQNB"].gate == "QN"
+    assert (devices["MKN"].gate, devices["MKN"].drain) == ("Q", "QN")
 
 
 # layout
@@ -306,7 +367,7 @@ def test_a_stored_1_reads_as_q_1_at_the_required_split(column_tt):
 
 def test_resolution_against_a_second_simulation(netlists, column_tt, tmp_path):
     # ideal sources hold the split on S and SB before SAE; on the column S still lags BL, so the
-    # column read is slower, by 1.29 times at tt when this was written
+    # column read is slower, by 1.45 times at tt with the present output stage
     log, _ = column_tt
     ideal = spicerun.run_deck(sense_amp.with_split((CASES / "resolve_ideal.sp").read_text(), SPLIT_MV), tmp_path,
                               {sense_amp.NAME: netlists[sense_amp.NAME]})
@@ -323,10 +384,11 @@ def test_an_unset_cell_voids_the_read(netlists, tmp_path):
     assert spicerun.figure(log, "read_ok") == 0
 
 
-@pytest.mark.xfail(strict=True, reason="the read of a 0 takes 0.65 ns at ss 125 C against the 0.5 ns target; "
-                                       "Q falls only after QN rises, four gate delays behind the latch")
 def test_resolution_meets_the_target_at_ss_125(netlists, tmp_path):
-    log, _ = sense_amp.column_run(sense_amp.RESOLVE_DECK, tmp_path, netlists, SS_HOT, SPLIT_MV)
+    # 80 mV lies below the required split at ss 125 C, which keeps the check on the safe side
+    log, reached = sense_amp.column_run(sense_amp.RESOLVE_DECK, tmp_path, netlists, SS_HOT, 80.0)
+    assert reached == pytest.approx(80.0, abs=sense_amp.SPLIT_TOLERANCE_MV)
+    assert spicerun.figure(log, "read_ok") == 1
     assert spicerun.figure(log, "resolve_ns") <= periphery.SENSE_RESOLVE_NS
 
 
