@@ -230,6 +230,7 @@ def cell(sizes: dict[str, float]) -> Cell:
     ]
     # a low SB sets Q through SETN, a low S pulls Q down directly
     devices += _nand("MS", "SETN", "SBN", "SAE", "XS", lw, ll)
+    # its pmos only restore SETN
     devices[-4:-2] = [replace(device, w_um=rw) for device in devices[-4:-2]]
     devices += [Device("MRNA", NMOS, "Q", "SN", "XR", "VSS", lw, ll),
                 Device("MRNB", NMOS, "XR", "SAE", "VSS", "VSS", lw, ll)]
@@ -406,6 +407,9 @@ def _gate_pair(g: Geometry, y0: int, nets: list[dict], w: int, length: int, gap:
 
         # pmos: one or two stacks on a with their VDD rows facing, so that the VDD row carries
         # enough Metal1 for its via, then the upper stack on b
+        fingers = net.get("pmos_fingers", 1)
+        if fingers not in (1, 2) or (fingers == 2 and kind != "nand"):
+            raise ValueError(f"{NAME}: {fingers} pmos fingers on {out}, where a nand takes one or two and an inverter one")
         a_gate = Gate(net["a"], length, column.pad_side)
         pmos = draw.stack(g, "p", column.x, y1, pmos_w, [out, a_gate, "VDD"])
         stacks = [pmos]
@@ -413,7 +417,7 @@ def _gate_pair(g: Geometry, y0: int, nets: list[dict], w: int, length: int, gap:
         if kind == "nand":
             b_gates = [Gate(net["b"], upper_l, column.outer_side)] * net.get("upper_gates", 1)
             b_terms = [item for gate in b_gates for item in (gate, None)][:-1]
-        if kind == "nand" and net.get("pmos_fingers", 1) == 2:
+        if fingers == 2:
             second = draw.stack(g, "p", column.x, pmos.top + r.ACTIV_SPACE, pmos_w, ["VDD", a_gate, out])
             _link(g, column.x, pmos.node_y("VDD")[0], second.node_y("VDD")[0], "VDD")
             upper = draw.stack(g, "p", column.x, second.top + r.ACTIV_SPACE, upper_w, [out] + b_terms + ["VDD"])
@@ -425,8 +429,6 @@ def _gate_pair(g: Geometry, y0: int, nets: list[dict], w: int, length: int, gap:
             upper = draw.stack(g, "p", column.x, pmos.top + r.ACTIV_SPACE, upper_w, ["VDD"] + b_terms + [out])
             _link(g, column.x, pmos.node_y("VDD")[0], upper.node_y("VDD")[0], "VDD")
             stacks.append(upper)
-        elif net.get("pmos_fingers", 1) != 1:
-            raise ValueError(f"{NAME}: only a nand takes a second pmos finger")
 
         # inputs, output and supplies
         a_p = [y for stack in stacks for n, _, y in stack.pads if n == net["a"]][-1]

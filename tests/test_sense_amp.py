@@ -128,6 +128,11 @@ def test_a_fractional_finger_count_is_refused():
         sense_amp.cell(SIZES | {"set_fingers": 1.5})
 
 
+def test_a_finger_count_the_layout_cannot_draw_is_refused():
+    with pytest.raises(ValueError):
+        sense_amp.geometry(SIZES | {"set_fingers": 3})
+
+
 def test_logic_width_is_the_widest_the_columns_hold():
     width = round(SIZES["logic_w"] * 1000)
     sense_amp.logic_x(width)
