@@ -1,11 +1,11 @@
-"""Sense amplifier of one column: a latch fired by SAE, PMOS isolation from the bit lines and an SR output latch."""
+"""Sense amplifier of one column: a latch fired by SAE, PMOS isolation from the bit lines and an output stage with a keeper."""
 
 from __future__ import annotations
 
 import math
 import re
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -28,10 +28,15 @@ OFFSET_SIGMA_MV = 18.0
 TAIL_NODE_MAX_V = 0.2
 # the latch PMOS must not hold up the falling node against a pair device
 PMOS_SHARE_MAX = 0.5
+# the Q pull-down must overcome the keeper by this much at every corner, with mismatch
+KEEPER_RATIO_MIN = 2.0
+# Q's set PMOS against the reset stack's net current, because the set edge has one gate more
+SET_DRIVE_RATIO = 2.0
 # narrowest diffusion that draw.stack can contact
 STACK_WIDTH_UM = 0.30
 
-KEYS = ("pair_w", "pair_l", "tail_w", "tail_l", "pmos_w", "pmos_l", "logic_w", "logic_l")
+KEYS = ("pair_w", "pair_l", "tail_w", "tail_l", "pmos_w", "pmos_l", "logic_w", "logic_l", "keeper_w", "keeper_l",
+        "restore_w", "set_fingers")
 
 
 class SizingError(ValueError):
@@ -86,18 +91,65 @@ def pmos_share(pair_w: float, pair_l: float, pmos_w: float, pmos_l: float, corne
 
 
 def size(sigma_mv: float = OFFSET_SIGMA_MV, tail_limit: float = TAIL_NODE_MAX_V,
-         share_limit: float = PMOS_SHARE_MAX) -> dict[str, float]:
+         share_limit: float = PMOS_SHARE_MAX, keeper_limit: float = KEEPER_RATIO_MIN) -> dict[str, float]:
     """Sizes in um: the pair from the offset target, the tail from the tail node, the isolation
-    and latch PMOS at the narrowest stack and the output logic at the widest that fits, all
-    but the pair at the shortest length."""
+    and latch PMOS at the narrowest stack, the logic on either read edge at the widest that fits,
+    with the set PMOS in fingers of it, and the logic that only restores or holds at the narrowest
+    stack. The keeper is the narrowest and longest of the tables, checked against the pull-down.
+    All but the pair and the keeper are at the shortest length."""
     pair_w, pair_l = pair_size(sigma_mv)
     tail_w, tail_l = tail_size(pair_w, pair_l, tail_limit)
     pmos_w, pmos_l = STACK_WIDTH_UM, tables.LENGTHS_UM[0]
     share = pmos_share(pair_w, pair_l, pmos_w, pmos_l)
     if share > share_limit:
         raise SizingError(f"a {pmos_w} um PMOS carries {share:.2f} of the pair's current, above {share_limit}")
+    logic_w, logic_l = logic_width(), tables.LENGTHS_UM[0]
+    keeper_w, keeper_l = STACK_WIDTH_UM, tables.LENGTHS_UM[-1]
+    ratio = min(keeper_ratio(logic_w, logic_l, keeper_w, keeper_l, corner.name) for corner in tables.specification_corners())
+    if ratio < keeper_limit:
+        raise SizingError(f"the Q pull-down carries only {ratio:.2f} times the keeper's current, below {keeper_limit}")
     return {"pair_w": pair_w, "pair_l": pair_l, "tail_w": tail_w, "tail_l": tail_l,
-            "pmos_w": pmos_w, "pmos_l": pmos_l, "logic_w": logic_width(), "logic_l": tables.LENGTHS_UM[0]}
+            "pmos_w": pmos_w, "pmos_l": pmos_l, "logic_w": logic_w, "logic_l": logic_l,
+            "keeper_w": keeper_w, "keeper_l": keeper_l, "restore_w": STACK_WIDTH_UM,
+            "set_fingers": set_fingers(logic_w, logic_l, keeper_w, keeper_l)}
+
+
+def set_fingers(logic_w: float, logic_l: float, keeper_w: float, keeper_l: float,
+                ratio: float = SET_DRIVE_RATIO) -> int:
+    """Fingers of the PMOS that sets Q, each logic_w wide.
+
+    Q's set edge passes the SETN gate ahead of this PMOS, one gate more than the reset edge, so
+    the PMOS is given ratio times the reset stack's current net of the keeper, at the corner
+    where that asks most.
+    """
+    t = tables.tables()
+    widest = tables.WIDTHS_UM["pmos"][-1]
+    needed = 0.0
+    for corner in tables.specification_corners():
+        stack = series_current(t["nmos"].sized(corner.name, logic_w, logic_l), VDD / 2)
+        keeper = series_current(t["pmos"].sized(corner.name, keeper_w, keeper_l), VDD / 2)
+        # pmos widths past the table scale from its widest row
+        finger = float(t["pmos"].sized(corner.name, min(logic_w, widest), logic_l).channel(VDD, VDD / 2))
+        finger *= max(1.0, logic_w / widest)
+        needed = max(needed, ratio * (stack - keeper) / finger)
+    return max(1, math.ceil(needed))
+
+
+def keeper_ratio(logic_w: float, logic_l: float, keeper_w: float, keeper_l: float, corner: str = "tt") -> float:
+    """Current of the Q pull-down stack against the keeper's PMOS pair, both at Q = VDD / 2, with
+    each device 3 sigma of threshold mismatch toward the keeper."""
+    t, spread = tables.tables(), tables.mismatch()
+    nmos = t["nmos"].sized(corner, logic_w, logic_l).shifted(3 * spread.sigma_vt("nmos", logic_w, logic_l))
+    keeper = t["pmos"].sized(corner, keeper_w, keeper_l).shifted(-3 * spread.sigma_vt("pmos", keeper_w, keeper_l))
+    return series_current(nmos, VDD / 2) / series_current(keeper, VDD / 2)
+
+
+def series_current(device: tables.SizedDevice, vds: float) -> float:
+    """Two equal devices in series, both gates at full drive; the pmos table has no body effect."""
+    middle = np.linspace(0, vds, 601)
+    upper = device.channel(VDD - middle, vds - middle, middle)
+    lower = device.channel(VDD, middle)
+    return float(upper[np.argmax(upper <= lower)])
 
 
 def logic_width() -> float:
@@ -128,7 +180,9 @@ def checked(sizes: dict[str, float]) -> dict[str, float]:
             raise SizingError(f"{NAME}: {key} = {value!r}")
     if sizes["tail_w"] != sizes["pair_w"]:
         raise SizingError(f"{NAME}: the tail halves share the pair's diffusion, so tail_w must equal pair_w")
-    for key in ("pmos_w", "logic_w"):
+    if sizes["set_fingers"] != int(sizes["set_fingers"]):
+        raise SizingError(f"{NAME}: set_fingers = {sizes['set_fingers']} is not a whole number")
+    for key in ("pmos_w", "logic_w", "keeper_w", "restore_w"):
         if sizes[key] < STACK_WIDTH_UM:
             raise SizingError(f"{NAME}: {key} = {sizes[key]} um is narrower than a contacted stack")
     return dict(sizes)
@@ -156,6 +210,7 @@ def cell(sizes: dict[str, float]) -> Cell:
     s = checked(sizes)
     pw, pl, tw, tl = s["pair_w"], s["pair_l"], s["tail_w"], s["tail_l"]
     mw, ml, lw, ll = s["pmos_w"], s["pmos_l"], s["logic_w"], s["logic_l"]
+    rw, fingers = s["restore_w"], int(s["set_fingers"])
     devices = [
         # latch
         Device("MNL", NMOS, "S", "SB", "TAIL", "VSS", pw, pl),
@@ -168,16 +223,25 @@ def cell(sizes: dict[str, float]) -> Cell:
         Device("MIL", PMOS, "S", "SAE", "BL", "VDD", mw, ml),
         Device("MIR", PMOS, "SB", "SAE", "BLB", "VDD", mw, ml),
         # buffers, equal loads on S and SB
-        Device("MBNL", NMOS, "SN", "S", "VSS", "VSS", lw, ll),
+        Device("MBNL", NMOS, "SN", "S", "VSS", "VSS", rw, ll),
         Device("MBPL", PMOS, "SN", "S", "VDD", "VDD", lw, ll),
-        Device("MBNR", NMOS, "SBN", "SB", "VSS", "VSS", lw, ll),
+        Device("MBNR", NMOS, "SBN", "SB", "VSS", "VSS", rw, ll),
         Device("MBPR", PMOS, "SBN", "SB", "VDD", "VDD", lw, ll),
     ]
-    # a low SB sets Q, a low S resets it
+    # a low SB sets Q through SETN, a low S pulls Q down directly
     devices += _nand("MS", "SETN", "SBN", "SAE", "XS", lw, ll)
-    devices += _nand("MR", "RSTN", "SN", "SAE", "XR", lw, ll)
-    devices += _nand("MQ", "Q", "SETN", "QN", "XQ", lw, ll)
-    devices += _nand("MQN", "QN", "RSTN", "Q", "XQN", lw, ll)
+    # its pmos only restore SETN
+    devices[-4:-2] = [replace(device, w_um=rw) for device in devices[-4:-2]]
+    devices += [Device("MRNA", NMOS, "Q", "SN", "XR", "VSS", lw, ll),
+                Device("MRNB", NMOS, "XR", "SAE", "VSS", "VSS", lw, ll)]
+    # output stage: Q = NAND(SETN, QN) with a weak QN pull-up, which the pull-down overrides
+    stage = _nand("MQ", "Q", "SETN", "QN", "XQ", rw, ll)
+    stage[:2] = [Device(f"MQPA{index}", PMOS, "Q", "SETN", "VDD", "VDD", lw, ll) for index in range(fingers)]
+    stage[fingers:fingers] = [Device("MQPB", PMOS, "Q", "QN", "XK", "VDD", s["keeper_w"], s["keeper_l"]),
+                              Device("MQPC", PMOS, "XK", "QN", "VDD", "VDD", s["keeper_w"], s["keeper_l"])]
+    devices += stage
+    devices += [Device("MKN", NMOS, "QN", "Q", "VSS", "VSS", rw, ll),
+                Device("MKP", PMOS, "QN", "Q", "VDD", "VDD", rw, ll)]
     return Cell(NAME, list(PORTS), devices)
 
 
@@ -297,63 +361,100 @@ def _link(g: Geometry, x: int, y0: int, y1: int, net: str) -> None:
     g.add("Metal1", x - 80, min(y0, y1) - 130, x + 80, max(y0, y1) + 130, net)
 
 
-def _gate_pair(g: Geometry, y0: int, kind: str, nets: list[dict], w: int, length: int, gap: int):
-    """Two mirrored columns of one gate each (kind 'inv' or 'nand'), NMOS from y0 and PMOS above.
+def _drop(item: dict, width: int) -> int:
+    """x of the via that brings an input down onto its gate pad's link.
 
-    nets holds a, b (nand only) and out of each column. Returns the drawn stacks and the rows.
+    The via sits 45 nm toward its own column, which keeps M2.b between the two columns' tracks.
+    A narrower NMOS has its pad that much further in already, and the shift would crowd its output link.
+    """
+    return item["pad_x"] - (45 if item["nmos"].width >= width else 0) * item["column"].toward
+
+
+def _gate_pair(g: Geometry, y0: int, nets: list[dict], w: int, length: int, gap: int):
+    """Two mirrored logic columns, NMOS from y0 and PMOS above, every stack centred on its column.
+
+    Each column holds a kind, 'inv', 'nand' or 'pull' (the NMOS stack of a nand with no PMOS),
+    its nets a, b (nand and pull) and out, and optionally the widths nmos_w and pmos_w, a count
+    of pmos_fingers on a, and an upper PMOS stack of upper_gates series gates on b with its own
+    upper width and length. w is the width that places the columns.
+    Returns the drawn stacks and the rows.
     """
     columns = [_Column(logic_x(w), "right"), _Column(_mirror(logic_x(w)), "left")]
     made = []
     for column, net in zip(columns, nets):
         a, out = Gate(net["a"], length, column.pad_side), net["out"]
-        if kind == "inv":
+        if net["kind"] == "inv":
             n_terms = ["VSS", a, out]
         else:
             n_terms = ["VSS", Gate(net["b"], length, column.outer_side), None, a, out]
-        nmos = draw.stack(g, "n", column.x, y0, w, n_terms)
+        nmos = draw.stack(g, "n", column.x, y0, net.get("nmos_w", w), n_terms)
         made.append((column, net, nmos))
-    y1 = made[0][2].top + gap
-    result = []
+    y1 = max(item[2].top for item in made) + gap
+    result, extra_vdd = [], []
     for column, net, nmos in made:
-        a, out = Gate(net["a"], length, column.pad_side), net["out"]
-        if kind == "inv":
-            pmos = draw.stack(g, "p", column.x, y1, w, [out, a, "VDD"])
-            upper = pmos
-        else:
-            # two stacks with their VDD rows facing, so that the VDD row carries enough Metal1 for its via
-            pmos = draw.stack(g, "p", column.x, y1, w, [out, a, "VDD"])
-            upper = draw.stack(g, "p", column.x, pmos.top + r.ACTIV_SPACE, w,
-                               ["VDD", Gate(net["b"], length, column.outer_side), out])
-            _link(g, column.x, pmos.node_y("VDD")[0], upper.node_y("VDD")[0], "VDD")
+        kind, out = net["kind"], net["out"]
+        pmos_w = net.get("pmos_w", w)
+        upper_w, upper_l = net.get("upper", (pmos_w, length))
         pad_x = draw.pad_x(nmos, column.pad_side)
         outer_x = draw.pad_x(nmos, column.outer_side)
-
-        # a input, output and supplies
         a_n = [y for n, _, y in nmos.pads if n == net["a"]][-1]
-        a_p = [y for n, _, y in pmos.pads if n == net["a"]][0]
+        _via1(g, column.x, nmos.node_y("VSS")[0], "VSS", down=150)
+        if kind == "pull":
+            b_n = [y for n, _, y in nmos.pads if n == net["b"]][0]
+            result.append({"column": column, "nmos": nmos, "pmos": None, "upper": None, "pad_x": pad_x,
+                           "outer_x": outer_x, "b_low": b_n})
+            continue
+
+        # pmos: one or two stacks on a with their VDD rows facing, so that the VDD row carries
+        # enough Metal1 for its via, then the upper stack on b
+        fingers = net.get("pmos_fingers", 1)
+        if fingers not in (1, 2) or (fingers == 2 and kind != "nand"):
+            raise ValueError(f"{NAME}: {fingers} pmos fingers on {out}, where a nand takes one or two and an inverter one")
+        a_gate = Gate(net["a"], length, column.pad_side)
+        pmos = draw.stack(g, "p", column.x, y1, pmos_w, [out, a_gate, "VDD"])
+        stacks = [pmos]
+        upper = pmos
+        if kind == "nand":
+            b_gates = [Gate(net["b"], upper_l, column.outer_side)] * net.get("upper_gates", 1)
+            b_terms = [item for gate in b_gates for item in (gate, None)][:-1]
+        if fingers == 2:
+            second = draw.stack(g, "p", column.x, pmos.top + r.ACTIV_SPACE, pmos_w, ["VDD", a_gate, out])
+            _link(g, column.x, pmos.node_y("VDD")[0], second.node_y("VDD")[0], "VDD")
+            upper = draw.stack(g, "p", column.x, second.top + r.ACTIV_SPACE, upper_w, [out] + b_terms + ["VDD"])
+            _link(g, column.x, second.node_y(out)[0], upper.node_y(out)[0], out)
+            _via1(g, column.x, upper.node_y("VDD")[0], "VDD", up=150)
+            extra_vdd.append(upper.node_y("VDD")[0])
+            stacks.append(second)
+        elif kind == "nand":
+            upper = draw.stack(g, "p", column.x, pmos.top + r.ACTIV_SPACE, upper_w, ["VDD"] + b_terms + [out])
+            _link(g, column.x, pmos.node_y("VDD")[0], upper.node_y("VDD")[0], "VDD")
+            stacks.append(upper)
+
+        # inputs, output and supplies
+        a_p = [y for stack in stacks for n, _, y in stack.pads if n == net["a"]][-1]
         _link(g, pad_x, a_n, a_p, net["a"])
         _link(g, column.x, nmos.node_y(out)[0], pmos.node_y(out)[0], out)
-        _via1(g, column.x, nmos.node_y("VSS")[0], "VSS", down=150)
         _via1(g, column.x, pmos.node_y("VDD")[0], "VDD", up=150 if kind == "inv" else 0)
+        rows = [stack.node_y(out)[-1] for stack in stacks]
         if kind == "nand":
             b_n = [y for n, _, y in nmos.pads if n == net["b"]][0]
             b_p = [y for n, _, y in upper.pads if n == net["b"]][-1]
             _link(g, outer_x, b_n, b_p, net["b"])
-            low, high = pmos.node_y(out)[0], upper.node_y(out)[-1]
-            _via1(g, column.out_x, low, out, m2=True)
-            _via1(g, column.out_x, high, out, m2=True, up=150)
-            for y in (low, high):
+            for index, y in enumerate(rows):
+                _via1(g, column.out_x, y, out, m2=True, up=150 if index == len(rows) - 1 else 0)
                 _via2(g, column.out_x, y, out)
-            _m3(g, column.out_x, low, high, out)
-        result.append({"column": column, "nmos": nmos, "pmos": pmos, "upper": upper, "pad_x": pad_x, "outer_x": outer_x})
+            _m3(g, column.out_x, rows[0], rows[-1], out)
+        result.append({"column": column, "nmos": nmos, "pmos": pmos, "upper": upper, "pad_x": pad_x, "outer_x": outer_x,
+                       "stacks": stacks + ([upper] if upper not in stacks else []), "top_out": rows[-1]})
     vss_y = made[0][2].node_y("VSS")[0]
-    vdd_y = result[0]["pmos"].node_y("VDD")[0]
+    vdd_y = next(item for item in result if item["pmos"])["pmos"].node_y("VDD")[0]
     _rail(g, vss_y, "VSS", LEFT, RIGHT)
-    _rail(g, vdd_y, "VDD", LEFT, RIGHT)
-    _via2(g, VDD_X, vdd_y, "VDD")
+    for y in [vdd_y] + extra_vdd:
+        _rail(g, y, "VDD", LEFT, RIGHT)
+        _via2(g, VDD_X, y, "VDD")
 
     # implant, well tie and well
-    psd = draw.p_implant(g, [item[part] for item in result for part in ("pmos", "upper")])
+    psd = draw.p_implant(g, [stack for item in result if item["pmos"] for stack in item["stacks"]])
     tap_y0 = _tap_above(psd[3])
     cx, cy = _well_tap(g, 1015, tap_y0, "VDD")
     _via1(g, cx, cy, "VDD", m1=320)
@@ -373,6 +474,8 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     pair_w, pair_l, tail_l = _nm(s["pair_w"]), _nm(s["pair_l"]), _nm(s["tail_l"])
     pmos_w, pmos_l = _nm(s["pmos_w"]), _nm(s["pmos_l"])
     logic_w, logic_l = _nm(s["logic_w"]), _nm(s["logic_l"])
+    keeper_w, keeper_l = _nm(s["keeper_w"]), _nm(s["keeper_l"])
+    restore_w, set_fingers = _nm(s["restore_w"]), int(s["set_fingers"])
     g = Geometry(NAME, (LEFT, 0, RIGHT, 0))
     half = r.CONT // 2 + r.M1_ENDCAP
 
@@ -491,14 +594,15 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     vss_2 = ty
     _rail(g, vss_2, "VSS", LEFT, RIGHT)
 
-    # output logic: buffers, set and reset gates, output latch
+    # output logic: buffers, set gate and reset pull-down, output stage with its keeper
     out_left, out_right = logic_x(logic_w) + 5, _mirror(logic_x(logic_w) + 5)
     a_base = up5(max(ty + 250 + r.NWELL_NPLUS_SPACE, vss_2 + TRACK_PITCH - 150))
-    buffers, a = _gate_pair(g, a_base, "inv", [{"a": "SB", "out": "SBN"}, {"a": "S", "out": "SN"}],
+    buffers, a = _gate_pair(g, a_base, [{"kind": "inv", "a": "SB", "out": "SBN", "nmos_w": restore_w},
+                                        {"kind": "inv", "a": "S", "out": "SN", "nmos_w": restore_w}],
                             logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
     in_track = a["vss"] + TRACK_PITCH
     out_track = in_track + 500
-    drops = [item["pad_x"] - 45 * item["column"].toward for item in buffers]
+    drops = [_drop(item, logic_w) for item in buffers]
     for net, up, drop in (("SB", sb_up, drops[0]), ("S", s_up, drops[1])):
         _via2(g, up, in_track, net)
         _track(g, in_track, up, drop, net)
@@ -510,48 +614,62 @@ def geometry(sizes: dict[str, float]) -> Geometry:
         _via2(g, x, out_track, net)
 
     b_base = up5(a["well_top"] + r.NWELL_NPLUS_SPACE)
-    gates, b = _gate_pair(g, b_base, "nand", [{"a": "SBN", "b": "SAE", "out": "SETN"}, {"a": "SN", "b": "SAE", "out": "RSTN"}],
+    gates, b = _gate_pair(g, b_base, [{"kind": "nand", "a": "SBN", "b": "SAE", "out": "SETN", "pmos_w": restore_w},
+                                      {"kind": "pull", "a": "SN", "b": "SAE", "out": "Q"}],
                           logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
     in_track = [y for net, _, y in gates[0]["nmos"].pads if net == "SBN"][0]
     for item, net, x in ((gates[0], "SBN", out_left), (gates[1], "SN", out_right)):
         _m3(g, x, out_track, in_track, net)
         _via2(g, x, in_track, net)
-        # the via sits 45 nm toward its own column, which keeps M2.b between the two columns' tracks
-        drop = item["pad_x"] - 45 * item["column"].toward
+        drop = _drop(item, logic_w)
         _track(g, in_track, x, drop, net)
-        _via1(g, drop, in_track, net)
+        # the pull-down's input pad has no link to a pmos gate, so its via pad grows for M1.d
+        _via1(g, drop, in_track, net, down=150 if item["pmos"] is None else 0)
     sae_rail = in_track + TRACK_PITCH
     draw.pin(g, "Metal2", "SAE", (LEFT, sae_rail - 100, RIGHT, sae_rail + 100))
     for item in gates:
         _via1(g, item["outer_x"], sae_rail, "SAE")
+    _link(g, gates[1]["outer_x"], gates[1]["b_low"], sae_rail, "SAE")
     _via2(g, SAE_X, sae_rail, "SAE")
     _m3(g, SAE_X, sae_1, sae_rail, "SAE")
 
+    # Q of the pull-down rises on metal1 to the height of SETN's lower output row
+    pull = gates[1]
+    q_rise = gates[0]["pmos"].node_y("SETN")[0]
+    _link(g, pull["column"].x, pull["nmos"].node_y("Q")[0], q_rise, "Q")
+    _via1(g, out_right, q_rise, "Q", m2=True)
+    _via2(g, out_right, q_rise, "Q")
+
     c_base = up5(b["well_top"] + r.NWELL_NPLUS_SPACE)
-    latch, c = _gate_pair(g, c_base, "nand", [{"a": "SETN", "b": "QN", "out": "Q"}, {"a": "RSTN", "b": "Q", "out": "QN"}],
+    latch, c = _gate_pair(g, c_base, [{"kind": "nand", "a": "SETN", "b": "QN", "out": "Q", "nmos_w": restore_w,
+                                       "pmos_fingers": set_fingers, "upper": (keeper_w, keeper_l), "upper_gates": 2},
+                                      {"kind": "inv", "a": "Q", "out": "QN", "nmos_w": restore_w, "pmos_w": restore_w}],
                           logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE + 100)
     in_track = [y for net, _, y in latch[0]["nmos"].pads if net == "SETN"][0]
-    for item, before, net, x in ((latch[0], gates[0], "SETN", out_left), (latch[1], gates[1], "RSTN", out_right)):
-        _m3(g, x, before["upper"].node_y(net)[-1], in_track, net)
+    for item, net, x, start in ((latch[0], "SETN", out_left, gates[0]["upper"].node_y("SETN")[-1]),
+                                (latch[1], "Q", out_right, q_rise)):
+        _m3(g, x, start, in_track, net)
         _via2(g, x, in_track, net)
-        # the via sits 45 nm toward its own column, which keeps M2.b between the two columns' tracks
-        drop = item["pad_x"] - 45 * item["column"].toward
+        drop = _drop(item, logic_w)
         _track(g, in_track, x, drop, net)
         _via1(g, drop, in_track, net)
     q_track, qn_track = in_track + TRACK_PITCH, in_track + 2 * TRACK_PITCH
-    for track, net, source, target in ((q_track, "Q", latch[0], latch[1]), (qn_track, "QN", latch[1], latch[0])):
+    q_drop = _drop(latch[1], logic_w)
+    _box(g, "Metal1", q_drop - 105, in_track, q_drop + 105, q_track, "Q")
+    for track, net, source, target in ((q_track, "Q", latch[0], q_drop),
+                                       (qn_track, "QN", latch[1], latch[0]["outer_x"])):
         x = source["column"].x
         _via1(g, x, track, net)
         # fill the notch between this pad and the pad of the output row above it
         row = source["pmos"].node_y(net)[0]
         if row - track < 290 + r.M1_SPACE:
             _box(g, "Metal1", x - 105, track, x + 105, row, net)
-        _track(g, track, x, target["outer_x"], net)
-        _via1(g, target["outer_x"], track, net)
+        _track(g, track, x, target, net)
+        _via1(g, target, track, net)
 
     # Q leaves upward on metal3, supplies join on metal3
     top = c["well_top"]
-    q_low = latch[0]["upper"].node_y("Q")[-1]
+    q_low = latch[0]["top_out"]
     draw.pin(g, "Metal3", "Q", (out_left - 100, q_low, out_left + 100, top))
     _m3(g, VSS_X, vss_2, c["vss"], "VSS")
     for y in (vss_2, a["vss"], b["vss"], c["vss"]):
@@ -650,27 +768,31 @@ def column_run(deck_path: Path, folder: Path, netlists: dict, corner: tables.Cor
 
 
 def standby_estimate_na(sizes: dict[str, float], corner: str = "tt") -> float:
-    """Standby current with Q = 1 from the device tables: the off devices at full VDS, the tail
-    at its floating node, and the gate current of the NMOS whose gates sit at VDD."""
+    """Standby current from the device tables, the larger of the Q = 1 and Q = 0 states: the off
+    devices at full VDS, the tail at its floating node, and the gate current of the NMOS whose
+    gates sit at VDD. Two off devices in series are left out."""
     s = checked(sizes)
     t = tables.tables()
     widest_p = tables.WIDTHS_UM["pmos"][-1]
 
-    def pmos(w, l):
+    def pmos_off(w, l):
         # pmos widths past the table scale from its widest row
-        return t["pmos"].sized(corner, min(w, widest_p), l), max(w, widest_p) / widest_p if w > widest_p else 1.0
+        return float(t["pmos"].sized(corner, min(w, widest_p), l).channel(0, VDD)) * max(1.0, w / widest_p)
 
-    p_logic, scale = pmos(s["logic_w"], s["logic_l"])
-    n_logic = t["nmos"].sized(corner, s["logic_w"], s["logic_l"])
+    logic_p = pmos_off(s["logic_w"], s["logic_l"])
+    restore_p = pmos_off(s["restore_w"], s["logic_l"])
+    restore_n = t["nmos"].sized(corner, s["restore_w"], s["logic_l"])
     pair = t["nmos"].sized(corner, s["pair_w"], s["pair_l"])
     tail = t["nmos"].sized(corner, s["tail_w"], s["tail_l"])
     node = np.linspace(0, VDD, 1201)
     balance = 2 * tail.channel(0, node) - 2 * pair.channel(VDD - node, VDD - node, node)
     tail_node_v = node[np.argmax(balance >= 0)]
-    off = (4 * scale * float(p_logic.channel(0, VDD)) + float(n_logic.channel(0, VDD))
-           + 2 * float(tail.channel(0, tail_node_v)))
-    gates = 5 * float(n_logic.gate_current(VDD, 0))
-    return (off + gates) * 1e9
+
+    # buffer pmos and tail in both states, then the output stage's own off devices
+    common = 2 * logic_p + 2 * float(tail.channel(0, tail_node_v)) + 4 * float(restore_n.gate_current(VDD, 0))
+    one = common + float(restore_n.channel(0, VDD)) + restore_p
+    zero = common + float(restore_n.channel(0, VDD)) + int(s["set_fingers"]) * logic_p
+    return max(one, zero) * 1e9
 
 
 def characterise(folder: Path, jobs: int) -> tuple[list[periphery.Figure], list[str]]:
@@ -724,8 +846,8 @@ def characterise(folder: Path, jobs: int) -> tuple[list[periphery.Figure], list[
         figure("hold_droop_mv", corner.name, spicerun.figure(log, "droop_mv"), "mV")
     notes.append("The resolution time runs from SAE's 50 % crossing to Q's, reading a 1 and then a 0 from a column of "
                  "16 extracted bitcells (even rows store 1), with SAE triggered once the split reaches the corner's "
-                 "required split and rising through a 15 ps RC; resolve_ns is the slower read, which is the 0, "
-                 "where Q falls only after QN rises.")
+                 "required split and rising through a 15 ps RC. resolve_ns is the slower of the two reads. A 1 "
+                 "passes the SBN buffer, the SETN gate and the set PMOS, and a 0 the SN buffer and the pull-down stack.")
     notes.append("Split at SAE and the two reads: " + "; ".join(
         f"{name} {reached:.1f} mV for {split:.1f} mV, 1 in {one:.3f} ns, 0 in {zero:.3f} ns"
         for name, split, reached, one, zero in resolve_jobs) + ".")
