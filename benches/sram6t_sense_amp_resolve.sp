@@ -68,7 +68,7 @@ vwl1 wl1 0 pwl(0 0 2.3n 0 2.35n {vdd} 3.3n {vdd} 3.35n 0)
 vwin win 0 pwl(0 0 0.6n 0 0.65n {vdd} 1.6n {vdd} 1.65n 0 2.3n 0 2.35n {vdd} 3.3n {vdd} 3.35n 0)
 * SAE is triggered once |BL - BLB| reaches the split, inside each read window, and rises
 * through a 15 ps RC (33 ps from 10 to 90 %), as from a driver and not a step
-bfire fire 0 v = {vdd} * v(win) / {vdd} * 0.5 * (1 + tanh((abs(v(bl) - v(blb)) - split) / 2m))
+bfire fire 0 v = {vdd} * v(win) / {vdd} * 0.5 * (1 + tanh((abs(v(bl) - v(blb)) - {split}) / 2m))
 rsae fire sae_rc 1k
 csae sae_rc 0 15f
 esae sae 0 sae_rc 0 1
