@@ -3,8 +3,10 @@
 Predecoder H folds WLEN into its NAND3 gates, so every word line stays low
 while WLEN is low. The gates are drawn in rows of the array's pitch, mirrored
 in pairs like the bitcells, with the NMOS at the even edges and the PMOS
-sharing a VDD diffusion and an N-well band about the odd edges. The
-predecoders and address inverters are rows of a second section to the left.
+sharing a VDD diffusion and an N-well band about the odd edges. The row slices
+fill one column beside the array. The address inverters and predecoders are
+twelve more rows of the same column below the array, and their Metal3 lines
+run up over the gates.
 """
 
 from __future__ import annotations
@@ -139,7 +141,7 @@ class Gate:
     """One row's gates: a first stage (an inverter, NAND2 or NAND3) and an optional inverting driver."""
 
     prefix: str
-    section: str            # "left" or "main"
+    section: str            # "below" or "slice"
     row: int
     inputs: tuple[str, ...]  # column order, the last one nearest the output
     stage_out: str
@@ -158,23 +160,32 @@ class Gate:
         return ["VSS", *inner, self.stage_out]
 
 
+# rows below the array, from the bottom up; the predecoder H rows lie next to the
+# slices to keep the lines that carry WLEN short
+BELOW = ("a0", "a1", "pl0", "pl1", "pl2", "pl3", "a2", "a3", "ph0", "ph1", "ph2", "ph3")
+
+
+def below_row(prefix: str) -> int:
+    return BELOW.index(prefix) - len(BELOW)
+
+
 def gates() -> list[Gate]:
     found = []
     for bit in range(4):
-        found.append(Gate(f"a{bit}", "left", bit, (f"A{bit}",), f"A{bit}B", None, ("gate_p_w", "gate_n_w"),
-                          None, ("t1",)))
+        found.append(Gate(f"a{bit}", "below", below_row(f"a{bit}"), (f"A{bit}",), f"A{bit}B", None,
+                          ("gate_p_w", "gate_n_w"), None, ("t1",)))
     for line in range(4):
         a1 = "A1" if line & 2 else "A1B"
         a0 = "A0" if line & 1 else "A0B"
-        found.append(Gate(f"pl{line}", "left", 4 + line, (a1, a0), f"pl{line}_n", f"PL{line}",
+        found.append(Gate(f"pl{line}", "below", below_row(f"pl{line}"), (a1, a0), f"pl{line}_n", f"PL{line}",
                           ("gate_p_w", "gate_n_w"), ("predecode_p_w", "predecode_n_w"), ("t2", "t1")))
     for line in range(4):
         a3 = "A3" if line & 2 else "A3B"
         a2 = "A2" if line & 1 else "A2B"
-        found.append(Gate(f"ph{line}", "left", 8 + line, (a3, a2, "WLEN"), f"ph{line}_n", f"PH{line}",
+        found.append(Gate(f"ph{line}", "below", below_row(f"ph{line}"), (a3, a2, "WLEN"), f"ph{line}_n", f"PH{line}",
                           ("gate_p_w", "gate_n_w"), ("predecode_p_w", "predecode_n_w"), ("t2", "t1", "t0")))
     for row in range(ROWS):
-        found.append(Gate(f"row{row}", "main", row, (f"PL{row % 4}", f"PH{row // 4}"), f"row{row}_n", f"WL{row}",
+        found.append(Gate(f"row{row}", "slice", row, (f"PL{row % 4}", f"PH{row // 4}"), f"row{row}_n", f"WL{row}",
                           ("nand_p_w", "nand_n_w"), ("driver_p_w", "driver_n_w"), ("t2", "t1")))
     return found
 
@@ -239,8 +250,11 @@ SUB_TAP_WIDTH = 640                         # pSD.k for the tap's implant
 TAP_GAP = 700                               # sub tap centre right of the section's last vertical
 WELL_TAP_GAP = 480                          # pSD.d from the row's pSD to the well tap
 BUS_PITCH = 410                             # M3 width and space
-LEFT_BUS = ("A0", "A1", "A2", "A3", "A0B", "A1B", "A2B", "A3B", "WLEN")
-MIDDLE_BUS = ("VSS", "VDD", "PL0", "PL1", "PL2", "PL3", "PH0", "PH1", "PH2", "PH3")
+# Metal3 tracks from the left; the lines of A0 and A1 end where those of A2 and A3 begin.
+# The inputs' tracks lie left of the pads and the outputs' right of them, so that the
+# Metal2 of WLEN and of the predecoder H output share t0 without meeting.
+BUS_TRACKS = (("A0", "A2"), ("A1", "A3"), ("A0B", "A2B"), ("A1B", "A3B"), ("WLEN",), ("VSS",), ("VDD",),
+              ("PL0",), ("PL1",), ("PL2",), ("PL3",), ("PH0",), ("PH1",), ("PH2",), ("PH3",))
 
 
 @dataclass
@@ -334,9 +348,18 @@ def _via2(m: Mirror, x: int, y: int, net: str) -> None:
 
 
 def _track(m: Mirror, x0: int, x1: int, y: int, net: str) -> None:
-    """Metal2 track between two via centres, each end past its via by Mn.c1."""
+    """Metal2 track from a pad's via at x0 to a line's via at x1, each end past its via by Mn.c1.
+
+    A short track grows past the line for M2.d.
+    """
     reach = r.VIA1 // 2 + draw.MN_VIA_ENDCAP
-    m.add("Metal2", min(x0, x1) - reach, y - r.M2_WIDTH // 2, max(x0, x1) + reach, y + r.M2_WIDTH // 2, net)
+    least = -(-draw.M2_AREA // r.M2_WIDTH)
+    least += -least % 5
+    start = x0 - reach if x1 >= x0 else x0 + reach
+    end = x1 + reach if x1 >= x0 else x1 - reach
+    if abs(end - start) < least:
+        end = start + least if x1 >= x0 else start - least
+    m.add("Metal2", min(start, end), y - r.M2_WIDTH // 2, max(start, end), y + r.M2_WIDTH // 2, net)
 
 
 def draw_row(g: Geometry, plan: RowPlan, pitch: int, bus_x: dict[str, int]) -> None:
@@ -444,7 +467,7 @@ def draw_row(g: Geometry, plan: RowPlan, pitch: int, bus_x: dict[str, int]) -> N
         _via2(m, bus_x[column.net], y, column.net)
 
     # output
-    if gate.section == "main":
+    if gate.section == "slice":
         y = TRACKS["t0"]
         _via1_pad(m, plan.out_x, y, gate.output)
         m.add("Metal2", plan.out_x - r.VIA1 // 2 - draw.MN_VIA_ENDCAP, y - r.M2_WIDTH // 2, 0, y + r.M2_WIDTH // 2,
@@ -464,102 +487,127 @@ def draw_row(g: Geometry, plan: RowPlan, pitch: int, bus_x: dict[str, int]) -> N
 
 @dataclass(frozen=True)
 class Layout:
-    """x positions of the sections and buses, from the sizes and the row frame."""
+    """x of the column, taps and Metal3 lines, and the y span of each line, from the sizes and the row frame."""
 
-    left_bus: dict[str, int]
-    middle_bus: dict[str, int]
-    left_x: int
-    main_x: int
-    left_tap_x: int
-    main_tap_x: int
-    left_well_tap: int
-    main_well_tap: int
+    bus_x: dict[str, int]
+    bus_span: dict[str, tuple[int, int]]
+    gate_x: int
+    tap_x: int
+    well_tap: int
     well_left: int
     well_right: int
     west: int
-    main_driver_right: int
+    bottom: int
+    top: int
+    driver_right: int
+
+
+def _spans(pitch: int, top: int) -> dict[str, tuple[int, int]]:
+    """Rows that each line serves, from the lowest row's bottom edge to the highest row's top edge."""
+    rows: dict[str, list[int]] = {}
+    for gate in gates():
+        for net in gate.inputs:
+            rows.setdefault(net, []).append(gate.row)
+        if gate.section == "below":
+            rows.setdefault(gate.output, []).append(gate.row)
+    bottom = -len(BELOW) * pitch
+    spans = {net: (min(found) * pitch, (max(found) + 1) * pitch) for net, found in rows.items()}
+    for net in ("VDD", "VSS"):
+        spans[net] = (bottom, top)
+    for line in [f"PL{index}" for index in range(4)] + [f"PH{index}" for index in range(4)]:
+        spans[line] = (spans[line][0], top)
+
+    # lines that share a track part by M3 space at the row edge where they meet
+    for track in BUS_TRACKS:
+        for lower, upper in zip(track, track[1:]):
+            if spans[lower][1] > spans[upper][0]:
+                raise ValueError(f"{NAME}: {lower} and {upper} overlap on one Metal3 track")
+            spans[lower] = (spans[lower][0], spans[lower][1] - draw.M3_SPACE // 2)
+            spans[upper] = (spans[upper][0] + draw.M3_SPACE // 2, spans[upper][1])
+    return spans
 
 
 def arrange(s: dict) -> Layout:
     _, row = frames()
-    main_gate = [gate for gate in gates() if gate.section == "main"][0]
-    probe = plan_row(main_gate, 0, s)
+    pitch = row.pitch
+    top = ROWS * pitch
+    slice_gate = [gate for gate in gates() if gate.section == "slice"][0]
+    probe = plan_row(slice_gate, 0, s)
     well_right = -row.nwell_from_edge
-    main_x = well_right - r.NWELL_PMOS_ENCLOSURE - probe.driver.right
+    gate_x = well_right - r.NWELL_PMOS_ENCLOSURE - probe.driver.right
 
-    main_tap_x = main_x + probe.right + TAP_GAP
-    if main_tap_x + SUB_TAP_WIDTH // 2 + r.PSD_TIE_ENCLOSURE > -row.edge_band:
+    tap_x = gate_x + probe.right + TAP_GAP
+    if tap_x + SUB_TAP_WIDTH // 2 + r.PSD_TIE_ENCLOSURE > -row.edge_band:
         raise ValueError(f"{NAME}: the substrate tap reaches into the array's edge band")
-    main_well_tap = main_x - WELL_TAP_GAP - TAP_WIDTH
-    middle_right = main_x - PAD_OFFSET - PAD_VIA - BUS_PITCH
-    middle_bus = {net: middle_right - (len(MIDDLE_BUS) - 1 - index) * BUS_PITCH for index, net in enumerate(MIDDLE_BUS)}
-
-    # the left rows' outputs climb to the middle bus on Metal2, so the section ends left of it
-    left_rows = [plan_row(gate, 0, s) for gate in gates() if gate.section == "left"]
-    left_out = max(plan.out_x for plan in left_rows)
-    left_x = min(middle_bus.values()) - 500 - left_out
-    left_tap_x = left_x + left_out + TAP_GAP
-    left_well_tap = left_x - WELL_TAP_GAP - TAP_WIDTH
-    left_right = left_x - PAD_OFFSET - PAD_VIA - BUS_PITCH
-    left_bus = {net: left_right - (len(LEFT_BUS) - 1 - index) * BUS_PITCH for index, net in enumerate(LEFT_BUS)}
-    well_left = left_well_tap - r.NWELL_TIE_ENCLOSURE
-    west = min(well_left, min(left_bus.values()) - draw.M3_WIDTH // 2)
-    return Layout(left_bus, middle_bus, left_x, main_x, left_tap_x, main_tap_x, left_well_tap, main_well_tap,
-                  well_left, well_right, west, main_x + probe.driver.right)
+    for gate in gates():
+        if plan_row(gate, gate_x, s).right > gate_x + probe.right:
+            raise ValueError(f"{NAME}: {gate.prefix} is wider than a row slice")
+    well_tap = gate_x - WELL_TAP_GAP - TAP_WIDTH
+    well_left = well_tap - r.NWELL_TIE_ENCLOSURE
+    west = well_left
+    # the first track keeps the Metal2 end past its Via2 inside the N-well's edge
+    first = west + r.VIA1 // 2 + draw.MN_VIA_ENDCAP
+    bus_x = {net: first + index * BUS_PITCH for index, track in enumerate(BUS_TRACKS) for net in track}
+    if max(bus_x.values()) + draw.M3_WIDTH // 2 > -row.edge_band:
+        raise ValueError(f"{NAME}: the Metal3 lines reach into the array's edge band")
+    return Layout(bus_x, _spans(pitch, top), gate_x, tap_x, well_tap, well_left, well_right, west,
+                  -len(BELOW) * pitch, top, gate_x + probe.driver.right)
 
 
 def geometry(sizes: dict) -> Geometry:
     s = _checked(sizes)
     _, row = frames()
     pitch = row.pitch
-    top = ROWS * pitch
     a = arrange(s)
-    g = Geometry(NAME, (a.west, 0, 0, top))
-    buses = a.left_bus | a.middle_bus
+    g = Geometry(NAME, (a.west, a.bottom, 0, a.top))
+    rows = range(-len(BELOW), ROWS)
 
     for gate in gates():
-        plan = plan_row(gate, a.main_x if gate.section == "main" else a.left_x, s)
-        draw_row(g, plan, pitch, buses)
+        draw_row(g, plan_row(gate, a.gate_x, s), pitch, a.bus_x)
 
-    # supply rails, wells and ties
+    # supply rails
     rail_left = a.west
-    rail_right = a.main_tap_x + r.VIA1 // 2 + draw.MN_VIA_ENDCAP
-    for index in range(ROWS):
+    rail_right = a.tap_x + r.VIA1 // 2 + draw.MN_VIA_ENDCAP
+    for index in rows:
         m = Mirror(g, index, pitch)
         m.add("Metal2", rail_left, VSS_RAIL - r.M2_WIDTH // 2, rail_right, VSS_RAIL + r.M2_WIDTH // 2, "VSS")
-        _via2(m, a.middle_bus["VSS"], VSS_RAIL, "VSS")
-    for pair in range(ROWS // 2):
-        edge = (2 * pair + 1) * pitch
+        _via2(m, a.bus_x["VSS"], VSS_RAIL, "VSS")
+    odd_edges = [index * pitch for index in rows if index % 2]
+    for edge in odd_edges:
         g.add("Metal2", rail_left, edge - r.M2_WIDTH // 2, rail_right, edge + r.M2_WIDTH // 2, "VDD")
-        g.add("Via2", a.middle_bus["VDD"] - draw.VIA2 // 2, edge - draw.VIA2 // 2, a.middle_bus["VDD"] + draw.VIA2 // 2,
-              edge + draw.VIA2 // 2, "VDD")
-        g.add("Metal1", a.left_well_tap, edge - ROW_JOIN, a.main_driver_right, edge + ROW_JOIN, "VDD")
-        for tap_x in (a.left_well_tap, a.main_well_tap):
-            draw.tap(g, "well", tap_x, edge - draw.STACK_WIDTH_MIN // 2, tap_x + TAP_WIDTH,
-                     edge + draw.STACK_WIDTH_MIN // 2, "VDD")
-        g.add("NWell", a.well_left, edge - WELL_REACH, a.well_right, edge + WELL_REACH, "VDD")
-    for pair in range(1, ROWS // 2):
-        edge = 2 * pair * pitch
-        for tap_x in (a.left_tap_x, a.main_tap_x):
-            draw.tap(g, "sub", tap_x - SUB_TAP_WIDTH // 2, edge - draw.STACK_WIDTH_MIN // 2, tap_x + SUB_TAP_WIDTH // 2,
-                     edge + draw.STACK_WIDTH_MIN // 2, "VSS")
-            reach = VSS_RAIL + r.VIA1 // 2 + r.M1_VIA1_ENDCAP
-            g.add("Metal1", tap_x - VERTICAL // 2, edge - reach, tap_x + VERTICAL // 2, edge + reach, "VSS")
-            for y in (edge - VSS_RAIL, edge + VSS_RAIL):
-                g.add("Via1", tap_x - r.VIA1 // 2, y - r.VIA1 // 2, tap_x + r.VIA1 // 2, y + r.VIA1 // 2, "VSS")
+        x = a.bus_x["VDD"]
+        g.add("Via2", x - draw.VIA2 // 2, edge - draw.VIA2 // 2, x + draw.VIA2 // 2, edge + draw.VIA2 // 2, "VDD")
 
-    # buses
-    for net, x in buses.items():
-        g.add("Metal3", x - draw.M3_WIDTH // 2, 0, x + draw.M3_WIDTH // 2, top, net)
+    # wells and ties
+    for edge in odd_edges:
+        g.add("Metal1", a.well_tap, edge - ROW_JOIN, a.driver_right, edge + ROW_JOIN, "VDD")
+        draw.tap(g, "well", a.well_tap, edge - draw.STACK_WIDTH_MIN // 2, a.well_tap + TAP_WIDTH,
+                 edge + draw.STACK_WIDTH_MIN // 2, "VDD")
+        g.add("NWell", a.well_left, edge - WELL_REACH, a.well_right, edge + WELL_REACH, "VDD")
+    inner_even = [index * pitch for index in rows if index % 2 == 0 and index > rows[0]]
+    for edge in inner_even:
+        x = a.tap_x
+        draw.tap(g, "sub", x - SUB_TAP_WIDTH // 2, edge - draw.STACK_WIDTH_MIN // 2, x + SUB_TAP_WIDTH // 2,
+                 edge + draw.STACK_WIDTH_MIN // 2, "VSS")
+        reach = VSS_RAIL + r.VIA1 // 2 + r.M1_VIA1_ENDCAP
+        g.add("Metal1", x - VERTICAL // 2, edge - reach, x + VERTICAL // 2, edge + reach, "VSS")
+        for y in (edge - VSS_RAIL, edge + VSS_RAIL):
+            g.add("Via1", x - r.VIA1 // 2, y - r.VIA1 // 2, x + r.VIA1 // 2, y + r.VIA1 // 2, "VSS")
+
+    # metal3 lines
+    for net, x in a.bus_x.items():
+        y0, y1 = a.bus_span[net]
+        g.add("Metal3", x - draw.M3_WIDTH // 2, y0, x + draw.M3_WIDTH // 2, y1, net)
 
     # pins
     for net in ("A0", "A1", "A2", "A3", "WLEN"):
-        g.labels.append(("Metal3", net, a.left_bus[net], top // 2))
+        y0, y1 = a.bus_span[net]
+        g.labels.append(("Metal3", net, a.bus_x[net], (y0 + y1) // 2))
     for index in range(ROWS):
         g.labels.append(("Metal2", f"WL{index}", -r.M2_WIDTH, row.wl_center(index)))
     g.labels.append(("Metal2", "VDD", rail_left + r.M2_WIDTH, pitch))
     g.labels.append(("Metal2", "VSS", rail_left + r.M2_WIDTH, VSS_RAIL))
-    g.add("prBoundary", a.west, 0, 0, top)
+    g.add("prBoundary", a.west, a.bottom, 0, a.top)
     return g
 
 
