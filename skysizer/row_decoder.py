@@ -149,6 +149,8 @@ class Gate:
     stage_sizes: tuple[str, str]
     driver_sizes: tuple[str, str] | None
     tracks: tuple[str, ...]  # input track of each column
+    out_track: str = "t2"    # output track of a gate without a driver
+    align: str = "left"      # "right" puts the gate against the driver's right edge, beside another
 
     @property
     def output(self) -> str:
@@ -162,18 +164,22 @@ class Gate:
 
 # rows below the array, from the bottom up; the predecoder H rows lie next to the
 # slices to keep the lines that carry WLEN short
-BELOW = ("a0", "a1", "pl0", "pl1", "pl2", "pl3", "a2", "a3", "ph0", "ph1", "ph2", "ph3")
+BELOW = (("a0", "a1"), ("pl0",), ("pl1",), ("pl2",), ("pl3",), ("a2", "a3"), ("ph0",), ("ph1",), ("ph2",), ("ph3",))
 
 
 def below_row(prefix: str) -> int:
-    return BELOW.index(prefix) - len(BELOW)
+    index = next(index for index, row in enumerate(BELOW) if prefix in row)
+    return index - len(BELOW)
 
 
 def gates() -> list[Gate]:
     found = []
+    # the odd bits' inverters share a row with the even bits', on the tracks that those leave free
     for bit in range(4):
+        second = bit % 2 == 1
         found.append(Gate(f"a{bit}", "below", below_row(f"a{bit}"), (f"A{bit}",), f"A{bit}B", None,
-                          ("gate_p_w", "gate_n_w"), None, ("t1",)))
+                          ("gate_p_w", "gate_n_w"), None, ("t0",) if second else ("t1",),
+                          "t1" if second else "t2", "right" if second else "left"))
     for line in range(4):
         a1 = "A1" if line & 2 else "A1B"
         a0 = "A0" if line & 1 else "A0B"
@@ -479,7 +485,7 @@ def draw_row(g: Geometry, plan: RowPlan, pitch: int, bus_x: dict[str, int]) -> N
         _via2(m, bus_x[gate.output], y, gate.output)
     else:
         # the stage output's vertical is the via's Metal1
-        y = TRACKS["t2"]
+        y = TRACKS[gate.out_track]
         m.add("Via1", plan.out_x - r.VIA1 // 2, y - r.VIA1 // 2, plan.out_x + r.VIA1 // 2, y + r.VIA1 // 2, gate.output)
         _track(m, plan.out_x, bus_x[gate.output], y, gate.output)
         _via2(m, bus_x[gate.output], y, gate.output)
@@ -542,6 +548,16 @@ def arrange(s: dict) -> Layout:
     for gate in gates():
         if plan_row(gate, gate_x, s).right > gate_x + probe.right:
             raise ValueError(f"{NAME}: {gate.prefix} is wider than a row slice")
+    driver_right = gate_x + probe.driver.right
+    for gate in gates():
+        if gate.align == "right":
+            beside = [other for other in gates() if other.row == gate.row and other.prefix != gate.prefix]
+            if len(beside) != 1 or beside[0].align != "left":
+                raise ValueError(f"{NAME}: {gate.prefix} has no gate to share its row with")
+            gap = (_left_of(gate, gate_x, driver_right, s) - PAD_OFFSET - PAD_METAL[0]
+                   - plan_row(beside[0], gate_x, s).right)
+            if gap < r.M1_SPACE:
+                raise ValueError(f"{NAME}: {gate.prefix} leaves {gap} nm of Metal1 space to {beside[0].prefix}")
     well_tap = gate_x - WELL_TAP_GAP - TAP_WIDTH
     well_left = well_tap - r.NWELL_TIE_ENCLOSURE
     west = well_left
@@ -551,7 +567,13 @@ def arrange(s: dict) -> Layout:
     if max(bus_x.values()) + draw.M3_WIDTH // 2 > -row.edge_band:
         raise ValueError(f"{NAME}: the Metal3 lines reach into the array's edge band")
     return Layout(bus_x, _spans(pitch, top), gate_x, tap_x, well_tap, well_left, well_right, west,
-                  -len(BELOW) * pitch, top, gate_x + probe.driver.right)
+                  -len(BELOW) * pitch, top, driver_right)
+
+
+def _left_of(gate: Gate, gate_x: int, driver_right: int, s: dict) -> int:
+    if gate.align == "left":
+        return gate_x
+    return driver_right - plan_row(gate, 0, s).columns[-1].right
 
 
 def geometry(sizes: dict) -> Geometry:
@@ -563,7 +585,7 @@ def geometry(sizes: dict) -> Geometry:
     rows = range(-len(BELOW), ROWS)
 
     for gate in gates():
-        draw_row(g, plan_row(gate, a.gate_x, s), pitch, a.bus_x)
+        draw_row(g, plan_row(gate, _left_of(gate, a.gate_x, a.driver_right, s), s), pitch, a.bus_x)
 
     # supply rails
     rail_left = a.west
