@@ -251,7 +251,8 @@ VSS_RAIL = 755
 VSS_PAD_WIDE = 170                          # M1.d at the pad's 335 nm height
 WELL_REACH = 970                            # N-well band half height about the odd edge
 OUT_OFFSET = 250                            # output vertical right of the driver
-TAP_WIDTH = 410                             # Act.d at a 300 nm tall tap
+# the well tap stands on end, so that the column is 110 nm narrower than with a flat one
+WELL_TAP = (draw.STACK_WIDTH_MIN, 410)      # Act.d at a 300 nm wide tap
 SUB_TAP_WIDTH = 640                         # pSD.k for the tap's implant
 TAP_GAP = 700                               # sub tap centre right of the section's last vertical
 WELL_TAP_GAP = 480                          # pSD.d from the row's pSD to the well tap
@@ -558,7 +559,7 @@ def arrange(s: dict) -> Layout:
                    - plan_row(beside[0], gate_x, s).right)
             if gap < r.M1_SPACE:
                 raise ValueError(f"{NAME}: {gate.prefix} leaves {gap} nm of Metal1 space to {beside[0].prefix}")
-    well_tap = gate_x - WELL_TAP_GAP - TAP_WIDTH
+    well_tap = gate_x - WELL_TAP_GAP - WELL_TAP[0]
     well_left = well_tap - r.NWELL_TIE_ENCLOSURE
     west = well_left
     # the first track keeps the Metal2 end past its Via2 inside the N-well's edge
@@ -603,8 +604,8 @@ def geometry(sizes: dict) -> Geometry:
     # wells and ties
     for edge in odd_edges:
         g.add("Metal1", a.well_tap, edge - ROW_JOIN, a.driver_right, edge + ROW_JOIN, "VDD")
-        draw.tap(g, "well", a.well_tap, edge - draw.STACK_WIDTH_MIN // 2, a.well_tap + TAP_WIDTH,
-                 edge + draw.STACK_WIDTH_MIN // 2, "VDD")
+        draw.tap(g, "well", a.well_tap, edge - WELL_TAP[1] // 2, a.well_tap + WELL_TAP[0], edge + WELL_TAP[1] // 2,
+                 "VDD")
         g.add("NWell", a.well_left, edge - WELL_REACH, a.well_right, edge + WELL_REACH, "VDD")
     inner_even = [index * pitch for index in rows if index % 2 == 0 and index > rows[0]]
     for edge in inner_even:
