@@ -26,9 +26,30 @@ carries its own substrate tie and, where it has PMOS devices, its own N-well
 tie on VDD, so that it passes the kit's latch-up rules (LU.a, LU.b) alone.
 
 The row decoder lies left of the array. Its word line pins are Metal2 stubs on
-the bitcells' word line tracks at the array's left edge. The predecoders and
-the address and WLEN pins lie below the row slices, left of the sense
-amplifiers.
+the bitcells' word line tracks at the array's left edge. Each array row has a
+slice of the decoder at the row pitch, a NAND2 gate and the word line inverter,
+and the slices form one column 7.21 um wide. The address inverters and the two
+predecoders take ten more rows of the same column below the array, left of the
+sense amplifiers, so the cell is 7.21 um by 61.75 um. The address, predecoded
+and supply lines run vertically on Metal3 over the gates, and each gate reaches
+its line on a Metal2 track within its own row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rows below the array, counted down from its bottom edge
+     - gates
+   * - 1 to 4
+     - predecoder of A3, A2 and WLEN, lines 3 to 0
+   * - 5
+     - address inverters of A3 and A2
+   * - 6 to 9
+     - predecoder of A1 and A0, lines 3 to 0
+   * - 10
+     - address inverters of A1 and A0
+
+The predecoder of A3 and A2 lies next to the slices, so that its lines, which
+carry WLEN to the word lines, are the shorter ones.
 
 The array's edges set keep-out bands for the periphery:
 

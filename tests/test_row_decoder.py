@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -10,7 +11,8 @@ from skysizer.floorplan import ROWS, frames
 from skysizer.row_decoder import NAME
 
 SIZES = row_decoder.size()
-_, ROW = frames()
+COLUMN, ROW = frames()
+BELOW = len(row_decoder.BELOW)
 TARGET_NS = row_decoder.RISE_SHARE * periphery.WORD_LINE_RISE_NS
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
@@ -144,8 +146,43 @@ def test_nwell_keeps_its_distance_from_the_array(drawn):
 
 def test_nothing_crosses_the_array_edge_or_the_tile_rows(drawn):
     x0, y0, x1, y1 = drawn.bbox()
-    assert x1 == 0 and y0 >= 0 and y1 <= ROWS * ROW.pitch
-    assert drawn.boundary == (drawn.boundary[0], 0, 0, ROWS * ROW.pitch)
+    assert x1 == 0 and y0 == -BELOW * ROW.pitch and y1 == ROWS * ROW.pitch
+    assert drawn.boundary == (x0, y0, x1, y1)
+
+
+def test_rows_below_the_array_stay_left_of_the_column_cells(drawn):
+    below = [s for s in drawn.shapes if s.box[1] < 0 and s.layer != "prBoundary"]
+    assert below
+    assert max(s.box[2] for s in below) <= COLUMN.left
+
+
+def test_width_is_one_slice_and_its_well_tap(drawn):
+    # from the array: N-well distance, NW.c, driver, two NAND2 columns with their gaps, pSD.i, pSD.d,
+    # the well tap on end and NW.e
+    s = {key: round(value * 1000) for key, value in SIZES.items()}
+    slice_width = s["driver_p_w"] + 2 * (max(s["nand_p_w"], s["nand_n_w"]) + row_decoder.COLUMN_GAP)
+    bound = ROW.nwell_from_edge + 310 + slice_width + 300 + 180 + 300 + 240
+    assert bound == 7210
+    x0, y0, x1, y1 = drawn.bbox()
+    assert x1 - x0 <= bound
+    assert (x1 - x0) * (y1 - y0) / 1e6 < 0.75 * 19.425 * 38.0
+
+
+def test_predecoded_lines_start_at_their_own_rows(drawn):
+    for gate in row_decoder.gates():
+        if gate.section != "below" or not gate.driver_out:
+            continue
+        lines = [s.box for s in drawn.shapes if (s.layer, s.net) == ("Metal3", gate.output)]
+        assert len(lines) == 1
+        assert lines[0][1] == gate.row * ROW.pitch and lines[0][3] == ROWS * ROW.pitch
+
+
+@pytest.mark.parametrize("row, message", [(-BELOW - 1, "share its row"), (row_decoder.below_row("ph1"), "Metal1 space")])
+def test_a_gate_beside_another_needs_room_and_a_partner(monkeypatch, row, message):
+    moved = [dataclasses.replace(gate, row=row) if gate.prefix == "a1" else gate for gate in row_decoder.gates()]
+    monkeypatch.setattr(row_decoder, "gates", lambda: moved)
+    with pytest.raises(ValueError, match=message):
+        row_decoder.arrange(SIZES)
 
 
 def test_every_port_is_labelled_on_its_layer(drawn):
@@ -160,7 +197,7 @@ def test_shapes_are_on_the_grid(drawn):
 
 def test_supply_rails_keep_their_tracks(drawn):
     vdd = {(s.box[1] + s.box[3]) // 2 for s in drawn.shapes if (s.layer, s.net) == ("Metal2", "VDD")}
-    assert vdd == {(2 * pair + 1) * ROW.pitch for pair in range(ROWS // 2)}
+    assert vdd == {(2 * pair + 1) * ROW.pitch for pair in range(-BELOW // 2, ROWS // 2)}
 
 
 # hand comparisons and second simulations at tt

@@ -4,16 +4,16 @@ DIVIDERCHAR "/" ;
 
 MACRO sram6t_row_decoder
   CLASS BLOCK ;
-  ORIGIN 19.425 0.000 ;
-  FOREIGN sram6t_row_decoder -19.425 0.000 ;
-  SIZE 19.425 BY 38.000 ;
+  ORIGIN 7.210 23.750 ;
+  FOREIGN sram6t_row_decoder -7.210 -23.750 ;
+  SIZE 7.210 BY 61.750 ;
   SYMMETRY X Y ;
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT -19.380 0.000 -19.180 38.000 ;
+        RECT -7.165 -23.750 -6.965 -11.980 ;
     END
   END A0
   PIN A1
@@ -21,7 +21,7 @@ MACRO sram6t_row_decoder
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT -18.970 0.000 -18.770 38.000 ;
+        RECT -6.755 -23.750 -6.555 -11.980 ;
     END
   END A1
   PIN A2
@@ -29,7 +29,7 @@ MACRO sram6t_row_decoder
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT -18.560 0.000 -18.360 38.000 ;
+        RECT -7.165 -11.770 -6.965 0.000 ;
     END
   END A2
   PIN A3
@@ -37,7 +37,7 @@ MACRO sram6t_row_decoder
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT -18.150 0.000 -17.950 38.000 ;
+        RECT -6.755 -11.770 -6.555 0.000 ;
     END
   END A3
   PIN WLEN
@@ -45,7 +45,7 @@ MACRO sram6t_row_decoder
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT -16.100 0.000 -15.900 38.000 ;
+        RECT -5.525 -9.500 -5.325 0.000 ;
     END
   END WLEN
   PIN WL0
@@ -181,14 +181,19 @@ MACRO sram6t_row_decoder
     USE POWER ;
     PORT
       LAYER Metal2 ;
-        RECT -19.380 2.275 -0.910 2.475 ;
-        RECT -19.380 7.025 -0.910 7.225 ;
-        RECT -19.380 11.775 -0.910 11.975 ;
-        RECT -19.380 16.525 -0.910 16.725 ;
-        RECT -19.380 21.275 -0.910 21.475 ;
-        RECT -19.380 26.025 -0.910 26.225 ;
-        RECT -19.380 30.775 -0.910 30.975 ;
-        RECT -19.380 35.525 -0.910 35.725 ;
+        RECT -7.210 -21.475 -0.910 -21.275 ;
+        RECT -7.210 -16.725 -0.910 -16.525 ;
+        RECT -7.210 -11.975 -0.910 -11.775 ;
+        RECT -7.210 -7.225 -0.910 -7.025 ;
+        RECT -7.210 -2.475 -0.910 -2.275 ;
+        RECT -7.210 2.275 -0.910 2.475 ;
+        RECT -7.210 7.025 -0.910 7.225 ;
+        RECT -7.210 11.775 -0.910 11.975 ;
+        RECT -7.210 16.525 -0.910 16.725 ;
+        RECT -7.210 21.275 -0.910 21.475 ;
+        RECT -7.210 26.025 -0.910 26.225 ;
+        RECT -7.210 30.775 -0.910 30.975 ;
+        RECT -7.210 35.525 -0.910 35.725 ;
     END
   END VDD
   PIN VSS
@@ -196,342 +201,352 @@ MACRO sram6t_row_decoder
     USE GROUND ;
     PORT
       LAYER Metal2 ;
-        RECT -19.380 0.655 -0.910 0.855 ;
-        RECT -19.380 3.895 -0.910 4.095 ;
-        RECT -19.380 5.405 -0.910 5.605 ;
-        RECT -19.380 8.645 -0.910 8.845 ;
-        RECT -19.380 10.155 -0.910 10.355 ;
-        RECT -19.380 13.395 -0.910 13.595 ;
-        RECT -19.380 14.905 -0.910 15.105 ;
-        RECT -19.380 18.145 -0.910 18.345 ;
-        RECT -19.380 19.655 -0.910 19.855 ;
-        RECT -19.380 22.895 -0.910 23.095 ;
-        RECT -19.380 24.405 -0.910 24.605 ;
-        RECT -19.380 27.645 -0.910 27.845 ;
-        RECT -19.380 29.155 -0.910 29.355 ;
-        RECT -19.380 32.395 -0.910 32.595 ;
-        RECT -19.380 33.905 -0.910 34.105 ;
-        RECT -19.380 37.145 -0.910 37.345 ;
+        RECT -7.210 -23.095 -0.910 -22.895 ;
+        RECT -7.210 -19.855 -0.910 -19.655 ;
+        RECT -7.210 -18.345 -0.910 -18.145 ;
+        RECT -7.210 -15.105 -0.910 -14.905 ;
+        RECT -7.210 -13.595 -0.910 -13.395 ;
+        RECT -7.210 -10.355 -0.910 -10.155 ;
+        RECT -7.210 -8.845 -0.910 -8.645 ;
+        RECT -7.210 -5.605 -0.910 -5.405 ;
+        RECT -7.210 -4.095 -0.910 -3.895 ;
+        RECT -7.210 -0.855 -0.910 -0.655 ;
+        RECT -7.210 0.655 -0.910 0.855 ;
+        RECT -7.210 3.895 -0.910 4.095 ;
+        RECT -7.210 5.405 -0.910 5.605 ;
+        RECT -7.210 8.645 -0.910 8.845 ;
+        RECT -7.210 10.155 -0.910 10.355 ;
+        RECT -7.210 13.395 -0.910 13.595 ;
+        RECT -7.210 14.905 -0.910 15.105 ;
+        RECT -7.210 18.145 -0.910 18.345 ;
+        RECT -7.210 19.655 -0.910 19.855 ;
+        RECT -7.210 22.895 -0.910 23.095 ;
+        RECT -7.210 24.405 -0.910 24.605 ;
+        RECT -7.210 27.645 -0.910 27.845 ;
+        RECT -7.210 29.155 -0.910 29.355 ;
+        RECT -7.210 32.395 -0.910 32.595 ;
+        RECT -7.210 33.905 -0.910 34.105 ;
+        RECT -7.210 37.145 -0.910 37.345 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT -15.075 0.125 -14.915 0.385 ;
-      RECT -15.075 0.635 -14.915 0.895 ;
-      RECT -15.075 1.735 -14.915 1.995 ;
-      RECT -15.075 2.245 -14.915 2.505 ;
-      RECT -15.735 1.060 -15.260 1.270 ;
-      RECT -15.075 0.125 -14.285 0.385 ;
-      RECT -15.075 1.735 -14.285 1.995 ;
-      RECT -14.495 0.125 -14.285 1.995 ;
-      RECT -15.165 0.565 -14.890 0.900 ;
-      RECT -15.140 2.270 -14.850 2.480 ;
-      RECT -15.735 1.060 -15.445 1.270 ;
-      RECT -15.075 4.365 -14.915 4.625 ;
-      RECT -15.075 3.855 -14.915 4.115 ;
-      RECT -15.075 2.755 -14.915 3.015 ;
-      RECT -15.075 2.245 -14.915 2.505 ;
-      RECT -15.735 3.480 -15.260 3.690 ;
-      RECT -15.075 4.365 -14.285 4.625 ;
-      RECT -15.075 2.755 -14.285 3.015 ;
-      RECT -14.495 2.755 -14.285 4.625 ;
-      RECT -15.165 3.850 -14.890 4.185 ;
-      RECT -15.140 2.270 -14.850 2.480 ;
-      RECT -15.735 3.480 -15.445 3.690 ;
-      RECT -15.075 4.875 -14.915 5.135 ;
-      RECT -15.075 5.385 -14.915 5.645 ;
-      RECT -15.075 6.485 -14.915 6.745 ;
-      RECT -15.075 6.995 -14.915 7.255 ;
-      RECT -15.735 5.810 -15.260 6.020 ;
-      RECT -15.075 4.875 -14.285 5.135 ;
-      RECT -15.075 6.485 -14.285 6.745 ;
-      RECT -14.495 4.875 -14.285 6.745 ;
-      RECT -15.165 5.315 -14.890 5.650 ;
-      RECT -15.140 7.020 -14.850 7.230 ;
-      RECT -15.735 5.810 -15.445 6.020 ;
-      RECT -15.075 9.115 -14.915 9.375 ;
-      RECT -15.075 8.605 -14.915 8.865 ;
-      RECT -15.075 7.505 -14.915 7.765 ;
-      RECT -15.075 6.995 -14.915 7.255 ;
-      RECT -15.735 8.230 -15.260 8.440 ;
-      RECT -15.075 9.115 -14.285 9.375 ;
-      RECT -15.075 7.505 -14.285 7.765 ;
-      RECT -14.495 7.505 -14.285 9.375 ;
-      RECT -15.165 8.600 -14.890 8.935 ;
-      RECT -15.140 7.020 -14.850 7.230 ;
-      RECT -15.735 8.230 -15.445 8.440 ;
-      RECT -15.075 9.625 -14.915 9.885 ;
-      RECT -15.075 10.135 -14.915 10.395 ;
-      RECT -15.075 11.235 -14.915 11.495 ;
-      RECT -15.075 11.745 -14.915 12.005 ;
-      RECT -14.075 9.625 -13.915 9.885 ;
-      RECT -14.075 10.135 -13.915 10.395 ;
-      RECT -14.075 11.235 -13.915 11.495 ;
-      RECT -14.075 11.745 -13.915 12.005 ;
-      RECT -13.065 9.625 -12.905 9.885 ;
-      RECT -13.065 10.135 -12.905 10.395 ;
-      RECT -12.925 11.235 -12.765 11.495 ;
-      RECT -12.925 11.745 -12.765 12.005 ;
-      RECT -15.735 10.970 -15.260 11.180 ;
-      RECT -14.735 10.560 -14.260 10.770 ;
-      RECT -13.735 10.710 -13.260 10.920 ;
-      RECT -15.075 9.625 -13.915 9.885 ;
-      RECT -14.075 10.135 -13.285 10.395 ;
-      RECT -15.075 11.235 -13.285 11.495 ;
-      RECT -13.495 10.135 -13.285 11.495 ;
-      RECT -13.065 9.625 -12.190 9.885 ;
-      RECT -12.925 11.235 -12.190 11.495 ;
-      RECT -12.400 9.595 -12.190 11.495 ;
-      RECT -15.165 10.065 -14.890 10.400 ;
-      RECT -13.090 10.065 -12.815 10.400 ;
-      RECT -15.140 11.770 -14.850 11.980 ;
-      RECT -14.140 11.770 -13.850 11.980 ;
-      RECT -12.990 11.770 -12.700 11.980 ;
-      RECT -15.735 10.970 -15.445 11.180 ;
-      RECT -14.735 10.560 -14.445 10.770 ;
-      RECT -12.440 9.635 -12.150 9.845 ;
-      RECT -15.075 13.865 -14.915 14.125 ;
-      RECT -15.075 13.355 -14.915 13.615 ;
-      RECT -15.075 12.255 -14.915 12.515 ;
-      RECT -15.075 11.745 -14.915 12.005 ;
-      RECT -14.075 13.865 -13.915 14.125 ;
-      RECT -14.075 13.355 -13.915 13.615 ;
-      RECT -14.075 12.255 -13.915 12.515 ;
-      RECT -14.075 11.745 -13.915 12.005 ;
-      RECT -13.065 13.865 -12.905 14.125 ;
-      RECT -13.065 13.355 -12.905 13.615 ;
-      RECT -12.925 12.255 -12.765 12.515 ;
-      RECT -12.925 11.745 -12.765 12.005 ;
-      RECT -15.735 12.570 -15.260 12.780 ;
-      RECT -14.735 12.980 -14.260 13.190 ;
-      RECT -13.735 12.830 -13.260 13.040 ;
-      RECT -15.075 13.865 -13.915 14.125 ;
-      RECT -14.075 13.355 -13.285 13.615 ;
-      RECT -15.075 12.255 -13.285 12.515 ;
-      RECT -13.495 12.255 -13.285 13.615 ;
-      RECT -13.065 13.865 -12.190 14.125 ;
-      RECT -12.925 12.255 -12.190 12.515 ;
-      RECT -12.400 12.255 -12.190 14.155 ;
-      RECT -15.165 13.350 -14.890 13.685 ;
-      RECT -13.090 13.350 -12.815 13.685 ;
-      RECT -15.140 11.770 -14.850 11.980 ;
-      RECT -14.140 11.770 -13.850 11.980 ;
-      RECT -12.990 11.770 -12.700 11.980 ;
-      RECT -15.735 12.570 -15.445 12.780 ;
-      RECT -14.735 12.980 -14.445 13.190 ;
-      RECT -12.440 13.905 -12.150 14.115 ;
-      RECT -15.075 14.375 -14.915 14.635 ;
-      RECT -15.075 14.885 -14.915 15.145 ;
-      RECT -15.075 15.985 -14.915 16.245 ;
-      RECT -15.075 16.495 -14.915 16.755 ;
-      RECT -14.075 14.375 -13.915 14.635 ;
-      RECT -14.075 14.885 -13.915 15.145 ;
-      RECT -14.075 15.985 -13.915 16.245 ;
-      RECT -14.075 16.495 -13.915 16.755 ;
-      RECT -13.065 14.375 -12.905 14.635 ;
-      RECT -13.065 14.885 -12.905 15.145 ;
-      RECT -12.925 15.985 -12.765 16.245 ;
-      RECT -12.925 16.495 -12.765 16.755 ;
-      RECT -15.735 15.720 -15.260 15.930 ;
-      RECT -14.735 15.310 -14.260 15.520 ;
-      RECT -13.735 15.460 -13.260 15.670 ;
-      RECT -15.075 14.375 -13.915 14.635 ;
-      RECT -14.075 14.885 -13.285 15.145 ;
-      RECT -15.075 15.985 -13.285 16.245 ;
-      RECT -13.495 14.885 -13.285 16.245 ;
-      RECT -13.065 14.375 -12.190 14.635 ;
-      RECT -12.925 15.985 -12.190 16.245 ;
-      RECT -12.400 14.345 -12.190 16.245 ;
-      RECT -15.165 14.815 -14.890 15.150 ;
-      RECT -13.090 14.815 -12.815 15.150 ;
-      RECT -15.140 16.520 -14.850 16.730 ;
-      RECT -14.140 16.520 -13.850 16.730 ;
-      RECT -12.990 16.520 -12.700 16.730 ;
-      RECT -15.735 15.720 -15.445 15.930 ;
-      RECT -14.735 15.310 -14.445 15.520 ;
-      RECT -12.440 14.385 -12.150 14.595 ;
-      RECT -15.075 18.615 -14.915 18.875 ;
-      RECT -15.075 18.105 -14.915 18.365 ;
-      RECT -15.075 17.005 -14.915 17.265 ;
-      RECT -15.075 16.495 -14.915 16.755 ;
-      RECT -14.075 18.615 -13.915 18.875 ;
-      RECT -14.075 18.105 -13.915 18.365 ;
-      RECT -14.075 17.005 -13.915 17.265 ;
-      RECT -14.075 16.495 -13.915 16.755 ;
-      RECT -13.065 18.615 -12.905 18.875 ;
-      RECT -13.065 18.105 -12.905 18.365 ;
-      RECT -12.925 17.005 -12.765 17.265 ;
-      RECT -12.925 16.495 -12.765 16.755 ;
-      RECT -15.735 17.320 -15.260 17.530 ;
-      RECT -14.735 17.730 -14.260 17.940 ;
-      RECT -13.735 17.580 -13.260 17.790 ;
-      RECT -15.075 18.615 -13.915 18.875 ;
-      RECT -14.075 18.105 -13.285 18.365 ;
-      RECT -15.075 17.005 -13.285 17.265 ;
-      RECT -13.495 17.005 -13.285 18.365 ;
-      RECT -13.065 18.615 -12.190 18.875 ;
-      RECT -12.925 17.005 -12.190 17.265 ;
-      RECT -12.400 17.005 -12.190 18.905 ;
-      RECT -15.165 18.100 -14.890 18.435 ;
-      RECT -13.090 18.100 -12.815 18.435 ;
-      RECT -15.140 16.520 -14.850 16.730 ;
-      RECT -14.140 16.520 -13.850 16.730 ;
-      RECT -12.990 16.520 -12.700 16.730 ;
-      RECT -15.735 17.320 -15.445 17.530 ;
-      RECT -14.735 17.730 -14.445 17.940 ;
-      RECT -12.440 18.655 -12.150 18.865 ;
-      RECT -15.075 19.125 -14.915 19.385 ;
-      RECT -15.075 19.635 -14.915 19.895 ;
-      RECT -15.075 20.735 -14.915 20.995 ;
-      RECT -15.075 21.245 -14.915 21.505 ;
-      RECT -14.075 19.125 -13.915 19.385 ;
-      RECT -14.075 19.635 -13.915 19.895 ;
-      RECT -14.075 20.735 -13.915 20.995 ;
-      RECT -14.075 21.245 -13.915 21.505 ;
-      RECT -13.015 19.125 -12.855 19.385 ;
-      RECT -13.015 19.635 -12.855 19.895 ;
-      RECT -13.015 20.735 -12.855 20.995 ;
-      RECT -13.015 21.245 -12.855 21.505 ;
-      RECT -12.005 19.125 -11.845 19.385 ;
-      RECT -12.005 19.635 -11.845 19.895 ;
-      RECT -11.865 20.735 -11.705 20.995 ;
-      RECT -11.865 21.245 -11.705 21.505 ;
-      RECT -15.735 20.470 -15.260 20.680 ;
-      RECT -14.735 20.060 -14.260 20.270 ;
-      RECT -13.675 19.135 -13.200 19.345 ;
-      RECT -12.675 20.210 -12.200 20.420 ;
-      RECT -15.075 19.125 -13.915 19.385 ;
-      RECT -14.075 19.635 -12.855 19.895 ;
-      RECT -13.015 19.125 -12.225 19.385 ;
-      RECT -15.075 20.735 -12.225 20.995 ;
-      RECT -12.435 19.125 -12.225 20.995 ;
-      RECT -12.005 19.125 -11.130 19.385 ;
-      RECT -11.865 20.735 -11.130 20.995 ;
-      RECT -11.340 19.095 -11.130 20.995 ;
-      RECT -15.165 19.565 -14.890 19.900 ;
-      RECT -12.030 19.565 -11.755 19.900 ;
-      RECT -15.140 21.270 -14.850 21.480 ;
-      RECT -14.140 21.270 -13.850 21.480 ;
-      RECT -13.080 21.270 -12.790 21.480 ;
-      RECT -11.930 21.270 -11.640 21.480 ;
-      RECT -15.735 20.470 -15.445 20.680 ;
-      RECT -14.735 20.060 -14.445 20.270 ;
-      RECT -13.675 19.135 -13.385 19.345 ;
-      RECT -11.380 19.135 -11.090 19.345 ;
-      RECT -15.075 23.365 -14.915 23.625 ;
-      RECT -15.075 22.855 -14.915 23.115 ;
-      RECT -15.075 21.755 -14.915 22.015 ;
-      RECT -15.075 21.245 -14.915 21.505 ;
-      RECT -14.075 23.365 -13.915 23.625 ;
-      RECT -14.075 22.855 -13.915 23.115 ;
-      RECT -14.075 21.755 -13.915 22.015 ;
-      RECT -14.075 21.245 -13.915 21.505 ;
-      RECT -13.015 23.365 -12.855 23.625 ;
-      RECT -13.015 22.855 -12.855 23.115 ;
-      RECT -13.015 21.755 -12.855 22.015 ;
-      RECT -13.015 21.245 -12.855 21.505 ;
-      RECT -12.005 23.365 -11.845 23.625 ;
-      RECT -12.005 22.855 -11.845 23.115 ;
-      RECT -11.865 21.755 -11.705 22.015 ;
-      RECT -11.865 21.245 -11.705 21.505 ;
-      RECT -15.735 22.070 -15.260 22.280 ;
-      RECT -14.735 22.480 -14.260 22.690 ;
-      RECT -13.675 23.405 -13.200 23.615 ;
-      RECT -12.675 22.330 -12.200 22.540 ;
-      RECT -15.075 23.365 -13.915 23.625 ;
-      RECT -14.075 22.855 -12.855 23.115 ;
-      RECT -13.015 23.365 -12.225 23.625 ;
-      RECT -15.075 21.755 -12.225 22.015 ;
-      RECT -12.435 21.755 -12.225 23.625 ;
-      RECT -12.005 23.365 -11.130 23.625 ;
-      RECT -11.865 21.755 -11.130 22.015 ;
-      RECT -11.340 21.755 -11.130 23.655 ;
-      RECT -15.165 22.850 -14.890 23.185 ;
-      RECT -12.030 22.850 -11.755 23.185 ;
-      RECT -15.140 21.270 -14.850 21.480 ;
-      RECT -14.140 21.270 -13.850 21.480 ;
-      RECT -13.080 21.270 -12.790 21.480 ;
-      RECT -11.930 21.270 -11.640 21.480 ;
-      RECT -15.735 22.070 -15.445 22.280 ;
-      RECT -14.735 22.480 -14.445 22.690 ;
-      RECT -13.675 23.405 -13.385 23.615 ;
-      RECT -11.380 23.405 -11.090 23.615 ;
-      RECT -15.075 23.875 -14.915 24.135 ;
-      RECT -15.075 24.385 -14.915 24.645 ;
-      RECT -15.075 25.485 -14.915 25.745 ;
-      RECT -15.075 25.995 -14.915 26.255 ;
-      RECT -14.075 23.875 -13.915 24.135 ;
-      RECT -14.075 24.385 -13.915 24.645 ;
-      RECT -14.075 25.485 -13.915 25.745 ;
-      RECT -14.075 25.995 -13.915 26.255 ;
-      RECT -13.015 23.875 -12.855 24.135 ;
-      RECT -13.015 24.385 -12.855 24.645 ;
-      RECT -13.015 25.485 -12.855 25.745 ;
-      RECT -13.015 25.995 -12.855 26.255 ;
-      RECT -12.005 23.875 -11.845 24.135 ;
-      RECT -12.005 24.385 -11.845 24.645 ;
-      RECT -11.865 25.485 -11.705 25.745 ;
-      RECT -11.865 25.995 -11.705 26.255 ;
-      RECT -15.735 25.220 -15.260 25.430 ;
-      RECT -14.735 24.810 -14.260 25.020 ;
-      RECT -13.675 23.885 -13.200 24.095 ;
-      RECT -12.675 24.960 -12.200 25.170 ;
-      RECT -15.075 23.875 -13.915 24.135 ;
-      RECT -14.075 24.385 -12.855 24.645 ;
-      RECT -13.015 23.875 -12.225 24.135 ;
-      RECT -15.075 25.485 -12.225 25.745 ;
-      RECT -12.435 23.875 -12.225 25.745 ;
-      RECT -12.005 23.875 -11.130 24.135 ;
-      RECT -11.865 25.485 -11.130 25.745 ;
-      RECT -11.340 23.845 -11.130 25.745 ;
-      RECT -15.165 24.315 -14.890 24.650 ;
-      RECT -12.030 24.315 -11.755 24.650 ;
-      RECT -15.140 26.020 -14.850 26.230 ;
-      RECT -14.140 26.020 -13.850 26.230 ;
-      RECT -13.080 26.020 -12.790 26.230 ;
-      RECT -11.930 26.020 -11.640 26.230 ;
-      RECT -15.735 25.220 -15.445 25.430 ;
-      RECT -14.735 24.810 -14.445 25.020 ;
-      RECT -13.675 23.885 -13.385 24.095 ;
-      RECT -11.380 23.885 -11.090 24.095 ;
-      RECT -15.075 28.115 -14.915 28.375 ;
-      RECT -15.075 27.605 -14.915 27.865 ;
-      RECT -15.075 26.505 -14.915 26.765 ;
-      RECT -15.075 25.995 -14.915 26.255 ;
-      RECT -14.075 28.115 -13.915 28.375 ;
-      RECT -14.075 27.605 -13.915 27.865 ;
-      RECT -14.075 26.505 -13.915 26.765 ;
-      RECT -14.075 25.995 -13.915 26.255 ;
-      RECT -13.015 28.115 -12.855 28.375 ;
-      RECT -13.015 27.605 -12.855 27.865 ;
-      RECT -13.015 26.505 -12.855 26.765 ;
-      RECT -13.015 25.995 -12.855 26.255 ;
-      RECT -12.005 28.115 -11.845 28.375 ;
-      RECT -12.005 27.605 -11.845 27.865 ;
-      RECT -11.865 26.505 -11.705 26.765 ;
-      RECT -11.865 25.995 -11.705 26.255 ;
-      RECT -15.735 26.820 -15.260 27.030 ;
-      RECT -14.735 27.230 -14.260 27.440 ;
-      RECT -13.675 28.155 -13.200 28.365 ;
-      RECT -12.675 27.080 -12.200 27.290 ;
-      RECT -15.075 28.115 -13.915 28.375 ;
-      RECT -14.075 27.605 -12.855 27.865 ;
-      RECT -13.015 28.115 -12.225 28.375 ;
-      RECT -15.075 26.505 -12.225 26.765 ;
-      RECT -12.435 26.505 -12.225 28.375 ;
-      RECT -12.005 28.115 -11.130 28.375 ;
-      RECT -11.865 26.505 -11.130 26.765 ;
-      RECT -11.340 26.505 -11.130 28.405 ;
-      RECT -15.165 27.600 -14.890 27.935 ;
-      RECT -12.030 27.600 -11.755 27.935 ;
-      RECT -15.140 26.020 -14.850 26.230 ;
-      RECT -14.140 26.020 -13.850 26.230 ;
-      RECT -13.080 26.020 -12.790 26.230 ;
-      RECT -11.930 26.020 -11.640 26.230 ;
-      RECT -15.735 26.820 -15.445 27.030 ;
-      RECT -14.735 27.230 -14.445 27.440 ;
-      RECT -13.675 28.155 -13.385 28.365 ;
-      RECT -11.380 28.155 -11.090 28.365 ;
+      RECT -6.120 -23.625 -5.960 -23.365 ;
+      RECT -6.120 -23.115 -5.960 -22.855 ;
+      RECT -6.120 -22.015 -5.960 -21.755 ;
+      RECT -6.120 -21.505 -5.960 -21.245 ;
+      RECT -6.780 -22.690 -6.305 -22.480 ;
+      RECT -6.120 -23.625 -5.330 -23.365 ;
+      RECT -6.120 -22.015 -5.330 -21.755 ;
+      RECT -5.540 -23.625 -5.330 -21.755 ;
+      RECT -6.210 -23.185 -5.935 -22.850 ;
+      RECT -6.185 -21.480 -5.895 -21.270 ;
+      RECT -6.780 -22.690 -6.490 -22.480 ;
+      RECT -2.340 -23.625 -2.180 -23.365 ;
+      RECT -2.340 -23.115 -2.180 -22.855 ;
+      RECT -2.340 -22.015 -2.180 -21.755 ;
+      RECT -2.340 -21.505 -2.180 -21.245 ;
+      RECT -3.000 -23.615 -2.525 -23.405 ;
+      RECT -2.340 -23.625 -1.550 -23.365 ;
+      RECT -2.340 -22.015 -1.550 -21.755 ;
+      RECT -1.760 -23.625 -1.550 -21.755 ;
+      RECT -2.430 -23.185 -2.155 -22.850 ;
+      RECT -2.405 -21.480 -2.115 -21.270 ;
+      RECT -3.000 -23.615 -2.710 -23.405 ;
+      RECT -6.120 -9.885 -5.960 -9.625 ;
+      RECT -6.120 -10.395 -5.960 -10.135 ;
+      RECT -6.120 -11.495 -5.960 -11.235 ;
+      RECT -6.120 -12.005 -5.960 -11.745 ;
+      RECT -6.780 -10.770 -6.305 -10.560 ;
+      RECT -6.120 -9.885 -5.330 -9.625 ;
+      RECT -6.120 -11.495 -5.330 -11.235 ;
+      RECT -5.540 -11.495 -5.330 -9.625 ;
+      RECT -6.210 -10.400 -5.935 -10.065 ;
+      RECT -6.185 -11.980 -5.895 -11.770 ;
+      RECT -6.780 -10.770 -6.490 -10.560 ;
+      RECT -2.340 -9.885 -2.180 -9.625 ;
+      RECT -2.340 -10.395 -2.180 -10.135 ;
+      RECT -2.340 -11.495 -2.180 -11.235 ;
+      RECT -2.340 -12.005 -2.180 -11.745 ;
+      RECT -3.000 -9.845 -2.525 -9.635 ;
+      RECT -2.340 -9.885 -1.550 -9.625 ;
+      RECT -2.340 -11.495 -1.550 -11.235 ;
+      RECT -1.760 -11.495 -1.550 -9.625 ;
+      RECT -2.430 -10.400 -2.155 -10.065 ;
+      RECT -2.405 -11.980 -2.115 -11.770 ;
+      RECT -3.000 -9.845 -2.710 -9.635 ;
+      RECT -6.120 -19.385 -5.960 -19.125 ;
+      RECT -6.120 -19.895 -5.960 -19.635 ;
+      RECT -6.120 -20.995 -5.960 -20.735 ;
+      RECT -6.120 -21.505 -5.960 -21.245 ;
+      RECT -5.120 -19.385 -4.960 -19.125 ;
+      RECT -5.120 -19.895 -4.960 -19.635 ;
+      RECT -5.120 -20.995 -4.960 -20.735 ;
+      RECT -5.120 -21.505 -4.960 -21.245 ;
+      RECT -4.110 -19.385 -3.950 -19.125 ;
+      RECT -4.110 -19.895 -3.950 -19.635 ;
+      RECT -3.970 -20.995 -3.810 -20.735 ;
+      RECT -3.970 -21.505 -3.810 -21.245 ;
+      RECT -6.780 -20.680 -6.305 -20.470 ;
+      RECT -5.780 -20.270 -5.305 -20.060 ;
+      RECT -4.780 -20.420 -4.305 -20.210 ;
+      RECT -6.120 -19.385 -4.960 -19.125 ;
+      RECT -5.120 -19.895 -4.330 -19.635 ;
+      RECT -6.120 -20.995 -4.330 -20.735 ;
+      RECT -4.540 -20.995 -4.330 -19.635 ;
+      RECT -4.110 -19.385 -3.235 -19.125 ;
+      RECT -3.970 -20.995 -3.235 -20.735 ;
+      RECT -3.445 -20.995 -3.235 -19.095 ;
+      RECT -6.210 -19.900 -5.935 -19.565 ;
+      RECT -4.135 -19.900 -3.860 -19.565 ;
+      RECT -6.185 -21.480 -5.895 -21.270 ;
+      RECT -5.185 -21.480 -4.895 -21.270 ;
+      RECT -4.035 -21.480 -3.745 -21.270 ;
+      RECT -6.780 -20.680 -6.490 -20.470 ;
+      RECT -5.780 -20.270 -5.490 -20.060 ;
+      RECT -3.485 -19.345 -3.195 -19.135 ;
+      RECT -6.120 -18.875 -5.960 -18.615 ;
+      RECT -6.120 -18.365 -5.960 -18.105 ;
+      RECT -6.120 -17.265 -5.960 -17.005 ;
+      RECT -6.120 -16.755 -5.960 -16.495 ;
+      RECT -5.120 -18.875 -4.960 -18.615 ;
+      RECT -5.120 -18.365 -4.960 -18.105 ;
+      RECT -5.120 -17.265 -4.960 -17.005 ;
+      RECT -5.120 -16.755 -4.960 -16.495 ;
+      RECT -4.110 -18.875 -3.950 -18.615 ;
+      RECT -4.110 -18.365 -3.950 -18.105 ;
+      RECT -3.970 -17.265 -3.810 -17.005 ;
+      RECT -3.970 -16.755 -3.810 -16.495 ;
+      RECT -6.780 -17.530 -6.305 -17.320 ;
+      RECT -5.780 -17.940 -5.305 -17.730 ;
+      RECT -4.780 -17.790 -4.305 -17.580 ;
+      RECT -6.120 -18.875 -4.960 -18.615 ;
+      RECT -5.120 -18.365 -4.330 -18.105 ;
+      RECT -6.120 -17.265 -4.330 -17.005 ;
+      RECT -4.540 -18.365 -4.330 -17.005 ;
+      RECT -4.110 -18.875 -3.235 -18.615 ;
+      RECT -3.970 -17.265 -3.235 -17.005 ;
+      RECT -3.445 -18.905 -3.235 -17.005 ;
+      RECT -6.210 -18.435 -5.935 -18.100 ;
+      RECT -4.135 -18.435 -3.860 -18.100 ;
+      RECT -6.185 -16.730 -5.895 -16.520 ;
+      RECT -5.185 -16.730 -4.895 -16.520 ;
+      RECT -4.035 -16.730 -3.745 -16.520 ;
+      RECT -6.780 -17.530 -6.490 -17.320 ;
+      RECT -5.780 -17.940 -5.490 -17.730 ;
+      RECT -3.485 -18.865 -3.195 -18.655 ;
+      RECT -6.120 -14.635 -5.960 -14.375 ;
+      RECT -6.120 -15.145 -5.960 -14.885 ;
+      RECT -6.120 -16.245 -5.960 -15.985 ;
+      RECT -6.120 -16.755 -5.960 -16.495 ;
+      RECT -5.120 -14.635 -4.960 -14.375 ;
+      RECT -5.120 -15.145 -4.960 -14.885 ;
+      RECT -5.120 -16.245 -4.960 -15.985 ;
+      RECT -5.120 -16.755 -4.960 -16.495 ;
+      RECT -4.110 -14.635 -3.950 -14.375 ;
+      RECT -4.110 -15.145 -3.950 -14.885 ;
+      RECT -3.970 -16.245 -3.810 -15.985 ;
+      RECT -3.970 -16.755 -3.810 -16.495 ;
+      RECT -6.780 -15.930 -6.305 -15.720 ;
+      RECT -5.780 -15.520 -5.305 -15.310 ;
+      RECT -4.780 -15.670 -4.305 -15.460 ;
+      RECT -6.120 -14.635 -4.960 -14.375 ;
+      RECT -5.120 -15.145 -4.330 -14.885 ;
+      RECT -6.120 -16.245 -4.330 -15.985 ;
+      RECT -4.540 -16.245 -4.330 -14.885 ;
+      RECT -4.110 -14.635 -3.235 -14.375 ;
+      RECT -3.970 -16.245 -3.235 -15.985 ;
+      RECT -3.445 -16.245 -3.235 -14.345 ;
+      RECT -6.210 -15.150 -5.935 -14.815 ;
+      RECT -4.135 -15.150 -3.860 -14.815 ;
+      RECT -6.185 -16.730 -5.895 -16.520 ;
+      RECT -5.185 -16.730 -4.895 -16.520 ;
+      RECT -4.035 -16.730 -3.745 -16.520 ;
+      RECT -6.780 -15.930 -6.490 -15.720 ;
+      RECT -5.780 -15.520 -5.490 -15.310 ;
+      RECT -3.485 -14.595 -3.195 -14.385 ;
+      RECT -6.120 -14.125 -5.960 -13.865 ;
+      RECT -6.120 -13.615 -5.960 -13.355 ;
+      RECT -6.120 -12.515 -5.960 -12.255 ;
+      RECT -6.120 -12.005 -5.960 -11.745 ;
+      RECT -5.120 -14.125 -4.960 -13.865 ;
+      RECT -5.120 -13.615 -4.960 -13.355 ;
+      RECT -5.120 -12.515 -4.960 -12.255 ;
+      RECT -5.120 -12.005 -4.960 -11.745 ;
+      RECT -4.110 -14.125 -3.950 -13.865 ;
+      RECT -4.110 -13.615 -3.950 -13.355 ;
+      RECT -3.970 -12.515 -3.810 -12.255 ;
+      RECT -3.970 -12.005 -3.810 -11.745 ;
+      RECT -6.780 -12.780 -6.305 -12.570 ;
+      RECT -5.780 -13.190 -5.305 -12.980 ;
+      RECT -4.780 -13.040 -4.305 -12.830 ;
+      RECT -6.120 -14.125 -4.960 -13.865 ;
+      RECT -5.120 -13.615 -4.330 -13.355 ;
+      RECT -6.120 -12.515 -4.330 -12.255 ;
+      RECT -4.540 -13.615 -4.330 -12.255 ;
+      RECT -4.110 -14.125 -3.235 -13.865 ;
+      RECT -3.970 -12.515 -3.235 -12.255 ;
+      RECT -3.445 -14.155 -3.235 -12.255 ;
+      RECT -6.210 -13.685 -5.935 -13.350 ;
+      RECT -4.135 -13.685 -3.860 -13.350 ;
+      RECT -6.185 -11.980 -5.895 -11.770 ;
+      RECT -5.185 -11.980 -4.895 -11.770 ;
+      RECT -4.035 -11.980 -3.745 -11.770 ;
+      RECT -6.780 -12.780 -6.490 -12.570 ;
+      RECT -5.780 -13.190 -5.490 -12.980 ;
+      RECT -3.485 -14.115 -3.195 -13.905 ;
+      RECT -6.120 -9.375 -5.960 -9.115 ;
+      RECT -6.120 -8.865 -5.960 -8.605 ;
+      RECT -6.120 -7.765 -5.960 -7.505 ;
+      RECT -6.120 -7.255 -5.960 -6.995 ;
+      RECT -5.120 -9.375 -4.960 -9.115 ;
+      RECT -5.120 -8.865 -4.960 -8.605 ;
+      RECT -5.120 -7.765 -4.960 -7.505 ;
+      RECT -5.120 -7.255 -4.960 -6.995 ;
+      RECT -4.060 -9.375 -3.900 -9.115 ;
+      RECT -4.060 -8.865 -3.900 -8.605 ;
+      RECT -4.060 -7.765 -3.900 -7.505 ;
+      RECT -4.060 -7.255 -3.900 -6.995 ;
+      RECT -3.050 -9.375 -2.890 -9.115 ;
+      RECT -3.050 -8.865 -2.890 -8.605 ;
+      RECT -2.910 -7.765 -2.750 -7.505 ;
+      RECT -2.910 -7.255 -2.750 -6.995 ;
+      RECT -6.780 -8.030 -6.305 -7.820 ;
+      RECT -5.780 -8.440 -5.305 -8.230 ;
+      RECT -4.720 -9.365 -4.245 -9.155 ;
+      RECT -3.720 -8.290 -3.245 -8.080 ;
+      RECT -6.120 -9.375 -4.960 -9.115 ;
+      RECT -5.120 -8.865 -3.900 -8.605 ;
+      RECT -4.060 -9.375 -3.270 -9.115 ;
+      RECT -6.120 -7.765 -3.270 -7.505 ;
+      RECT -3.480 -9.375 -3.270 -7.505 ;
+      RECT -3.050 -9.375 -2.175 -9.115 ;
+      RECT -2.910 -7.765 -2.175 -7.505 ;
+      RECT -2.385 -9.405 -2.175 -7.505 ;
+      RECT -6.210 -8.935 -5.935 -8.600 ;
+      RECT -3.075 -8.935 -2.800 -8.600 ;
+      RECT -6.185 -7.230 -5.895 -7.020 ;
+      RECT -5.185 -7.230 -4.895 -7.020 ;
+      RECT -4.125 -7.230 -3.835 -7.020 ;
+      RECT -2.975 -7.230 -2.685 -7.020 ;
+      RECT -6.780 -8.030 -6.490 -7.820 ;
+      RECT -5.780 -8.440 -5.490 -8.230 ;
+      RECT -4.720 -9.365 -4.430 -9.155 ;
+      RECT -2.425 -9.365 -2.135 -9.155 ;
+      RECT -6.120 -5.135 -5.960 -4.875 ;
+      RECT -6.120 -5.645 -5.960 -5.385 ;
+      RECT -6.120 -6.745 -5.960 -6.485 ;
+      RECT -6.120 -7.255 -5.960 -6.995 ;
+      RECT -5.120 -5.135 -4.960 -4.875 ;
+      RECT -5.120 -5.645 -4.960 -5.385 ;
+      RECT -5.120 -6.745 -4.960 -6.485 ;
+      RECT -5.120 -7.255 -4.960 -6.995 ;
+      RECT -4.060 -5.135 -3.900 -4.875 ;
+      RECT -4.060 -5.645 -3.900 -5.385 ;
+      RECT -4.060 -6.745 -3.900 -6.485 ;
+      RECT -4.060 -7.255 -3.900 -6.995 ;
+      RECT -3.050 -5.135 -2.890 -4.875 ;
+      RECT -3.050 -5.645 -2.890 -5.385 ;
+      RECT -2.910 -6.745 -2.750 -6.485 ;
+      RECT -2.910 -7.255 -2.750 -6.995 ;
+      RECT -6.780 -6.430 -6.305 -6.220 ;
+      RECT -5.780 -6.020 -5.305 -5.810 ;
+      RECT -4.720 -5.095 -4.245 -4.885 ;
+      RECT -3.720 -6.170 -3.245 -5.960 ;
+      RECT -6.120 -5.135 -4.960 -4.875 ;
+      RECT -5.120 -5.645 -3.900 -5.385 ;
+      RECT -4.060 -5.135 -3.270 -4.875 ;
+      RECT -6.120 -6.745 -3.270 -6.485 ;
+      RECT -3.480 -6.745 -3.270 -4.875 ;
+      RECT -3.050 -5.135 -2.175 -4.875 ;
+      RECT -2.910 -6.745 -2.175 -6.485 ;
+      RECT -2.385 -6.745 -2.175 -4.845 ;
+      RECT -6.210 -5.650 -5.935 -5.315 ;
+      RECT -3.075 -5.650 -2.800 -5.315 ;
+      RECT -6.185 -7.230 -5.895 -7.020 ;
+      RECT -5.185 -7.230 -4.895 -7.020 ;
+      RECT -4.125 -7.230 -3.835 -7.020 ;
+      RECT -2.975 -7.230 -2.685 -7.020 ;
+      RECT -6.780 -6.430 -6.490 -6.220 ;
+      RECT -5.780 -6.020 -5.490 -5.810 ;
+      RECT -4.720 -5.095 -4.430 -4.885 ;
+      RECT -2.425 -5.095 -2.135 -4.885 ;
+      RECT -6.120 -4.625 -5.960 -4.365 ;
+      RECT -6.120 -4.115 -5.960 -3.855 ;
+      RECT -6.120 -3.015 -5.960 -2.755 ;
+      RECT -6.120 -2.505 -5.960 -2.245 ;
+      RECT -5.120 -4.625 -4.960 -4.365 ;
+      RECT -5.120 -4.115 -4.960 -3.855 ;
+      RECT -5.120 -3.015 -4.960 -2.755 ;
+      RECT -5.120 -2.505 -4.960 -2.245 ;
+      RECT -4.060 -4.625 -3.900 -4.365 ;
+      RECT -4.060 -4.115 -3.900 -3.855 ;
+      RECT -4.060 -3.015 -3.900 -2.755 ;
+      RECT -4.060 -2.505 -3.900 -2.245 ;
+      RECT -3.050 -4.625 -2.890 -4.365 ;
+      RECT -3.050 -4.115 -2.890 -3.855 ;
+      RECT -2.910 -3.015 -2.750 -2.755 ;
+      RECT -2.910 -2.505 -2.750 -2.245 ;
+      RECT -6.780 -3.280 -6.305 -3.070 ;
+      RECT -5.780 -3.690 -5.305 -3.480 ;
+      RECT -4.720 -4.615 -4.245 -4.405 ;
+      RECT -3.720 -3.540 -3.245 -3.330 ;
+      RECT -6.120 -4.625 -4.960 -4.365 ;
+      RECT -5.120 -4.115 -3.900 -3.855 ;
+      RECT -4.060 -4.625 -3.270 -4.365 ;
+      RECT -6.120 -3.015 -3.270 -2.755 ;
+      RECT -3.480 -4.625 -3.270 -2.755 ;
+      RECT -3.050 -4.625 -2.175 -4.365 ;
+      RECT -2.910 -3.015 -2.175 -2.755 ;
+      RECT -2.385 -4.655 -2.175 -2.755 ;
+      RECT -6.210 -4.185 -5.935 -3.850 ;
+      RECT -3.075 -4.185 -2.800 -3.850 ;
+      RECT -6.185 -2.480 -5.895 -2.270 ;
+      RECT -5.185 -2.480 -4.895 -2.270 ;
+      RECT -4.125 -2.480 -3.835 -2.270 ;
+      RECT -2.975 -2.480 -2.685 -2.270 ;
+      RECT -6.780 -3.280 -6.490 -3.070 ;
+      RECT -5.780 -3.690 -5.490 -3.480 ;
+      RECT -4.720 -4.615 -4.430 -4.405 ;
+      RECT -2.425 -4.615 -2.135 -4.405 ;
+      RECT -6.120 -0.385 -5.960 -0.125 ;
+      RECT -6.120 -0.895 -5.960 -0.635 ;
+      RECT -6.120 -1.995 -5.960 -1.735 ;
+      RECT -6.120 -2.505 -5.960 -2.245 ;
+      RECT -5.120 -0.385 -4.960 -0.125 ;
+      RECT -5.120 -0.895 -4.960 -0.635 ;
+      RECT -5.120 -1.995 -4.960 -1.735 ;
+      RECT -5.120 -2.505 -4.960 -2.245 ;
+      RECT -4.060 -0.385 -3.900 -0.125 ;
+      RECT -4.060 -0.895 -3.900 -0.635 ;
+      RECT -4.060 -1.995 -3.900 -1.735 ;
+      RECT -4.060 -2.505 -3.900 -2.245 ;
+      RECT -3.050 -0.385 -2.890 -0.125 ;
+      RECT -3.050 -0.895 -2.890 -0.635 ;
+      RECT -2.910 -1.995 -2.750 -1.735 ;
+      RECT -2.910 -2.505 -2.750 -2.245 ;
+      RECT -6.780 -1.680 -6.305 -1.470 ;
+      RECT -5.780 -1.270 -5.305 -1.060 ;
+      RECT -4.720 -0.345 -4.245 -0.135 ;
+      RECT -3.720 -1.420 -3.245 -1.210 ;
+      RECT -6.120 -0.385 -4.960 -0.125 ;
+      RECT -5.120 -0.895 -3.900 -0.635 ;
+      RECT -4.060 -0.385 -3.270 -0.125 ;
+      RECT -6.120 -1.995 -3.270 -1.735 ;
+      RECT -3.480 -1.995 -3.270 -0.125 ;
+      RECT -3.050 -0.385 -2.175 -0.125 ;
+      RECT -2.910 -1.995 -2.175 -1.735 ;
+      RECT -2.385 -1.995 -2.175 -0.095 ;
+      RECT -6.210 -0.900 -5.935 -0.565 ;
+      RECT -3.075 -0.900 -2.800 -0.565 ;
+      RECT -6.185 -2.480 -5.895 -2.270 ;
+      RECT -5.185 -2.480 -4.895 -2.270 ;
+      RECT -4.125 -2.480 -3.835 -2.270 ;
+      RECT -2.975 -2.480 -2.685 -2.270 ;
+      RECT -6.780 -1.680 -6.490 -1.470 ;
+      RECT -5.780 -1.270 -5.490 -1.060 ;
+      RECT -4.720 -0.345 -4.430 -0.135 ;
+      RECT -2.425 -0.345 -2.135 -0.135 ;
       RECT -6.035 0.125 -5.875 0.385 ;
       RECT -6.035 0.635 -5.875 0.895 ;
       RECT -6.050 1.735 -5.890 1.995 ;
@@ -1012,142 +1027,140 @@ MACRO sram6t_row_decoder
       RECT -6.780 36.320 -6.490 36.530 ;
       RECT -5.610 36.730 -5.320 36.940 ;
       RECT -2.005 37.655 -1.715 37.865 ;
-      RECT -16.035 2.245 -2.110 2.505 ;
-      RECT -15.960 2.295 -15.700 2.455 ;
-      RECT -7.005 2.295 -6.745 2.455 ;
-      RECT -16.035 6.995 -2.110 7.255 ;
-      RECT -15.960 7.045 -15.700 7.205 ;
-      RECT -7.005 7.045 -6.745 7.205 ;
-      RECT -16.035 11.745 -2.110 12.005 ;
-      RECT -15.960 11.795 -15.700 11.955 ;
-      RECT -7.005 11.795 -6.745 11.955 ;
-      RECT -16.035 16.495 -2.110 16.755 ;
-      RECT -15.960 16.545 -15.700 16.705 ;
-      RECT -7.005 16.545 -6.745 16.705 ;
-      RECT -16.035 21.245 -2.110 21.505 ;
-      RECT -15.960 21.295 -15.700 21.455 ;
-      RECT -7.005 21.295 -6.745 21.455 ;
-      RECT -16.035 25.995 -2.110 26.255 ;
-      RECT -15.960 26.045 -15.700 26.205 ;
-      RECT -7.005 26.045 -6.745 26.205 ;
-      RECT -16.035 30.745 -2.110 31.005 ;
-      RECT -15.960 30.795 -15.700 30.955 ;
-      RECT -7.005 30.795 -6.745 30.955 ;
-      RECT -16.035 35.495 -2.110 35.755 ;
-      RECT -15.960 35.545 -15.700 35.705 ;
-      RECT -7.005 35.545 -6.745 35.705 ;
-      RECT -10.835 4.670 -10.235 4.830 ;
-      RECT -10.640 3.850 -10.430 5.650 ;
+      RECT -6.970 -21.505 -2.110 -21.245 ;
+      RECT -6.950 -21.455 -6.690 -21.295 ;
+      RECT -6.970 -16.755 -2.110 -16.495 ;
+      RECT -6.950 -16.705 -6.690 -16.545 ;
+      RECT -6.970 -12.005 -2.110 -11.745 ;
+      RECT -6.950 -11.955 -6.690 -11.795 ;
+      RECT -6.970 -7.255 -2.110 -6.995 ;
+      RECT -6.950 -7.205 -6.690 -7.045 ;
+      RECT -6.970 -2.505 -2.110 -2.245 ;
+      RECT -6.950 -2.455 -6.690 -2.295 ;
+      RECT -6.970 2.245 -2.110 2.505 ;
+      RECT -6.950 2.295 -6.690 2.455 ;
+      RECT -6.970 6.995 -2.110 7.255 ;
+      RECT -6.950 7.045 -6.690 7.205 ;
+      RECT -6.970 11.745 -2.110 12.005 ;
+      RECT -6.950 11.795 -6.690 11.955 ;
+      RECT -6.970 16.495 -2.110 16.755 ;
+      RECT -6.950 16.545 -6.690 16.705 ;
+      RECT -6.970 21.245 -2.110 21.505 ;
+      RECT -6.950 21.295 -6.690 21.455 ;
+      RECT -6.970 25.995 -2.110 26.255 ;
+      RECT -6.950 26.045 -6.690 26.205 ;
+      RECT -6.970 30.745 -2.110 31.005 ;
+      RECT -6.950 30.795 -6.690 30.955 ;
+      RECT -6.970 35.495 -2.110 35.755 ;
+      RECT -6.950 35.545 -6.690 35.705 ;
+      RECT -1.355 -19.080 -0.755 -18.920 ;
+      RECT -1.160 -19.900 -0.950 -18.100 ;
+      RECT -1.355 -14.330 -0.755 -14.170 ;
+      RECT -1.160 -15.150 -0.950 -13.350 ;
+      RECT -1.355 -9.580 -0.755 -9.420 ;
+      RECT -1.160 -10.400 -0.950 -8.600 ;
+      RECT -1.355 -4.830 -0.755 -4.670 ;
+      RECT -1.160 -5.650 -0.950 -3.850 ;
+      RECT -1.355 -0.080 -0.755 0.080 ;
+      RECT -1.160 -0.900 -0.950 0.900 ;
       RECT -1.355 4.670 -0.755 4.830 ;
       RECT -1.160 3.850 -0.950 5.650 ;
-      RECT -10.835 9.420 -10.235 9.580 ;
-      RECT -10.640 8.600 -10.430 10.400 ;
       RECT -1.355 9.420 -0.755 9.580 ;
       RECT -1.160 8.600 -0.950 10.400 ;
-      RECT -10.835 14.170 -10.235 14.330 ;
-      RECT -10.640 13.350 -10.430 15.150 ;
       RECT -1.355 14.170 -0.755 14.330 ;
       RECT -1.160 13.350 -0.950 15.150 ;
-      RECT -10.835 18.920 -10.235 19.080 ;
-      RECT -10.640 18.100 -10.430 19.900 ;
       RECT -1.355 18.920 -0.755 19.080 ;
       RECT -1.160 18.100 -0.950 19.900 ;
-      RECT -10.835 23.670 -10.235 23.830 ;
-      RECT -10.640 22.850 -10.430 24.650 ;
       RECT -1.355 23.670 -0.755 23.830 ;
       RECT -1.160 22.850 -0.950 24.650 ;
-      RECT -10.835 28.420 -10.235 28.580 ;
-      RECT -10.640 27.600 -10.430 29.400 ;
       RECT -1.355 28.420 -0.755 28.580 ;
       RECT -1.160 27.600 -0.950 29.400 ;
-      RECT -10.835 33.170 -10.235 33.330 ;
-      RECT -10.640 32.350 -10.430 34.150 ;
       RECT -1.355 33.170 -0.755 33.330 ;
       RECT -1.160 32.350 -0.950 34.150 ;
     LAYER Metal2 ;
-      RECT -19.425 1.065 -15.445 1.265 ;
-      RECT -17.785 1.475 -14.245 1.675 ;
-      RECT -19.015 3.485 -15.445 3.685 ;
-      RECT -17.375 3.075 -14.245 3.275 ;
-      RECT -18.605 5.815 -15.445 6.015 ;
-      RECT -16.965 6.225 -14.245 6.425 ;
-      RECT -18.195 8.235 -15.445 8.435 ;
-      RECT -16.555 7.825 -14.245 8.025 ;
-      RECT -17.375 10.975 -15.445 11.175 ;
-      RECT -17.785 10.565 -14.445 10.765 ;
-      RECT -12.440 9.640 -9.770 9.840 ;
-      RECT -17.375 12.575 -15.445 12.775 ;
-      RECT -19.425 12.985 -14.445 13.185 ;
-      RECT -12.440 13.910 -9.360 14.110 ;
-      RECT -19.015 15.725 -15.445 15.925 ;
-      RECT -17.785 15.315 -14.445 15.515 ;
-      RECT -12.440 14.390 -8.950 14.590 ;
-      RECT -19.015 17.325 -15.445 17.525 ;
-      RECT -19.425 17.735 -14.445 17.935 ;
-      RECT -12.440 18.660 -8.540 18.860 ;
-      RECT -16.555 20.475 -15.445 20.675 ;
-      RECT -16.965 20.065 -14.445 20.265 ;
-      RECT -16.145 19.140 -13.385 19.340 ;
-      RECT -11.380 19.140 -8.130 19.340 ;
-      RECT -16.555 22.075 -15.445 22.275 ;
-      RECT -18.605 22.485 -14.445 22.685 ;
-      RECT -16.145 23.410 -13.385 23.610 ;
-      RECT -11.380 23.410 -7.720 23.610 ;
-      RECT -18.195 25.225 -15.445 25.425 ;
-      RECT -16.965 24.815 -14.445 25.015 ;
-      RECT -16.145 23.890 -13.385 24.090 ;
-      RECT -11.380 23.890 -7.310 24.090 ;
-      RECT -18.195 26.825 -15.445 27.025 ;
-      RECT -18.605 27.235 -14.445 27.435 ;
-      RECT -16.145 28.160 -13.385 28.360 ;
-      RECT -11.380 28.160 -6.900 28.360 ;
-      RECT -10.060 1.475 -6.490 1.675 ;
-      RECT -8.420 1.065 -5.320 1.265 ;
-      RECT -9.650 3.075 -6.490 3.275 ;
-      RECT -8.420 3.485 -5.320 3.685 ;
-      RECT -9.240 6.225 -6.490 6.425 ;
-      RECT -8.420 5.815 -5.320 6.015 ;
-      RECT -8.830 7.825 -6.490 8.025 ;
-      RECT -8.420 8.235 -5.320 8.435 ;
-      RECT -10.060 10.975 -6.490 11.175 ;
-      RECT -8.010 10.565 -5.320 10.765 ;
-      RECT -9.650 12.575 -6.490 12.775 ;
-      RECT -8.010 12.985 -5.320 13.185 ;
-      RECT -9.240 15.725 -6.490 15.925 ;
-      RECT -8.010 15.315 -5.320 15.515 ;
-      RECT -8.830 17.325 -6.490 17.525 ;
-      RECT -8.010 17.735 -5.320 17.935 ;
-      RECT -10.060 20.475 -6.490 20.675 ;
-      RECT -7.600 20.065 -5.320 20.265 ;
-      RECT -9.650 22.075 -6.490 22.275 ;
-      RECT -7.600 22.485 -5.320 22.685 ;
-      RECT -9.240 25.225 -6.490 25.425 ;
-      RECT -7.600 24.815 -5.320 25.015 ;
-      RECT -8.830 26.825 -6.490 27.025 ;
-      RECT -7.600 27.235 -5.320 27.435 ;
-      RECT -10.060 29.975 -6.490 30.175 ;
-      RECT -7.190 29.565 -5.320 29.765 ;
-      RECT -9.650 31.575 -6.490 31.775 ;
-      RECT -7.190 31.985 -5.320 32.185 ;
-      RECT -9.240 34.725 -6.490 34.925 ;
-      RECT -7.190 34.315 -5.320 34.515 ;
-      RECT -8.830 36.325 -6.490 36.525 ;
-      RECT -7.190 36.735 -5.320 36.935 ;
+      RECT -7.210 -22.685 -6.490 -22.485 ;
+      RECT -6.390 -22.275 -5.290 -22.075 ;
+      RECT -6.800 -23.610 -2.710 -23.410 ;
+      RECT -5.980 -22.685 -1.510 -22.485 ;
+      RECT -7.210 -10.765 -6.490 -10.565 ;
+      RECT -6.390 -11.175 -5.290 -10.975 ;
+      RECT -6.800 -9.840 -2.710 -9.640 ;
+      RECT -5.980 -10.765 -1.510 -10.565 ;
+      RECT -6.780 -20.675 -5.690 -20.475 ;
+      RECT -6.390 -20.265 -5.490 -20.065 ;
+      RECT -4.340 -19.340 -3.195 -19.140 ;
+      RECT -6.780 -17.525 -5.690 -17.325 ;
+      RECT -7.210 -17.935 -5.490 -17.735 ;
+      RECT -3.930 -18.860 -3.195 -18.660 ;
+      RECT -6.800 -15.925 -6.080 -15.725 ;
+      RECT -6.390 -15.515 -5.490 -15.315 ;
+      RECT -3.915 -14.590 -3.195 -14.390 ;
+      RECT -6.800 -12.775 -6.080 -12.575 ;
+      RECT -7.210 -13.185 -5.490 -12.985 ;
+      RECT -3.485 -14.110 -2.765 -13.910 ;
+      RECT -6.780 -8.025 -5.690 -7.825 ;
+      RECT -6.390 -8.435 -5.490 -8.235 ;
+      RECT -5.570 -9.360 -4.430 -9.160 ;
+      RECT -2.855 -9.360 -2.135 -9.160 ;
+      RECT -6.780 -6.425 -5.690 -6.225 ;
+      RECT -7.210 -6.015 -5.490 -5.815 ;
+      RECT -5.570 -5.090 -4.430 -4.890 ;
+      RECT -2.425 -5.090 -1.705 -4.890 ;
+      RECT -6.800 -3.275 -6.080 -3.075 ;
+      RECT -6.390 -3.685 -5.490 -3.485 ;
+      RECT -5.570 -4.610 -4.430 -4.410 ;
+      RECT -2.425 -4.610 -1.590 -4.410 ;
+      RECT -6.800 -1.675 -6.080 -1.475 ;
+      RECT -7.210 -1.265 -5.490 -1.065 ;
+      RECT -5.570 -0.340 -4.430 -0.140 ;
+      RECT -2.425 -0.340 -1.180 -0.140 ;
+      RECT -6.780 1.475 -4.050 1.675 ;
+      RECT -5.610 1.065 -2.410 1.265 ;
+      RECT -6.780 3.075 -3.640 3.275 ;
+      RECT -5.610 3.485 -2.410 3.685 ;
+      RECT -6.780 6.225 -3.230 6.425 ;
+      RECT -5.610 5.815 -2.410 6.015 ;
+      RECT -6.780 7.825 -2.820 8.025 ;
+      RECT -5.610 8.235 -2.410 8.435 ;
+      RECT -6.780 10.975 -4.050 11.175 ;
+      RECT -5.610 10.565 -2.000 10.765 ;
+      RECT -6.780 12.575 -3.640 12.775 ;
+      RECT -5.610 12.985 -2.000 13.185 ;
+      RECT -6.780 15.725 -3.230 15.925 ;
+      RECT -5.610 15.315 -2.000 15.515 ;
+      RECT -6.780 17.325 -2.820 17.525 ;
+      RECT -5.610 17.735 -2.000 17.935 ;
+      RECT -6.780 20.475 -4.050 20.675 ;
+      RECT -5.610 20.065 -1.590 20.265 ;
+      RECT -6.780 22.075 -3.640 22.275 ;
+      RECT -5.610 22.485 -1.590 22.685 ;
+      RECT -6.780 25.225 -3.230 25.425 ;
+      RECT -5.610 24.815 -1.590 25.015 ;
+      RECT -6.780 26.825 -2.820 27.025 ;
+      RECT -5.610 27.235 -1.590 27.435 ;
+      RECT -6.780 29.975 -4.050 30.175 ;
+      RECT -5.610 29.565 -1.180 29.765 ;
+      RECT -6.780 31.575 -3.640 31.775 ;
+      RECT -5.610 31.985 -1.180 32.185 ;
+      RECT -6.780 34.725 -3.230 34.925 ;
+      RECT -5.610 34.315 -1.180 34.515 ;
+      RECT -6.780 36.325 -2.820 36.525 ;
+      RECT -5.610 36.735 -1.180 36.935 ;
     LAYER Metal3 ;
-      RECT -17.740 0.000 -17.540 38.000 ;
-      RECT -17.330 0.000 -17.130 38.000 ;
-      RECT -16.920 0.000 -16.720 38.000 ;
-      RECT -16.510 0.000 -16.310 38.000 ;
-      RECT -10.835 0.000 -10.635 38.000 ;
-      RECT -10.425 0.000 -10.225 38.000 ;
-      RECT -10.015 0.000 -9.815 38.000 ;
-      RECT -9.605 0.000 -9.405 38.000 ;
-      RECT -9.195 0.000 -8.995 38.000 ;
-      RECT -8.785 0.000 -8.585 38.000 ;
-      RECT -8.375 0.000 -8.175 38.000 ;
-      RECT -7.965 0.000 -7.765 38.000 ;
-      RECT -7.555 0.000 -7.355 38.000 ;
-      RECT -7.145 0.000 -6.945 38.000 ;
+      RECT -6.345 -23.750 -6.145 -14.355 ;
+      RECT -6.345 -11.770 -6.145 -2.375 ;
+      RECT -5.935 -23.750 -5.735 -16.730 ;
+      RECT -5.935 -11.770 -5.735 -4.750 ;
+      RECT -5.115 -23.750 -4.915 38.000 ;
+      RECT -4.705 -23.750 -4.505 38.000 ;
+      RECT -4.295 -21.375 -4.095 38.000 ;
+      RECT -3.885 -19.000 -3.685 38.000 ;
+      RECT -3.475 -16.625 -3.275 38.000 ;
+      RECT -3.065 -14.250 -2.865 38.000 ;
+      RECT -2.655 -9.500 -2.455 38.000 ;
+      RECT -2.245 -7.125 -2.045 38.000 ;
+      RECT -1.835 -4.750 -1.635 38.000 ;
+      RECT -1.425 -2.375 -1.225 38.000 ;
   END
 END sram6t_row_decoder
 
