@@ -4,9 +4,9 @@ Predecoder H folds WLEN into its NAND3 gates, so every word line stays low
 while WLEN is low. The gates are drawn in rows of the array's pitch, mirrored
 in pairs like the bitcells, with the NMOS at the even edges and the PMOS
 sharing a VDD diffusion and an N-well band about the odd edges. The row slices
-fill one column beside the array. The address inverters and predecoders are
-twelve more rows of the same column below the array, and their Metal3 lines
-run up over the gates.
+fill one column beside the array. The address inverters and predecoders take
+ten more rows of the same column below the array, and their Metal3 lines run
+up over the gates.
 """
 
 from __future__ import annotations
@@ -258,8 +258,8 @@ TAP_GAP = 700                               # sub tap centre right of the sectio
 WELL_TAP_GAP = 480                          # pSD.d from the row's pSD to the well tap
 BUS_PITCH = 410                             # M3 width and space
 # Metal3 tracks from the left; the lines of A0 and A1 end where those of A2 and A3 begin.
-# The inputs' tracks lie left of the pads and the outputs' right of them, so that the
-# Metal2 of WLEN and of the predecoder H output share t0 without meeting.
+# WLEN lies left of the predecoded lines, so that in a predecoder H row its Metal2 and
+# that of the output share t0 without meeting.
 BUS_TRACKS = (("A0", "A2"), ("A1", "A3"), ("A0B", "A2B"), ("A1B", "A3B"), ("WLEN",), ("VSS",), ("VDD",),
               ("PL0",), ("PL1",), ("PL2",), ("PL3",), ("PH0",), ("PH1",), ("PH2",), ("PH3",))
 
@@ -562,7 +562,7 @@ def arrange(s: dict) -> Layout:
     well_tap = gate_x - WELL_TAP_GAP - WELL_TAP[0]
     well_left = well_tap - r.NWELL_TIE_ENCLOSURE
     west = well_left
-    # the first track keeps the Metal2 end past its Via2 inside the N-well's edge
+    # the first track keeps the Metal2 end past its Via2 inside the cell
     first = west + r.VIA1 // 2 + draw.MN_VIA_ENDCAP
     bus_x = {net: first + index * BUS_PITCH for index, track in enumerate(BUS_TRACKS) for net in track}
     if max(bus_x.values()) + draw.M3_WIDTH // 2 > -row.edge_band:
