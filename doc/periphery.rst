@@ -16,8 +16,8 @@ The column cells are as wide as the bitcell (2.68 um) and carry BL and BLB on
 the bitcell's Metal1 tracks, so that they join the array by abutment. The
 layers are those of the drawn bitcell (bit lines on Metal1, word line on
 Metal2, see the bitcell notes), which differ from the Metal2 and Metal3 of the
-architecture's bitcell section. Odd
-columns are mirrored about x, as the bitcells are. Above the array lie the
+architecture's bitcell section. Odd columns are mirrored about x, as the
+bitcells are. Above the array lie the
 precharge and then the write driver, which takes D at its far edge. Below the
 array lies the sense amplifier, mirrored about y, which gives Q at its far edge.
 Control signals and supplies run across the column cells on Metal2 rails from
@@ -109,6 +109,41 @@ inverter from Q to QN with a feedback to Q whose pull-up is two weak PMOS in
 series on QN, which the pull-down stack overrides, and whose pull-down is an
 NMOS stack on QN and SETN, which lets go as soon as SETN falls. All word lines are low while WLEN is low, because WLEN
 enters the predecoder of A3 and A2.
+
+Sizes
+-----
+
+Every length is 0.13 um unless given. Widths are in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - how the tool sized them
+     - area (um2)
+   * - sram6t_precharge
+     - pull-ups and equaliser 0.30
+     - restore of a 12.6 fF bit line at the slower slow corner by C dV / I over the PMOS table; the narrowest
+       drawable width already meets the target
+     - 9.246 (2.68 x 3.45)
+   * - sram6t_write_driver
+     - stack devices 0.36, D inverter 0.30
+     - pull of a 12.5 fF bit line against the selected cell's pull-up, held on until the bit line reaches the
+       cell's predicted write margin, by C dV / I over the series current of the NMOS tables
+     - 14.673 (2.68 x 5.475)
+   * - sram6t_sense_amp
+     - latch NMOS pair 0.57/0.18, tail 0.57, latch and isolation PMOS 0.30, output logic 0.42 on the read edges
+       and 0.30 elsewhere, keeper 2 x 0.30/0.18 in series, set PMOS 2 x 0.42
+     - pair from an 18 mV sigma target by the Pelgrom coefficient of the mismatch tables (sqrt 2 sigma_VT);
+       tail from the tail node at firing; set PMOS at twice the pull-down current net of the keeper
+     - 55.84 (2.68 x 20.835)
+   * - sram6t_row_decoder
+     - word line driver PMOS 1.74 and NMOS 0.94, row NAND2 0.44 (PMOS) and 0.47 (NMOS), predecoder inverters
+       0.60 and 0.32, other gates 0.30
+     - driver from a 30 fF word line (16 extracted cells, measured) at 0.7 of the rise target at the slower slow
+       corner, other gates by a fan-out of 4
+     - 445.22 (7.21 x 61.75)
 
 Timing targets
 --------------
