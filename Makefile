@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
-.PHONY: all build signoff test unit views tables size mc periphery periphery-size clean
+.PHONY: all build signoff test unit views tables size mc periphery periphery-size decks clean
 
 all: signoff
 
@@ -50,6 +50,10 @@ periphery-size:
 # periphery benches at the five corners on the extracted cells, reported in reports/periphery.md
 periphery: build
 	$(PYTHON) -m skysizer.periphery characterise -j $(JOBS)
+
+# the periphery benches with long runs of bitcells, committed under benches/
+decks:
+	$(PYTHON) -m skysizer.benchdecks
 
 # refresh the committed views after a change that moves them
 views: build

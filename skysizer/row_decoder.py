@@ -654,11 +654,14 @@ def _run(job: tuple[str, str, Path, tuple[str, ...]]) -> tuple[str, str, dict[st
 def characterise(folder: Path, jobs: int) -> tuple[list[periphery.Figure], list[str]]:
     periphery.extract([NAME, "sram6t_cell"])
     corners = [corner.name for corner in tables.specification_corners()]
-    work = [("timing", corner, Path(folder), TIMING) for corner in corners]
-    work += [("function", corner, Path(folder), ("wrong_lines",)) for corner in corners]
+    work = [("timing", corner, Path(folder), TIMING + ("unset_cells",)) for corner in corners]
+    work += [("function", corner, Path(folder), ("wrong_lines", "unset_cells")) for corner in corners]
     work.append(("standby", "tt", Path(folder), ("standby_na",)))
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(work)))) as pool:
         results = {(bench, corner): values for bench, corner, values in pool.map(_run, work)}
+    for (bench, corner), values in results.items():
+        if values.get("unset_cells", 0) != 0:
+            raise periphery.PeripheryError(f"{NAME}: a cell starts unset in the {bench} run at {corner}, so the run is void")
 
     figures = []
     for corner in corners:

@@ -207,8 +207,11 @@ def _timing_deck(keep_rows: set[int]) -> str:
     text = (BENCHES / "row_decoder_timing.sp").read_text()
     lines = []
     for line in text.splitlines():
-        found = re.match(r"^(?:rw|xc)(\d+)_\d+ |^\.ic v\(xc(\d+)_", line)
-        if found and int(found.group(1) or found.group(2)) not in keep_rows:
+        found = re.match(r"^(?:rw|xc)(\d+)_\d+ |^\.ic v\(xc(\d+)_|^\.meas tran gap_(\d+)_", line)
+        if found and int(next(row for row in found.groups() if row)) not in keep_rows:
+            continue
+        # the count of unset cells reads every cell's gap, and most cells are lumped here
+        if line.startswith(".meas tran unset_cells "):
             continue
         lines.append(line)
     lumped = [f"rl{row} wl{row} wl{row}_15 {{16*rcell}}\ncl{row} wl{row}_15 0 {row_decoder.WORD_LINE_LOAD_FF}f"
@@ -252,7 +255,7 @@ def test_rise_against_the_driver_resistance(extracted, tmp_path):
 def _function_deck(swap_a0_a1: bool = False) -> str:
     text = (BENCHES / "row_decoder_function.sp").read_text()
     lines = [line for line in text.splitlines()
-             if not re.match(r"^(rw|xc|vbl|\.ic |\.include \.\./build/extracted/sram6t_cell)", line)]
+             if not re.match(r"^(rw|xc|vbl|\.ic |\.meas tran (gap_|unset_cells )|\.include \.\./build/extracted/sram6t_cell)", line)]
     lumped = [f"rl{row} wl{row} wl{row}_15 19\ncl{row} wl{row}_15 0 {row_decoder.WORD_LINE_LOAD_FF}f" for row in range(ROWS)]
     index = next(i for i, line in enumerate(lines) if line.startswith(".tran "))
     text = "\n".join(lines[:index] + lumped + lines[index:]) + "\n"
