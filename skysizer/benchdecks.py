@@ -117,6 +117,18 @@ def gap_measures(groups) -> list[str]:
     return lines + [f".meas tran unset_cells param='{count}'"]
 
 
+# ngspice refuses a deck with more than 99 par() calls, so a large array reads Q and QB apart
+def gap_measures_by_node(groups) -> list[str]:
+    cells = cells_of(groups)
+    lines = []
+    for cell in cells:
+        lines += [f".meas tran q_{cell.label}_v find v({cell.instance}.q) at=0",
+                  f".meas tran qb_{cell.label}_v find v({cell.instance}.qb) at=0",
+                  f".meas tran gap_{cell.label}_v param='abs(q_{cell.label}_v - qb_{cell.label}_v)'"]
+    count = " + ".join(f"(gap_{cell.label}_v < 0.9 * vdd)" for cell in cells)
+    return lines + [f".meas tran unset_cells param='{count}'"]
+
+
 def least_gap(groups) -> list[str]:
     first, *rest = cells_of(groups)
     lines = [f"let least_gap_v = abs(v({first.instance}.q) - v({first.instance}.qb))"]
@@ -488,7 +500,7 @@ vwlen wlen 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0 6n 0 6.05n {vdd} 9.5n {vd
                     ".tran 5p 11n",
                     "",
                     "* every cell must start with its storage nodes at least 0.9 VDD apart, else the figures are void",
-                    gap_measures((array,)),
+                    gap_measures_by_node((array,)),
                     """
 
 * rise of WL5 at its far end, and WLEN to WL5, both on the first pulse
@@ -580,7 +592,7 @@ def row_decoder_function() -> Deck:
                     f".tran 10p {ns(addresses * ADDRESS_NS)}",
                     "",
                     "* every cell must start with its storage nodes at least 0.9 VDD apart, else wrong_lines is void",
-                    gap_measures((array,)),
+                    gap_measures_by_node((array,)),
                     "",
                     checks,
                     f".meas tran wrong_lines param='{total}'",

@@ -50,6 +50,10 @@ def test_every_cell_is_counted_when_unset(name):
     assert len(instances) in (16, 256)
     gaps = dict(re.findall(r"(?m)^\.meas tran (gap_[\d_]+_v) find par\('abs\(v\((xc[\d_]+)\.q\) - v\(\2\.qb\)\)'\) at=0$",
                            text))
+    for label, instance in re.findall(r"(?m)^\.meas tran q_([\d_]+)_v find v\((xc[\d_]+)\.q\) at=0$", text):
+        assert f".meas tran qb_{label}_v find v({instance}.qb) at=0" in text
+        assert f".meas tran gap_{label}_v param='abs(q_{label}_v - qb_{label}_v)'" in text
+        gaps[f"gap_{label}_v"] = instance
     assert sorted(gaps.values()) == sorted(instances)
     counted = re.search(r"(?m)^\.meas tran unset_cells param='(.*)'$", text).group(1)
     assert sorted(re.findall(r"\((gap_[\d_]+_v) < 0\.9 \* vdd\)", counted)) == sorted(gaps)

@@ -207,7 +207,7 @@ def _timing_deck(keep_rows: set[int]) -> str:
     text = (BENCHES / "row_decoder_timing.sp").read_text()
     lines = []
     for line in text.splitlines():
-        found = re.match(r"^(?:rw|xc)(\d+)_\d+ |^\.ic v\(xc(\d+)_|^\.meas tran gap_(\d+)_", line)
+        found = re.match(r"^(?:rw|xc)(\d+)_\d+ |^\.ic v\(xc(\d+)_|^\.meas tran (?:q|qb|gap)_(\d+)_", line)
         if found and int(next(row for row in found.groups() if row)) not in keep_rows:
             continue
         # the count of unset cells reads every cell's gap, and most cells are lumped here
@@ -252,10 +252,19 @@ def test_rise_against_the_driver_resistance(extracted, tmp_path):
     assert 0 < spicerun.figure(log, "wlen_to_wl_ns") < 2
 
 
+def test_a_cell_left_unset_is_counted(extracted, tmp_path):
+    text = (BENCHES / "row_decoder_timing.sp").read_text()
+    loose = re.sub(r"(?m)^\.ic v\(xc3_7\.q\).*$", "", text)
+    assert loose != text
+    log = spicerun.run_deck(loose, tmp_path, extracted, "tt", 27)
+    assert spicerun.figure(log, "unset_cells") == 1
+    assert spicerun.figure(log, "gap_3_7_v") < 0.9 * 1.2
+
+
 def _function_deck(swap_a0_a1: bool = False) -> str:
     text = (BENCHES / "row_decoder_function.sp").read_text()
     lines = [line for line in text.splitlines()
-             if not re.match(r"^(rw|xc|vbl|\.ic |\.meas tran (gap_|unset_cells )|\.include \.\./build/extracted/sram6t_cell)", line)]
+             if not re.match(r"^(rw|xc|vbl|\.ic |\.meas tran (q_|qb_|gap_|unset_cells )|\.include \.\./build/extracted/sram6t_cell)", line)]
     lumped = [f"rl{row} wl{row} wl{row}_15 19\ncl{row} wl{row}_15 0 {row_decoder.WORD_LINE_LOAD_FF}f" for row in range(ROWS)]
     index = next(i for i, line in enumerate(lines) if line.startswith(".tran "))
     text = "\n".join(lines[:index] + lumped + lines[index:]) + "\n"
