@@ -150,6 +150,7 @@ class Deck:
 
     def text(self) -> str:
         lines = [self.title, f"* {GENERATOR}"]
+        # a text part loses one newline at each end, so a triple-quoted block needs an extra one for a blank line
         for part in self.parts:
             lines += part.removeprefix("\n").removesuffix("\n").split("\n") if isinstance(part, str) else list(part)
         if lines[-1] != ".end":
