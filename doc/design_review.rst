@@ -10,7 +10,8 @@ V4, worked on the schematic of PD 0.175, PG 0.30 and PU 0.15 um, the cell chosen
 before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
-chose (findings P1 to P4). Each row gives the failing case, its severity, the fix and
+chose (findings P1 to P4). Findings E1 and E2 arose while the periphery was
+built. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
 part and stays open until it lands.
 
@@ -176,6 +177,18 @@ part and stays open until it lands.
      - The tile's standby bench must force the output latches or check their state as it checks the cells, and void the run otherwise.
      - The tile's standby bench, not built yet (``sram6t:spec:standby_current*`` in signoff/pending).
      - open for the tile
+   * - E1
+     - The first sense amplifier took a new value through an SR latch of NAND2 gates. Reading a 0 then needed four gates after the latch, and at a split of about 80 mV Q settled 0.678 ns after SAE at ss -40 C and 0.671 ns at ss 125 C, against the 0.5 ns target.
+     - medium
+     - Q is pulled low directly by an NMOS stack of SAE and the buffered S, pulled high by a PMOS on the NAND2 of SAE and the buffered SB, and held by a keeper whose pull-up is two weak PMOS in series. Devices on a read edge stay at 0.42 um and the others go to 0.30 um. The slowest read is now 0.488 ns at ss -40 C with a split of about 80 mV.
+     - Sign-off row ``sense_resolve_time`` on the extracted cell at the five corners, with SAE triggered at 30 mV (71 to 95 mV at SAE). ``tests/test_sense_amp.py::test_resolution_meets_the_target_at_ss_125``. The attempts are in the sense amplifier report.
+     - closed
+   * - E2
+     - The first sense amplifier layout loaded S and SB unequally by 0.27 fF, which gave an 18.7 mV systematic offset with no mismatch.
+     - medium
+     - The cross-links of S and SB run between VDD shields, so both nodes see the same wiring. The offset without mismatch is now -3.1 mV at tt.
+     - ``make periphery``: offset mean -5.7 mV and sigma 19.5 mV over 200 seeds at tt on the extracted cell (sense amplifier report).
+     - closed
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
 of the three was simulated here, because the tile, the sense amplifier and the
