@@ -172,3 +172,112 @@ slower of the two temperatures, and every target holds at both.
      - at most 0.5 ns
    * - required split at SAE
      - the offset's absolute mean plus 3 sigma plus 25 mV
+
+Sign-off rows
+-------------
+
+Each periphery cell is a sign-off cell and passes drc, lvs, pex and lef. Beside
+the specification's rows, signoff/sram6t.toml holds the timing targets above
+as rows of its own, simulated on the extracted cells with 16 extracted
+bitcells on every bit line or word line. Every bench sets every cell's state
+and counts the cells that start less than 0.9 VDD apart, and a row holds that
+count at 0. The worst values of ``signoff run signoff/sram6t.toml`` at commit
+6cbe30d are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - corner
+   * - precharge_time
+     - at most 0.5 ns
+     - 0.318 ns
+     - ss_125
+   * - write_pull_0, write_pull_1
+     - at most 0.5 ns
+     - 0.427 and 0.415 ns
+     - ss_125
+   * - write_flips_0, write_flips_1
+     - at least 1.08 V
+     - 1.194 V
+     - ss_125
+   * - sense_resolve_time
+     - at most 0.5 ns
+     - 0.492 ns
+     - ss_125
+   * - sense_reads, sense_holds
+     - pass
+     - pass
+     - every corner
+   * - word_line_rise
+     - at most 0.2 ns
+     - 0.191 ns
+     - ss_125
+   * - word_line_low
+     - at most 100 mV
+     - 4.7 mV
+     - ff_125
+   * - decoder_function
+     - no wrong line
+     - none
+     - tt
+
+The sense amplifier's row triggers SAE when the bit lines are 30 mV apart, which
+puts 71 to 95 mV across them when SAE crosses half the supply. That is at or
+below the required split at every corner, so the row does not flatter the
+sense. The decoder's function row runs at tt alone, because its 48 ns run over
+all 16 addresses takes about 200 s a corner, and ``make periphery`` runs it at
+all five.
+
+Characterisation
+----------------
+
+``make periphery`` at commit c162f00 ran every periphery bench at the five
+corners on the extracted cells and wrote the periphery report. Every timing
+target was met at every corner. The slowest figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss -40 C
+     - ss 125 C
+     - target
+   * - precharge, 0 V to 95 % of VDD
+     - 0.279 ns
+     - 0.318 ns
+     - at most 0.5 ns
+   * - write, VDD to 10 % of VDD against the selected cell
+     - 0.375 ns
+     - 0.427 ns
+     - at most 0.5 ns
+   * - sense, SAE to Q at the required split
+     - 0.462 ns
+     - 0.447 ns
+     - at most 0.5 ns
+   * - word line rise at the far end, 10 % to 90 %
+     - 0.165 ns
+     - 0.191 ns
+     - at most 0.2 ns
+   * - WLEN to word line, 50 %
+     - 0.624 ns
+     - 0.646 ns
+     -
+
+The sense amplifier's offset, from a bisection of the split in each of 200
+fixed-seed mismatch samples (seeds 1 to 200) at tt, has a mean of -5.7 mV and a
+sigma of 19.5 mV, so the required split at SAE is 89.2 mV. 40 samples at each
+other corner give required splits of 93.5 to 96.4 mV. The Pelgrom estimate of
+the pair alone is 17.9 mV.
+
+At tt with PRE_N, WE, SAE and WLEN low, the periphery's standby current is
+about 6.1 nA: 0.111 nA a column for the precharge (which carries the leakage of
+the 16 cells' access devices), 0.016 nA for the write driver, 0.117 nA for the
+sense amplifier, and 2.25 nA for the decoder. These are runs of each cell
+alone. The tile's standby bench will measure the sum.
+
+The sense amplifier's first output stage missed its target at both slow
+corners. Its attempts are recorded in the sense amplifier report.
+
