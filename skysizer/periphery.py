@@ -85,6 +85,14 @@ def read_sizes(name: str, path: Path = SIZES_FILE) -> dict[str, float]:
     return dict(section)
 
 
+def checked_sizes(name: str, sizes: dict, keys) -> dict[str, float]:
+    """The named sizes of a cell as floats, or a PeripheryError naming those that are missing."""
+    missing = [key for key in keys if key not in sizes]
+    if missing:
+        raise PeripheryError(f"{name}: the sizes lack {', '.join(missing)}")
+    return {key: float(sizes[key]) for key in keys}
+
+
 def write_sizes(names=MODULES, path: Path = SIZES_FILE) -> Path:
     """Sizes of the named cells from their own sizing, beside the sections of the others as they stand."""
     kept = {}

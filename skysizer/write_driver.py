@@ -119,10 +119,7 @@ def size() -> dict[str, float]:
 # schematic
 
 def checked(sizes: dict[str, float]) -> dict[str, float]:
-    missing = [key for key in KEYS if key not in sizes]
-    if missing:
-        raise periphery.PeripheryError(f"{NAME}: the sizes lack {', '.join(missing)}")
-    return {key: float(sizes[key]) for key in KEYS}
+    return periphery.checked_sizes(NAME, sizes, KEYS)
 
 
 def cell(sizes: dict[str, float]) -> Cell:

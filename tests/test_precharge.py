@@ -1,14 +1,11 @@
 import klayout.db as db
 import pytest
 
+from benchrun import shapes
 from skysizer import floorplan, layout, periphery, precharge, spicerun
 
 SIZES = periphery.read_sizes("precharge")
 COLUMN, _ = floorplan.frames()
-
-
-def shapes(geometry, layer, net=None):
-    return [s.box for s in geometry.shapes if s.layer == layer and (net is None or s.net == net)]
 
 
 def test_sized_pullup_meets_the_target_at_the_sizing_corner():

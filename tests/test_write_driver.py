@@ -1,14 +1,11 @@
 import numpy as np
 import pytest
 
+from benchrun import shapes
 from skysizer import floorplan, periphery, precharge, spicerun, write_driver
 
 SIZES = periphery.read_sizes("write_driver")
 COLUMN, _ = floorplan.frames()
-
-
-def shapes(geometry, layer, net=None):
-    return [s.box for s in geometry.shapes if s.layer == layer and (net is None or s.net == net)]
 
 
 def test_sized_driver_meets_the_target_at_the_sizing_corner():
