@@ -157,7 +157,9 @@ def main(argv=None) -> int:
         found, said = module(name).characterise(args.folder / name, args.jobs)
         figures += found
         notes += said
-    args.out.write_text(report(figures, notes, "make periphery", commit))
+    # the report names the command as run, so a partial run is not taken for make periphery
+    command = "python3 -m skysizer.periphery " + " ".join(sys.argv[1:] if argv is None else argv)
+    args.out.write_text(report(figures, notes, command, commit))
     print(f"wrote {args.out}")
     missed = [f for f in figures if not f.met]
     for f in missed:

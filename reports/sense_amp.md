@@ -1,6 +1,6 @@
 # Periphery characterisation
 
-Made by `make periphery` at commit e23c0f0, on the cells as extracted by `signoff extract`.
+Made by `python3 -m skysizer.periphery characterise --only sense_amp -j 3 --out reports/sense_amp.md` at commit e23c0f0, on the cells as extracted by `signoff extract`.
 
 The offset is the BL minus BLB split about VDD at which the latch decides the other way, found by 16 bisection steps between -150 and 150 mV in one ngspice run for each seed, with ideal bit line sources behind the isolation devices. 200 seeds (1 to 200) were run at tt and 40 at each other corner.
 The Pelgrom estimate of the pair alone, sqrt(2) x 4.06 mV um / sqrt(W L), is 17.9 mV; the measured sigma at tt is 19.5 mV (1.09 of it).
@@ -60,7 +60,7 @@ Standby is SAE low with both bit lines at VDD, the larger of the Q = 1 and Q = 0
 
 ## Attempts on the resolution time
 
-The previous design read a 0 through four gates after the latch (the buffer, the reset NAND2, QN and then Q in the NAND2 SR latch) and missed the 0.5 ns target at both slow corners. Two attempts were made on the output stage, each laid out and checked with the kit's DRC deck and `signoff extract`. The figures of both attempts were simulated on their extracted netlists at the splits of the previous characterisation (86.1, 81.3, 80.2, 79.4 and 79.6 mV from tt to ss_125), and their offset over seeds 1 to 40 at tt. The last row is the table above.
+The previous design read a 0 through four gates after the latch (the buffer, the reset NAND2, QN and then Q in the NAND2 SR latch) and missed the 0.5 ns target at both slow corners. Two attempts were made on the output stage, each laid out and checked with the kit's DRC deck and `signoff extract`. The figures of both attempts were simulated on their extracted netlists at the splits of the previous characterisation (86.1, 81.3, 80.2, 79.4 and 79.6 mV from tt to ss_125), and their offset over seeds 1 to 40 at tt, by a script outside the repository that ran this cell's column and offset testbenches through skysizer.spicerun on each commit's extraction. That script is not committed, so the attempt rows can be repeated only by checking out each commit and running `make periphery`, which characterises at each commit's own required split. The last row is the table above.
 
 | design | commit | resolve_ns tt | ff_m40 | ff_125 | ss_m40 | ss_125 | offset mean, sigma at tt (seeds) | hold_ok | area (um2) | drc, lvs | outcome |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
