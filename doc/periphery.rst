@@ -107,8 +107,8 @@ A read of 0 takes two gates after the latch (the buffer and the pull-down stack)
 and a read of 1 three (the buffer, the NAND2 and the PMOS). The keeper is an
 inverter from Q to QN with a feedback to Q whose pull-up is two weak PMOS in
 series on QN, which the pull-down stack overrides, and whose pull-down is an
-NMOS stack on QN and SETN, which lets go as soon as SETN falls. All word lines are low while WLEN is low, because WLEN
-enters the predecoder of A3 and A2.
+NMOS stack on QN and SETN, which lets go as soon as SETN falls. All word lines
+are low while WLEN is low, because WLEN enters the predecoder of A3 and A2.
 
 Sizes
 -----
