@@ -281,3 +281,77 @@ alone. The tile's standby bench will measure the sum.
 The sense amplifier's first output stage missed its target at both slow
 corners. Its attempts are recorded in the sense amplifier report.
 
+
+Hand comparisons
+----------------
+
+Each figure of the periphery report that the sign-off does not re-simulate is
+compared at one point with a hand calculation or a second simulation in the unit
+tests, which ``make test`` runs. The bounds are tight enough to catch a factor
+of 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - compared with
+     - point
+     - bound
+     - test
+   * - precharge with both lines low
+     - C dV / I over the PMOS table
+     - ss -40 C
+     - within 10 %
+     - ``test_precharge.py``, table integral
+   * - precharge standby
+     - table leakage of 16 access devices, two driver stacks, pull-up gates
+     - tt
+     - 0.7 to 1.4
+     - ``test_precharge.py``, standby
+   * - write driver free pull
+     - C dV / I at mid-swing stack current
+     - ss -40 C
+     - within 25 %
+     - ``test_write_driver.py``, hand estimate
+   * - cell flip on write 0 and write 1
+     - schematic cell and driver on a lumped load, own measure
+     - ss -40 C
+     - 0.9 to 1.25
+     - ``test_write_driver.py``, flip
+   * - write driver standby
+     - table leakage of the inverter and the data device gate
+     - tt
+     - 0.7 to 1.4
+     - ``test_write_driver.py``, standby
+   * - offset sigma
+     - Pelgrom estimate of the pair
+     - tt
+     - 0.6 to 1.6
+     - ``test_sense_amp.py``, Pelgrom
+   * - offset statistics and required split
+     - mean and sigma of the sample list by hand
+     - tt
+     - exact
+     - ``test_sense_amp.py``, statistics
+   * - sense amplifier standby
+     - table estimate of off devices and gate current
+     - tt
+     - 0.75 to 1.33
+     - ``test_sense_amp.py``, standby
+   * - WLEN to word line
+     - own deck on the extracted decoder, lines lumped, own measure
+     - tt
+     - within 10 %
+     - ``test_row_decoder.py``, WLEN delay
+   * - decoder standby
+     - table leakage of every off path and on gate
+     - tt
+     - 0.6 to 1.5
+     - ``test_row_decoder.py``, standby
+
+The second deck for the WLEN delay runs the extracted decoder, not its
+schematic. A scratch run of the same deck on the schematic netlist at commit
+621282b, not kept, gave 0.279 ns at tt against 0.507 ns extracted. The
+extracted capacitance nearly doubles the delay, so a schematic comparison could
+not catch a factor of 2 there. How much of it lies on the predecode lines and
+the WLEN bus was not measured.

@@ -2,7 +2,8 @@ import klayout.db as db
 import pytest
 
 from benchrun import shapes
-from skysizer import floorplan, layout, periphery, precharge, spicerun
+from skysizer import floorplan, layout, periphery, precharge, spicerun, tables
+from skysizer.sizing import read_sizes as bitcell_sizes
 
 SIZES = periphery.read_sizes("precharge")
 COLUMN, _ = floorplan.frames()
@@ -108,3 +109,35 @@ def test_rc_estimate_reads_high_within_bounds(restore_log):
 def test_equaliser_shortens_the_restore_after_a_write(restore_log):
     assert spicerun.figure(restore_log, "precharge_ns") < spicerun.figure(restore_log, "precharge_both_low_ns")
     assert spicerun.figure(restore_log, "unset_cells") == 0
+
+
+def _standby_by_hand() -> float:
+    """Table leakage at tt from the precharge's VDD with PRE_N, WE and D low, in nA.
+
+    The lines sit at VDD. Each of the 16 cells leaks through the off access device on its low side
+    and into its word line from the high side; the write driver's stack on BL has its data device on,
+    so its WE device takes the full line voltage, and the stack on BLB has both devices off; and the
+    three pull-ups draw gate current.
+    """
+    vdd = precharge.VDD
+    table = tables.tables()
+    cell = bitcell_sizes()
+    access = table["nmos"].sized("tt", cell.pg_w, cell.pg_l)
+    stack = table["nmos"].sized("tt", periphery.read_sizes("write_driver")["driver_w"], precharge.LENGTH_UM)
+    pull_up = table["pmos"].sized("tt", SIZES["pullup_w"], SIZES["length"])
+    low, high = 0.0, vdd
+    for _ in range(60):
+        middle = (low + high) / 2
+        if stack.current(0, vdd, middle, 0) > stack.current(0, middle, 0, 0):
+            low = middle
+        else:
+            high = middle
+    cells = 16 * (access.current(0, vdd, 0, 0) + abs(access.gate_into(0, vdd, vdd, 0)))
+    stacks = stack.current(0, vdd, 0, 0) + stack.current(0, middle, 0, 0)
+    gates = 3 * abs(pull_up.gate_into(0, vdd, vdd, vdd))
+    return float(cells + stacks + gates) * 1e9
+
+
+def test_standby_against_table_leakage(tmp_path):
+    simulated = precharge.standby(tmp_path)["precharge_na"]
+    assert 0.7 <= simulated / _standby_by_hand() <= 1.4

@@ -241,8 +241,13 @@ iwl 0 wl 10u
     assert spicerun.figure(log, "load_ff") == pytest.approx(row_decoder.WORD_LINE_LOAD_FF, rel=0.1)
 
 
-def test_rise_against_the_driver_resistance(extracted, tmp_path):
-    log = spicerun.run_deck(_timing_deck({4, 5, 6}), tmp_path, extracted, "tt", 27)
+@pytest.fixture(scope="module")
+def lumped_timing(extracted, tmp_path_factory):
+    return spicerun.run_deck(_timing_deck({4, 5, 6}), tmp_path_factory.mktemp("timing"), extracted, "tt", 27)
+
+
+def test_rise_against_the_driver_resistance(lumped_timing):
+    log = lumped_timing
     rise = spicerun.figure(log, "wl_rise_ns")
     resistance = row_decoder.effective_resistance_ohm("pmos", SIZES["driver_p_w"], "tt")
     by_hand = math.log(9) * resistance * row_decoder.WORD_LINE_LOAD_FF * 1e-15 * 1e9
@@ -250,6 +255,37 @@ def test_rise_against_the_driver_resistance(extracted, tmp_path):
     assert 1.0 <= rise / by_hand <= 1.6
     assert spicerun.figure(log, "unselected_peak_mv") < periphery.WORD_LINE_LOW_MV
     assert 0 < spicerun.figure(log, "wlen_to_wl_ns") < 2
+
+
+def _wlen_deck(row: int) -> str:
+    """WLEN's rise to one word line's far end, each line lumped, with its own edges and measure."""
+    lines = " ".join(f"wl{index}" for index in range(ROWS))
+    address = "\n".join(f"va{bit} a{bit} 0 {{vdd*{(row >> bit) & 1}}}" for bit in range(4))
+    loads = "\n".join(f"rl{index} wl{index} far{index} 18.9\ncl{index} far{index} 0 {row_decoder.WORD_LINE_LOAD_FF}f"
+                      for index in range(ROWS))
+    return f"""WLEN to one word line on the extracted decoder, every line lumped
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.include ../build/extracted/{NAME}.spice
+vdd vdd 0 {{vdd}}
+{address}
+vwlen wlen 0 pwl(0 0 1n 0 1.05n {{vdd}})
+xdec a0 a1 a2 a3 wlen {lines} vdd 0 {NAME}
+{loads}
+.tran 2p 3n
+.meas tran t_enable when v(wlen)=0.6 rise=1
+.meas tran t_line when v(far{row})=0.6 rise=1
+.meas tran delay_ns param='(t_line - t_enable)*1e9'
+.end
+"""
+
+
+def test_wlen_delay_against_a_second_deck(extracted, lumped_timing, tmp_path):
+    # the bench's figure, from row 5 with the cells of rows 4 to 6 drawn out, against a deck of its own
+    # with every line lumped, WLEN's edge at 0.6 V and the far end of the line
+    log = spicerun.run_deck(_wlen_deck(5), tmp_path, {NAME: extracted[NAME]}, "tt", 27)
+    second = spicerun.figure(log, "delay_ns")
+    assert spicerun.figure(lumped_timing, "wlen_to_wl_ns") == pytest.approx(second, rel=0.1)
 
 
 def test_a_cell_left_unset_is_counted(extracted, tmp_path):

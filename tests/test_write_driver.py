@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from benchrun import shapes
-from skysizer import floorplan, periphery, precharge, spicerun, write_driver
+from skysizer import bitcell, floorplan, netlist, periphery, precharge, spicerun, tables, write_driver
+from skysizer.write_driver import NAME
 
 SIZES = periphery.read_sizes("write_driver")
 COLUMN, _ = floorplan.frames()
@@ -101,3 +102,56 @@ def test_both_writes_flip_the_cell_before_the_line_settles(write_log):
         assert spicerun.figure(write_log, f"written{value}_v") > 0.9 * 1.2
         assert 0 < spicerun.figure(write_log, f"write{value}_flip_ns") < spicerun.figure(write_log, f"write{value}_pull_ns")
     assert spicerun.figure(write_log, "unset_cells") == 0
+
+
+def _flip_deck(value: int) -> str:
+    """One schematic cell written through the schematic driver, each bit line a lumped load."""
+    held = 1 - value
+    return f"""write of {value} into one schematic cell, bit lines lumped
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.include ../build/schematic/sram6t_write_driver.spice
+.include ../build/schematic/sram6t_cell.spice
+vdd vdd 0 {{vdd}}
+vd d 0 {{vdd*{value}}}
+vwe we 0 pwl(0 0 100p 0 120p {{vdd}})
+xd bl blb d we vdd 0 sram6t_write_driver
+xs bl blb we vdd 0 sram6t_cell
+cbl bl 0 {SIZES["load_ff"]}f
+cblb blb 0 {SIZES["load_ff"]}f
+bgap gap 0 v = v(xs.q) - v(xs.qb)
+.ic v(bl)={{vdd}} v(blb)={{vdd}} v(xs.q)={{vdd*{held}}} v(xs.qb)={{vdd*{value}}}
+.tran 1p 2n
+.meas tran t_enable when v(we)=0.6 rise=1
+.meas tran t_gap when v(gap)=0 {"rise" if value else "fall"}=1
+.meas tran flip_ns param='(t_gap - t_enable)*1e9'
+.end
+"""
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_flip_against_a_second_simulation(write_log, tmp_path, value):
+    # the extracted column of 16 cells against one schematic cell and driver on the measured load,
+    # with the deck's own edges: the cell's Q and QB crossing and WE at 0.6 V
+    schematics = {NAME: netlist.write(tmp_path / f"{NAME}.spice", write_driver.cell(SIZES)),
+                  "sram6t_cell": netlist.write(tmp_path / "sram6t_cell.spice", bitcell.bitcell())}
+    process, temp = spicerun.process_of(precharge.SIZING_CORNER)
+    log = spicerun.run_deck(_flip_deck(value), tmp_path / "run", schematics, process, temp)
+    ratio = spicerun.figure(write_log, f"write{value}_flip_ns") / spicerun.figure(log, "flip_ns")
+    assert 0.9 < ratio < 1.25
+
+
+def _standby_by_hand() -> float:
+    """Table leakage into the driver's own VDD at tt with D and WE low: the inverter's off NMOS, the gate
+    current of its on PMOS and that of the data device that DB holds on."""
+    vdd = precharge.VDD
+    table = tables.tables()
+    off = table["nmos"].sized("tt", SIZES["inverter_n_w"], SIZES["length"]).current(0, vdd, 0, 0)
+    pull_up = table["pmos"].sized("tt", SIZES["inverter_p_w"], SIZES["length"]).gate_into(0, vdd, vdd, vdd)
+    data = table["nmos"].sized("tt", SIZES["driver_w"], SIZES["length"]).gate_into(vdd, 0, 0, 0)
+    return float(off + abs(pull_up) + abs(data)) * 1e9
+
+
+def test_standby_against_table_leakage(tmp_path):
+    simulated = precharge.standby(tmp_path)["write_driver_na"]
+    assert 0.7 <= simulated / _standby_by_hand() <= 1.4
