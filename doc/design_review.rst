@@ -10,7 +10,7 @@ V4, worked on the schematic of PD 0.175, PG 0.30 and PU 0.15 um, the cell chosen
 before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
-chose (findings P1 to P4). Findings E1 and E2 arose while the periphery was
+chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
 built. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
 part and stays open until it lands.
@@ -188,6 +188,12 @@ part and stays open until it lands.
      - medium
      - The cross-links of S and SB run between VDD shields, so both nodes see the same wiring. The offset without mismatch is now -3.1 mV at tt.
      - ``make periphery``: offset mean -5.7 mV and sigma 19.5 mV over 200 seeds at tt on the extracted cell (sense amplifier report).
+     - closed
+   * - E3
+     - The characterisation's resolve run returned its last log when the split at SAE was still more than 2 mV off the required split after three rounds, or when the log held no split at all. A read at a smaller split than required could then pass as the figure at that corner. The sign-off row does not use this run. The figures at commit c162f00 were not affected: each split lies within 2 mV of its target in the periphery report.
+     - medium
+     - The resolve run raises when the log lacks the split or the split is still off after the rounds. The hold bench, which measures Q and not the split, has its own plain run.
+     - ``tests/test_sense_amp.py``: column run tests with a split just past the tolerance on each side and a log without the split.
      - closed
 
 The rules behind C1 to C3 are written out in the tile requirements note. None

@@ -329,8 +329,8 @@ of 2.
      - 0.6 to 1.6
      - ``test_sense_amp.py``, Pelgrom
    * - offset statistics and required split
-     - mean and sigma of the sample list by hand
-     - tt
+     - mean, sigma and split of a four-value list worked by hand
+     - not a corner
      - exact
      - ``test_sense_amp.py``, statistics
    * - sense amplifier standby

@@ -315,13 +315,9 @@ def _run(job) -> str:
 
 def run_corners(deck: Path, folder: Path, corners, jobs: int) -> dict[str, str]:
     """The deck at each corner on the extracted column, one folder and one thread a run."""
-    from concurrent.futures import ProcessPoolExecutor
-
     netlists = periphery.extract(list(CELLS))
     work = [(deck, Path(folder) / corner, netlists, corner) for corner in corners]
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(work)))) as pool:
-        logs = list(pool.map(_run, work))
-    return dict(zip(corners, logs))
+    return dict(zip(corners, spicerun.run_all(_run, work, jobs)))
 
 
 def standby(folder: Path) -> dict[str, float]:

@@ -12,7 +12,6 @@ up over the gates.
 from __future__ import annotations
 
 import math
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -657,8 +656,7 @@ def characterise(folder: Path, jobs: int) -> tuple[list[periphery.Figure], list[
     work = [("timing", corner, Path(folder), TIMING + ("unset_cells",)) for corner in corners]
     work += [("function", corner, Path(folder), ("wrong_lines", "unset_cells")) for corner in corners]
     work.append(("standby", "tt", Path(folder), ("standby_na",)))
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(work)))) as pool:
-        results = {(bench, corner): values for bench, corner, values in pool.map(_run, work)}
+    results = {(bench, corner): values for bench, corner, values in spicerun.run_all(_run, work, jobs)}
     for (bench, corner), values in results.items():
         if values.get("unset_cells", 0) != 0:
             raise periphery.PeripheryError(f"{NAME}: a cell starts unset in the {bench} run at {corner}, so the run is void")

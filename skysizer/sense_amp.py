@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import math
 import re
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -709,18 +708,11 @@ def _run(job) -> str:
     return spicerun.run_deck(deck, folder, netlists, process, temp, seed)
 
 
-def _pool(jobs: list, workers: int) -> list[str]:
-    if workers <= 1 or len(jobs) == 1:
-        return [_run(job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(_run, jobs))
-
-
 def offset_samples(folder: Path, netlist: Path, corner: tables.Corner, seeds, workers: int) -> list[float]:
     """Input offset of each seed in mV; positive when BL must lie above BLB for Q = 1."""
     deck = OFFSET_DECK.read_text()
     jobs = [(deck, Path(folder) / f"seed_{seed}", {NAME: netlist}, corner.process, corner.temp, seed) for seed in seeds]
-    return [spicerun.figure(log, "offset_mv") for log in _pool(jobs, workers)]
+    return [spicerun.figure(log, "offset_mv") for log in spicerun.run_all(_run, jobs, workers)]
 
 
 @dataclass(frozen=True)
@@ -752,19 +744,26 @@ def statistics(values: list[float]) -> OffsetStatistics:
 
 def column_run(deck_path: Path, folder: Path, netlists: dict, corner: tables.Corner, split_mv: float,
                rounds: int = 3) -> tuple[str, float]:
-    """A column bench with the SAE trigger moved until the split at SAE's 50 % crossing is split_mv."""
+    """A resolve bench with the SAE trigger moved until the split at SAE's 50 % crossing is split_mv.
+
+    A log without split_mv, or a split still off by more than SPLIT_TOLERANCE_MV after the rounds,
+    raises ValueError: a read at another split would not hold the target.
+    """
     deck = deck_path.read_text()
     trigger = split_mv
     for attempt in range(rounds):
         log = spicerun.run_deck(with_split(deck, trigger), Path(folder) / f"round_{attempt}", netlists,
                                 corner.process, corner.temp)
-        if "split_mv" not in log:
-            return log, trigger
         reached = spicerun.figure(log, "split_mv")
         if abs(reached - split_mv) <= SPLIT_TOLERANCE_MV:
             return log, reached
         trigger = max(1.0, trigger - (reached - split_mv))
-    return log, reached
+    raise ValueError(f"{folder}: the split at SAE is {reached:.1f} mV after {rounds} rounds, not {split_mv:.1f} mV")
+
+
+def hold_run(folder: Path, netlists: dict, corner: tables.Corner, split_mv: float) -> str:
+    """The hold bench with SAE triggered at split_mv; it measures Q, not the split."""
+    return spicerun.run_deck(with_split(HOLD_DECK.read_text(), split_mv), folder, netlists, corner.process, corner.temp)
 
 
 def standby_estimate_na(sizes: dict[str, float], corner: str = "tt") -> float:
@@ -841,7 +840,7 @@ def characterise(folder: Path, jobs: int) -> tuple[list[periphery.Figure], list[
             raise periphery.PeripheryError(f"{NAME}: the read at {corner.name} gave the wrong Q or a cell lost its state")
         figure("resolve_ns", corner.name, spicerun.figure(log, "resolve_ns"), "ns", periphery.SENSE_RESOLVE_NS, "max")
         resolve_jobs.append((corner.name, split, reached, spicerun.figure(log, "resolve_1_ns"), spicerun.figure(log, "resolve_0_ns")))
-        log, _ = column_run(HOLD_DECK, folder / "hold" / corner.name, netlists, corner, split)
+        log = hold_run(folder / "hold" / corner.name, netlists, corner, split)
         figure("hold_ok", corner.name, spicerun.figure(log, "hold_ok"), "", 1, "min")
         figure("hold_droop_mv", corner.name, spicerun.figure(log, "droop_mv"), "mV")
     notes.append("The resolution time runs from SAE's 50 % crossing to Q's, reading a 1 and then a 0 from a column of "

@@ -1,4 +1,5 @@
-"""The bitcell benches in plain ngspice on a schematic netlist, for second simulations outside the sign-off."""
+"""Benches in plain ngspice outside the sign-off: the bitcell's on its schematic netlist for second
+simulations, and the periphery's on the netlists that signoff extract writes."""
 
 from __future__ import annotations
 
@@ -6,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -93,6 +95,15 @@ def run_deck(deck, folder: Path, netlists: dict[str, Path], process: str = "tt",
     if check and (done.returncode != 0 or re.search(r"(?im)^\s*error", log)):
         raise SpiceError(f"ngspice failed in {folder}")
     return log
+
+
+def run_all(function, work, workers: int) -> list:
+    """function over each job of work, in order, in at most workers processes; each ngspice run keeps one thread."""
+    work = list(work)
+    if workers <= 1 or len(work) <= 1:
+        return [function(job) for job in work]
+    with ProcessPoolExecutor(max_workers=min(workers, len(work))) as pool:
+        return list(pool.map(function, work))
 
 
 def figure(log: str, name: str) -> float:

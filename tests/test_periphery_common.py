@@ -192,3 +192,12 @@ def test_run_deck_runs_at_the_corner_and_temperature(tmp_path):
     assert f".include {netlist.resolve()}" in deck
     # 1.2 V across 1 kohm, drawn out of the source's positive node
     assert spicerun.figure(log, "current_a") == pytest.approx(-1.2e-3, rel=1e-6)
+
+
+def _square(value):
+    return value * value
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_run_all_keeps_the_order_of_the_work(workers):
+    assert spicerun.run_all(_square, [3, 1, 2], workers) == [9, 1, 4]

@@ -380,6 +380,35 @@ def test_resolution_against_a_second_simulation(netlists, column_tt, tmp_path):
     assert 1.0 <= ratio <= 1.6
 
 
+def _fake_runs(monkeypatch, splits):
+    """run_deck replaced by logs that give each split in turn, or no split where None."""
+    given = iter(splits)
+
+    def run_deck(deck, folder, *args, **kwargs):
+        split = next(given)
+        return "resolve_ns = 0.3\n" + ("" if split is None else f"split_mv = {split}\n")
+    monkeypatch.setattr(sense_amp.spicerun, "run_deck", run_deck)
+
+
+def test_column_run_moves_the_trigger_until_the_split_is_reached(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch, [95.0, 85.0 + sense_amp.SPLIT_TOLERANCE_MV - 0.1])
+    log, reached = sense_amp.column_run(sense_amp.RESOLVE_DECK, tmp_path, {}, TT, 85.0)
+    assert reached == pytest.approx(85.0 + sense_amp.SPLIT_TOLERANCE_MV - 0.1)
+
+
+@pytest.mark.parametrize("off", [sense_amp.SPLIT_TOLERANCE_MV + 0.1, -sense_amp.SPLIT_TOLERANCE_MV - 0.1])
+def test_column_run_refuses_a_split_just_past_the_tolerance(monkeypatch, tmp_path, off):
+    _fake_runs(monkeypatch, [85.0 + off] * 3)
+    with pytest.raises(ValueError):
+        sense_amp.column_run(sense_amp.RESOLVE_DECK, tmp_path, {}, TT, 85.0)
+
+
+def test_column_run_refuses_a_log_without_the_split(monkeypatch, tmp_path):
+    _fake_runs(monkeypatch, [None])
+    with pytest.raises(spicerun.SpiceError):
+        sense_amp.column_run(sense_amp.RESOLVE_DECK, tmp_path, {}, TT, 85.0)
+
+
 def test_an_unset_cell_voids_the_read(netlists, tmp_path):
     deck = sense_amp.RESOLVE_DECK.read_text()
     loose = re.sub(r"(?m)^\.ic v\(xc5\.q\).*$", "", deck)
@@ -398,7 +427,7 @@ def test_resolution_meets_the_target_at_ss_125(netlists, tmp_path):
 
 
 def test_q_holds_through_a_write_and_a_precharge(netlists, tmp_path):
-    log, _ = sense_amp.column_run(sense_amp.HOLD_DECK, tmp_path, netlists, TT, SPLIT_MV)
+    log = sense_amp.hold_run(tmp_path, netlists, TT, SPLIT_MV)
     assert spicerun.figure(log, "hold_ok") == 1
     assert spicerun.figure(log, "bl_swing_v") < 0.05
     assert spicerun.figure(log, "blb_swing_v") < 0.05
