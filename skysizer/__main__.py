@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import bitcell, layout, lef, netlist, periphery
+from . import bitcell, layout, lef, netlist, periphery, tile
 from .sizing import read_sizes
 
 
@@ -35,6 +35,7 @@ def build(out: Path) -> list[Path]:
 
     for name in PERIPHERY:
         written += build_periphery(out, name)
+    written += tile.build(out)
     return written
 
 

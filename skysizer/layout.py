@@ -326,8 +326,9 @@ def mirrored_array(layout: db.Layout, cell: db.Cell, geometry: Geometry, rows: i
     for row in range(rows):
         for column in range(columns):
             flip_x, flip_y = column % 2 == 1, row % 2 == 1
-            dx = 2 * x0 + 2 * column * width if flip_x else column * width
-            dy = 2 * y0 + 2 * row * height if flip_y else row * height
+            # a mirrored cell's far edge lands on the near edge of its place
+            dx = 2 * x0 + (column + 1) * width if flip_x else column * width
+            dy = 2 * y0 + (row + 1) * height if flip_y else row * height
             turn = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
                     (False, True): db.Trans.M0, (True, True): db.Trans.R180}[flip_x, flip_y]
             trans = db.Trans(turn, db.Vector(dx, dy))

@@ -547,7 +547,8 @@ def geometry(sizes: dict[str, float]) -> Geometry:
 
     # S and SB wires beside the stacks, and the gate columns
     s_low, s_high = left.node_y("S")[0], n_left.node_y("S")[0]
-    wire = (-30, 130)
+    # the S track's Metal2 end keeps half of M2.b from the edge, which a mirrored neighbour shares
+    wire = (-5, 155)
     _box(g, "Metal1", wire[0], s_low - half, x_p + r.CONT // 2, s_low + half, "S")
     _box(g, "Metal1", wire[0], s_low - half, wire[1], s_high + half, "S")
     _box(g, "Metal1", wire[0], s_high - half, x_n + r.CONT // 2, s_high + half, "S")

@@ -167,8 +167,9 @@ def plan(sizes: dict[str, float]) -> Plan:
     inverter_x = up5(column.bl[1] + r.M1_SPACE + half_pad)
     if min(inverter_n, inverter_p) // 2 > inverter_x - column.bl[1]:
         raise periphery.PeripheryError(f"{NAME}: the inverter is too wide for its place")
-    # the WE spine stays inside the cell, the DB line clears the inverter's via pads
-    stack_left = column.left + SPINE_OFFSET + 5
+    # the WE spine keeps half of Gat.b from the edge, which a mirrored neighbour shares,
+    # and the DB line clears the inverter's via pads
+    stack_left = column.left + r.POLY_SPACE // 2 + SPINE_OFFSET
     pad_x = max(stack_left + width + PAD_OFFSET, inverter_x + half_pad + r.M1_SPACE + r.M1_WIDTH // 2)
     stack_x = pad_x - PAD_OFFSET - width + width // 2
     if stack_x - draw.VIA1_PAD // 2 < column.bl[1] + r.M1_SPACE:
