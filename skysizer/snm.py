@@ -49,7 +49,12 @@ def least_points(vdd: float) -> int:
     return math.ceil(round(vdd / MAX_STEP_V, 6)) + 1
 
 
-def read_curve(path: Path, vdd: float) -> Curve:
+def read_curve(path: Path, vdd: float, release: bool = False) -> Curve:
+    """One curve as (forced, read) pairs; with release, the rows forced below 0 V are dropped first.
+
+    The tile benches let go of their state holders while the forced node is still
+    below 0 V, so their curves begin with such rows.
+    """
     path = Path(path)
     if not path.is_file():
         raise CurveError(f"{path}: no such file")
@@ -69,6 +74,8 @@ def read_curve(path: Path, vdd: float) -> Curve:
             raise CurveError(f"{path}:{number}: {line.strip()!r} is not finite")
         rows.append(values)
 
+    if release:
+        rows = [row for row in rows if row[0] >= -SPAN_TOLERANCE_V]
     if len(rows) < least_points(vdd):
         raise CurveError(f"{path}: {len(rows)} points, fewer than the {least_points(vdd)} of a {MAX_STEP_V * 1e3:g} mV sweep")
     table = np.array(rows)
@@ -131,8 +138,8 @@ def lobes(forward: Curve, reverse: Curve) -> Lobes:
     return Lobes(q_low=found[1], q_high=found[-1])
 
 
-def butterfly(folder: Path, kind: str, vdd: float) -> Lobes:
-    forward, reverse = (read_curve(Path(folder) / name, vdd) for name in CURVES[kind])
+def butterfly(folder: Path, kind: str, vdd: float, release: bool = False) -> Lobes:
+    forward, reverse = (read_curve(Path(folder) / name, vdd, release) for name in CURVES[kind])
     return lobes(forward, reverse)
 
 
@@ -140,13 +147,14 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m skysizer.snm", description="hold and read SNM from butterfly curves")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None, help="supply in V (default $SIGNOFF_VDD, else 1.2)")
+    parser.add_argument("--release", action="store_true", help="drop the rows forced below 0 V (tile benches)")
     arguments = parser.parse_args(argv)
 
     try:
         if not arguments.folder:
             raise CurveError("no run folder: give one or set SIGNOFF_DIR")
         vdd = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
-        figures = {kind: butterfly(Path(arguments.folder), kind, vdd).snm for kind in CURVES}
+        figures = {kind: butterfly(Path(arguments.folder), kind, vdd, arguments.release).snm for kind in CURVES}
     except (CurveError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

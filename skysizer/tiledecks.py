@@ -1,0 +1,315 @@
+"""Bench decks of the 16x16 tile: standby, butterfly and write, with every cell's state set.
+
+The decks name nodes as the schematic does (xdut.xr7c7.q), which the sign-off
+maps onto the extracted netlist. Every storage node and every output latch
+carries a .nodeset and a holder, a behavioural current source that pulls the
+node to its set level through 1 kohm while the swept source s is at or below
+-0.1 V and lets go linearly by s = 0. ngspice drops the .nodeset values when it
+falls back on gmin stepping, which it does on the tile from the first iteration,
+and then solves every cell at its metastable point. The holders carry the state
+through that first operating point, and the DC continuation keeps it once they
+are released. Each deck counts the cells and latches that are less than 0.9 of
+their supply apart at s = 0, the first point of the measurement, and gives its
+figures only when that count is zero.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from .benchdecks import Deck, DeckError
+
+ROWS = COLUMNS = 16
+INNER = (7, 7)
+SET_GAP = 0.9
+# the SNM extraction asks for 5 mV steps at most (skysizer.snm)
+STEP_MV = 5
+RELEASE_MV = 120            # s runs from -0.12 V, the holders are fully on below -0.1 V
+RELEASE_POINTS = RELEASE_MV // STEP_MV
+HOLD_SIEMENS = "1e-3"
+
+
+@dataclass(frozen=True)
+class Pattern:
+    """A stored bit for every cell: all 0, all 1 or a checkerboard."""
+
+    kind: str
+
+    def __post_init__(self):
+        if self.kind not in ("zero", "one", "checker"):
+            raise DeckError(f"no cell pattern {self.kind}")
+
+    def bit(self, row: int, column: int) -> int:
+        if self.kind == "checker":
+            return (row + column) % 2
+        return int(self.kind == "one")
+
+
+def cells(skip=()) -> list[tuple[int, int]]:
+    return [(row, column) for row in range(ROWS) for column in range(COLUMNS) if (row, column) not in skip]
+
+
+def cell_node(instance: str, row: int, column: int, node: str) -> str:
+    return f"{instance}.xr{row}c{column}.{node}"
+
+
+def tile_instance(instance: str, supplies: tuple[str, str], outputs: str, driven=()) -> str:
+    """The tile with its ports in the netlist's order; inputs not driven by a source are tied low."""
+    def net(name):
+        return name if name in driven else "0"
+    nets = [net(f"a{bit}") for bit in range(4)]
+    nets += [net(f"d{bit}") for bit in range(COLUMNS)]
+    nets += [f"{outputs}{bit}" for bit in range(COLUMNS)]
+    nets += [net(name) for name in ("pre_n", "wlen", "we", "sae")]
+    nets += [*supplies, "0"]
+    return f"{instance} {' '.join(nets)} sram6t_16x16"
+
+
+def sources(values: dict[str, str]) -> list[str]:
+    return [f"v{name} {name} 0 {value}" for name, value in values.items()]
+
+
+def address(row: int) -> dict[str, str]:
+    """Sources of the address bits that are high for a word line."""
+    if not 0 <= row < ROWS:
+        raise DeckError(f"no word line {row}")
+    return {f"a{bit}": "{vdd}" for bit in range(4) if row >> bit & 1}
+
+
+def set_nodes(instance: str, outputs: str, pattern: Pattern, supply: str, skip=()) -> list[tuple[str, str]]:
+    """(node, level) of both storage nodes of every cell and of every output latch (Q low, QN high)."""
+    high = f"v({supply})"
+    found = []
+    for row, column in cells(skip):
+        one = pattern.bit(row, column)
+        found += [(cell_node(instance, row, column, "q"), high if one else "0"),
+                  (cell_node(instance, row, column, "qb"), "0" if one else high)]
+    for column in range(COLUMNS):
+        found += [(f"{outputs}{column}", "0"), (f"{instance}.xsa{column}.qn", "v(vdd_periphery)")]
+    return found
+
+
+def state_lines(instance: str, outputs: str, pattern: Pattern, supply: str, periphery: str, skip=(),
+                sweep: str = "s", per_line: int = 8) -> list[str]:
+    """.nodeset lines and one holder a node, released as the sweep passes from -0.1 V to 0 V."""
+    nodes = [(node, level.replace("vdd_periphery", periphery)) for node, level in
+             set_nodes(instance, outputs, pattern, supply, skip)]
+    terms = [f"v({node})={{vdd}}" if level != "0" else f"v({node})=0" for node, level in nodes]
+    lines = [".nodeset " + " ".join(terms[start:start + per_line]) for start in range(0, len(terms), per_line)]
+    grip = f"{HOLD_SIEMENS} * min(1, max(0, -10 * v({sweep})))"
+    for index, (node, level) in enumerate(nodes):
+        lines.append(f"bhold_{instance}_{index} 0 {node} i = {grip} * ({level} - v({node}))")
+    return lines
+
+
+def ic_lines(instance: str, outputs: str, pattern: Pattern, skip=(), per_line: int = 8) -> list[str]:
+    """.ic of both storage nodes of every cell and of every output latch, for transients."""
+    terms = [f"v({node})={{vdd}}" if level != "0" else f"v({node})=0"
+             for node, level in set_nodes(instance, outputs, pattern, "vdd_cell", skip)]
+    return [".ic " + " ".join(terms[start:start + per_line]) for start in range(0, len(terms), per_line)]
+
+
+def unset_count(instance: str, outputs: str, supply: str, periphery: str, skip=(), name: str = "unset_cells",
+                at: str = "start") -> list[str]:
+    """Control lines that count cells and output latches less than SET_GAP of their supply apart at index at."""
+    lines = [f"let {name} = 0"]
+    for row, column in cells(skip):
+        q, qb = cell_node(instance, row, column, "q"), cell_node(instance, row, column, "qb")
+        lines.append(f"let {name} = {name} + (abs(v({q})[{at}] - v({qb})[{at}]) lt {SET_GAP} * v({supply})[{at}])")
+    for column in range(COLUMNS):
+        lines.append(f"let {name} = {name} + (abs(v({outputs}{column})[{at}] - v({instance}.xsa{column}.qn)[{at}])"
+                     f" lt {SET_GAP} * v({periphery})[{at}])")
+    return lines
+
+
+def flipped_count(instance: str, pattern: Pattern, skip=(), name: str = "flipped_cells") -> list[str]:
+    """Control lines that count cells holding the other bit than the pattern at the last point of a sweep."""
+    lines = [f"let {name} = 0", f"let last = length(v({cell_node(instance, 0, 0, 'q')})) - 1"]
+    for row, column in cells(skip):
+        q, qb = cell_node(instance, row, column, "q"), cell_node(instance, row, column, "qb")
+        sense = "lt" if pattern.bit(row, column) else "gt"
+        lines.append(f"let {name} = {name} + ((v({q})[last] - v({qb})[last]) {sense} 0)")
+    return lines
+
+
+HEAD = """
+.param vdd=1.2
+.lib cornerMOSlv.lib mos_tt
+.include ../build/spice/sram6t_16x16.spice
+* KLU solves the tile's operating point about 20 times faster than the default solver
+.options klu
+"""
+
+RELEASE = f"""
+* s runs up from -{RELEASE_MV} mV; the holders let go between -100 mV and 0 V, and the
+* measurement starts at s = 0, point {RELEASE_POINTS}
+"""
+
+
+def standby() -> Deck:
+    zero, one = Pattern("zero"), Pattern("one")
+    return Deck("tile_standby", "sram6t_16x16 standby current, every word line low, cells at 0 and at 1", (
+        HEAD,
+        """
+* two copies on their own supplies, one holding 0 and one holding 1; PRE_N low
+* holds the bit lines at VDD, and WLEN, WE and SAE are low
+vdd0 vdd0 0 {vdd}
+vcell0 vcell0 0 {vdd}
+vdd1 vdd1 0 {vdd}
+vcell1 vcell1 0 {vdd}
+""",
+        [tile_instance("xzero", ("vdd0", "vcell0"), "qz"), tile_instance("xone", ("vdd1", "vcell1"), "qo"), ""],
+        RELEASE,
+        [f"vs s 0 -{RELEASE_MV}m", f".dc vs -{RELEASE_MV}m 0 {STEP_MV}m"],
+        state_lines("xzero", "qz", zero, "vcell0", "vdd0"),
+        state_lines("xone", "qo", one, "vcell1", "vdd1"),
+        ["", ".control", "run", "let end = length(v(s)) - 1"],
+        unset_count("xzero", "qz", "vcell0", "vdd0", at="end"),
+        [line.replace("unset_cells", "unset_one") for line in unset_count("xone", "qo", "vcell1", "vdd1", at="end")],
+        """
+let unset_cells = unset_cells + unset_one
+let cell0 = -1e9 * i(vcell0)[end]
+let periphery0 = -1e9 * i(vdd0)[end]
+let cell1 = -1e9 * i(vcell1)[end]
+let periphery1 = -1e9 * i(vdd1)[end]
+let total0 = cell0 + periphery0
+let total1 = cell1 + periphery1
+let zero_q = v(xzero.xr0c0.q)[end]
+let one_q = v(xone.xr0c0.q)[end]
+echo "zero_q_v = $&zero_q"
+echo "one_q_v = $&one_q"
+echo "unset_cells = $&unset_cells"
+echo "total0_na = $&total0"
+echo "total1_na = $&total1"
+if unset_cells eq 0
+  if total1 gt total0
+    echo "total_na = $&total1"
+    echo "cell_na = $&cell1"
+    echo "periphery_na = $&periphery1"
+  else
+    echo "total_na = $&total0"
+    echo "cell_na = $&cell0"
+    echo "periphery_na = $&periphery0"
+  end
+else
+  echo "void: $&unset_cells cells or latches start less than 0.9 of their supply apart"
+end
+.endc
+
+.end
+"""))
+
+
+def butterfly() -> Deck:
+    row, column = INNER
+    pattern = Pattern("checker")
+    inputs = {**address(row), "wlen": "{read * vdd}"}
+    q, qb = cell_node("xdut", row, column, "q"), cell_node("xdut", row, column, "qb")
+    runs = ((0, 1), (0, 0), (1, 1), (1, 0))
+    return Deck("tile_butterfly", f"sram6t_16x16 butterfly curves of cell r{row}c{column}, hold and read", (
+        HEAD,
+        f"""
+.param read=0 force_q=1
+
+vsupply vdd 0 {{vdd}}
+vcell vdd_cell 0 {{vdd}}
+* the decoder raises WL{row} while WLEN is high; PRE_N low holds the bit lines at VDD
+""",
+        sources(inputs),
+        [tile_instance("xdut", ("vdd", "vdd_cell"), "q", inputs), ""],
+        RELEASE,
+        f"""
+* one storage node of the inner cell follows s through 1 mohm, the other is read
+vs s 0 0
+rforce_q s {q} {{force_q ? 1e-3 : 1e15}}
+rforce_qb s {qb} {{force_q ? 1e15 : 1e-3}}
+.dc vs -{RELEASE_MV}m {{vdd}} {STEP_MV}m
+""",
+        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,)),
+        ["", ".control", "* counts pass from plot to plot in shell variables"],
+        *[_sweep(index, read, force, pattern) for index, (read, force) in enumerate(runs, 1)],
+        """
+let unset_cells = $unset1 + $unset2 + $unset3 + $unset4
+let flipped_cells = $flips1 + $flips2 + $flips3 + $flips4
+echo "unset_cells = $&unset_cells"
+echo "flipped_cells = $&flipped_cells"
+* the curves are written only from a tile in its set state; the SNM post script fails without them
+let bad = unset_cells + flipped_cells
+if bad eq 0""",
+        *[_curve(index, read, force) for index, (read, force) in enumerate(runs, 1)],
+        """end
+.endc
+
+.end
+"""))
+
+
+def _sweep(index: int, read: int, force: int, pattern: Pattern) -> list[str]:
+    return ["", f"alterparam read={read}", f"alterparam force_q={force}", "reset", "run",
+            f"set sweep{index} = $curplot", f"let start = {RELEASE_POINTS}",
+            *unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,)),
+            f'set unset{index} = "$&unset_cells"',
+            *flipped_count("xdut", pattern, skip=(INNER,)),
+            f'set flips{index} = "$&flipped_cells"']
+
+
+def _curve(index: int, read: int, force: int) -> list[str]:
+    row, column = INNER
+    mode = "read" if read else "hold"
+    direction = "forward" if force else "reverse"
+    other = cell_node("xdut", row, column, "qb" if force else "q")
+    return [f"  setplot $sweep{index}", f"  wrdata butterfly_{mode}_{direction}.txt v({other})"]
+
+
+def write() -> Deck:
+    row, column = INNER
+    pattern = Pattern("checker")
+    inputs = {**address(row), "wlen": "{vdd}", "pre_n": "{vdd}"}
+    q, qb = cell_node("xdut", row, column, "q"), cell_node("xdut", row, column, "qb")
+    return Deck("tile_write", f"sram6t_16x16 write margin of cell r{row}c{column} by bit line sweep", (
+        HEAD,
+        f"""
+vsupply vdd 0 {{vdd}}
+vcell vdd_cell 0 {{vdd}}
+* WL{row} high through the decoder, precharge (PRE_N high) and write drivers (WE low) off
+""",
+        sources(inputs),
+        [tile_instance("xdut", ("vdd", "vdd_cell"), "q", inputs), ""],
+        RELEASE,
+        f"""
+* BL{column} stays at VDD while the holders let go, then follows s down to 0 V;
+* BLB{column} is held at VDD
+vs s 0 0
+bbl xdut.bl{column} 0 v = min({{vdd}}, {{vdd}} - v(s))
+vblb xdut.blb{column} 0 {{vdd}}
+.dc vs -{RELEASE_MV}m {{vdd}} {STEP_MV}m
+""",
+        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,)),
+        [f".nodeset v({q})={{vdd}} v({qb})=0",
+         f"bhold_inner_q 0 {q} i = {HOLD_SIEMENS} * min(1, max(0, -10 * v(s))) * (v(vdd_cell) - v({q}))",
+         f"bhold_inner_qb 0 {qb} i = {HOLD_SIEMENS} * min(1, max(0, -10 * v(s))) * (0 - v({qb}))"],
+        ["", ".control", "run", f"let start = {RELEASE_POINTS}"],
+        unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,)),
+        flipped_count("xdut", pattern, skip=(INNER,)),
+        f"""
+* the inner cell sits on the read bump with both bit lines at VDD, so its start is
+* held to half the supply, as on the bitcell alone
+let start_gap = v({q})[start] - v({qb})[start]
+meas dc bl_flip find v(xdut.bl{column}) when v({q})=v({qb}) fall=1
+let margin = 1000 * bl_flip
+echo "unset_cells = $&unset_cells"
+echo "flipped_cells = $&flipped_cells"
+echo "start_gap_v = $&start_gap"
+let bad = unset_cells + flipped_cells + (start_gap lt 0.5 * v(vdd_cell)[start])
+if bad eq 0
+  echo "margin_mv = $&margin"
+else
+  echo "void: the tile did not start in its set state"
+end
+.endc
+
+.end
+"""))
+
+
+DECKS = (standby, butterfly, write)
