@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 MAX_STEP_V = 0.005
+# the tile benches sweep in 10 mV steps (see skysizer.tiledecks)
+TILE_MAX_STEP_V = 0.010
 SPAN_TOLERANCE_V = 0.001
 LEVEL_MARGIN_V = 0.1
 # a gap between the curves at or below this closes a lobe
@@ -45,11 +47,11 @@ class Lobes:
         return min(self.q_low, self.q_high)
 
 
-def least_points(vdd: float) -> int:
-    return math.ceil(round(vdd / MAX_STEP_V, 6)) + 1
+def least_points(vdd: float, max_step: float = MAX_STEP_V) -> int:
+    return math.ceil(round(vdd / max_step, 6)) + 1
 
 
-def read_curve(path: Path, vdd: float, release: bool = False) -> Curve:
+def read_curve(path: Path, vdd: float, release: bool = False, max_step: float = MAX_STEP_V) -> Curve:
     """One curve as (forced, read) pairs; with release, the rows forced below 0 V are dropped first.
 
     The tile benches let go of their state holders while the forced node is still
@@ -76,8 +78,9 @@ def read_curve(path: Path, vdd: float, release: bool = False) -> Curve:
 
     if release:
         rows = [row for row in rows if row[0] >= -SPAN_TOLERANCE_V]
-    if len(rows) < least_points(vdd):
-        raise CurveError(f"{path}: {len(rows)} points, fewer than the {least_points(vdd)} of a {MAX_STEP_V * 1e3:g} mV sweep")
+    if len(rows) < least_points(vdd, max_step):
+        raise CurveError(f"{path}: {len(rows)} points, fewer than the {least_points(vdd, max_step)} of a "
+                         f"{max_step * 1e3:g} mV sweep")
     table = np.array(rows)
     forced, read = table[:, 0], table[:, 1]
 
@@ -85,8 +88,8 @@ def read_curve(path: Path, vdd: float, release: bool = False) -> Curve:
     if np.any(steps <= 0):
         place = int(np.argmax(steps <= 0)) + 2
         raise CurveError(f"{path}:{place}: the sweep does not rise")
-    if steps.max() > MAX_STEP_V + 1e-9:
-        raise CurveError(f"{path}: a sweep step of {steps.max() * 1e3:.3f} mV, more than {MAX_STEP_V * 1e3:g} mV")
+    if steps.max() > max_step + 1e-9:
+        raise CurveError(f"{path}: a sweep step of {steps.max() * 1e3:.3f} mV, more than {max_step * 1e3:g} mV")
     if abs(forced[0]) > SPAN_TOLERANCE_V or abs(forced[-1] - vdd) > SPAN_TOLERANCE_V:
         raise CurveError(f"{path}: the sweep runs from {forced[0]:.4f} V to {forced[-1]:.4f} V, not 0 to {vdd:g} V")
     if read.min() < -LEVEL_MARGIN_V or read.max() > vdd + LEVEL_MARGIN_V:
@@ -138,8 +141,8 @@ def lobes(forward: Curve, reverse: Curve) -> Lobes:
     return Lobes(q_low=found[1], q_high=found[-1])
 
 
-def butterfly(folder: Path, kind: str, vdd: float, release: bool = False) -> Lobes:
-    forward, reverse = (read_curve(Path(folder) / name, vdd, release) for name in CURVES[kind])
+def butterfly(folder: Path, kind: str, vdd: float, release: bool = False, max_step: float = MAX_STEP_V) -> Lobes:
+    forward, reverse = (read_curve(Path(folder) / name, vdd, release, max_step) for name in CURVES[kind])
     return lobes(forward, reverse)
 
 
@@ -148,13 +151,17 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None, help="supply in V (default $SIGNOFF_VDD, else 1.2)")
     parser.add_argument("--release", action="store_true", help="drop the rows forced below 0 V (tile benches)")
+    parser.add_argument("--max-step-mv", type=float, default=MAX_STEP_V * 1e3, help="largest sweep step allowed")
     arguments = parser.parse_args(argv)
 
     try:
         if not arguments.folder:
             raise CurveError("no run folder: give one or set SIGNOFF_DIR")
         vdd = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
-        figures = {kind: butterfly(Path(arguments.folder), kind, vdd, arguments.release).snm for kind in CURVES}
+        if not 0 < arguments.max_step_mv <= TILE_MAX_STEP_V * 1e3:
+            raise CurveError(f"a largest step of {arguments.max_step_mv:g} mV is outside 0 to {TILE_MAX_STEP_V * 1e3:g} mV")
+        figures = {kind: butterfly(Path(arguments.folder), kind, vdd, arguments.release, arguments.max_step_mv / 1e3).snm
+                   for kind in CURVES}
     except (CurveError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

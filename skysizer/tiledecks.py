@@ -4,7 +4,7 @@ The decks name nodes as the schematic does (xdut.xr7c7.q), which the sign-off
 maps onto the extracted netlist. Every storage node and every output latch
 carries a .nodeset and a holder, a behavioural current source that pulls the
 node to its set level through 1 kohm while the swept source s is at or below
--0.1 V and lets go linearly by s = 0. ngspice drops the .nodeset values when it
+-30 mV and lets go linearly by s = 0. ngspice drops the .nodeset values when it
 falls back on gmin stepping, which it does on the tile from the first iteration,
 and then solves every cell at its metastable point. The holders carry the state
 through that first operating point, and the DC continuation keeps it once they
@@ -22,9 +22,11 @@ from .benchdecks import Deck, DeckError
 ROWS = COLUMNS = 16
 INNER = (7, 7)
 SET_GAP = 0.9
-# the SNM extraction asks for 5 mV steps at most (skysizer.snm)
-STEP_MV = 5
-RELEASE_MV = 120            # s runs from -0.12 V, the holders are fully on below -0.1 V
+# 10 mV steps moved the SNM of the extracted bitcell by 0.1 mV at most against 1 mV
+# steps (hold and read at ff 125 C, read at ss -40 C); 20 mV steps moved it by 1.4 mV
+STEP_MV = 10
+RELEASE_MV = 40             # s runs from -40 mV, the holders are fully on below -30 mV
+FULL_HOLD_MV = 30
 RELEASE_POINTS = RELEASE_MV // STEP_MV
 HOLD_SIEMENS = "1e-3"
 
@@ -96,7 +98,7 @@ def state_lines(instance: str, outputs: str, pattern: Pattern, supply: str, peri
              set_nodes(instance, outputs, pattern, supply, skip)]
     terms = [f"v({node})={{vdd}}" if level != "0" else f"v({node})=0" for node, level in nodes]
     lines = [".nodeset " + " ".join(terms[start:start + per_line]) for start in range(0, len(terms), per_line)]
-    grip = f"{HOLD_SIEMENS} * min(1, max(0, -10 * v({sweep})))"
+    grip = f"{HOLD_SIEMENS} * min(1, max(0, -v({sweep}) / {FULL_HOLD_MV / 1000:g}))"
     for index, (node, level) in enumerate(nodes):
         lines.append(f"bhold_{instance}_{index} 0 {node} i = {grip} * ({level} - v({node}))")
     return lines
@@ -140,8 +142,15 @@ HEAD = """
 .options klu
 """
 
+# a sweep's first operating point on the extracted tile does not converge without a path
+# to ground at every node; 1 gohm draws at most 1.2 nA a node, too little for the cells'
+# microamperes but not for a standby current, so the standby deck goes without it
+SHUNT = """
+.options rshunt=1e9
+"""
+
 RELEASE = f"""
-* s runs up from -{RELEASE_MV} mV; the holders let go between -100 mV and 0 V, and the
+* s runs up from -{RELEASE_MV} mV; the holders let go between -{FULL_HOLD_MV} mV and 0 V, and the
 * measurement starts at s = 0, point {RELEASE_POINTS}
 """
 
@@ -200,29 +209,33 @@ end
 """))
 
 
+OPEN, SHUT = "1e15", "1e-3"
+
+
 def butterfly() -> Deck:
     row, column = INNER
     pattern = Pattern("checker")
-    inputs = {**address(row), "wlen": "{read * vdd}"}
+    inputs = address(row)
     q, qb = cell_node("xdut", row, column, "q"), cell_node("xdut", row, column, "qb")
     runs = ((0, 1), (0, 0), (1, 1), (1, 0))
     return Deck("tile_butterfly", f"sram6t_16x16 butterfly curves of cell r{row}c{column}, hold and read", (
-        HEAD,
+        HEAD, SHUNT,
         f"""
-.param read=0 force_q=1
-
 vsupply vdd 0 {{vdd}}
 vcell vdd_cell 0 {{vdd}}
 * the decoder raises WL{row} while WLEN is high; PRE_N low holds the bit lines at VDD
 """,
         sources(inputs),
-        [tile_instance("xdut", ("vdd", "vdd_cell"), "q", inputs), ""],
+        [tile_instance("xdut", ("vdd", "vdd_cell"), "q", {*inputs, "wlen"}), ""],
         RELEASE,
         f"""
-* one storage node of the inner cell follows s through 1 mohm, the other is read
+* WLEN and the forced node are switched by resistors that alter sets between runs,
+* which keeps the circuit loaded once
+rwlen_high vdd wlen {OPEN}
+rwlen_low wlen 0 {SHUT}
 vs s 0 0
-rforce_q s {q} {{force_q ? 1e-3 : 1e15}}
-rforce_qb s {qb} {{force_q ? 1e15 : 1e-3}}
+rforce_q s {q} {SHUT}
+rforce_qb s {qb} {OPEN}
 .dc vs -{RELEASE_MV}m {{vdd}} {STEP_MV}m
 """,
         state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,)),
@@ -245,7 +258,8 @@ if bad eq 0""",
 
 
 def _sweep(index: int, read: int, force: int, pattern: Pattern) -> list[str]:
-    return ["", f"alterparam read={read}", f"alterparam force_q={force}", "reset", "run",
+    return ["", f"alter rwlen_high = {SHUT if read else OPEN}", f"alter rwlen_low = {OPEN if read else SHUT}",
+            f"alter rforce_q = {SHUT if force else OPEN}", f"alter rforce_qb = {OPEN if force else SHUT}", "run",
             f"set sweep{index} = $curplot", f"let start = {RELEASE_POINTS}",
             *unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,)),
             f'set unset{index} = "$&unset_cells"',
@@ -267,7 +281,7 @@ def write() -> Deck:
     inputs = {**address(row), "wlen": "{vdd}", "pre_n": "{vdd}"}
     q, qb = cell_node("xdut", row, column, "q"), cell_node("xdut", row, column, "qb")
     return Deck("tile_write", f"sram6t_16x16 write margin of cell r{row}c{column} by bit line sweep", (
-        HEAD,
+        HEAD, SHUNT,
         f"""
 vsupply vdd 0 {{vdd}}
 vcell vdd_cell 0 {{vdd}}
@@ -286,8 +300,8 @@ vblb xdut.blb{column} 0 {{vdd}}
 """,
         state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,)),
         [f".nodeset v({q})={{vdd}} v({qb})=0",
-         f"bhold_inner_q 0 {q} i = {HOLD_SIEMENS} * min(1, max(0, -10 * v(s))) * (v(vdd_cell) - v({q}))",
-         f"bhold_inner_qb 0 {qb} i = {HOLD_SIEMENS} * min(1, max(0, -10 * v(s))) * (0 - v({qb}))"],
+         f"bhold_inner_q 0 {q} i = {HOLD_SIEMENS} * min(1, max(0, -v(s) / {FULL_HOLD_MV / 1000:g})) * (v(vdd_cell) - v({q}))",
+         f"bhold_inner_qb 0 {qb} i = {HOLD_SIEMENS} * min(1, max(0, -v(s) / {FULL_HOLD_MV / 1000:g})) * (0 - v({qb}))"],
         ["", ".control", "run", f"let start = {RELEASE_POINTS}"],
         unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,)),
         flipped_count("xdut", pattern, skip=(INNER,)),
