@@ -58,6 +58,8 @@ decks:
 # refresh the committed views after a change that moves them
 views: build
 	cp build/lef/*.lef views/lef/
+	mkdir -p views/spice
+	cp build/spice/sram6t_16x16.spice views/spice/
 
 clean:
 	rm -rf build

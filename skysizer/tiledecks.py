@@ -22,6 +22,7 @@ from .benchdecks import Deck, DeckError
 ROWS = COLUMNS = 16
 INNER = (7, 7)
 SET_GAP = 0.9
+ACCESSED_GAP = 0.5
 # 10 mV steps moved the SNM of the extracted bitcell by 0.1 mV at most against 1 mV
 # steps (hold and read at ff 125 C, read at ss -40 C); 20 mV steps moved it by 1.4 mV
 STEP_MV = 10
@@ -112,12 +113,17 @@ def ic_lines(instance: str, outputs: str, pattern: Pattern, skip=(), per_line: i
 
 
 def unset_count(instance: str, outputs: str, supply: str, periphery: str, skip=(), name: str = "unset_cells",
-                at: str = "start") -> list[str]:
-    """Control lines that count cells and output latches less than SET_GAP of their supply apart at index at."""
+                at: str = "start", accessed: int | None = None) -> list[str]:
+    """Control lines that count cells and output latches less than SET_GAP of their supply apart at index at.
+
+    Cells on an accessed row sit on the read bump with their bit lines at VDD, so they are
+    held to half the supply instead, as the write bench holds its cell.
+    """
     lines = [f"let {name} = 0"]
     for row, column in cells(skip):
         q, qb = cell_node(instance, row, column, "q"), cell_node(instance, row, column, "qb")
-        lines.append(f"let {name} = {name} + (abs(v({q})[{at}] - v({qb})[{at}]) lt {SET_GAP} * v({supply})[{at}])")
+        gap = ACCESSED_GAP if row == accessed else SET_GAP
+        lines.append(f"let {name} = {name} + (abs(v({q})[{at}] - v({qb})[{at}]) lt {gap} * v({supply})[{at}])")
     for column in range(COLUMNS):
         lines.append(f"let {name} = {name} + (abs(v({outputs}{column})[{at}] - v({instance}.xsa{column}.qn)[{at}])"
                      f" lt {SET_GAP} * v({periphery})[{at}])")
@@ -212,13 +218,15 @@ end
 OPEN, SHUT = "1e15", "1e-3"
 
 
-def butterfly() -> Deck:
+def butterfly(read_only: bool = False) -> Deck:
     row, column = INNER
     pattern = Pattern("checker")
     inputs = address(row)
     q, qb = cell_node("xdut", row, column, "q"), cell_node("xdut", row, column, "qb")
-    runs = ((0, 1), (0, 0), (1, 1), (1, 0))
-    return Deck("tile_butterfly", f"sram6t_16x16 butterfly curves of cell r{row}c{column}, hold and read", (
+    runs = ((1, 1), (1, 0)) if read_only else ((0, 1), (0, 0), (1, 1), (1, 0))
+    name, kinds = ("tile_butterfly_read", "read") if read_only else ("tile_butterfly", "hold and read")
+    total = " + ".join(f"${{kind}}{index}" for index in range(1, len(runs) + 1))
+    return Deck(name, f"sram6t_16x16 butterfly curves of cell r{row}c{column}, {kinds}", (
         HEAD, SHUNT,
         f"""
 vsupply vdd 0 {{vdd}}
@@ -241,9 +249,9 @@ rforce_qb s {qb} {OPEN}
         state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,)),
         ["", ".control", "* counts pass from plot to plot in shell variables"],
         *[_sweep(index, read, force, pattern) for index, (read, force) in enumerate(runs, 1)],
-        """
-let unset_cells = $unset1 + $unset2 + $unset3 + $unset4
-let flipped_cells = $flips1 + $flips2 + $flips3 + $flips4
+        f"""
+let unset_cells = {total.replace("${kind}", "$unset")}
+let flipped_cells = {total.replace("${kind}", "$flips")}
 echo "unset_cells = $&unset_cells"
 echo "flipped_cells = $&flipped_cells"
 * the curves are written only from a tile in its set state; the SNM post script fails without them
@@ -261,7 +269,7 @@ def _sweep(index: int, read: int, force: int, pattern: Pattern) -> list[str]:
     return ["", f"alter rwlen_high = {SHUT if read else OPEN}", f"alter rwlen_low = {OPEN if read else SHUT}",
             f"alter rforce_q = {SHUT if force else OPEN}", f"alter rforce_qb = {OPEN if force else SHUT}", "run",
             f"set sweep{index} = $curplot", f"let start = {RELEASE_POINTS}",
-            *unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,)),
+            *unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,), accessed=INNER[0] if read else None),
             f'set unset{index} = "$&unset_cells"',
             *flipped_count("xdut", pattern, skip=(INNER,)),
             f'set flips{index} = "$&flipped_cells"']
@@ -278,17 +286,21 @@ def _curve(index: int, read: int, force: int) -> list[str]:
 def write() -> Deck:
     row, column = INNER
     pattern = Pattern("checker")
-    inputs = {**address(row), "wlen": "{vdd}", "pre_n": "{vdd}"}
+    inputs = {**address(row), "wlen": "{vdd}"}
     q, qb = cell_node("xdut", row, column, "q"), cell_node("xdut", row, column, "qb")
     return Deck("tile_write", f"sram6t_16x16 write margin of cell r{row}c{column} by bit line sweep", (
         HEAD, SHUNT,
         f"""
 vsupply vdd 0 {{vdd}}
 vcell vdd_cell 0 {{vdd}}
-* WL{row} high through the decoder, precharge (PRE_N high) and write drivers (WE low) off
+* WL{row} high through the decoder and the write drivers off (WE low); the precharge
+* holds the bit lines while the holders are on and turns off with them (PRE_N high
+* from s = 0), because the floating bit lines kept the first operating point from
+* converging at ff 125 C
+bpre_n pre_n 0 v = {{vdd}} * min(1, max(0, 1 + v(s) / {FULL_HOLD_MV / 1000:g}))
 """,
         sources(inputs),
-        [tile_instance("xdut", ("vdd", "vdd_cell"), "q", inputs), ""],
+        [tile_instance("xdut", ("vdd", "vdd_cell"), "q", {*inputs, "pre_n"}), ""],
         RELEASE,
         f"""
 * BL{column} stays at VDD while the holders let go, then follows s down to 0 V;
@@ -303,7 +315,7 @@ vblb xdut.blb{column} 0 {{vdd}}
          f"bhold_inner_q 0 {q} i = {HOLD_SIEMENS} * min(1, max(0, -v(s) / {FULL_HOLD_MV / 1000:g})) * (v(vdd_cell) - v({q}))",
          f"bhold_inner_qb 0 {qb} i = {HOLD_SIEMENS} * min(1, max(0, -v(s) / {FULL_HOLD_MV / 1000:g})) * (0 - v({qb}))"],
         ["", ".control", "run", f"let start = {RELEASE_POINTS}"],
-        unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,)),
+        unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,), accessed=INNER[0]),
         flipped_count("xdut", pattern, skip=(INNER,)),
         f"""
 * the inner cell sits on the read bump with both bit lines at VDD, so its start is
@@ -326,4 +338,8 @@ end
 """))
 
 
-DECKS = (standby, butterfly, write)
+def butterfly_read() -> Deck:
+    return butterfly(read_only=True)
+
+
+DECKS = (standby, butterfly, butterfly_read, write)
