@@ -51,7 +51,7 @@ periphery-size:
 periphery: build
 	$(PYTHON) -m skysizer.periphery characterise -j $(JOBS)
 
-# the periphery benches with long runs of bitcells, committed under benches/
+# the periphery and tile benches with long runs of bitcells, committed under benches/
 decks:
 	$(PYTHON) -m skysizer.benchdecks
 

@@ -1,4 +1,4 @@
-"""The periphery bench decks with long runs of bitcells, written from short descriptions."""
+"""The bench decks with long runs of bitcells, the periphery columns and the tile, written from short descriptions."""
 
 from __future__ import annotations
 
@@ -634,7 +634,9 @@ DECKS = (row_decoder_function, row_decoder_standby, row_decoder_timing, precharg
 
 
 def decks() -> list[Deck]:
-    return [describe() for describe in DECKS]
+    # tiledecks builds on this module, so it is imported here and not at the top
+    from . import tiledecks
+    return [describe() for describe in DECKS + tiledecks.DECKS]
 
 
 def write(folder: Path = BENCHES) -> list[Path]:
