@@ -94,7 +94,7 @@ def set_nodes(instance: str, outputs: str, pattern: Pattern, supply: str, skip=(
 
 def state_lines(instance: str, outputs: str, pattern: Pattern, supply: str, periphery: str, skip=(),
                 sweep: str = "s", per_line: int = 8) -> list[str]:
-    """.nodeset lines and one holder a node, released as the sweep passes from -0.1 V to 0 V."""
+    """.nodeset lines and one holder a node, released as the sweep passes from -30 mV to 0 V."""
     nodes = [(node, level.replace("vdd_periphery", periphery)) for node, level in
              set_nodes(instance, outputs, pattern, supply, skip)]
     terms = [f"v({node})={{vdd}}" if level != "0" else f"v({node})=0" for node, level in nodes]
@@ -130,13 +130,15 @@ def unset_count(instance: str, outputs: str, supply: str, periphery: str, skip=(
     return lines
 
 
-def flipped_count(instance: str, pattern: Pattern, skip=(), name: str = "flipped_cells") -> list[str]:
-    """Control lines that count cells holding the other bit than the pattern at the last point of a sweep."""
+def flipped_count(instance: str, outputs: str, pattern: Pattern, skip=(), name: str = "flipped_cells") -> list[str]:
+    """Control lines that count cells and output latches holding the other bit at the last point of a sweep."""
     lines = [f"let {name} = 0", f"let last = length(v({cell_node(instance, 0, 0, 'q')})) - 1"]
     for row, column in cells(skip):
         q, qb = cell_node(instance, row, column, "q"), cell_node(instance, row, column, "qb")
         sense = "lt" if pattern.bit(row, column) else "gt"
         lines.append(f"let {name} = {name} + ((v({q})[last] - v({qb})[last]) {sense} 0)")
+    for column in range(COLUMNS):
+        lines.append(f"let {name} = {name} + ((v({outputs}{column})[last] - v({instance}.xsa{column}.qn)[last]) gt 0)")
     return lines
 
 
@@ -181,8 +183,11 @@ vcell1 vcell1 0 {vdd}
         ["", ".control", "run", "let end = length(v(s)) - 1"],
         unset_count("xzero", "qz", "vcell0", "vdd0", at="end"),
         [line.replace("unset_cells", "unset_one") for line in unset_count("xone", "qo", "vcell1", "vdd1", at="end")],
+        flipped_count("xzero", "qz", zero),
+        [line.replace("flipped_cells", "flipped_one") for line in flipped_count("xone", "qo", one)],
         """
 let unset_cells = unset_cells + unset_one
+let flipped_cells = flipped_cells + flipped_one
 let cell0 = -1e9 * i(vcell0)[end]
 let periphery0 = -1e9 * i(vdd0)[end]
 let cell1 = -1e9 * i(vcell1)[end]
@@ -194,9 +199,11 @@ let one_q = v(xone.xr0c0.q)[end]
 echo "zero_q_v = $&zero_q"
 echo "one_q_v = $&one_q"
 echo "unset_cells = $&unset_cells"
-echo "total0_na = $&total0"
-echo "total1_na = $&total1"
-if unset_cells eq 0
+echo "flipped_cells = $&flipped_cells"
+let bad = unset_cells + flipped_cells
+if bad eq 0
+  echo "total0_na = $&total0"
+  echo "total1_na = $&total1"
   if total1 gt total0
     echo "total_na = $&total1"
     echo "cell_na = $&cell1"
@@ -207,7 +214,7 @@ if unset_cells eq 0
     echo "periphery_na = $&periphery0"
   end
 else
-  echo "void: $&unset_cells cells or latches start less than 0.9 of their supply apart"
+  echo "void: the tile left its set state"
 end
 .endc
 
@@ -271,7 +278,7 @@ def _sweep(index: int, read: int, force: int, pattern: Pattern) -> list[str]:
             f"set sweep{index} = $curplot", f"let start = {RELEASE_POINTS}",
             *unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,), accessed=INNER[0] if read else None),
             f'set unset{index} = "$&unset_cells"',
-            *flipped_count("xdut", pattern, skip=(INNER,)),
+            *flipped_count("xdut", "q", pattern, skip=(INNER,)),
             f'set flips{index} = "$&flipped_cells"']
 
 
@@ -316,7 +323,7 @@ vblb xdut.blb{column} 0 {{vdd}}
          f"bhold_inner_qb 0 {qb} i = {HOLD_SIEMENS} * min(1, max(0, -v(s) / {FULL_HOLD_MV / 1000:g})) * (0 - v({qb}))"],
         ["", ".control", "run", f"let start = {RELEASE_POINTS}"],
         unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,), accessed=INNER[0]),
-        flipped_count("xdut", pattern, skip=(INNER,)),
+        flipped_count("xdut", "q", pattern, skip=(INNER,)),
         f"""
 * the inner cell sits on the read bump with both bit lines at VDD, so its start is
 * held to half the supply, as on the bitcell alone

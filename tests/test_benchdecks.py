@@ -8,7 +8,7 @@ from skysizer.benchdecks import Array, Column, Deck, DeckError
 GENERATED = {
     "row_decoder_function", "row_decoder_standby", "row_decoder_timing", "sram6t_precharge_restore",
     "sram6t_precharge_standby", "sram6t_sense_amp_hold", "sram6t_sense_amp_resolve", "sram6t_write_driver_write",
-    "tile_standby", "tile_butterfly", "tile_write",
+    "tile_standby", "tile_butterfly", "tile_butterfly_read", "tile_write",
 }
 
 

@@ -172,10 +172,13 @@ def test_unset_count_covers_every_cell_and_latch_once(skip):
 @pytest.mark.parametrize("kind", ["zero", "one", "checker"])
 def test_flipped_count_covers_every_cell_once_against_its_bit(kind):
     pattern = Pattern(kind)
-    lines = tiledecks.flipped_count("xdut", pattern, skip=(INNER,))
+    lines = tiledecks.flipped_count("xdut", "q", pattern, skip=(INNER,))
     assert lines[:2] == ["let flipped_cells = 0", "let last = length(v(xdut.xr0c0.q)) - 1"]
+    latches = [line for line in lines if ".xsa" in line]
+    assert latches == [f"let flipped_cells = flipped_cells + ((v(q{column})[last] - v(xdut.xsa{column}.qn)[last]) gt 0)"
+                       for column in range(COLUMNS)]
     cells = Counter()
-    for line in lines[2:]:
+    for line in lines[2:-COLUMNS]:
         found = re.fullmatch(r"let flipped_cells = flipped_cells \+ \(\(v\(xdut\.xr(\d+)c(\d+)\.q\)\[last\] - "
                              r"v\(xdut\.xr\1c\2\.qb\)\[last\]\) (lt|gt) 0\)", line)
         assert found, line
@@ -251,22 +254,18 @@ def test_standby_withholds_its_figures_unless_every_cell_is_set():
     figures = {re.match(r'echo "(\w+) = ', echo).group(1): conditions for echo, conditions in echoes
                if re.match(r'echo "\w+ = ', echo)}
     for name in ("total_na", "cell_na", "periphery_na"):
-        assert figures[name] and figures[name][0] == "unset_cells eq 0", name
+        assert figures[name] and figures[name][0] == "bad eq 0", name
     assert "unset_cells" in figures and figures["unset_cells"] == ()
     first_if = next(index for index, line in enumerate(body) if line.startswith("if "))
     assert total < first_if
 
 
-@pytest.mark.xfail(strict=True, reason="the standby deck echoes total0_na and total1_na before its "
-                                       "'if unset_cells eq 0', so they appear in the log of a void run")
 def test_standby_withholds_every_current_unless_every_cell_is_set():
     for echo, conditions in guarded(control(tiledecks.standby().text())):
         if re.match(r'echo "\w+_na = ', echo):
-            assert conditions and conditions[0] == "unset_cells eq 0", echo
+            assert conditions and conditions[0] == "bad eq 0", echo
 
 
-@pytest.mark.xfail(strict=True, reason="the standby deck counts unset cells only; a cell that holds the other "
-                                       "bit at s = 0 is still 0.9 VDD apart and goes uncounted")
 def test_standby_counts_flipped_cells():
     body = control(tiledecks.standby().text())
     assert any("flipped" in line for line in body)
