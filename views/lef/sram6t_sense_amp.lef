@@ -104,17 +104,17 @@ MACRO sram6t_sense_amp
       RECT 1.830 4.485 1.990 4.745 ;
       RECT 1.325 4.740 1.485 5.000 ;
       RECT 1.830 4.995 1.990 5.255 ;
-      RECT -0.030 1.240 0.635 1.500 ;
-      RECT -0.030 1.240 0.130 4.185 ;
-      RECT -0.030 3.925 0.500 4.185 ;
-      RECT 1.695 1.240 2.360 1.500 ;
-      RECT 2.200 1.240 2.360 4.185 ;
-      RECT 1.830 3.925 2.360 4.185 ;
+      RECT -0.005 1.240 0.635 1.500 ;
+      RECT -0.005 1.240 0.155 4.185 ;
+      RECT -0.005 3.925 0.500 4.185 ;
+      RECT 1.695 1.240 2.335 1.500 ;
+      RECT 2.175 1.240 2.335 4.185 ;
+      RECT 1.830 3.925 2.335 4.185 ;
       RECT 0.845 1.495 1.005 4.465 ;
       RECT 1.325 1.495 1.485 4.465 ;
-      RECT -0.055 2.830 0.155 3.120 ;
+      RECT -0.030 2.830 0.180 3.120 ;
       RECT 1.300 2.830 1.510 3.120 ;
-      RECT 2.175 3.650 2.385 3.940 ;
+      RECT 2.150 3.650 2.360 3.940 ;
       RECT 0.820 3.650 1.030 3.940 ;
       RECT 0.260 4.470 0.580 4.760 ;
       RECT 1.750 4.470 2.070 4.760 ;
@@ -230,8 +230,8 @@ MACRO sram6t_sense_amp
       RECT 1.730 16.290 1.940 16.745 ;
       RECT 0.020 16.145 0.230 16.435 ;
     LAYER Metal2 ;
-      RECT -0.095 2.875 1.830 3.075 ;
-      RECT 0.500 3.695 2.425 3.895 ;
+      RECT -0.070 2.875 1.830 3.075 ;
+      RECT 0.500 3.695 2.400 3.895 ;
       RECT 0.275 4.515 2.055 4.715 ;
       RECT 0.290 6.725 1.010 6.925 ;
       RECT 1.320 6.725 2.040 6.925 ;
