@@ -11,7 +11,7 @@ before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
-built. Each row gives the failing case, its severity, the fix and
+built, and findings T1 to T5 while the tile was built. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
 part and stays open until it lands.
 
@@ -28,9 +28,9 @@ part and stays open until it lands.
    * - R1
      - An operating point with no state solves the symmetric cell at Q = QB = 573 mV, 7 uA a cell, so standby reads 1.8 mA.
      - high
-     - Every bench sets both storage nodes of every cell. The write bench starts from ``.nodeset`` Q high and voids the run through a failed measure when Q - QB at the start is below half the supply, because 0.9 VDD_CELL cannot serve with the word line high (see the bitcell notes).
-     - ``tests/test_snm.py::test_write_bench_void_without_start_state`` and ``test_write_bench_void_when_q_starts_low``. The butterfly bench forces one node through 1 mohm and needs no state. Standby, March and the 0.9 VDD_CELL count belong to the tile part.
-     - closed for the bitcell, open for the tile
+     - Every bench sets both storage nodes of every cell. The write bench starts from ``.nodeset`` Q high and voids the run through a failed measure when Q - QB at the start is below half the supply, because 0.9 VDD_CELL cannot serve with the word line high (see the bitcell notes). On the tile every storage node and output latch carries a ``.nodeset`` and a holder released before the measurement (finding T1), and each tile deck counts the cells and latches less than 0.9 of their supply apart (half the supply on a raised word line) and those that flipped, and gives no figure unless both counts are 0.
+     - ``tests/test_snm.py::test_write_bench_void_without_start_state`` and ``test_write_bench_void_when_q_starts_low`` for the bitcell. For the tile: the sign-off rows ``tile_standby_cells_set``, ``tile_butterfly_cells_set``, ``tile_butterfly_cells_kept``, ``tile_write_cells_set`` and ``tile_write_cells_kept``; the fault ``standby_state_deleted`` (the state settings taken out of the standby deck, caught on ``spec:standby_current``; on the schematic at tt all 512 cells came out unset and no total was printed); ``tests/test_tiledecks.py`` (every cell and latch set, counted and gated) and ``tests/test_standby.py`` (standby at tt against 256 cells times the single-cell leakage plus the periphery, within 15 %).
+     - closed
    * - R2
      - The bond wire and bypass ring near 6 GHz, so bond-wire peaks move by over 100 % for a 2 % change of the bypass.
      - high
@@ -174,9 +174,9 @@ part and stays open until it lands.
    * - P4
      - An operating point does not keep the sense amplifier's output latch in a state from ``.nodeset``: the symmetric SR latch settled between its states and the periphery drew 262 uA at tt.
      - medium
-     - The tile's standby bench must force the output latches or check their state as it checks the cells, and void the run otherwise.
-     - The tile's standby bench, not built yet (``sram6t:spec:standby_current*`` in signoff/pending).
-     - open for the tile
+     - Every tile deck holds each output latch (Q low, QN high) as it holds the cells, counts the latches whose nodes are less than 0.9 VDD apart and those that flipped, and voids the run otherwise.
+     - The tile rows ``tile_*_cells_set`` and ``tile_*_cells_kept`` and ``tests/test_tiledecks.py``. The standby at tt on the extracted tile is 9.27 nA in all (standby bench).
+     - closed
    * - E1
      - The first sense amplifier took a new value through an SR latch of NAND2 gates. Reading a 0 then needed four gates after the latch, and at a split of about 80 mV Q settled 0.678 ns after SAE at ss -40 C and 0.671 ns at ss 125 C, against the 0.5 ns target.
      - medium
@@ -194,6 +194,36 @@ part and stays open until it lands.
      - medium
      - The resolve run raises when the log lacks the split or the split is still off after the rounds. The hold bench, which measures Q and not the split, has its own plain run.
      - ``tests/test_sense_amp.py``: column run tests with a split just past the tolerance on each side and a log without the split.
+     - closed
+   * - T1
+     - ``.nodeset`` does not hold the tile. Its first Newton iteration meets a singular matrix (a bit line, or a node between two off devices, has no conductance yet), ngspice falls back on gmin stepping, and gmin stepping drops the node sets. With ``.nodeset`` on every storage node the schematic tile still solved all 256 cells at 0.582 V and drew 1.65 mA from VDD_CELL at tt.
+     - high
+     - Every storage node and output latch also carries a holder, a behavioural current source that pulls it to its set level through 1 kohm until the sweep variable s reaches -30 mV and lets go linearly by s = 0. The DC continuation keeps the state, and the measurement starts at s = 0, where the holders carry nothing. Each deck counts unset and flipped cells and latches and gives no figure unless both counts are 0.
+     - The fault ``standby_state_deleted`` (caught on ``spec:standby_current``) and the rows ``tile_*_cells_set`` and ``tile_*_cells_kept``. ``signoff sim signoff/sram6t.toml standby --corner tt --schematic`` gave 9.68 nA with every cell set.
+     - closed
+   * - T2
+     - ``layout.mirrored_array`` put a mirrored column at 2 x0 + 2 c w and a mirrored row likewise, which is right only for c = 1. The 2x2 array was drawn correctly, but the first 16x16 tile had cells off their slots.
+     - medium
+     - A mirrored cell lands at 2 x0 + (c + 1) w, so that its far edge meets the near edge of its slot.
+     - ``tests/test_tile.py``: every bitcell on its slot (columns 3, 5 and 15, rows 3 and 15 among them) and ``mirrored_array`` on 4x4 and 3x6 arrays, both failing on the old formula.
+     - closed
+   * - T3
+     - Column cells meet a copy of themselves turned about x at both side edges. The write driver's WE poly spine lay 35 nm from its left edge and the sense amplifier's S and SB tracks on Metal2 ended 80 nm from the edges, so the first tile had 28 Gat.b and 15 M2.b markers at column boundaries.
+     - medium
+     - The write driver's stack starts half of Gat.b further in and the sense amplifier's S wire moved 25 nm inward. The cells' sizes are unchanged. The periphery report's figures were measured before the move.
+     - ``signoff run`` drc of sram6t_16x16 (no violation), and drc, lvs and lef of the periphery cells.
+     - closed
+   * - T4
+     - Cells on a raised word line with their bit lines held at VDD sit on the read bump, so their storage nodes are less than 0.9 VDD apart. The read sweeps of the first tile butterfly counted the 15 other cells of row 7 as unset, 30 over the two sweeps at tt, and voided the run.
+     - low
+     - Cells on the accessed row are held to half the supply, as the write bench's cell is. Every other cell keeps 0.9 of the supply.
+     - ``tests/test_tiledecks.py::test_accessed_row_is_held_to_half_the_supply``.
+     - closed
+   * - T5
+     - The first operating point of a DC sweep on the extracted tile did not converge at ff 125 C: with the precharge off, the bit lines float, and dynamic gmin stepping, true gmin stepping and source stepping ran for nine minutes without a solution.
+     - medium
+     - The sweep decks add ``.options rshunt=1e9`` (at most 1.2 nA a node, so not in the standby deck), and the write deck keeps the precharge on while the holders are on and turns it off with them.
+     - The write bench at ff 125 C then converged in 88 s with a margin of 506 mV, and the sign-off's write and butterfly rows run at every corner.
      - closed
 
 The rules behind C1 to C3 are written out in the tile requirements note. None

@@ -286,3 +286,17 @@ def test_inner_cell_decks_gate_their_figures_on_both_counts(describe):
         opened = body.index("if bad eq 0")
         assert len(written) == 4 and all(index > opened for index in written)
         assert body[max(written) + 1].strip() == "end"
+
+
+def test_accessed_row_is_held_to_half_the_supply():
+    lines = tiledecks.unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,), accessed=7)
+    gaps = {}
+    for line in lines:
+        found = re.search(r"xr(\d+)c(\d+)\.q\)\[start\] .* lt ([\d.]+) \* v\(vdd_cell\)", line)
+        if found:
+            gaps[int(found.group(1)), int(found.group(2))] = float(found.group(3))
+    assert {gap for (row, _), gap in gaps.items() if row == 7} == {0.5}
+    assert {gap for (row, _), gap in gaps.items() if row != 7} == {0.9}
+    assert len(gaps) == 255
+    unaccessed = tiledecks.unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,))
+    assert not any(" lt 0.5 " in line for line in unaccessed)
