@@ -30,6 +30,12 @@ RELEASE_MV = 40             # s runs from -40 mV, the holders are fully on below
 FULL_HOLD_MV = 30
 RELEASE_POINTS = RELEASE_MV // STEP_MV
 HOLD_SIEMENS = "1e-3"
+# Where a sweep point fails Newton's method, ngspice's gmin stepping starts that point afresh
+# and can lose the other cells' states (136 cells flipped in the write sweep at ff -40 C).
+# 1 nS left on every holder but the swept cell's carries them through; it draws at most
+# 1.2 nA, about a thousandth of the cells' read and write currents. The standby deck goes
+# without it, because 1 nS across 10 mV is as large as a cell's leakage.
+RESIDUAL_SIEMENS = "1e-9"
 
 
 @dataclass(frozen=True)
@@ -93,13 +99,18 @@ def set_nodes(instance: str, outputs: str, pattern: Pattern, supply: str, skip=(
 
 
 def state_lines(instance: str, outputs: str, pattern: Pattern, supply: str, periphery: str, skip=(),
-                sweep: str = "s", per_line: int = 8) -> list[str]:
-    """.nodeset lines and one holder a node, released as the sweep passes from -30 mV to 0 V."""
+                sweep: str = "s", per_line: int = 8, residual: bool = False) -> list[str]:
+    """.nodeset lines and one holder a node, released as the sweep passes from -30 mV to 0 V.
+
+    With residual, 1 nS of each holder stays on through the sweep (see RESIDUAL_SIEMENS).
+    """
     nodes = [(node, level.replace("vdd_periphery", periphery)) for node, level in
              set_nodes(instance, outputs, pattern, supply, skip)]
     terms = [f"v({node})={{vdd}}" if level != "0" else f"v({node})=0" for node, level in nodes]
     lines = [".nodeset " + " ".join(terms[start:start + per_line]) for start in range(0, len(terms), per_line)]
     grip = f"{HOLD_SIEMENS} * min(1, max(0, -v({sweep}) / {FULL_HOLD_MV / 1000:g}))"
+    if residual:
+        grip = f"({grip} + {RESIDUAL_SIEMENS})"
     for index, (node, level) in enumerate(nodes):
         lines.append(f"bhold_{instance}_{index} 0 {node} i = {grip} * ({level} - v({node}))")
     return lines
@@ -253,7 +264,7 @@ rforce_q s {q} {SHUT}
 rforce_qb s {qb} {OPEN}
 .dc vs -{RELEASE_MV}m {{vdd}} {STEP_MV}m
 """,
-        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,)),
+        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,), residual=True),
         ["", ".control", "* counts pass from plot to plot in shell variables"],
         *[_sweep(index, read, force, pattern) for index, (read, force) in enumerate(runs, 1)],
         f"""
@@ -317,7 +328,7 @@ bbl xdut.bl{column} 0 v = min({{vdd}}, {{vdd}} - v(s))
 vblb xdut.blb{column} 0 {{vdd}}
 .dc vs -{RELEASE_MV}m {{vdd}} {STEP_MV}m
 """,
-        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,)),
+        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,), residual=True),
         [f".nodeset v({q})={{vdd}} v({qb})=0",
          f"bhold_inner_q 0 {q} i = {HOLD_SIEMENS} * min(1, max(0, -v(s) / {FULL_HOLD_MV / 1000:g})) * (v(vdd_cell) - v({q}))",
          f"bhold_inner_qb 0 {qb} i = {HOLD_SIEMENS} * min(1, max(0, -v(s) / {FULL_HOLD_MV / 1000:g})) * (0 - v({qb}))"],

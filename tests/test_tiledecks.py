@@ -300,3 +300,15 @@ def test_accessed_row_is_held_to_half_the_supply():
     assert len(gaps) == 255
     unaccessed = tiledecks.unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,))
     assert not any(" lt 0.5 " in line for line in unaccessed)
+
+
+@pytest.mark.parametrize("describe", [tiledecks.butterfly, tiledecks.butterfly_read, tiledecks.write, tiledecks.standby],
+                         ids=lambda describe: describe.__name__)
+def test_residual_hold_on_every_node_but_the_swept_cell_and_never_in_standby(describe):
+    holders = [line for line in describe().text().splitlines() if line.startswith("bhold_")]
+    residual = [line for line in holders if f"+ {tiledecks.RESIDUAL_SIEMENS})" in line]
+    if describe is tiledecks.standby:
+        assert holders and not residual
+    else:
+        assert len(residual) == 2 * 255 + 2 * COLUMNS
+        assert not any("xr7c7." in line for line in residual)
