@@ -11,7 +11,7 @@ export OMP_NUM_THREADS := 1
 MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
-.PHONY: all build signoff test unit views tables size mc periphery periphery-size decks clean
+.PHONY: all build signoff test unit views tables size mc periphery periphery-size decks cost clean
 
 all: signoff
 
@@ -54,6 +54,10 @@ periphery: build
 # the periphery and tile benches with long runs of bitcells, committed under benches/
 decks:
 	$(PYTHON) -m skysizer.benchdecks
+
+# CPU seconds per simulated ns of the extracted tile, free and on two cores, reported in reports/tile_cost.md
+cost:
+	$(PYTHON) -m skysizer.costprobe
 
 # refresh the committed views after a change that moves them
 views: build

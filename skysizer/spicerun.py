@@ -44,11 +44,12 @@ def run(deck, folder: Path, cell: Cell, process: str = "tt", temp: float | None 
 
 
 def run_deck(deck, folder: Path, netlists: dict[str, Path], process: str = "tt", temp: float | None = None,
-             seed: int | None = None, check: bool = True) -> str:
+             seed: int | None = None, check: bool = True, launcher: tuple[str, ...] = (),
+             timeout_s: float = TIMEOUT_S) -> str:
     """A bench run on given netlists, one per '.include ../build/<view>/NAME.spice' line of the deck.
 
     Every such line must name a netlist that is given, and every given netlist must be used, so a
-    deck never runs on a stale file from build/.
+    deck never runs on a stale file from build/. A launcher (taskset -c 0,1) goes before ngspice.
     """
     if not shutil.which("ngspice"):
         raise SpiceError("ngspice is not on PATH")
@@ -86,10 +87,10 @@ def run_deck(deck, folder: Path, netlists: dict[str, Path], process: str = "tt",
     environment = os.environ | {"PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "PDK": "ihp-sg13g2",
                                 "OMP_NUM_THREADS": "1"}
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=TIMEOUT_S)
+        done = subprocess.run([*launcher, "ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
+        raise SpiceError(f"ngspice ran past {timeout_s:g} s in {folder}") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if check and (done.returncode != 0 or re.search(r"(?im)^\s*error", log)):
