@@ -115,7 +115,7 @@ def saved() -> list[str]:
 
 
 def checks() -> list[str]:
-    lines = ["let last = length(time) - 1", "let points = length(time)", 'echo "points = $&points"']
+    lines = ["rusage all", "let last = length(time) - 1", "let points = length(time)", 'echo "points = $&points"']
     lines += [flat(line) for line in tiledecks.unset_count("xdut", "q", "vdd_cell", "vdd", at="0")]
     lines.append('echo "unset_cells = $&unset_cells"')
     for row, column in SHOWN:
@@ -213,7 +213,8 @@ class Run:
     cpu_s: float
     wall_s: float
     points: int
-    load: float
+    load_start: float
+    load_end: float
 
 
 @dataclass(frozen=True)
@@ -234,8 +235,15 @@ def split(short: Run, long: Run) -> Split:
 
 
 def wall_split(short: Run, long: Run) -> Split:
-    return split(Run(short.length_ns, short.cores, short.wall_s, 0, short.points, 0),
-                 Run(long.length_ns, long.cores, long.wall_s, 0, long.points, 0))
+    return split(Run(short.length_ns, short.cores, short.wall_s, 0, short.points, 0, 0),
+                 Run(long.length_ns, long.cores, long.wall_s, 0, long.points, 0, 0))
+
+
+# ngspice's own accounting from rusage all, times in CPU seconds
+ACCOUNTS = {"equations": "Circuit Equations", "iterations": "Transient iterations",
+            "rejected": "Rejected timepoints", "analysis_s": "Total analysis time (seconds)",
+            "transient_s": "Transient analysis time", "load_s": "Transient load time",
+            "factor_s": "Transient factor time", "solve_s": "Transient solve time"}
 
 
 def read_log(log: str, length_ns: float) -> dict[str, float]:
@@ -244,6 +252,7 @@ def read_log(log: str, length_ns: float) -> dict[str, float]:
              "q7_max_v", "q7_end_v", "pin_peak_ua"]
     try:
         found = {name: spicerun.figure(log, name) for name in names}
+        found |= {name: spicerun.figure(log, label) for name, label in ACCOUNTS.items()}
     except spicerun.SpiceError as error:
         raise CostError(str(error)) from None
     for name, value in found.items():
@@ -253,6 +262,9 @@ def read_log(log: str, length_ns: float) -> dict[str, float]:
     points = found["points"]
     if points != int(points) or points < 2:
         raise CostError(f"ngspice reports {points:g} time points")
+    if found["transient_s"] <= 0 or found["analysis_s"] < found["transient_s"]:
+        raise CostError(f"ngspice reports {found['analysis_s']:g} s of analysis and {found['transient_s']:g} s "
+                        "of transient")
     if found["unset_cells"] != 0:
         raise CostError(f"{found['unset_cells']:g} cells or latches did not start in their .ic state")
 
@@ -296,7 +308,7 @@ def probe(length_ns: float, folder: Path, cores: str | None = None) -> tuple[Run
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     figures = read_log(log, length_ns)
-    return Run(length_ns, cores or "any", cpu, wall, int(figures["points"]), load), figures
+    return Run(length_ns, cores or "any", cpu, wall, int(figures["points"]), load, os.getloadavg()[0]), figures
 
 
 # report
@@ -320,15 +332,15 @@ def report(runs: list[tuple[Run, dict[str, float]]], command: str, commit: str, 
         "(set num_threads=1), because ngspice 45 starts two OpenMP threads by default and does not read "
         "OMP_NUM_THREADS. CPU time is the "
         "user and system time of that process (getrusage of the children), wall time is measured around it. "
-        "The pinned runs are started under `taskset -c 0,1`. The load column is the one-minute load average "
-        "when the run started, because the machine was shared with other simulations.",
+        "The pinned runs are started under `taskset -c 0,1`. The machine was shared with other simulations, so "
+        "the one-minute load average is given at the start and at the end of each run.",
         "",
-        "| length (ns) | cores | CPU (s) | wall (s) | time points | load |",
-        "| --- | --- | --- | --- | --- | --- |",
+        "| length (ns) | cores | CPU (s) | wall (s) | time points | load at start | load at end |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
     ]
     for run, _ in runs:
         lines.append(f"| {run.length_ns:g} | {run.cores} | {run.cpu_s:.1f} | {run.wall_s:.1f} | {run.points} | "
-                     f"{run.load:.1f} |")
+                     f"{run.load_start:.1f} | {run.load_end:.1f} |")
     lines += ["", "Setup (parsing, model set-up and the initial operating point) and the cost of each simulated ns "
               "follow from the two lengths, as the difference of the CPU times over the difference of the lengths.",
               "", "| cores | setup CPU (s) | CPU per ns (s) | setup wall (s) | wall per ns (s) |",
@@ -338,6 +350,18 @@ def report(runs: list[tuple[Run, dict[str, float]]], command: str, commit: str, 
         long = max(group, key=lambda run: run.length_ns)
         cpu, wall = split(short, long), wall_split(short, long)
         lines.append(f"| {name} | {cpu.setup_s:.1f} | {cpu.per_ns:.2f} | {wall.setup_s:.1f} | {wall.per_ns:.2f} |")
+    lines += ["", "ngspice's own accounting (rusage all) splits each run as below, in CPU seconds. The operating point "
+              "is the analysis time less the transient time, a direct check of the setup above. The transient time "
+              "holds the loading of the devices into the matrix, its factoring and the solve, besides the time step "
+              "control.", "",
+              "| length (ns) | cores | equations | operating point (s) | transient (s) | load (s) | factor (s) "
+              "| solve (s) | iterations | rejected points |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for run, figures in runs:
+        lines.append(f"| {run.length_ns:g} | {run.cores} | {figures['equations']:.0f} | "
+                     f"{figures['analysis_s'] - figures['transient_s']:.1f} | {figures['transient_s']:.1f} | "
+                     f"{figures['load_s']:.1f} | {figures['factor_s']:.1f} | {figures['solve_s']:.1f} | "
+                     f"{figures['iterations']:.0f} | {figures['rejected']:.0f} |")
     lines += ["", "Every run started with all 256 cells and 16 output latches in their set state, and ended as below. "
               "q - qb of a cell is taken at the last time point, r7c6 and r7c7 are on the accessed row and r8c7 is "
               "not. The pin current is the largest magnitude through the VDD_CELL pin.", "",

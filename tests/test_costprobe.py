@@ -7,15 +7,19 @@ from skysizer.costprobe import CostError, Run
 
 
 def run(length_ns, cpu_s, cores="any", wall_s=None):
-    return Run(length_ns, cores, cpu_s, cpu_s if wall_s is None else wall_s, int(100 * length_ns), 1.0)
+    return Run(length_ns, cores, cpu_s, cpu_s if wall_s is None else wall_s, int(100 * length_ns), 1.0, 2.0)
 
 
 FIGURES_20 = {"points": "2104", "unset_cells": "0", "r7c6_v": "-1.2", "r7c7_v": "-1.2", "r8c7_v": "1.2",
               "q7_max_v": "1.2", "q7_end_v": "0.0002", "pin_peak_ua": "256.7"}
+ACCOUNTS_20 = {"Circuit Equations": "15632", "Transient iterations": "6512", "Rejected timepoints": "3",
+               "Total analysis time (seconds)": "700.5", "Transient analysis time": "680.2",
+               "Transient load time": "410.1", "Transient factor time": "150.3", "Transient solve time": "40.7"}
 
 
-def log_of(figures):
-    return "No. of Data Rows : 2104\n" + "".join(f"{name} = {value}\n" for name, value in figures.items())
+def log_of(figures, accounts=ACCOUNTS_20):
+    lines = {**accounts, "Transient iterations for the last time point": "0", **figures}
+    return "No. of Data Rows : 2104\n" + "".join(f"{name} = {value}\n" for name, value in lines.items())
 
 
 # setup and cost per ns
@@ -50,6 +54,17 @@ def test_a_good_log_reads():
     found = costprobe.read_log(log_of(FIGURES_20), 20)
     assert found["points"] == 2104
     assert found["pin_peak_ua"] == pytest.approx(256.7)
+    assert found["iterations"] == 6512 and found["load_s"] == pytest.approx(410.1)
+
+
+@pytest.mark.parametrize("label, value", [("Transient load time", None), ("Transient analysis time", "0"),
+                                          ("Transient analysis time", "800"), ("Circuit Equations", "-nan")])
+def test_a_missing_or_garbled_account_fails(label, value):
+    accounts = {name: given for name, given in ACCOUNTS_20.items() if name != label or value is not None}
+    if value is not None:
+        accounts[label] = value
+    with pytest.raises(CostError):
+        costprobe.read_log(log_of(FIGURES_20, accounts), 20)
 
 
 def test_the_short_run_expects_the_first_write():
@@ -168,4 +183,5 @@ def test_report_names_the_run_and_derives_both_splits():
     assert "`make cost` at commit abc1234" in text and "8 cores" in text
     assert "| any | 30.0 | 20.00 |" in text
     assert "| 0,1 | 30.0 | 22.00 |" in text
-    assert text.count("| 20 | 0,1 |") == 2
+    assert text.count("| 20 | 0,1 |") == 3
+    assert "| 20 | any | 15632 | 20.3 | 680.2 | 410.1 | 150.3 | 40.7 | 6512 | 3 |" in text
