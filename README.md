@@ -21,6 +21,7 @@ The long runs have targets of their own. Their outputs are committed, so neither
 | `make periphery-size` | sizes the precharge, write driver, sense amplifier and row decoder from the tables and their loads, and writes data/periphery.toml | under 1 min |
 | `make periphery` | runs the periphery benches at the five corners on the extracted cells and writes reports/periphery.md | about 8 min |
 | `make decks` | writes the periphery and tile decks with long runs of bitcells | seconds |
+| `make cost` | times a transient of the extracted tile for 5 and 20 ns, free and under `taskset -c 0,1`, one run at a time, and writes reports/tile_cost.md | about 40 min |
 
 ## Sign-off
 
