@@ -23,6 +23,14 @@ class SpiceError(RuntimeError):
     pass
 
 
+def write_spiceinit(folder: Path) -> Path:
+    """The kit's start-up file in a run folder, with one thread: ngspice 45 starts two OpenMP
+    threads by default and does not read OMP_NUM_THREADS."""
+    path = Path(folder) / ".spiceinit"
+    path.write_text(spiceinit().read_text().rstrip("\n") + "\nset num_threads=1\n")
+    return path
+
+
 def spiceinit() -> Path:
     try:
         return tables.spiceinit()
@@ -55,7 +63,7 @@ def run_deck(deck, folder: Path, netlists: dict[str, Path], process: str = "tt",
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit(), folder / ".spiceinit")
+    write_spiceinit(folder)
 
     text = deck if isinstance(deck, str) else Path(deck).read_text()
     library = f"mos_{process}" + ("_mismatch" if seed is not None else "")

@@ -129,7 +129,8 @@ def run_deck(job: tuple[str, str, Path]) -> Path:
     if not shutil.which("ngspice"):
         raise TableError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit(), folder / ".spiceinit")
+    # ngspice 45 starts two OpenMP threads unless told otherwise
+    (folder / ".spiceinit").write_text(spiceinit().read_text().rstrip("\n") + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(text)
     environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1",
                                 "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}

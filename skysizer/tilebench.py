@@ -76,7 +76,7 @@ def run(folder: Path, header: Path, netlist: Path, seed: str, vdd: float) -> dic
     deck = compose(DECKS[sample].read_text(), header, netlist)
     folder = Path(folder)
     (folder / "tile_butterfly.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(spicerun.spiceinit().read_text())
+    spicerun.write_spiceinit(folder)
     environment = {**os.environ, "OMP_NUM_THREADS": "1", "PDK": "ihp-sg13g2"}
     done = subprocess.run(["ngspice", "-b", "tile_butterfly.sp"], cwd=folder, capture_output=True, text=True,
                           env=environment)

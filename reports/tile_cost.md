@@ -1,6 +1,6 @@
 # Cost of the extracted tile
 
-Made by `make cost (python3 -m skysizer.costprobe)` at commit 47cd19a, on a machine with 8 cores (nproc).
+Made by `make cost (python3 -m skysizer.costprobe)` at commit 47cd19a (branch cost; the same code is b075787 on main), on a machine with 8 cores (nproc).
 
 The bench benches/tile_cost.sp runs the extracted sram6t_16x16 (Magic, R and C parasitics) at tt and 27 C with KLU and a 10 ps maximum step. VDD_CELL is fed from an ideal 1.2 V source through 0.1 ohm and a 1 nH bond wire, with 500 fF from the pad to ground and a 0 V source between the pad and the pin that measures its current. VDD is an ideal source. Every cell and output latch is set to a checkerboard by .ic, and the operating point is solved with them (no uic). Row 7 sees write 1, read, write 0, read, 5 ns an operation with every D bit driven, and a shorter run stops after the first operations. The runs save only the storage nodes, the output latches and the supplies.
 
