@@ -28,7 +28,7 @@ part and stays open until it lands.
    * - R1
      - An operating point with no state solves the symmetric cell at Q = QB = 573 mV, 7 uA a cell, so standby reads 1.8 mA.
      - high
-     - Every bench sets both storage nodes of every cell. The write bench starts from ``.nodeset`` Q high and voids the run through a failed measure when Q - QB at the start is below half the supply, because 0.9 VDD_CELL cannot serve with the word line high (see the bitcell notes). On the tile every storage node and output latch carries a ``.nodeset`` and a holder released before the measurement (finding T1), and each tile deck counts the cells and latches less than 0.9 of their supply apart (half the supply on a raised word line) and those that flipped, and gives no figure unless both counts are 0.
+     - Every bench sets both storage nodes of every cell. The write bench starts from ``.nodeset`` Q high and voids the run through a failed measure when Q - QB at the start is below half the supply, because 0.9 VDD_CELL cannot serve with the word line high (see the bitcell notes). On the tile every storage node and output latch is set by a ``.nodeset`` and a holder that lets go before the measurement (finding T1), and each tile deck counts the cells and latches less than 0.9 of their supply apart (half the supply on a raised word line) and those that flipped, and gives no figure unless both counts are 0.
      - ``tests/test_snm.py::test_write_bench_void_without_start_state`` and ``test_write_bench_void_when_q_starts_low`` for the bitcell. For the tile: the sign-off rows ``tile_standby_cells_set``, ``tile_butterfly_cells_set``, ``tile_butterfly_cells_kept``, ``tile_write_cells_set`` and ``tile_write_cells_kept``; the fault ``standby_state_deleted`` (the state settings taken out of the standby deck, caught on ``spec:standby_current``; on the schematic at tt all 512 cells came out unset and no total was printed); ``tests/test_tiledecks.py`` (every cell and latch set, counted and gated) and ``tests/test_standby.py`` (standby at tt against 256 cells times the single-cell leakage plus the periphery, within 15 %).
      - closed
    * - R2
@@ -52,9 +52,9 @@ part and stays open until it lands.
    * - R5
      - The planned sign-off is about 15 CPU-hours against a 60-minute CI.
      - high
-     - Short forms are fixed from a measured cost of the extracted tile.
-     - On commit ea7afb1, ``CI=true bash .ci/run`` took 33 s on 8 cores (unit tests and sign-off), and ``taskset -c 0,1 make signoff`` 59 s on 2 cores. The tile's cost is measured in the tile part.
-     - open (tile)
+     - Short forms are fixed from a measured cost of the extracted tile. The tile's DC benches sweep in 10 mV steps, the butterfly runs only its read sweeps on the mismatch samples, and the March's short form is chosen from the transient cost in the March part.
+     - ``make cost`` at 47cd19a (cost report): a transient of the extracted tile with the package model at tt costs 31.5 to 34.7 CPU s per simulated ns after 70 to 75 s of set-up, free and under ``taskset -c 0,1``, about three times the review's 9.8 to 11.8 s/ns. The DC benches' times and the CI time are in the tile note.
+     - open (March)
    * - R6
      - Full March, fault campaign and false-alarm study run to thousands of core-hours.
      - high
@@ -196,9 +196,9 @@ part and stays open until it lands.
      - ``tests/test_sense_amp.py``: column run tests with a split just past the tolerance on each side and a log without the split.
      - closed
    * - T1
-     - ``.nodeset`` does not hold the tile. Its first Newton iteration meets a singular matrix (a bit line, or a node between two off devices, has no conductance yet), ngspice falls back on gmin stepping, and gmin stepping drops the node sets. With ``.nodeset`` on every storage node the schematic tile still solved all 256 cells at 0.582 V and drew 1.65 mA from VDD_CELL at tt.
+     - ``.nodeset`` does not hold the tile. Its first Newton iteration meets a singular matrix (a bit line, or a node between two off devices, has no conductance yet), ngspice falls back on gmin stepping, and gmin stepping drops the node sets. With ``.nodeset`` on every storage node the schematic tile still solved all 256 cells at 0.582 V and drew 1.65 mA from VDD_CELL at tt. Holders released in a DC sweep then kept the operating point, but where a later sweep point fell back on gmin stepping the other cells lost their states (136 and 251 cells flipped in the write sweep at ff -40 C on two extractions).
      - high
-     - Every storage node and output latch also carries a holder, a behavioural current source that pulls it to its set level through 1 kohm until the sweep variable s reaches -30 mV and lets go linearly by s = 0. The DC continuation keeps the state, and the measurement starts at s = 0, where the holders carry nothing. Each deck counts unset and flipped cells and latches and gives no figure unless both counts are 0.
+     - Every storage node and output latch carries a holder, a behavioural current source that pulls it to its level through 1 kohm through the first operating point and then lets go. The butterfly and write sweeps are slow transients whose holders let go over the first 10 us. The swept node moves 1 mV a microsecond, so every time point is a DC point, and a failed step is cut in time instead of falling back on gmin stepping. The standby operating point lets its holders go in a short DC sweep before the currents are read. A hard ``.ic`` in place of the holders did not converge at ff -40 C. Each deck counts unset and flipped cells and latches and gives no figure unless both counts are 0.
      - The fault ``standby_state_deleted`` (caught on ``spec:standby_current``) and the rows ``tile_*_cells_set`` and ``tile_*_cells_kept``. ``signoff sim signoff/sram6t.toml standby --corner tt --schematic`` gave 9.68 nA with every cell set.
      - closed
    * - T2
@@ -220,10 +220,10 @@ part and stays open until it lands.
      - ``tests/test_tiledecks.py::test_accessed_row_is_held_to_half_the_supply``.
      - closed
    * - T5
-     - The first operating point of a DC sweep on the extracted tile did not converge at ff 125 C: with the precharge off, the bit lines float, and dynamic gmin stepping, true gmin stepping and source stepping ran for nine minutes without a solution.
+     - The first operating point of a sweep on the extracted tile did not converge at ff -40 C and ss -40 C: with the precharge off the bit lines float, and dynamic gmin stepping, true gmin stepping and source stepping ran for many minutes without a solution.
      - medium
-     - The sweep decks add ``.options rshunt=1e9`` (at most 1.2 nA a node, so not in the standby deck), and the write deck keeps the precharge on while the holders are on and turns it off with them.
-     - The write bench at ff 125 C then converged in 88 s with a margin of 506 mV, and the sign-off's write and butterfly rows run at every corner.
+     - The sweep decks add ``.options rshunt=1e9`` (at most 1.2 nA a node, so not in the standby deck), and the write deck keeps the precharge on at the operating point and turns it off while the clamps let go.
+     - The sign-off's write and butterfly rows at every corner.
      - closed
 
 The rules behind C1 to C3 are written out in the tile requirements note. None

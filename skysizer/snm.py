@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 MAX_STEP_V = 0.005
-# the tile benches sweep in 10 mV steps (see skysizer.tiledecks)
-TILE_MAX_STEP_V = 0.010
+# the tile benches sweep in 20 mV steps (see skysizer.tiledecks)
+TILE_MAX_STEP_V = 0.020
 SPAN_TOLERANCE_V = 0.001
 LEVEL_MARGIN_V = 0.1
 # a gap between the curves at or below this closes a lobe

@@ -94,7 +94,7 @@ def run(folder: Path, header: Path, netlist: Path, seed: str, vdd: float) -> dic
     kinds = ("read",) if sample else ("hold", "read")
     for kind in kinds:
         figures[f"{kind}_snm_mv"] = 1e3 * snm.butterfly(folder, kind, vdd, release=True,
-                                                        max_step=tiledecks.STEP_MV / 1e3).snm
+                                                        max_step=tiledecks.SWEEP_STEP_MV / 1e3).snm
     return figures
 
 

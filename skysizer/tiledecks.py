@@ -3,14 +3,14 @@
 The decks name nodes as the schematic does (xdut.xr7c7.q), which the sign-off
 maps onto the extracted netlist. Every storage node and every output latch
 carries a .nodeset and a holder, a behavioural current source that pulls the
-node to its set level through 1 kohm while the swept source s is at or below
--30 mV and lets go linearly by s = 0. ngspice drops the .nodeset values when it
-falls back on gmin stepping, which it does on the tile from the first iteration,
-and then solves every cell at its metastable point. The holders carry the state
-through that first operating point, and the DC continuation keeps it once they
-are released. Each deck counts the cells and latches that are less than 0.9 of
-their supply apart at s = 0, the first point of the measurement, and gives its
-figures only when that count is zero.
+node to its set level through 1 kohm until the measurement starts. ngspice
+drops the .nodeset values when it falls back on gmin stepping, which it does on
+the tile from the first iteration, and then solves every cell at its metastable
+point. The holders carry the state through that first operating point. The
+standby deck lets them go in a short DC sweep, the butterfly and write decks
+over the first 10 us of a slow transient. Each deck counts the cells and
+latches less than 0.9 of their supply apart at the start and those that flipped
+by the end, and gives its figures only when both counts are zero.
 """
 
 from __future__ import annotations
@@ -23,19 +23,14 @@ ROWS = COLUMNS = 16
 INNER = (7, 7)
 SET_GAP = 0.9
 ACCESSED_GAP = 0.5
-# 10 mV steps moved the SNM of the extracted bitcell by 0.1 mV at most against 1 mV
-# steps (hold and read at ff 125 C, read at ss -40 C); 20 mV steps moved it by 1.4 mV
+# 20 mV steps lowered the SNM of the extracted bitcell by 1.4 mV at most against 1 mV
+# steps (hold and read at ff 125 C, read at ss -40 C), and 10 mV steps by 0.1 mV
+SWEEP_STEP_MV = 20
 STEP_MV = 10
 RELEASE_MV = 40             # s runs from -40 mV, the holders are fully on below -30 mV
 FULL_HOLD_MV = 30
 RELEASE_POINTS = RELEASE_MV // STEP_MV
 HOLD_SIEMENS = "1e-3"
-# Where a sweep point fails Newton's method, ngspice's gmin stepping starts that point afresh
-# and can lose the other cells' states (136 cells flipped in the write sweep at ff -40 C).
-# 1 nS left on every holder but the swept cell's carries them through; it draws at most
-# 1.2 nA, about a thousandth of the cells' read and write currents. The standby deck goes
-# without it, because 1 nS across 10 mV is as large as a cell's leakage.
-RESIDUAL_SIEMENS = "1e-9"
 
 
 @dataclass(frozen=True)
@@ -99,18 +94,16 @@ def set_nodes(instance: str, outputs: str, pattern: Pattern, supply: str, skip=(
 
 
 def state_lines(instance: str, outputs: str, pattern: Pattern, supply: str, periphery: str, skip=(),
-                sweep: str = "s", per_line: int = 8, residual: bool = False) -> list[str]:
-    """.nodeset lines and one holder a node, released as the sweep passes from -30 mV to 0 V.
-
-    With residual, 1 nS of each holder stays on through the sweep (see RESIDUAL_SIEMENS).
-    """
+                sweep: str = "s", per_line: int = 8, in_time: bool = False) -> list[str]:
+    """.nodeset lines and one holder a node, released as the sweep passes from -30 mV to 0 V,
+    or in a transient over the first RELEASE_TIME."""
     nodes = [(node, level.replace("vdd_periphery", periphery)) for node, level in
              set_nodes(instance, outputs, pattern, supply, skip)]
     terms = [f"v({node})={{vdd}}" if level != "0" else f"v({node})=0" for node, level in nodes]
     lines = [".nodeset " + " ".join(terms[start:start + per_line]) for start in range(0, len(terms), per_line)]
     grip = f"{HOLD_SIEMENS} * min(1, max(0, -v({sweep}) / {FULL_HOLD_MV / 1000:g}))"
-    if residual:
-        grip = f"({grip} + {RESIDUAL_SIEMENS})"
+    if in_time:
+        grip = f"{HOLD_SIEMENS} * max(0, 1 - time / {RELEASE_TIME})"
     for index, (node, level) in enumerate(nodes):
         lines.append(f"bhold_{instance}_{index} 0 {node} i = {grip} * ({level} - v({node}))")
     return lines
@@ -235,6 +228,16 @@ end
 
 OPEN, SHUT = "1e15", "1e-3"
 
+# The butterfly and write sweeps run as slow transients whose holders let go over the
+# first 10 us. The sweep moves 1 mV a microsecond, so a cell with a nanosecond time
+# constant lags it by a microvolt and every point is a DC point, and a failed Newton step
+# is cut in time instead of restarting from gmin stepping, which lost the other cells'
+# states in a DC sweep. A hard .ic in place of the holders did not converge at ff -40 C.
+SETTLE = "20u"              # the swept value rises from -20 mV to 0 V while the holders let go
+RELEASE_TIME = "10u"
+END = "1220u"               # 1 mV a microsecond up to 1.2 V
+STEP = f"{SWEEP_STEP_MV}u"
+
 
 def butterfly(read_only: bool = False) -> Deck:
     row, column = INNER
@@ -253,18 +256,19 @@ vcell vdd_cell 0 {{vdd}}
 """,
         sources(inputs),
         [tile_instance("xdut", ("vdd", "vdd_cell"), "q", {*inputs, "wlen"}), ""],
-        RELEASE,
         f"""
 * WLEN and the forced node are switched by resistors that alter sets between runs,
 * which keeps the circuit loaded once
 rwlen_high vdd wlen {OPEN}
 rwlen_low wlen 0 {SHUT}
-vs s 0 0
+
+* one storage node of the inner cell follows s through 1 mohm, the other is read
+vs s 0 pwl(0 -20m {SETTLE} 0 {END} {{vdd}})
 rforce_q s {q} {SHUT}
 rforce_qb s {qb} {OPEN}
-.dc vs -{RELEASE_MV}m {{vdd}} {STEP_MV}m
+.tran {STEP} {END} 0 {STEP}
 """,
-        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,), residual=True),
+        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,), in_time=True),
         ["", ".control", "* counts pass from plot to plot in shell variables"],
         *[_sweep(index, read, force, pattern) for index, (read, force) in enumerate(runs, 1)],
         f"""
@@ -286,7 +290,7 @@ if bad eq 0""",
 def _sweep(index: int, read: int, force: int, pattern: Pattern) -> list[str]:
     return ["", f"alter rwlen_high = {SHUT if read else OPEN}", f"alter rwlen_low = {OPEN if read else SHUT}",
             f"alter rforce_q = {SHUT if force else OPEN}", f"alter rforce_qb = {OPEN if force else SHUT}", "run",
-            f"set sweep{index} = $curplot", f"let start = {RELEASE_POINTS}",
+            f"set sweep{index} = $curplot", "let start = 0",
             *unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,), accessed=INNER[0] if read else None),
             f'set unset{index} = "$&unset_cells"',
             *flipped_count("xdut", "q", pattern, skip=(INNER,)),
@@ -298,48 +302,46 @@ def _curve(index: int, read: int, force: int) -> list[str]:
     mode = "read" if read else "hold"
     direction = "forward" if force else "reverse"
     other = cell_node("xdut", row, column, "qb" if force else "q")
-    return [f"  setplot $sweep{index}", f"  wrdata butterfly_{mode}_{direction}.txt v({other})"]
+    return [f"  setplot $sweep{index}", "  let forced = v(s)", "  setscale forced",
+            f"  wrdata butterfly_{mode}_{direction}.txt v({other})"]
 
 
 def write() -> Deck:
     row, column = INNER
     pattern = Pattern("checker")
-    inputs = {**address(row), "wlen": "{vdd}"}
+    inputs = {**address(row), "wlen": "{vdd}", "pre_n": f"pwl(0 0 {SETTLE} {{vdd}})"}
     q, qb = cell_node("xdut", row, column, "q"), cell_node("xdut", row, column, "qb")
     return Deck("tile_write", f"sram6t_16x16 write margin of cell r{row}c{column} by bit line sweep", (
         HEAD, SHUNT,
         f"""
 vsupply vdd 0 {{vdd}}
 vcell vdd_cell 0 {{vdd}}
-* WL{row} high through the decoder and the write drivers off (WE low); the precharge
-* holds the bit lines while the holders are on and turns off with them (PRE_N high
-* from s = 0), because the floating bit lines kept the first operating point from
-* converging at ff 125 C
-bpre_n pre_n 0 v = {{vdd}} * min(1, max(0, 1 + v(s) / {FULL_HOLD_MV / 1000:g}))
+* WL{row} high through the decoder and the write drivers off (WE low); the precharge holds
+* the bit lines at the operating point and turns off (PRE_N high) while the clamps let go,
+* because floating bit lines kept that operating point from converging at ff -40 C
 """,
         sources(inputs),
-        [tile_instance("xdut", ("vdd", "vdd_cell"), "q", {*inputs, "pre_n"}), ""],
-        RELEASE,
+        [tile_instance("xdut", ("vdd", "vdd_cell"), "q", inputs), ""],
         f"""
-* BL{column} stays at VDD while the holders let go, then follows s down to 0 V;
-* BLB{column} is held at VDD
-vs s 0 0
-bbl xdut.bl{column} 0 v = min({{vdd}}, {{vdd}} - v(s))
+* BL{column} stays at VDD while the clamps let go, then falls to 0 V; BLB{column} is held at VDD
+vbl xdut.bl{column} 0 pwl(0 {{vdd}} {SETTLE} {{vdd}} {END} 0)
 vblb xdut.blb{column} 0 {{vdd}}
-.dc vs -{RELEASE_MV}m {{vdd}} {STEP_MV}m
+.tran {STEP} {END} 0 {STEP}
 """,
-        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,), residual=True),
+        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,), in_time=True),
         [f".nodeset v({q})={{vdd}} v({qb})=0",
-         f"bhold_inner_q 0 {q} i = {HOLD_SIEMENS} * min(1, max(0, -v(s) / {FULL_HOLD_MV / 1000:g})) * (v(vdd_cell) - v({q}))",
-         f"bhold_inner_qb 0 {qb} i = {HOLD_SIEMENS} * min(1, max(0, -v(s) / {FULL_HOLD_MV / 1000:g})) * (0 - v({qb}))"],
-        ["", ".control", "run", f"let start = {RELEASE_POINTS}"],
+         f"bhold_inner_q 0 {q} i = {HOLD_SIEMENS} * max(0, 1 - time / {RELEASE_TIME}) * (v(vdd_cell) - v({q}))",
+         f"bhold_inner_qb 0 {qb} i = {HOLD_SIEMENS} * max(0, 1 - time / {RELEASE_TIME}) * (0 - v({qb}))"],
+        ["", ".control", "run", "let start = 0"],
         unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,), accessed=INNER[0]),
         flipped_count("xdut", "q", pattern, skip=(INNER,)),
         f"""
-* the inner cell sits on the read bump with both bit lines at VDD, so its start is
-* held to half the supply, as on the bitcell alone
-let start_gap = v({q})[start] - v({qb})[start]
-meas dc bl_flip find v(xdut.bl{column}) when v({q})=v({qb}) fall=1
+* the inner cell sits on the read bump with both bit lines at VDD, so its state once the
+* clamps have let go is held to half the supply, as on the bitcell alone
+meas tran q_settled find v({q}) at={SETTLE}
+meas tran qb_settled find v({qb}) at={SETTLE}
+let start_gap = q_settled - qb_settled
+meas tran bl_flip find v(xdut.bl{column}) when v({q})=v({qb}) fall=1
 let margin = 1000 * bl_flip
 echo "unset_cells = $&unset_cells"
 echo "flipped_cells = $&flipped_cells"

@@ -302,13 +302,15 @@ def test_accessed_row_is_held_to_half_the_supply():
     assert not any(" lt 0.5 " in line for line in unaccessed)
 
 
-@pytest.mark.parametrize("describe", [tiledecks.butterfly, tiledecks.butterfly_read, tiledecks.write, tiledecks.standby],
+@pytest.mark.parametrize("describe", [tiledecks.butterfly, tiledecks.butterfly_read, tiledecks.write],
                          ids=lambda describe: describe.__name__)
-def test_residual_hold_on_every_node_but_the_swept_cell_and_never_in_standby(describe):
-    holders = [line for line in describe().text().splitlines() if line.startswith("bhold_")]
-    residual = [line for line in holders if f"+ {tiledecks.RESIDUAL_SIEMENS})" in line]
-    if describe is tiledecks.standby:
-        assert holders and not residual
-    else:
-        assert len(residual) == 2 * 255 + 2 * COLUMNS
-        assert not any("xr7c7." in line for line in residual)
+def test_sweeps_hold_every_cell_until_10_us_and_step_20_mv(describe):
+    lines = describe().text().splitlines()
+    assert not any(line.startswith(".ic ") for line in lines)
+    holders = [line for line in lines if line.startswith("bhold_")]
+    assert all("* max(0, 1 - time / 10u) * (" in line for line in holders)
+    held = [re.match(r"bhold_\w+ 0 ([\w.]+) ", line).group(1) for line in holders]
+    inner = [node for node in held if node.startswith("xdut.xr7c7.")]
+    assert len(held) == len(set(held)) == 2 * 255 + 2 * COLUMNS + len(inner)
+    assert inner == ([] if describe is not tiledecks.write else ["xdut.xr7c7.q", "xdut.xr7c7.qb"])
+    assert ".tran 20u 1220u 0 20u" in lines
