@@ -29,6 +29,10 @@ class CurveError(ValueError):
     pass
 
 
+class NoLobes(CurveError):
+    """Readable curves that enclose fewer than two lobes, as a cell below its retention voltage gives."""
+
+
 @dataclass(frozen=True)
 class Curve:
     forced: np.ndarray
@@ -137,7 +141,7 @@ def lobes(forward: Curve, reverse: Curve) -> Lobes:
         enclosed[sign[first]] = True
         found[sign[first]] = max(found[sign[first]], float(np.max(sign[first] * side[first:last + 1])))
     if not all(enclosed.values()):
-        raise CurveError("the curves do not cross three times, so there are no two lobes")
+        raise NoLobes("the curves do not cross three times, so there are no two lobes")
     return Lobes(q_low=found[1], q_high=found[-1])
 
 

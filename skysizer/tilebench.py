@@ -25,7 +25,6 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|Warning from checkvalid", re.M)
 COUNT = re.compile(r"^(unset_cells|flipped_cells) = (\S+)\s*$", re.M)
-INNER_NODE = re.compile(r"\b(x\w+)\.(x\w+)\.(\w+)\b")
 
 
 class BenchError(RuntimeError):
@@ -45,7 +44,7 @@ def body(deck: str) -> str:
 
 def flat_names(text: str) -> str:
     """Node names two instances deep as the flat extraction writes them."""
-    return INNER_NODE.sub(lambda match: f"{match[1]}.{match[2]}_{match[3]}", text)
+    return tiledecks.flat_nodes(text)
 
 
 def is_hierarchical(netlist: str) -> bool:

@@ -15,6 +15,7 @@ by the end, and gives its figures only when both counts are zero.
 
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 
 from .benchdecks import Deck, DeckError
@@ -117,8 +118,9 @@ def ic_lines(instance: str, outputs: str, pattern: Pattern, skip=(), per_line: i
 
 
 def unset_count(instance: str, outputs: str, supply: str, periphery: str, skip=(), name: str = "unset_cells",
-                at: str = "start", accessed: int | None = None) -> list[str]:
-    """Control lines that count cells and output latches less than SET_GAP of their supply apart at index at.
+                at: str = "start", accessed: int | None = None, cell_gap: float = SET_GAP) -> list[str]:
+    """Control lines that count cells less than cell_gap and output latches less than SET_GAP of their
+    supply apart at index at.
 
     Cells on an accessed row sit on the read bump with their bit lines at VDD, so they are
     held to half the supply instead, as the write bench holds its cell.
@@ -126,8 +128,8 @@ def unset_count(instance: str, outputs: str, supply: str, periphery: str, skip=(
     lines = [f"let {name} = 0"]
     for row, column in cells(skip):
         q, qb = cell_node(instance, row, column, "q"), cell_node(instance, row, column, "qb")
-        gap = ACCESSED_GAP if row == accessed else SET_GAP
-        lines.append(f"let {name} = {name} + (abs(v({q})[{at}] - v({qb})[{at}]) lt {gap} * v({supply})[{at}])")
+        gap = ACCESSED_GAP if row == accessed else cell_gap
+        lines.append(f"let {name} = {name} + (abs(v({q})[{at}] - v({qb})[{at}]) lt {gap:g} * v({supply})[{at}])")
     for column in range(COLUMNS):
         lines.append(f"let {name} = {name} + (abs(v({outputs}{column})[{at}] - v({instance}.xsa{column}.qn)[{at}])"
                      f" lt {SET_GAP} * v({periphery})[{at}])")
@@ -363,3 +365,30 @@ def butterfly_read() -> Deck:
 
 
 DECKS = (standby, butterfly, butterfly_read, write)
+
+
+def flat_nodes(text: str, instance: str = "xdut") -> str:
+    """Node names as the extracted tile has them: xdut.xr7c7.q becomes xdut.xr7c7_q.
+
+    The sign-off renames the nodes of a deck this way, but not those of a bench command's own decks.
+    """
+    return re.sub(rf"(?<![\w.])({re.escape(instance)}\.)((?:x[\w\[\]]*\.)+)",
+                  lambda match: match[1] + match[2].replace(".", "_"), text)
+
+
+def hold_body(cell_source: str = "vcell", instance: str = "xdut") -> list[str]:
+    """A hold butterfly of the inner cell with VDD_CELL on its own source, for a control loop that alters it.
+
+    Every word line is low and PRE_N low holds the bit lines at VDD. Q of the inner cell is forced
+    through rforce_q and QB through rforce_qb, and the loop opens one of them with alter.
+    """
+    q, qb = (cell_node(instance, *INNER, node) for node in ("q", "qb"))
+    return [
+        "vsupply vdd 0 {vdd}",
+        f"{cell_source} vdd_cell 0 {{vdd}}",
+        tile_instance(instance, ("vdd", "vdd_cell"), "q"),
+        "vs s 0 0",
+        f"rforce_q s {q} {SHUT}",
+        f"rforce_qb s {qb} {OPEN}",
+        *state_lines(instance, "q", Pattern("checker"), "vdd_cell", "vdd", skip=(INNER,)),
+    ]
