@@ -318,21 +318,25 @@ def to_cell(layout: db.Layout, geometry: Geometry) -> db.Cell:
     return cell
 
 
+def slot_trans(boundary: tuple[int, int, int, int], row: int, column: int) -> db.Trans:
+    """Placement of a cell in its slot, odd rows and odd columns mirrored about their shared edges."""
+    x0, y0, x1, y1 = boundary
+    width, height = x1 - x0, y1 - y0
+    flip_x, flip_y = column % 2 == 1, row % 2 == 1
+    # a mirrored cell's far edge lands on the near edge of its place
+    dx = 2 * x0 + (column + 1) * width if flip_x else column * width
+    dy = 2 * y0 + (row + 1) * height if flip_y else row * height
+    turn = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
+            (False, True): db.Trans.M0, (True, True): db.Trans.R180}[flip_x, flip_y]
+    return db.Trans(turn, db.Vector(dx, dy))
+
+
 def mirrored_array(layout: db.Layout, cell: db.Cell, geometry: Geometry, rows: int, columns: int, name: str) -> db.Cell:
     """Rows mirrored about their shared edges, columns likewise; row 0, column 0 as drawn."""
-    x0, y0, x1, y1 = geometry.boundary
-    width, height = x1 - x0, y1 - y0
     top = layout.create_cell(name)
     for row in range(rows):
         for column in range(columns):
-            flip_x, flip_y = column % 2 == 1, row % 2 == 1
-            # a mirrored cell's far edge lands on the near edge of its place
-            dx = 2 * x0 + (column + 1) * width if flip_x else column * width
-            dy = 2 * y0 + (row + 1) * height if flip_y else row * height
-            turn = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
-                    (False, True): db.Trans.M0, (True, True): db.Trans.R180}[flip_x, flip_y]
-            trans = db.Trans(turn, db.Vector(dx, dy))
-            top.insert(db.CellInstArray(cell.cell_index(), trans))
+            top.insert(db.CellInstArray(cell.cell_index(), slot_trans(geometry.boundary, row, column)))
     return top
 
 

@@ -118,12 +118,10 @@ def write_netlist(path: Path, p: Parts | None = None) -> Path:
 
 def _column_trans(column: int, dy: int, below: bool, frame: floorplan.ColumnFrame) -> db.Trans:
     """Odd columns mirrored about x as the bitcells are; cells below the array mirrored about y."""
-    width = frame.width
-    flip_x = column % 2 == 1
-    dx = 2 * frame.left + (column + 1) * width if flip_x else column * width
-    turn = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
-            (False, True): db.Trans.M0, (True, True): db.Trans.R180}[flip_x, below]
-    return db.Trans(turn, db.Vector(dx, dy))
+    trans = layout.slot_trans((frame.left, 0, frame.right, 1), 0, column)
+    if below:
+        trans = db.Trans(db.Trans.M0) * trans
+    return db.Trans(db.Vector(0, dy)) * trans
 
 
 def _rails(geometry: Geometry, frame: floorplan.ColumnFrame, nets) -> list[tuple[str, int, int]]:
@@ -159,12 +157,7 @@ def draw(p: Parts | None = None) -> TileLayout:
     width, height = x1 - x0, y1 - y0
     for r_ in range(ROWS):
         for c in range(COLUMNS):
-            flip_x, flip_y = c % 2 == 1, r_ % 2 == 1
-            dx = 2 * x0 + (c + 1) * width if flip_x else c * width
-            dy = 2 * y0 + (r_ + 1) * height if flip_y else r_ * height
-            turn = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
-                    (False, True): db.Trans.M0, (True, True): db.Trans.R180}[flip_x, flip_y]
-            top.insert(db.CellInstArray(leaf.cell_index(), db.Trans(turn, db.Vector(dx, dy))))
+            top.insert(db.CellInstArray(leaf.cell_index(), layout.slot_trans(cell_geometry.boundary, r_, c)))
     array_top = ROWS * height
     array_right = column.left + COLUMNS * width
 
