@@ -272,6 +272,7 @@ def draw(p: Parts | None = None) -> TileLayout:
         centre = db.Point((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
         top.shapes(out.layer(*LAYERS[layer_name + ".text"])).insert(db.Text(net, db.Trans(centre)))
     left = column.left - decoder.bbox()[2] + decoder.bbox()[0]
+    top.shapes(out.layer(*LAYERS["prBoundary"])).insert(db.Box(left, tile_bottom, tile_right, tile_top))
     return TileLayout(out, top, pins, (left, tile_bottom, tile_right, tile_top))
 
 
@@ -320,6 +321,9 @@ def lef_text(t: TileLayout, c: Cell) -> str:
         boxes = t.pins.get(port.name, [])
         if not boxes:
             raise ValueError(f"{c.name}: port {port.name} has no pin")
+        outside = [box for _, box in boxes if not db.Box(*box).inside(db.Box(*t.bbox))]
+        if outside:
+            raise ValueError(f"{c.name}: a pin of {port.name} at {outside[0]} lies outside the tile")
         lines += [f"  PIN {port.name}", f"    DIRECTION {port.direction} ;", f"    USE {port.use} ;", "    PORT"]
         for metal in METALS:
             mine = [box for layer_name, box in boxes if layer_name == metal]

@@ -291,6 +291,24 @@ def test_lef_refuses_a_port_without_a_pin(drawn, schematic):
         tile.lef_text(short, schematic)
 
 
+def test_lef_refuses_a_pin_outside_the_tile(drawn, schematic):
+    x0, y0, x1, y1 = drawn.bbox
+    layer_name, (px0, py0, px1, py1) = drawn.pins["SAE"][0]
+    for shift in (5, x1 - px1 + 5):
+        moved = dict(drawn.pins, SAE=[(layer_name, (px0 + shift, py0, px1 + shift, py1))])
+        if px1 + shift <= x1:
+            continue
+        with pytest.raises(ValueError, match="SAE.*outside"):
+            tile.lef_text(dataclasses.replace(drawn, pins=moved), schematic)
+    inside = dict(drawn.pins, SAE=[(layer_name, (px0 - 5, py0, px1 - 5, py1))])
+    assert "PIN SAE" in tile.lef_text(dataclasses.replace(drawn, pins=inside), schematic)
+
+
+def test_tile_has_its_boundary(drawn):
+    boundary = [shape.box for shape in drawn.top.shapes(drawn.layout.layer(*layout.LAYERS["prBoundary"])).each()]
+    assert [(box.left, box.bottom, box.right, box.top) for box in boundary] == [drawn.bbox]
+
+
 def with_metal(t, name, box):
     target = t.layout.dup()
     top = target.cell(t.top.name)
