@@ -136,15 +136,24 @@ def unset_count(instance: str, outputs: str, supply: str, periphery: str, skip=(
     return lines
 
 
-def flipped_count(instance: str, outputs: str, pattern: Pattern, skip=(), name: str = "flipped_cells") -> list[str]:
-    """Control lines that count cells and output latches holding the other bit at the last point of a sweep."""
+def flipped_count(instance: str, outputs: str, pattern: Pattern, skip=(), name: str = "flipped_cells",
+                  gap: float | None = None, supply: str = "vdd_cell", periphery: str = "vdd",
+                  accessed: int | None = None) -> list[str]:
+    """Control lines that count cells and output latches not holding their bit at the last point of a sweep.
+
+    Without gap, a node pair counts when it holds the other bit. With gap, it counts unless it holds
+    its own bit at least gap of its supply apart (half the supply on an accessed row), so a cell left
+    near its metastable point counts too.
+    """
     lines = [f"let {name} = 0", f"let last = length(v({cell_node(instance, 0, 0, 'q')})) - 1"]
     for row, column in cells(skip):
         q, qb = cell_node(instance, row, column, "q"), cell_node(instance, row, column, "qb")
-        sense = "lt" if pattern.bit(row, column) else "gt"
-        lines.append(f"let {name} = {name} + ((v({q})[last] - v({qb})[last]) {sense} 0)")
+        high, low = (q, qb) if pattern.bit(row, column) else (qb, q)
+        need = "0" if gap is None else f"{ACCESSED_GAP if row == accessed else gap:g} * v({supply})[last]"
+        lines.append(f"let {name} = {name} + ((v({high})[last] - v({low})[last]) le {need})")
     for column in range(COLUMNS):
-        lines.append(f"let {name} = {name} + ((v({outputs}{column})[last] - v({instance}.xsa{column}.qn)[last]) gt 0)")
+        need = "0" if gap is None else f"{gap:g} * v({periphery})[last]"
+        lines.append(f"let {name} = {name} + ((v({instance}.xsa{column}.qn)[last] - v({outputs}{column})[last]) le {need})")
     return lines
 
 
@@ -189,8 +198,9 @@ vcell1 vcell1 0 {vdd}
         ["", ".control", "run", "let end = length(v(s)) - 1"],
         unset_count("xzero", "qz", "vcell0", "vdd0", at="end"),
         [line.replace("unset_cells", "unset_one") for line in unset_count("xone", "qo", "vcell1", "vdd1", at="end")],
-        flipped_count("xzero", "qz", zero),
-        [line.replace("flipped_cells", "flipped_one") for line in flipped_count("xone", "qo", one)],
+        flipped_count("xzero", "qz", zero, gap=SET_GAP, supply="vcell0", periphery="vdd0"),
+        [line.replace("flipped_cells", "flipped_one")
+         for line in flipped_count("xone", "qo", one, gap=SET_GAP, supply="vcell1", periphery="vdd1")],
         """
 let unset_cells = unset_cells + unset_one
 let flipped_cells = flipped_cells + flipped_one
@@ -236,6 +246,9 @@ OPEN, SHUT = "1e15", "1e-3"
 # is cut in time instead of restarting from gmin stepping, which lost the other cells'
 # states in a DC sweep. A hard .ic in place of the holders did not converge at ff -40 C.
 SETTLE = "20u"              # the swept value rises from -20 mV to 0 V while the holders let go
+# the set count is taken at 20 us, once the holders are off: linearize puts the run on a
+# 20 us grid in a plot of its own, whose second point is 20 us
+AFTER_RELEASE = ("linearize", "let start = 1")
 RELEASE_TIME = "10u"
 END = "1220u"               # 1 mV a microsecond up to 1.2 V
 STEP = f"{SWEEP_STEP_MV}u"
@@ -292,10 +305,10 @@ if bad eq 0""",
 def _sweep(index: int, read: int, force: int, pattern: Pattern) -> list[str]:
     return ["", f"alter rwlen_high = {SHUT if read else OPEN}", f"alter rwlen_low = {OPEN if read else SHUT}",
             f"alter rforce_q = {SHUT if force else OPEN}", f"alter rforce_qb = {OPEN if force else SHUT}", "run",
-            f"set sweep{index} = $curplot", "let start = 0",
+            f"set sweep{index} = $curplot", *AFTER_RELEASE,
             *unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,), accessed=INNER[0] if read else None),
-            f'set unset{index} = "$&unset_cells"',
-            *flipped_count("xdut", "q", pattern, skip=(INNER,)),
+            f'set unset{index} = "$&unset_cells"', f"setplot $sweep{index}",
+            *flipped_count("xdut", "q", pattern, skip=(INNER,), gap=SET_GAP, accessed=INNER[0] if read else None),
             f'set flips{index} = "$&flipped_cells"']
 
 
@@ -334,21 +347,28 @@ vblb xdut.blb{column} 0 {{vdd}}
         [f".nodeset v({q})={{vdd}} v({qb})=0",
          f"bhold_inner_q 0 {q} i = {HOLD_SIEMENS} * max(0, 1 - time / {RELEASE_TIME}) * (v(vdd_cell) - v({q}))",
          f"bhold_inner_qb 0 {qb} i = {HOLD_SIEMENS} * max(0, 1 - time / {RELEASE_TIME}) * (0 - v({qb}))"],
-        ["", ".control", "run", "let start = 0"],
+        ["", ".control", "run", "set sweep = $curplot", *AFTER_RELEASE],
         unset_count("xdut", "q", "vdd_cell", "vdd", skip=(INNER,), accessed=INNER[0]),
-        flipped_count("xdut", "q", pattern, skip=(INNER,)),
+        ['set unset = "$&unset_cells"', "setplot $sweep", "let unset_cells = $unset"],
+        flipped_count("xdut", "q", pattern, skip=(INNER,), gap=SET_GAP, accessed=INNER[0]),
         f"""
 * the inner cell sits on the read bump with both bit lines at VDD, so its state once the
 * clamps have let go is held to half the supply, as on the bitcell alone
 meas tran q_settled find v({q}) at={SETTLE}
 meas tran qb_settled find v({qb}) at={SETTLE}
 let start_gap = q_settled - qb_settled
+* the margin is the bit line at the first point at which the cell has flipped, which lies at
+* most one 20 mV step below the flip, so the figure errs low; the interpolated crossing is
+* printed beside it
 meas tran bl_flip find v(xdut.bl{column}) when v({q})=v({qb}) fall=1
-let margin = 1000 * bl_flip
+let flipped_bl = v(xdut.bl{column}) * ((v({q}) - v({qb})) lt 0)
+let margin = 1000 * vecmax(flipped_bl)
+let crossing = 1000 * bl_flip
+echo "crossing_mv = $&crossing"
 echo "unset_cells = $&unset_cells"
 echo "flipped_cells = $&flipped_cells"
 echo "start_gap_v = $&start_gap"
-let bad = unset_cells + flipped_cells + (start_gap lt 0.5 * v(vdd_cell)[start])
+let bad = unset_cells + flipped_cells + (start_gap lt 0.5 * v(vdd_cell)[0])
 if bad eq 0
   echo "margin_mv = $&margin"
 else

@@ -170,22 +170,43 @@ def test_unset_count_covers_every_cell_and_latch_once(skip):
 
 
 @pytest.mark.parametrize("kind", ["zero", "one", "checker"])
-def test_flipped_count_covers_every_cell_once_against_its_bit(kind):
+@pytest.mark.parametrize("gap", [None, 0.9])
+def test_flipped_count_covers_every_cell_once_against_its_bit(kind, gap):
     pattern = Pattern(kind)
-    lines = tiledecks.flipped_count("xdut", "q", pattern, skip=(INNER,))
+    lines = tiledecks.flipped_count("xdut", "q", pattern, skip=(INNER,), gap=gap, accessed=7)
     assert lines[:2] == ["let flipped_cells = 0", "let last = length(v(xdut.xr0c0.q)) - 1"]
+    latch_need = "0" if gap is None else "0.9 * v(vdd)[last]"
     latches = [line for line in lines if ".xsa" in line]
-    assert latches == [f"let flipped_cells = flipped_cells + ((v(q{column})[last] - v(xdut.xsa{column}.qn)[last]) gt 0)"
-                       for column in range(COLUMNS)]
+    assert latches == [f"let flipped_cells = flipped_cells + ((v(xdut.xsa{column}.qn)[last] - v(q{column})[last]) "
+                       f"le {latch_need})" for column in range(COLUMNS)]
     cells = Counter()
     for line in lines[2:-COLUMNS]:
-        found = re.fullmatch(r"let flipped_cells = flipped_cells \+ \(\(v\(xdut\.xr(\d+)c(\d+)\.q\)\[last\] - "
-                             r"v\(xdut\.xr\1c\2\.qb\)\[last\]\) (lt|gt) 0\)", line)
+        found = re.fullmatch(r"let flipped_cells = flipped_cells \+ \(\(v\(xdut\.xr(\d+)c(\d+)\.(q|qb)\)\[last\] - "
+                             r"v\(xdut\.xr\1c\2\.(q|qb)\)\[last\]\) le (.+)\)", line)
         assert found, line
         row, column = int(found.group(1)), int(found.group(2))
-        assert found.group(3) == ("lt" if pattern.bit(row, column) else "gt")
+        assert (found.group(3), found.group(4)) == (("q", "qb") if pattern.bit(row, column) else ("qb", "q"))
+        if gap is None:
+            assert found.group(5) == "0"
+        else:
+            assert found.group(5) == f"{0.5 if row == 7 else 0.9:g} * v(vdd_cell)[last]"
         cells[row, column] += 1
     assert set(cells) == ALL_CELLS - {INNER} and set(cells.values()) == {1}
+
+
+def test_write_margin_is_the_first_flipped_point():
+    text = tiledecks.write().text()
+    assert "let flipped_bl = v(xdut.bl7) * ((v(xdut.xr7c7.q) - v(xdut.xr7c7.qb)) lt 0)" in text
+    assert "let margin = 1000 * vecmax(flipped_bl)" in text
+
+
+def test_sweep_counts_are_taken_once_the_holders_are_off():
+    for describe in (tiledecks.butterfly, tiledecks.write):
+        body = describe().text().splitlines()
+        for index, line in enumerate(body):
+            if line == "linearize":
+                assert body[index + 1] == "let start = 1"
+        assert body.count("linearize") == (4 if describe is tiledecks.butterfly else 1)
 
 
 # address and ports
