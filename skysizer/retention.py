@@ -31,6 +31,15 @@ RESOLUTION_MV = 20
 # apart at 100 mV and 0.5 to 0.7 at 80 mV), so a cell counts as set from half its supply. A cell
 # solved at its trip point has its nodes together.
 CELL_GAP = 0.5
+# Below 300 mV a 10 mV step is a tenth of the curve: at tt and 100 mV a single cell's
+# hold SNM read 11.8 mV from 1 mV steps and 9.4 mV from 20 mV steps, either side of
+# the 10 mV criterion, so the sweeps there take 2 mV steps.
+FINE_BELOW_MV = 300
+FINE_STEP_MV = 2
+
+
+def step_mv(vcell_mv: int) -> int:
+    return FINE_STEP_MV if vcell_mv <= FINE_BELOW_MV else tiledecks.STEP_MV
 # a safety limit on one batch of commands; no figure depends on it
 BATCH_TIMEOUT_S = 1800
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector|no such command|"
@@ -124,8 +133,8 @@ def evaluation_commands(folder: Path, vcell_mv: int) -> list[str]:
     commands = [f"alter {CELL_SOURCE} dc = {volts}"]
     for side, (forced, read) in SIDES.items():
         commands += [f"alter rforce_{forced} = {tiledecks.SHUT}", f"alter rforce_{read} = {tiledecks.OPEN}",
-                     f"dc vs -{tiledecks.RELEASE_MV}m {volts} {tiledecks.STEP_MV}m",
-                     f"let start = {tiledecks.RELEASE_POINTS}",
+                     f"dc vs -{tiledecks.RELEASE_MV}m {volts} {step_mv(vcell_mv)}m",
+                     f"let start = {tiledecks.RELEASE_MV // step_mv(vcell_mv)}",
                      *tiledecks.unset_count(INSTANCE, "q", "vdd_cell", "vdd", skip=skip, cell_gap=CELL_GAP),
                      *tiledecks.flipped_count(INSTANCE, "q", pattern, skip=skip),
                      f"echo state {side} $&unset_cells $&flipped_cells",
@@ -155,7 +164,7 @@ def hold_snm_mv(folder: Path, vcell_mv: int) -> float:
     """The smaller lobe in mV, 0 where the curves no longer enclose two lobes."""
     volts = vcell_mv / 1000
     forward, reverse = (snm.read_curve(curve_path(folder, side, vcell_mv), volts, release=True,
-                                       max_step=tiledecks.STEP_MV / 1000) for side in SIDES)
+                                       max_step=step_mv(vcell_mv) / 1000) for side in SIDES)
     try:
         return snm.lobes(forward, reverse).snm * 1e3
     except snm.NoLobes:

@@ -130,7 +130,7 @@ def test_missing_or_garbled_state_fails(lines):
 def hold_curve(vcell_mv, threshold=0.5, low=0.0):
     """An inverter of supply v on the bench's sweep, release rows included."""
     volts = vcell_mv / 1000
-    forced = np.round(np.arange(-tiledecks.RELEASE_MV, vcell_mv + 1, tiledecks.STEP_MV) / 1000, 9)
+    forced = np.round(np.arange(-tiledecks.RELEASE_MV, vcell_mv + 1, retention.step_mv(vcell_mv)) / 1000, 9)
     edge = [-1, threshold * volts - 0.002, threshold * volts + 0.002, volts + 1]
     return forced, np.interp(forced, edge, [volts, volts, low, low])
 
@@ -143,9 +143,9 @@ def write_pair(folder, vcell_mv, **options):
 
 
 def test_hold_snm_of_a_clean_pair(tmp_path):
-    # on the 10 mV grid each edge runs from 140 to 160 mV, which leaves a square of (300 - 20) / 2
+    # on the 2 mV grid each edge runs from 148 to 152 mV, which leaves a square of (300 - 4) / 2
     write_pair(tmp_path, 300)
-    assert retention.hold_snm_mv(tmp_path, 300) == pytest.approx(140.0, abs=1e-6)
+    assert retention.hold_snm_mv(tmp_path, 300) == pytest.approx(148.0, abs=1e-6)
 
 
 def test_curves_without_two_lobes_hold_nothing(tmp_path):
@@ -172,8 +172,8 @@ def test_garbled_curve_fails(tmp_path):
 
 def test_curve_of_another_supply_fails(tmp_path):
     write_pair(tmp_path, 300)
-    write_pair(tmp_path, 320)
-    retention.curve_path(tmp_path, "forward", 320).replace(retention.curve_path(tmp_path, "forward", 300))
+    write_pair(tmp_path, 290)
+    retention.curve_path(tmp_path, "forward", 290).replace(retention.curve_path(tmp_path, "forward", 300))
     with pytest.raises(snm.CurveError, match="not 0 to 0.3 V"):
         retention.hold_snm_mv(tmp_path, 300)
 
@@ -192,7 +192,8 @@ def test_deck_names_the_extracted_nodes(tmp_path):
 def test_commands_sweep_to_the_cell_supply(tmp_path):
     commands = retention.evaluation_commands(tmp_path, 250)
     assert commands[0] == f"alter {retention.CELL_SOURCE} dc = 0.25"
-    assert commands.count("dc vs -40m 0.25 10m") == 2
+    assert commands.count("dc vs -40m 0.25 2m") == 2
+    assert "let start = 20" in commands
     assert "wrdata hold_forward_250mv.txt v(xdut.xr7c7_qb)" in commands
     assert "wrdata hold_reverse_250mv.txt v(xdut.xr7c7_q)" in commands
     assert not any(re.search(r"xdut\.x\w+\.", command) for command in commands)
@@ -270,3 +271,7 @@ def test_main_needs_the_sign_off_settings(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert retention.main() == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_sweeps_below_300_mv_take_2_mv_steps():
+    assert [retention.step_mv(mv) for mv in (100, 300, 310, 600)] == [2, 2, 10, 10]
