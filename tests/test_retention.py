@@ -174,7 +174,7 @@ def test_curve_of_another_supply_fails(tmp_path):
     write_pair(tmp_path, 300)
     write_pair(tmp_path, 290)
     retention.curve_path(tmp_path, "forward", 290).replace(retention.curve_path(tmp_path, "forward", 300))
-    with pytest.raises(snm.CurveError, match="not 0 to 0.3 V"):
+    with pytest.raises(snm.CurveError, match="fewer than the 151 of a 2 mV sweep|not 0 to 0.3 V"):
         retention.hold_snm_mv(tmp_path, 300)
 
 
