@@ -11,7 +11,9 @@ before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
-built, and findings T1 to T5 while the tile was built. Each row gives the failing case, its severity, the fix and
+built, and findings T1 to T5 while the tile was built. The tile's bench method was then
+reviewed by one reviewer who saw only the requirements, the architecture and the tile note,
+and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
 part and stays open until it lands.
 
@@ -224,6 +226,42 @@ part and stays open until it lands.
      - medium
      - The sweep decks add ``.options rshunt=1e9`` (at most 1.2 nA a node, so not in the standby deck), and the write deck keeps the precharge on at the operating point and turns it off while the clamps let go.
      - The sign-off's write and butterfly rows at every corner.
+     - closed
+   * - U1
+     - A holder left on during an operation props up a faulted cell: on one cell with a 50 fF bit line, a holder at 1 % of its strength kept an open pull-down source reading 0 (split 202 mV at tt), where the cell without it read 1 and flipped. Holder current also bypasses the VDD_CELL pin source.
+     - high
+     - The tile sweeps' holders are exactly 0 from 10 us on (max(0, 1 - t / 10 us)). The March must release its holders to exactly 0 before its first operation and void the run if any holder carries current after that.
+     - The March part: the short March with pulldown_open at tt and ff -40 C must report read errors.
+     - open (March)
+   * - U2
+     - The write trip is found only to within one 20 mV step: ngspice does not shorten the step where the cell flips, and the interpolated crossing on one cell was off by +4.1 to +11.3 mV and -6.9 to -7.5 mV against a 0.5 mV DC sweep over five corners.
+     - medium
+     - The write margin is the bit line voltage at the first point at which the cell has flipped, which errs low by at most one step, and the interpolated crossing is printed beside it. On the schematic tile at tt the crossing read 440.6 mV and the margin 429.0 mV, against 431.2 mV with 10 us steps. The bench writes one polarity, as the architecture's bench does, on a cell drawn mirror-symmetric.
+     - ``tests/test_tiledecks.py::test_write_margin_is_the_first_flipped_point``; the sign-off's write rows.
+     - closed
+   * - U3
+     - The retention bench may take a monostable cell for a holding one, and 20 mV steps flip the 10 mV decision near 100 mV (11.8 mV from 1 mV steps, 9.4 mV from 20 mV steps at tt on one cell).
+     - medium
+     - skysizer.snm finds no SNM unless the curves cross three times, so a monostable cell holds 0 mV. Retention sweeps take 2 mV steps up to 300 mV. The bit line bias (PRE_N low, bit lines at VDD) is the tile's standby state and is stated in the tile note, but drv_mv is not printed beside a second bias.
+     - ``tests/test_retention.py`` (curves without two lobes hold nothing, 2 mV steps up to 300 mV).
+     - closed
+   * - U4
+     - In the read butterfly the precharge, not an ideal clamp, holds the bit lines, and the ideal forced node draws more from BL7 than a cell would, so read SNM can read high (on one cell, +1.2 to +8.5 mV at fs 125 C for precharge widths of 2.0 to 0.3 um).
+     - low
+     - None. The architecture's tile butterfly holds the bit lines by the precharge. The read-only sample deck is written by the same function as the corner deck.
+     - ``tests/test_tiledecks.py`` (both decks from one template); the extracted tile's read SNM at ff 125 C (151.6 mV) lies below the extracted bitcell's (181.0 mV).
+     - closed
+   * - U5
+     - The standby figure depends on where the DC sweep of s ends: with 3 or 7 mV steps ngspice ends short of 0 V and the holders stay partly on, which lowered one cell's standby by 13 to 36 %.
+     - low
+     - None needed for the deck as built: its 10 mV steps end at 3.5e-18 V, where max(0, -s / 30 mV) is exactly 0, and the standby deck converges without ``rshunt``.
+     - The standby run logs (last point 3.46945e-18 V).
+     - closed
+   * - U6
+     - The state counts cannot catch what they are meant to: the start count was taken while the holders were stronger than the cells, and the end count asked only which bit a cell held, so a cell left near its metastable point passed.
+     - low
+     - The sweeps take their set count at 20 us, once the holders are off, and the kept count at the end asks every cell and latch to hold its own bit at least 0.9 of its supply apart (half on a raised word line). No planted case of a cell pulled to its metastable point was added.
+     - ``tests/test_tiledecks.py::test_sweep_counts_are_taken_once_the_holders_are_off`` and ``test_flipped_count_covers_every_cell_once_against_its_bit``.
      - closed
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
