@@ -12,6 +12,9 @@ from pathlib import Path
 import numpy as np
 
 MAX_STEP_V = 0.005
+# a transient's time points land on its step to within rounding, which left 20.0004 mV
+# steps in a 20 mV sweep
+STEP_TOLERANCE_V = 1e-5
 # the tile benches sweep in 20 mV steps (see skysizer.tiledecks)
 TILE_MAX_STEP_V = 0.020
 SPAN_TOLERANCE_V = 0.001
@@ -92,7 +95,7 @@ def read_curve(path: Path, vdd: float, release: bool = False, max_step: float = 
     if np.any(steps <= 0):
         place = int(np.argmax(steps <= 0)) + 2
         raise CurveError(f"{path}:{place}: the sweep does not rise")
-    if steps.max() > max_step + 1e-9:
+    if steps.max() > max_step + STEP_TOLERANCE_V:
         raise CurveError(f"{path}: a sweep step of {steps.max() * 1e3:.3f} mV, more than {max_step * 1e3:g} mV")
     if abs(forced[0]) > SPAN_TOLERANCE_V or abs(forced[-1] - vdd) > SPAN_TOLERANCE_V:
         raise CurveError(f"{path}: the sweep runs from {forced[0]:.4f} V to {forced[-1]:.4f} V, not 0 to {vdd:g} V")

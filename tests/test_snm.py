@@ -166,6 +166,17 @@ def test_coarsest_step_passes_and_just_past_it_fails(tmp_path):
         snm.read_curve(write_curve(tmp_path / "uneven.txt", forced, VDD - forced), VDD)
 
 
+def test_step_within_rounding_passes_and_past_it_fails(tmp_path):
+    forced = np.round(np.arange(61) * 0.020, 9)
+    forced[30:] += 0.000009
+    forced[-1] = VDD
+    assert len(snm.read_curve(write_curve(tmp_path / "round.txt", forced, VDD - forced), VDD, max_step=0.020).forced) == 61
+    forced[30:] += 0.000002
+    forced[-1] = VDD
+    with pytest.raises(snm.CurveError, match="20.011 mV"):
+        snm.read_curve(write_curve(tmp_path / "past.txt", forced, VDD - forced), VDD, max_step=0.020)
+
+
 def test_falling_or_repeated_sweep_fails(tmp_path):
     forced, read = inverter(0.6)
     swapped = forced.copy()
