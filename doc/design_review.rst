@@ -224,7 +224,7 @@ part and stays open until it lands.
    * - T5
      - The first operating point of a sweep on the extracted tile did not converge at ff -40 C and ss -40 C: with the precharge off the bit lines float, and dynamic gmin stepping, true gmin stepping and source stepping ran for many minutes without a solution.
      - medium
-     - The sweep decks add ``.options rshunt=1e9`` (at most 1.2 nA a node, so not in the standby deck), and the write deck keeps the precharge on at the operating point and turns it off while the clamps let go.
+     - The sweep decks add ``.options rshunt=1e8 gmin=1e-10`` (at most 12 nA a node, so not in the standby deck; 1 Gohm still failed at ff -40 C on one extraction), and the write deck keeps the precharge on at the operating point and turns it off while the holders let go.
      - The sign-off's write and butterfly rows at every corner.
      - closed
    * - U1

@@ -165,11 +165,13 @@ HEAD = """
 .options klu
 """
 
-# a sweep's first operating point on the extracted tile does not converge without a path
-# to ground at every node; 1 gohm draws at most 1.2 nA a node, too little for the cells'
-# microamperes but not for a standby current, so the standby deck goes without it
+# A sweep's first operating point on the extracted tile does not converge at the cold
+# corners without a path to ground at every node: with 1 gohm the write deck still failed at
+# ff -40 C on one extraction, with 100 mohm and gmin at 1e-10 S it converged. 100 mohm draws
+# at most 12 nA a node, a thousandth of the cells' read and write currents but not small
+# beside a standby current, so the standby deck goes without it.
 SHUNT = """
-.options rshunt=1e9
+.options rshunt=1e8 gmin=1e-10
 """
 
 RELEASE = f"""
