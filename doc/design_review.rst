@@ -248,8 +248,8 @@ part and stays open until it lands.
    * - U4
      - In the read butterfly the precharge, not an ideal clamp, holds the bit lines, and the ideal forced node draws more from BL7 than a cell would, so read SNM can read high (on one cell, +1.2 to +8.5 mV at fs 125 C for precharge widths of 2.0 to 0.3 um).
      - low
-     - None. The architecture's tile butterfly holds the bit lines by the precharge. The read-only sample deck is written by the same function as the corner deck.
-     - ``tests/test_tiledecks.py`` (both decks from one template); the extracted tile's read SNM at ff 125 C (151.6 mV) lies below the extracted bitcell's (181.0 mV).
+     - None in the tile bench, whose bit lines the architecture has the precharge hold. The bitcell's own row (cell_read_snm) keeps the clamped figure. The read-only sample deck is written by the same function as the corner deck.
+     - ``tests/test_tiledecks.py`` (both decks from one template). The effect shows: the extracted tile's read SNM at ff 125 C (151.6 mV, CI at 5b30d3c) lies 11.7 mV above the extracted bitcell's with clamped bit lines (139.9 mV, the cell_read_snm row), and both clear the 120 mV limit.
      - closed
    * - U5
      - The standby figure depends on where the DC sweep of s ends: with 3 or 7 mV steps ngspice ends short of 0 V and the holders stay partly on, which lowered one cell's standby by 13 to 36 %.
