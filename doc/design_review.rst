@@ -11,7 +11,7 @@ before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
-built, and findings T1 to T5 while the tile was built. The tile's bench method was then
+built, and findings T1 to T6 while the tile was built. The tile's bench method was then
 reviewed by one reviewer who saw only the requirements, the architecture and the tile note,
 and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
@@ -31,7 +31,7 @@ part and stays open until it lands.
      - An operating point with no state solves the symmetric cell at Q = QB = 573 mV, 7 uA a cell, so standby reads 1.8 mA.
      - high
      - Every bench sets both storage nodes of every cell. The write bench starts from ``.nodeset`` Q high and voids the run through a failed measure when Q - QB at the start is below half the supply, because 0.9 VDD_CELL cannot serve with the word line high (see the bitcell notes). On the tile every storage node and output latch is set by a ``.nodeset`` and a holder that lets go before the measurement (finding T1), and each tile deck counts the cells and latches less than 0.9 of their supply apart (half the supply on a raised word line) and those that flipped, and gives no figure unless both counts are 0.
-     - ``tests/test_snm.py::test_write_bench_void_without_start_state`` and ``test_write_bench_void_when_q_starts_low`` for the bitcell. For the tile: the sign-off rows ``tile_standby_cells_set``, ``tile_write_cells_set`` and ``tile_write_cells_kept``, and the butterfly command, which fails its run when a count is not 0; the fault ``standby_state_deleted`` (the state settings taken out of the standby deck, caught on ``spec:standby_current``; on the schematic at tt all 512 cells came out unset and no total was printed); ``tests/test_tiledecks.py`` (every cell and latch set, counted and gated) and ``tests/test_standby.py`` (standby at tt against 256 cells times the single-cell leakage plus the periphery, within 15 %).
+     - ``tests/test_snm.py::test_write_bench_void_without_start_state`` and ``test_write_bench_void_when_q_starts_low`` for the bitcell. For the tile: the sign-off row ``tile_standby_cells_set``, and the butterfly command and the write deck, which give no figure when a count is not 0; the fault ``standby_state_deleted`` (the state settings taken out of the standby deck, caught on ``spec:standby_current``; on the schematic at tt all 512 cells came out unset and no total was printed); ``tests/test_tiledecks.py`` (every cell and latch set, counted and gated) and ``tests/test_standby.py`` (standby at tt against 256 cells times the single-cell leakage plus the periphery, within 15 %).
      - closed
    * - R2
      - The bond wire and bypass ring near 6 GHz, so bond-wire peaks move by over 100 % for a 2 % change of the bypass.
@@ -177,7 +177,7 @@ part and stays open until it lands.
      - An operating point does not keep the sense amplifier's output latch in a state from ``.nodeset``: the symmetric SR latch settled between its states and the periphery drew 262 uA at tt.
      - medium
      - Every tile deck holds each output latch (Q low, QN high) as it holds the cells, counts the latches whose nodes are less than 0.9 VDD apart and those that flipped, and voids the run otherwise.
-     - The tile rows ``tile_standby_cells_set``, ``tile_write_cells_set`` and ``tile_write_cells_kept``, the butterfly command's own check, and ``tests/test_tiledecks.py``. The standby at tt on the extracted tile is 9.27 nA in all (standby bench).
+     - The row ``tile_standby_cells_set``, the butterfly command's and the write deck's own checks, and ``tests/test_tiledecks.py``. The standby at tt on the extracted tile is 9.27 nA in all (standby bench).
      - closed
    * - E1
      - The first sense amplifier took a new value through an SR latch of NAND2 gates. Reading a 0 then needed four gates after the latch, and at a split of about 80 mV Q settled 0.678 ns after SAE at ss -40 C and 0.671 ns at ss 125 C, against the 0.5 ns target.
@@ -201,7 +201,7 @@ part and stays open until it lands.
      - ``.nodeset`` does not hold the tile. Its first Newton iteration meets a singular matrix (a bit line, or a node between two off devices, has no conductance yet), ngspice falls back on gmin stepping, and gmin stepping drops the node sets. With ``.nodeset`` on every storage node the schematic tile still solved all 256 cells at 0.582 V and drew 1.65 mA from VDD_CELL at tt. Holders released in a DC sweep then kept the operating point, but where a later sweep point fell back on gmin stepping the other cells lost their states (136 and 251 cells flipped in the write sweep at ff -40 C on two extractions).
      - high
      - Every storage node and output latch carries a holder, a behavioural current source that pulls it to its level through 1 kohm through the first operating point and then lets go. The butterfly and write sweeps are slow transients whose holders let go over the first 10 us. The swept node moves 1 mV a microsecond, so every time point is a DC point, and a failed step is cut in time instead of falling back on gmin stepping. The standby operating point lets its holders go in a short DC sweep before the currents are read. A hard ``.ic`` in place of the holders did not converge at ff -40 C. Each deck counts unset and flipped cells and latches and gives no figure unless both counts are 0.
-     - The fault ``standby_state_deleted`` (caught on ``spec:standby_current``) and the rows ``tile_standby_cells_set``, ``tile_write_cells_set`` and ``tile_write_cells_kept``. ``signoff sim signoff/sram6t.toml standby --corner tt --schematic`` gave 9.68 nA with every cell set.
+     - The fault ``standby_state_deleted`` (caught on ``spec:standby_current``) and the row ``tile_standby_cells_set``. ``signoff sim signoff/sram6t.toml standby --corner tt --schematic`` gave 9.68 nA with every cell set.
      - closed
    * - T2
      - ``layout.mirrored_array`` put a mirrored column at 2 x0 + 2 c w and a mirrored row likewise, which is right only for c = 1. The 2x2 array was drawn correctly, but the first 16x16 tile had cells off their slots.
@@ -263,6 +263,12 @@ part and stays open until it lands.
      - The sweeps take their set count at 20 us, once the holders are off, and the kept count at the end asks every cell and latch to hold its own bit at least 0.9 of its supply apart (half on a raised word line). No planted case of a cell pulled to its metastable point was added.
      - ``tests/test_tiledecks.py::test_sweep_counts_are_taken_once_the_holders_are_off`` and ``test_flipped_count_covers_every_cell_once_against_its_bit``.
      - closed
+   * - T6
+     - On some extractions the tile's slow transients stop on a time step too small at one decoder node (xdec_row4_n, a piece of the row 4 NAND output behind 17 ohm and less than 1 fF): in CI at 5b30d3c the butterfly at ss 125 C and two of its samples, and in CI at a6a14d1 the write at ff -40 C at 796 us. The same runs passed on other extractions, whose node names and order differ from run to run.
+     - high
+     - Not fixed yet. The node's time constant is about 1e-17 s, where trapezoidal integration can ring, so ``.options method=gear`` is under test on the failing write run. The hold_snm, read_snm and write_margin rows stay in signoff/pending until a full sign-off runs clean.
+     - A full ``signoff run`` with every tile butterfly and write run converging.
+     - open
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
 of the three was simulated here, because the tile, the sense amplifier and the
