@@ -266,7 +266,7 @@ part and stays open until it lands.
    * - T6
      - On some extractions the tile's slow transients stop on a time step too small at one decoder node (xdec_row4_n, a piece of the row 4 NAND output behind 17 ohm and less than 1 fF): in CI at 5b30d3c the butterfly at ss 125 C and two of its samples, and in CI at a6a14d1 the write at ff -40 C at 796 us. In CI at 444b708 (stopped before its end) the write at ff -40 C (404.1 mV) and the butterfly at ss 125 C (483.2 and 194.6 mV) ran clean, so a run that fails once can pass the next time.
      - high
-     - Not fixed yet. The node's time constant is about 1e-17 s, where trapezoidal integration can ring, so ``.options method=gear`` is under test on the failing write run. The hold_snm, read_snm and write_margin rows stay in signoff/pending until a full sign-off runs clean.
+     - Not fixed yet. The node's time constant is about 1e-17 s, where trapezoidal integration can ring, so ``.options method=gear`` is the next thing to try. One run of it on the failing write deck was stopped in its operating point, with no result. The hold_snm, read_snm and write_margin rows stay in signoff/pending until a full sign-off runs clean.
      - A full ``signoff run`` with every tile butterfly and write run converging.
      - open
 
