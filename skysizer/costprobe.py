@@ -54,7 +54,7 @@ class CostError(ValueError):
 
 def flat(text: str, instance: str = "xdut") -> str:
     """Node names of the flat extraction: xdut.xr7c7.q becomes xdut.xr7c7_q."""
-    return re.sub(rf"\b{instance}\.(\w+)\.(\w+)\b", rf"{instance}.\1_\2", text)
+    return tiledecks.flat_nodes(text, instance)
 
 
 def ns(value: float) -> str:

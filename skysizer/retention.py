@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import snm, tiledecks
+from . import spicerun, snm, tiledecks
 
 INSTANCE = "xdut"
 CELL_SOURCE = "vcell"
@@ -199,10 +199,10 @@ class Session:
         self.log = open(self.folder / "ngspice.log", "w")
         environment = os.environ | {"OMP_NUM_THREADS": "1", "PDK": "ihp-sg13g2"}
         if "SPICE_USERINIT_DIR" not in environment:
-            init = Path(environment.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-            if not init.is_file():
-                raise RetentionError(f"{init} is missing")
-            (self.folder / ".spiceinit").write_text(init.read_text() + "set num_threads=1\n")
+            try:
+                spicerun.write_spiceinit(self.folder)
+            except spicerun.SpiceError as error:
+                raise RetentionError(str(error)) from None
         # stdbuf keeps ngspice from holding back its answers in a full pipe buffer
         self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", Path(deck).name], cwd=self.folder,
                                         env=environment, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
