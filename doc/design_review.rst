@@ -13,7 +13,7 @@ design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
 built, and findings T1 to T6 while the tile was built. The tile's bench method was then
 reviewed by one reviewer who saw only the requirements, the architecture and the tile note,
-and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). Each row gives the failing case, its severity, the fix and
+and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). Figures in rows T1 to T6 and U2 without a named commit come from ``signoff sim`` runs on working copies between commits 7a4b65d and 444b708. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
 part and stays open until it lands.
 
