@@ -11,7 +11,8 @@ export OMP_NUM_THREADS := 1
 MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
-.PHONY: all build signoff test unit views tables size mc periphery periphery-size decks cost clean
+.PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
+	reduction clean
 
 all: signoff
 
@@ -21,6 +22,19 @@ $(PY):
 
 build:
 	$(PYTHON) -m skysizer build
+	$(MAKE) reduced
+
+# the tile's benches run on Magic's R and C netlist reduced by skysizer.reduce
+reduced:
+	signoff extract -D tile_netlist= $(CONFIG) sram6t_16x16 --out build/signoff/extract
+	$(PYTHON) -m skysizer.reduce
+
+# the build of a fault that patches the tile: a layout that no longer matches its schematic
+# cannot be extracted, and then leaves no netlist behind for lvs and the benches to find
+fault-build:
+	rm -f build/extracted/sram6t_16x16.spice build/reduced/sram6t_16x16.spice
+	$(PYTHON) -m skysizer build
+	-$(MAKE) reduced
 
 signoff: build
 	signoff run $(CONFIG)
@@ -54,6 +68,10 @@ periphery: build
 # the periphery and tile benches with long runs of bitcells, committed under benches/
 decks:
 	$(PYTHON) -m skysizer.benchdecks
+
+# the reduced tile netlist against the full extraction at three corners, reported in reports/reduction.md
+reduction: build
+	$(PYTHON) -m skysizer.reduction -j $(JOBS)
 
 # CPU seconds per simulated ns of the extracted tile, free and on two cores, reported in reports/tile_cost.md
 cost:
