@@ -1,4 +1,5 @@
-"""Cost of a transient of the extracted 16x16 tile: setup seconds and CPU seconds per simulated ns."""
+"""Cost of a transient of the 16x16 tile on Magic's full extraction and on its reduction: setup seconds
+and CPU seconds per simulated ns."""
 
 from __future__ import annotations
 
@@ -20,6 +21,11 @@ BENCHES = ROOT / "benches"
 NAME = "tile_cost"
 CELL = "sram6t_16x16"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+NETLISTS = {"full": NETLIST, "reduced": ROOT / "build" / "reduced" / f"{CELL}.spice"}
+HEADERS = {"full": f"* {CELL}, extracted by Magic",
+           "reduced": f"* {CELL}, reduced by python3 -m skysizer.reduce from Magic's R and C extraction"}
+MAKERS = {"full": f"signoff extract -D tile_netlist= signoff/sram6t.toml {CELL}",
+          "reduced": "python3 -m skysizer.reduce"}
 REPORT = ROOT / "reports" / "tile_cost.md"
 FOLDER = ROOT / "build" / "cost"
 COMMAND = "make cost (python3 -m skysizer.costprobe)"
@@ -215,11 +221,18 @@ class Run:
     points: int
     load_start: float
     load_end: float
+    netlist: str = "full"
 
 
 @dataclass(frozen=True)
 class Split:
     setup_s: float
+    per_ns: float
+
+
+@dataclass(frozen=True)
+class Ratio:
+    setup: float
     per_ns: float
 
 
@@ -237,6 +250,33 @@ def split(short: Run, long: Run) -> Split:
 def wall_split(short: Run, long: Run) -> Split:
     return split(Run(short.length_ns, short.cores, short.wall_s, 0, short.points, 0, 0),
                  Run(long.length_ns, long.cores, long.wall_s, 0, long.points, 0, 0))
+
+
+def ratio(full: Split, reduced: Split) -> Ratio:
+    """Reduced over full, for the setup and for the cost per ns."""
+    if full.setup_s <= 0 or full.per_ns <= 0:
+        raise CostError(f"the full netlist gives {full.setup_s:.2f} s of setup and {full.per_ns:.3f} s per ns, "
+                        "so no ratio follows")
+    return Ratio(reduced.setup_s / full.setup_s, reduced.per_ns / full.per_ns)
+
+
+def pairs(runs: list[Run]) -> dict[tuple[str, str], tuple[Run, Run]]:
+    """The shortest and the longest run of each netlist and core setting."""
+    groups = {}
+    for run in runs:
+        groups.setdefault((run.netlist, run.cores), []).append(run)
+    return {key: (min(group, key=lambda run: run.length_ns), max(group, key=lambda run: run.length_ns))
+            for key, group in groups.items()}
+
+
+def ratios(runs: list[Run]) -> dict[str, Ratio]:
+    found = {key: split(short, long) for key, (short, long) in pairs(runs).items()}
+    cores = list(dict.fromkeys(run.cores for run in runs))
+    for setting in cores:
+        for netlist in NETLISTS:
+            if (netlist, setting) not in found:
+                raise CostError(f"no runs of the {netlist} netlist on cores {setting}")
+    return {setting: ratio(found["full", setting], found["reduced", setting]) for setting in cores}
 
 
 # ngspice's own accounting from rusage all, times in CPU seconds
@@ -285,43 +325,51 @@ def read_log(log: str, length_ns: float) -> dict[str, float]:
     return found
 
 
-def check_netlist(path: Path = NETLIST) -> Path:
+def check_netlist(path: Path = NETLIST, netlist: str = "full") -> Path:
     if not path.is_file():
-        raise CostError(f"{path} is missing; signoff extract signoff/sram6t.toml {CELL} writes it")
+        raise CostError(f"{path} is missing; {MAKERS[netlist]} writes it")
     text = path.read_text(errors="replace")
-    if f"* {CELL}, extracted by Magic" not in text.splitlines()[:3]:
-        raise CostError(f"{path} is not the Magic extraction of {CELL}")
+    if HEADERS[netlist] not in text.splitlines()[:3]:
+        raise CostError(f"{path} is not the {'Magic extraction' if netlist == 'full' else 'reduction'} of {CELL}")
     if not re.search(r"(?m)^R\S* ", text) or not re.search(r"(?m)^C\S* ", text):
         raise CostError(f"{path} holds no parasitic resistors or capacitors")
     return path
 
 
-def probe(length_ns: float, folder: Path, cores: str | None = None) -> tuple[Run, dict[str, float]]:
-    """One run of the deck, timed by the CPU time of its ngspice process."""
+def probe(length_ns: float, folder: Path, cores: str | None = None,
+          netlist: str = "full") -> tuple[Run, dict[str, float]]:
+    """One run of the deck on one netlist, timed by the CPU time of its ngspice process."""
     launcher = ("taskset", "-c", cores) if cores else ()
     text = with_length((BENCHES / f"{NAME}.sp").read_text(), length_ns)
     load = os.getloadavg()[0]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.perf_counter()
-    log = spicerun.run_deck(text, folder, {CELL: check_netlist()}, launcher=launcher, timeout_s=TIMEOUT_S)
+    path = check_netlist(NETLISTS[netlist], netlist)
+    log = spicerun.run_deck(text, folder, {CELL: path}, launcher=launcher, timeout_s=TIMEOUT_S)
     wall = time.perf_counter() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     figures = read_log(log, length_ns)
-    return Run(length_ns, cores or "any", cpu, wall, int(figures["points"]), load, os.getloadavg()[0]), figures
+    return Run(length_ns, cores or "any", cpu, wall, int(figures["points"]), load, os.getloadavg()[0],
+               netlist), figures
 
 
 # report
 
-def report(runs: list[tuple[Run, dict[str, float]]], command: str, commit: str, cores: int) -> str:
-    by_cores = {}
-    for run, _ in runs:
-        by_cores.setdefault(run.cores, []).append(run)
+def report(runs: list[tuple[Run, dict[str, float]]], command: str, commit: str, cores: int,
+           changed: bool = False) -> str:
+    ratio_of = ratios([run for run, _ in runs])
+    made = f"Made by `{command}` at commit {commit}"
+    if changed:
+        made += ", with changes not yet committed in the working tree"
     lines = [
         "# Cost of the extracted tile", "",
-        f"Made by `{command}` at commit {commit}, on a machine with {cores} cores (nproc).", "",
-        f"The bench benches/{NAME}.sp runs the extracted {CELL} (Magic, R and C parasitics) at tt and 27 C "
-        "with KLU and a 10 ps maximum step. VDD_CELL is fed from an ideal 1.2 V source through 0.1 ohm and a "
+        f"{made}, on a machine with {cores} cores (nproc).", "",
+        f"The bench benches/{NAME}.sp runs {CELL} at tt and 27 C with KLU and a 10 ps maximum step, on two netlists "
+        f"of the same layout. The full one is Magic's R and C extraction in {NETLISTS['full'].relative_to(ROOT)}, "
+        f"and the reduced one is its reduction by skysizer.reduce in {NETLISTS['reduced'].relative_to(ROOT)}. "
+        "The deck is the same for both, and the runner writes the netlist's path into its include line. "
+        "VDD_CELL is fed from an ideal 1.2 V source through 0.1 ohm and a "
         "1 nH bond wire, with 500 fF from the pad to ground and a 0 V source between the pad and the pin that "
         "measures its current. VDD is an ideal source. Every cell and output latch is set to a checkerboard by .ic, "
         f"and the operating point is solved with them (no uic). Row {ROW} sees {sequence()}, {OPERATION_NS:g} ns "
@@ -332,46 +380,55 @@ def report(runs: list[tuple[Run, dict[str, float]]], command: str, commit: str, 
         "(set num_threads=1), because ngspice 45 starts two OpenMP threads by default and does not read "
         "OMP_NUM_THREADS. CPU time is the "
         "user and system time of that process (getrusage of the children), wall time is measured around it. "
-        "The pinned runs are started under `taskset -c 0,1`. The machine was shared with other simulations, so "
-        "the one-minute load average is given at the start and at the end of each run.",
+        "The pinned runs are started under `taskset -c 0,1`. The full and the reduced netlist run back to back at "
+        "each length and core setting, so the two runs behind a ratio see much the same load. The machine was "
+        "shared with other simulations, so the one-minute load average is given at the start and at the end of "
+        "each run.",
         "",
-        "| length (ns) | cores | CPU (s) | wall (s) | time points | load at start | load at end |",
-        "| --- | --- | --- | --- | --- | --- | --- |",
+        "| netlist | length (ns) | cores | CPU (s) | wall (s) | time points | load at start | load at end |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for run, _ in runs:
-        lines.append(f"| {run.length_ns:g} | {run.cores} | {run.cpu_s:.1f} | {run.wall_s:.1f} | {run.points} | "
-                     f"{run.load_start:.1f} | {run.load_end:.1f} |")
+        lines.append(f"| {run.netlist} | {run.length_ns:g} | {run.cores} | {run.cpu_s:.1f} | {run.wall_s:.1f} | "
+                     f"{run.points} | {run.load_start:.1f} | {run.load_end:.1f} |")
     lines += ["", "Setup (parsing, model set-up and the initial operating point) and the cost of each simulated ns "
               "follow from the two lengths, as the difference of the CPU times over the difference of the lengths.",
-              "", "| cores | setup CPU (s) | CPU per ns (s) | setup wall (s) | wall per ns (s) |",
-              "| --- | --- | --- | --- | --- |"]
-    for name, group in by_cores.items():
-        short = min(group, key=lambda run: run.length_ns)
-        long = max(group, key=lambda run: run.length_ns)
+              "", "| netlist | cores | setup CPU (s) | CPU per ns (s) | setup wall (s) | wall per ns (s) |",
+              "| --- | --- | --- | --- | --- | --- |"]
+    found = sorted(pairs([run for run, _ in runs]).items(), key=lambda item: list(NETLISTS).index(item[0][0]))
+    for (netlist, setting), (short, long) in found:
         cpu, wall = split(short, long), wall_split(short, long)
-        lines.append(f"| {name} | {cpu.setup_s:.1f} | {cpu.per_ns:.2f} | {wall.setup_s:.1f} | {wall.per_ns:.2f} |")
+        lines.append(f"| {netlist} | {setting} | {cpu.setup_s:.1f} | {cpu.per_ns:.2f} | {wall.setup_s:.1f} | "
+                     f"{wall.per_ns:.2f} |")
+    lines += ["", "Each CPU figure of the reduced netlist is divided below by the same figure of the full one, on "
+              "the same core setting and from this run. The waveforms of the two netlists are compared by "
+              "`make reduction`, which writes reports/reduction.md.", "",
+              "| cores | setup CPU, reduced / full | CPU per ns, reduced / full |",
+              "| --- | --- | --- |"]
+    for setting, found_ratio in ratio_of.items():
+        lines.append(f"| {setting} | {found_ratio.setup:.3f} | {found_ratio.per_ns:.3f} |")
     lines += ["", "ngspice's own accounting (rusage all) splits each run as below, in CPU seconds. The operating point "
               "is the analysis time less the transient time, a direct check of the setup above. The transient time "
               "holds the loading of the devices into the matrix, its factoring and the solve, besides the time step "
               "control.", "",
-              "| length (ns) | cores | equations | operating point (s) | transient (s) | load (s) | factor (s) "
-              "| solve (s) | iterations | rejected points |",
-              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+              "| netlist | length (ns) | cores | equations | operating point (s) | transient (s) | load (s) "
+              "| factor (s) | solve (s) | iterations | rejected points |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for run, figures in runs:
-        lines.append(f"| {run.length_ns:g} | {run.cores} | {figures['equations']:.0f} | "
+        lines.append(f"| {run.netlist} | {run.length_ns:g} | {run.cores} | {figures['equations']:.0f} | "
                      f"{figures['analysis_s'] - figures['transient_s']:.1f} | {figures['transient_s']:.1f} | "
                      f"{figures['load_s']:.1f} | {figures['factor_s']:.1f} | {figures['solve_s']:.1f} | "
                      f"{figures['iterations']:.0f} | {figures['rejected']:.0f} |")
     lines += ["", "Every run started with all 256 cells and 16 output latches in their set state, and ended as below. "
               "q - qb of a cell is taken at the last time point, r7c6 and r7c7 are on the accessed row and r8c7 is "
               "not. The pin current is the largest magnitude through the VDD_CELL pin.", "",
-              "| length (ns) | cores | r7c6 q - qb (V) | r7c7 q - qb (V) | r8c7 q - qb (V) | Q7 max (V) | Q7 end (V) "
-              "| VDD_CELL pin peak (uA) |",
-              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+              "| netlist | length (ns) | cores | r7c6 q - qb (V) | r7c7 q - qb (V) | r8c7 q - qb (V) | Q7 max (V) "
+              "| Q7 end (V) | VDD_CELL pin peak (uA) |",
+              "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for run, figures in runs:
-        lines.append(f"| {run.length_ns:g} | {run.cores} | {figures['r7c6_v']:.3f} | {figures['r7c7_v']:.3f} | "
-                     f"{figures['r8c7_v']:.3f} | {figures['q7_max_v']:.3f} | {figures['q7_end_v']:.3f} | "
-                     f"{figures['pin_peak_ua']:.1f} |")
+        lines.append(f"| {run.netlist} | {run.length_ns:g} | {run.cores} | {figures['r7c6_v']:.3f} | "
+                     f"{figures['r7c7_v']:.3f} | {figures['r8c7_v']:.3f} | {figures['q7_max_v']:.3f} | "
+                     f"{figures['q7_end_v']:.3f} | {figures['pin_peak_ua']:.1f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -381,18 +438,25 @@ def main(argv=None) -> int:
     parser.add_argument("--folder", type=Path, default=FOLDER)
     args = parser.parse_args(argv)
 
-    check_netlist()
+    for netlist, path in NETLISTS.items():
+        check_netlist(path, netlist)
     print(f"wrote {write()}")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
+    # no optional locks, so that the status leaves the index alone while others work in the tree
+    changed = subprocess.run(["git", "--no-optional-locks", "status", "--porcelain"], cwd=ROOT, capture_output=True,
+                             text=True, check=True).stdout.strip() != ""
+
+    # full and reduced back to back
     runs = []
     for cores in (None, PINNED_CORES):
         for length in LENGTHS_NS:
-            name = f"{length:g}ns_" + ("pinned" if cores else "free")
-            run, figures = probe(length, args.folder / name, cores)
-            print(f"{name}: {run.cpu_s:.1f} CPU s, {run.wall_s:.1f} s, {run.points} points")
-            runs.append((run, figures))
-    args.out.write_text(report(runs, COMMAND, commit, len(os.sched_getaffinity(0))))
+            for netlist in NETLISTS:
+                name = f"{length:g}ns_" + ("pinned" if cores else "free")
+                run, figures = probe(length, args.folder / netlist / name, cores, netlist)
+                print(f"{netlist} {name}: {run.cpu_s:.1f} CPU s, {run.wall_s:.1f} s, {run.points} points")
+                runs.append((run, figures))
+    args.out.write_text(report(runs, COMMAND, commit, len(os.sched_getaffinity(0)), changed))
     print(f"wrote {args.out}")
     return 0
 

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import hashlib
 import math
 import os
 import subprocess
@@ -403,6 +404,20 @@ def second_extraction(folder: Path) -> Path:
     return path
 
 
+def same_reduction(sources: list[Path], folder: Path) -> list[tuple[str, int, str]]:
+    """Each extraction reduced on its own: lines that differ from the first extraction, and the digest."""
+    folder.mkdir(parents=True, exist_ok=True)
+    first = set(sources[0].read_text().splitlines())
+    found = []
+    for index, source in enumerate(sources):
+        target = folder / f"reduced_{index + 1}.spice"
+        reduce.reduce_file(source, target)
+        differing = len(set(source.read_text().splitlines()) ^ first)
+        found.append((["first", "second", "third"][index], differing,
+                      hashlib.sha256(target.read_bytes()).hexdigest()[:16]))
+    return found
+
+
 def grounded_variant(full: Path, target: Path) -> Path:
     """The reduction with every coupling below half of the smaller net grounded, bl7 to bl8 among them."""
     netlist, envelope = reduce.reduce(reduce.parse(full.read_text()), ground_fraction=GROUNDED_FRACTION)
@@ -436,9 +451,11 @@ def main(argv=None) -> int:
     static_full = static_run(args.full, args.folder / "static_full", args.jobs)
     static_reduced = static_run(args.reduced, args.folder / "static_reduced", args.jobs)
     missing = [(corner, name) for corner in CORNERS for name in STATIC if name not in static_full.get(corner, {})]
+    others = [second_extraction(args.folder / name) for name in ("second", "third")]
+    alike = same_reduction([args.full, *others], args.folder / "alike")
     second = {}
     if missing:
-        path = second_extraction(args.folder / "second")
+        path = others[0]
         benches = sorted({BENCH_OF[name] for _, name in missing})
         corners = sorted({corner for corner, _ in missing}, key=CORNERS.index)
         second = static_run(path, args.folder / "static_second", args.jobs, benches, corners)
@@ -458,20 +475,31 @@ def main(argv=None) -> int:
                             check=True).stdout.strip()
     counts = {"full": count(args.full), "reduced": count(args.reduced)}
     text = report(rows, windows, envelope, counts, args.command, commit)
-    text += grounded_section(grounded_rows, missing, second)
+    text += grounded_section(grounded_rows, missing, second, alike)
     args.out.write_text(text)
     print(f"wrote {args.out}")
     failed = [row for row in rows if not row.passed]
     for row in failed:
         print(f"outside: {row.figure} at {row.corner}: full {row.full:.3f}, reduced {row.reduced:.3f}")
+    if len({digest for _, _, digest in alike}) != 1:
+        print("the three extractions reduce to different netlists")
+        return 1
     if all(row.passed for row in grounded_rows):
         print("the reduction with bl7 to bl8 grounded passed the comparison, which must fail it")
         return 1
     return 1 if failed else 0
 
 
-def grounded_section(rows: list[Row], missing, second) -> str:
-    lines = ["", "## Second extraction", ""]
+def grounded_section(rows: list[Row], missing, second, alike: list[tuple[str, int, str]]) -> str:
+    lines = ["", "## Three extractions", "",
+             "`signoff extract` was run three times on the same layout. Magic numbers the pieces afresh on each run, "
+             "so the three netlists differ line by line, and each was reduced on its own.", "",
+             "| extraction | differing lines against the first | SHA-256 of the reduced netlist |", "| --- | --- | --- |"]
+    for name, differing, digest in alike:
+        lines.append(f"| {name} | {differing} | {digest} |")
+    digests = {digest for _, _, digest in alike}
+    lines += ["", "The three reduced netlists are " + ("identical." if len(digests) == 1 else "NOT identical."),
+              "", "## Second extraction", ""]
     if missing:
         taken = [f"{name} at {corner}" for corner, name in missing if name in second.get(corner, {})]
         lines.append("The full netlist's runs gave no figure for " + ", ".join(f"{name} at {corner}" for corner, name

@@ -142,8 +142,7 @@ class TileLayout:
 def draw(p: Parts | None = None) -> TileLayout:
     p = p or parts()
     column, row = floorplan.frames()
-    sizes = read_sizes()
-    cell_geometry = layout.bitcell_geometry(sizes, p.bitcell.name)
+    cell_geometry = layout.bitcell_geometry(layout.sizes_of(p.bitcell), p.bitcell.name)
     geometries = {name: periphery.module(name).geometry(periphery.read_sizes(name)) for name in periphery.MODULES}
 
     out = db.Layout()

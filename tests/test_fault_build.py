@@ -1,0 +1,56 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from skysizer import reduce
+
+ROOT = Path(__file__).resolve().parents[1]
+REDUCED = Path("build/reduced/sram6t_16x16.spice")
+
+
+def copy_with(tmp_path: Path, patch: str) -> Path:
+    """A copy of the committed tree with one fault patch applied, as the sign-off makes it."""
+    for tool in ("git", "patch", "make", "signoff"):
+        if not shutil.which(tool):
+            pytest.fail(f"{tool} is not on PATH")
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    copy = tmp_path / "copy"
+    for name in files:
+        target = copy / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, target)
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy, check=True,
+                   capture_output=True)
+    return copy
+
+
+def fault_build(copy: Path) -> subprocess.CompletedProcess:
+    return subprocess.run(["make", "fault-build"], cwd=copy, capture_output=True, text=True, timeout=900)
+
+
+def test_faulted_cell_reaches_the_reduced_netlist(tmp_path):
+    copy = copy_with(tmp_path, "access_widened.patch")
+    width = re.search(r"to (0\.\d+) um", (ROOT / "tests" / "faults" / "access_widened.patch").read_text())
+    assert width, "the patch names no access width"
+    done = fault_build(copy)
+    assert done.returncode == 0, done.stdout + done.stderr
+    netlist = reduce.parse((copy / REDUCED).read_text())
+    access = [device for device in netlist.devices
+              if device.nodes[1].startswith("wl") and "sg13_lv_nmos" in device.rest]
+    assert len(access) == 512
+    assert {word for device in access for word in device.rest if word.startswith("w=")} == {f"w={width[1]}u"}
+
+
+def test_unmatched_layout_leaves_no_netlist_behind(tmp_path):
+    copy = copy_with(tmp_path, "bitline_wordline_short.patch")
+    stale = copy / REDUCED
+    stale.parent.mkdir(parents=True)
+    stale.write_text("* a reduced netlist of the clean tile\n")
+    done = fault_build(copy)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "does not match the schematic" in done.stdout + done.stderr
+    assert not stale.exists()
+    assert not (copy / "build" / "extracted" / "sram6t_16x16.spice").exists()
