@@ -34,14 +34,18 @@ import numpy as np
 # each run and hangs its capacitors on pieces by their numbers.
 TAU_MAX = 5e-12
 
-# A coupling below 1 % of the smaller of its two nets' total capacitance moves that
-# net's load by at most 1 % when the other net switches against it, so it is grounded
-# at both ends. bl7 to bl8 is 42 % of bl7's total and stays a coupling.
-GROUND_FRACTION = 0.01
+# A coupling below 0.3 % of the smaller of its two nets' total capacitance is grounded at
+# both ends. Many such couplings add up on a long line: at 1 % the grounded share of PRE_N
+# reached 16.5 % and the pin-current peaks of r0 and r1 fell by 4.3 %, where 0.3 % keeps
+# the share of every net below 3.1 % and those peaks within 1.2 % (tt window, reduction
+# report). bl7 to bl8 is 42 % of bl7's total and stays a coupling.
+GROUND_FRACTION = 0.003
 
-# envelope of the second simulation against the full netlist (reduction report)
-ENVELOPE_GROUNDED_FRACTION = 0.17
-ENVELOPE_TAU = 5e-12
+# envelope covered by the second simulation against the full netlist (reduction report):
+# the largest grounded share (0.0309, xdec_ph3) and the largest removed time constant
+# (4929 fs, SAE), each rounded up at the precision printed
+ENVELOPE_GROUNDED_FRACTION = 0.031
+ENVELOPE_TAU = 4.93e-12
 
 GROUND = "VSS"
 # The supply meshes carry the read and precharge currents of a whole row at DC, and

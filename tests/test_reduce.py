@@ -110,17 +110,17 @@ def test_every_net_keeps_its_total_capacitance():
 
 
 def test_coupling_just_below_the_limit_is_grounded():
-    result, envelope = reduced(coupled(0.0999e-15))
+    result, envelope = reduced(coupled(0.02997e-15))
     _, capacitors = elements(result)
     assert ("Y", "Z") not in capacitors
     assert capacitors[("VSS", "Y")] == pytest.approx(10e-15)
-    assert envelope.grounded_fraction == pytest.approx(0.00999)
+    assert envelope.grounded_fraction == pytest.approx(0.002997)
 
 
 def test_coupling_just_above_the_limit_stays():
-    result, envelope = reduced(coupled(0.1001e-15))
+    result, envelope = reduced(coupled(0.03003e-15))
     _, capacitors = elements(result)
-    assert capacitors[("Y", "Z")] == pytest.approx(0.1001e-15)
+    assert capacitors[("Y", "Z")] == pytest.approx(0.03003e-15)
     assert envelope.grounded_fraction == 0.0
 
 
@@ -137,7 +137,7 @@ def test_largest_grounded_fraction_is_picked_in_both_orders():
                        "X3 Z A VSS VSS sg13_lv_nmos w=0.15u l=0.13u",
                        "C1 Y VSS 20e-15", "C2 Z VSS 10e-15", "C3 P VSS 10e-15", "C9 A VSS 10e-15",
                        f"C4 Y Z {first!r}", f"C5 Y P {second!r}", ports="A Y Z P VDD VSS")
-    for first, second, net in ((0.05e-15, 0.09e-15, "P"), (0.09e-15, 0.05e-15, "Z")):
+    for first, second, net in ((0.015e-15, 0.027e-15, "P"), (0.027e-15, 0.015e-15, "Z")):
         envelope = reduced(three(first, second))[1]
         assert envelope.grounded_net == net
         assert envelope.grounded_fraction == pytest.approx(max(first, second) / (10e-15 + max(first, second)))
@@ -178,12 +178,12 @@ def test_envelope_limits():
 
 
 def test_netlist_outside_the_envelope_fails_the_build(tmp_path):
-    # Y couples to twenty nets by just under 1 % of its 10 fF each, so a fifth of it is grounded
+    # Y couples to twenty nets by just under 0.3 % of its 10 fF each, so 6 % of it is grounded
     neighbours = [f"N{index}" for index in range(20)]
     body = [*INVERTER, *[f"X{index + 2} {name} A VSS VSS sg13_lv_nmos w=0.15u l=0.13u"
                          for index, name in enumerate(neighbours)]]
     body += ["C0 Y VSS 8e-15", "C1 A VSS 1e-15"]
-    body += [f"C{index + 2} Y {name} 0.099e-15" for index, name in enumerate(neighbours)]
+    body += [f"C{index + 2} Y {name} 0.0249e-15" for index, name in enumerate(neighbours)]
     body += [f"C{index + 30} {name} VSS 20e-15" for index, name in enumerate(neighbours)]
     source = tmp_path / "wide.spice"
     source.write_text(netlist(*body, ports="A Y VDD VSS " + " ".join(neighbours)))
