@@ -4,7 +4,7 @@
 ``sram6t_cell`` is a six-transistor cell of thin-oxide devices at 1.2 V. Its
 sizes are chosen by ``make size`` from the device tables alone (see the sizing
 note) and read by the generator from data/sizes.toml. The classic read and
-write equations in ``skysizer.sizing`` give the starting point, PD 0.30, PG
+write equations in ``skysizer.sizing.cell_sizes`` give the starting point, PD 0.30, PG
 0.20 and PU 0.15 um, with thresholds and the saturation-current ratio taken
 from the tables.
 
@@ -83,7 +83,7 @@ WL low, both bit lines high and Q = 0.
 
 The bounding box includes the half ties, their pSD and the N-well around the
 top tie, which reach 0.18 um below and 0.39 um above the pitch. The area model
-``skysizer.layout.area_um2`` returns this box from the rules alone.
+``skysizer.cells.layout.area_um2`` returns this box from the rules alone.
 
 Results
 -------

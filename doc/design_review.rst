@@ -242,7 +242,7 @@ part and stays open until it lands.
    * - U3
      - The retention bench may take a monostable cell for a holding one, and 20 mV steps flip the 10 mV decision near 100 mV (11.8 mV from 1 mV steps, 9.4 mV from 20 mV steps at tt on one cell).
      - medium
-     - skysizer.snm finds no SNM unless the curves cross three times, so a monostable cell holds 0 mV. Retention sweeps take 2 mV steps up to 300 mV. The bit line bias (PRE_N low, bit lines at VDD) is the tile's standby state and is stated in the tile note, but drv_mv is not printed beside a second bias.
+     - skysizer.sizing.snm finds no SNM unless the curves cross three times, so a monostable cell holds 0 mV. Retention sweeps take 2 mV steps up to 300 mV. The bit line bias (PRE_N low, bit lines at VDD) is the tile's standby state and is stated in the tile note, but drv_mv is not printed beside a second bias.
      - ``tests/test_retention.py`` (curves without two lobes hold nothing, 2 mV steps up to 300 mV).
      - closed
    * - U4

@@ -82,11 +82,11 @@ the tables do not meet them:
 Cell model
 ----------
 
-``skysizer.cellmodel`` solves each half-cell by current balance. For every
+``skysizer.sizing.cellmodel`` solves each half-cell by current balance. For every
 input voltage on a 5 mV sweep it brackets the output voltage at which the
 currents of the pull-down, the pull-up and the access transistor sum to zero,
 on a 5 mV output grid with linear refinement. The four curves go to the same
-SNM extraction as the benches (``skysizer.snm``).
+SNM extraction as the benches (``skysizer.sizing.snm``).
 
 * Hold and read SNM come from the butterfly with WL at 0 and at VDD and both
   bit lines at VDD.
@@ -100,7 +100,7 @@ SNM extraction as the benches (``skysizer.snm``).
   combines the two lobes as the lesser of two correlated normal variables.
 
 First sizes come from the classic read-bump and write-level equations in
-``skysizer.sizing``, with VTn, VTp and the saturation-current ratio read from
+``skysizer.sizing.cell_sizes``, with VTn, VTp and the saturation-current ratio read from
 the tables. They give PD 0.30, PG 0.20 and PU 0.15 um at 0.13 um, the cell that
 the earlier sign-off used.
 
@@ -118,7 +118,7 @@ best member. The drawn area steps where a width reaches the 0.30 um contact
 diffusion and is flat in between, and a search from the best member alone
 missed a cheaper cell on another plateau.
 
-The cost of a candidate is its drawn area (``skysizer.layout.area_um2``, the
+The cost of a candidate is its drawn area (``skysizer.cells.layout.area_um2``, the
 bounding box with ties) plus 0.05 um2 for each pA of cell standby current at
 tt, plus 1 um2 for each mV by which any row at any corner falls short of its
 limit and guard band. The margin rows are held at the five corners of the
@@ -145,7 +145,7 @@ runs of the schematic and the extracted netlist differ by up to 12 mV.
 
 The chosen sizes go to data/sizes.toml, a generated file that names its run
 and lists the predicted figures at every corner and the binding corner of each
-row, picked by ``skysizer.worst``. The generator reads the file, and a unit
+row, picked by ``skysizer.sizing.worst``. The generator reads the file, and a unit
 test holds its predicted figures to the model.
 
 ========================  ===========  ============

@@ -8,8 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import bitcell, layout, lef, netlist, periphery, tile
-from .sizing import read_sizes
+from . import netlist
+from .cells import bitcell, layout, library, periphery
+from .sizing.cell_sizes import read_sizes
+from .views import lef, tile
 
 
 def build(out: Path) -> list[Path]:
@@ -39,12 +41,12 @@ def build(out: Path) -> list[Path]:
     return written
 
 
-# periphery cells built so far, in the order of skysizer.periphery.MODULES
+# periphery cells built so far, in the order of skysizer.cells.periphery.MODULES
 PERIPHERY: tuple[str, ...] = ("precharge", "write_driver", "sense_amp", "row_decoder")
 
 
 def build_periphery(out: Path, name: str) -> list[Path]:
-    source = periphery.module(name)
+    source = library.module(name)
     sizes = periphery.read_sizes(name)
     cell = source.cell(sizes)
     geometry = source.geometry(sizes)

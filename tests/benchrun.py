@@ -1,4 +1,5 @@
-from skysizer import bitcell, spicerun
+from skysizer.cells import bitcell
+from skysizer.sizing import spicerun
 
 
 def ngspice_run(deck, folder, corner="tt", temp=None, cell=None):

@@ -9,7 +9,9 @@ from pathlib import Path
 import pytest
 
 from benchrun import ngspice_run
-from skysizer import bitcell, cellmodel, netlist, snm, sizing, tables
+from skysizer import netlist
+from skysizer.cells import bitcell
+from skysizer.sizing import cell_sizes, cellmodel, snm, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests/faults/access_widened.patch"
@@ -41,19 +43,19 @@ def test_patch_changes_the_access_widths_and_nothing_else(tmp_path):
     done = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
 
-    script = "from skysizer import bitcell, netlist; print(netlist.spice_text(bitcell.bitcell()))"
+    script = "from skysizer import netlist; from skysizer.cells import bitcell; print(netlist.spice_text(bitcell.bitcell()))"
     patched = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
                              env=os.environ | {"PYTHONPATH": str(tmp_path)})
     assert patched.returncode == 0, patched.stderr
-    sizes = dataclasses.replace(sizing.read_sizes(), pg_w=patched_width())
+    sizes = dataclasses.replace(cell_sizes.read_sizes(), pg_w=patched_width())
     assert patched.stdout == netlist.spice_text(bitcell.bitcell(sizes)) + "\n"
 
 
 def test_read_snm_at_ff_125_with_the_patched_width(tmp_path):
     width = patched_width()
-    assert width > sizing.read_sizes().pd_w
+    assert width > cell_sizes.read_sizes().pd_w
 
-    cell = bitcell.bitcell(dataclasses.replace(sizing.read_sizes(), pg_w=width))
+    cell = bitcell.bitcell(dataclasses.replace(cell_sizes.read_sizes(), pg_w=width))
     log = ngspice_run(ROOT / "benches/cell_butterfly.sp", tmp_path, corner="ff", temp=125, cell=cell)
     assert f"w={width:.3f}u" in (tmp_path / "sram6t_cell.spice").read_text()
     assert "TEMP = 125" in log
@@ -66,7 +68,7 @@ def test_read_snm_at_ff_125_with_the_patched_width(tmp_path):
 
 def test_table_model_puts_the_patched_width_near_90_mv_at_the_binding_corner():
     header = PATCH.read_text().split("\n--- ", 1)[0]
-    sizes = dataclasses.replace(sizing.read_sizes(), pg_w=patched_width())
+    sizes = dataclasses.replace(cell_sizes.read_sizes(), pg_w=patched_width())
     reads = {c.name: cellmodel.butterfly(cellmodel.cell(sizes, c.name), read=True).snm * 1e3
              for c in tables.specification_corners()}
     binding = min(reads, key=reads.get)

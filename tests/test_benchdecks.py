@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from skysizer import benchdecks
-from skysizer.benchdecks import Array, Column, Deck, DeckError
+from skysizer.benches import benchdecks, decks, decoder_decks
+from skysizer.benches.decks import Array, Column, Deck, DeckError
 
 GENERATED = {
     "row_decoder_function", "row_decoder_standby", "row_decoder_timing", "sram6t_precharge_restore",
@@ -14,25 +14,25 @@ GENERATED = {
 
 def marked(path) -> bool:
     lines = path.read_text().splitlines()
-    return len(lines) > 1 and lines[1] == f"* {benchdecks.GENERATOR}"
+    return len(lines) > 1 and lines[1] == f"* {decks.GENERATOR}"
 
 
 @pytest.mark.parametrize("deck", benchdecks.decks(), ids=lambda deck: deck.name)
 def test_committed_deck_is_the_generator_output(deck):
-    committed = (benchdecks.BENCHES / f"{deck.name}.sp").read_bytes()
+    committed = (decks.BENCHES / f"{deck.name}.sp").read_bytes()
     assert committed == deck.text().encode(), f"benches/{deck.name}.sp differs, run make decks"
 
 
 def test_generated_decks_are_exactly_the_listed_ones():
     assert {deck.name for deck in benchdecks.decks()} == GENERATED
-    assert {path.stem for path in benchdecks.BENCHES.glob("*.sp") if marked(path)} == GENERATED
+    assert {path.stem for path in decks.BENCHES.glob("*.sp") if marked(path)} == GENERATED
 
 
 def test_title_first_and_the_generator_second():
     for deck in benchdecks.decks():
         lines = deck.text().splitlines()
         assert not lines[0].startswith(("*", ".")) and lines[0] == deck.title
-        assert lines[1] == f"* {benchdecks.GENERATOR}"
+        assert lines[1] == f"* {decks.GENERATOR}"
         assert lines[-1] == ".end"
 
 
@@ -40,13 +40,13 @@ def test_write_gives_the_same_files(tmp_path):
     written = benchdecks.write(tmp_path)
     assert {path.stem for path in written} == GENERATED
     for path in written:
-        assert path.read_bytes() == (benchdecks.BENCHES / path.name).read_bytes()
+        assert path.read_bytes() == (decks.BENCHES / path.name).read_bytes()
 
 
 @pytest.mark.parametrize("name", ["row_decoder_timing", "row_decoder_function", "sram6t_sense_amp_resolve",
                                   "sram6t_sense_amp_hold"])
 def test_every_cell_is_counted_when_unset(name):
-    text = (benchdecks.BENCHES / f"{name}.sp").read_text()
+    text = (decks.BENCHES / f"{name}.sp").read_text()
     instances = re.findall(r"(?m)^(xc[\d_]+) \S+ \S+ \S+ vdd_cell 0 sram6t_cell$", text)
     assert len(instances) in (16, 256)
     gaps = dict(re.findall(r"(?m)^\.meas tran (gap_[\d_]+_v) find par\('abs\(v\((xc[\d_]+)\.q\) - v\(\2\.qb\)\)'\) at=0$",
@@ -62,7 +62,7 @@ def test_every_cell_is_counted_when_unset(name):
 
 def test_column_and_write_decks_count_every_cell():
     for name, cells in (("sram6t_precharge_restore", 32), ("sram6t_write_driver_write", 48)):
-        text = (benchdecks.BENCHES / f"{name}.sp").read_text()
+        text = (decks.BENCHES / f"{name}.sp").read_text()
         counted = re.search(r"(?m)^\.meas tran unset_cells find par\('(.*)'\) at=0$", text).group(1)
         instances = re.findall(r"(?m)^(x[abc]\d+) ", text)
         assert len(instances) == cells
@@ -91,6 +91,6 @@ def test_garbled_description_is_refused(describe):
 
 
 def test_decoder_rows_must_match_the_address(monkeypatch):
-    monkeypatch.setattr(benchdecks, "DECODER_ARRAY", Array(rows=8))
+    monkeypatch.setattr(decoder_decks, "DECODER_ARRAY", Array(rows=8))
     with pytest.raises(DeckError):
-        benchdecks.row_decoder_function()
+        decoder_decks.row_decoder_function()

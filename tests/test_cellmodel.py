@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from skysizer import agreement, bitcell, cellmodel, snm, spicerun, tables
-from skysizer.sizing import read_sizes
+from skysizer.cells import bitcell
+from skysizer.sizing import agreement, cellmodel, snm, spicerun, tables
+from skysizer.sizing.cell_sizes import read_sizes
 
 CORNERS = tuple(corner.name for corner in tables.all_corners())
 MARGINS = {name: agreement.MARGIN_LIMIT_MV for name in ("hold_snm_mv", "read_snm_mv", "write_margin_mv")}

@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from skysizer import costprobe
-from skysizer.costprobe import CostError, Run, Split
+from skysizer.benches import costprobe
+from skysizer.benches.costprobe import CostError, Run, Split
 
 
 def run(length_ns, cpu_s, cores="any", wall_s=None, netlist="full"):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from skysizer import reduce
+from skysizer.benches import reduce
 
 ROOT = Path(__file__).resolve().parents[1]
 REDUCED = Path("build/reduced/sram6t_16x16.spice")

@@ -3,11 +3,14 @@ from dataclasses import replace
 import klayout.db as db
 import pytest
 
-from skysizer import layout, lef, rules, sizing
-from skysizer.bitcell import bitcell
+from skysizer import rules
+from skysizer.cells import layout
+from skysizer.cells.bitcell import bitcell
+from skysizer.sizing import cell_sizes
+from skysizer.views import lef
 
-SIZED = sizing.read_sizes()
-FIRST = sizing.first_sizes()
+SIZED = cell_sizes.read_sizes()
+FIRST = cell_sizes.first_sizes()
 VARIANTS = [SIZED, FIRST, replace(FIRST, pg_w=0.60), replace(FIRST, pd_w=0.45), replace(FIRST, pu_w=0.30)]
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from skysizer import mc
+from skysizer.benches import mc
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/mc"

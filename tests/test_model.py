@@ -1,7 +1,9 @@
 import pytest
 
-from skysizer import sizing, bitcell, netlist
+from skysizer import netlist
+from skysizer.cells import bitcell
 from skysizer.model import Device, Port, snap_up
+from skysizer.sizing import cell_sizes
 
 
 def test_device_outside_the_model_range_fails():
@@ -32,7 +34,7 @@ def test_snap_up():
 
 
 def test_bitcell_netlist():
-    text = netlist.spice_text(bitcell.bitcell(sizing.first_sizes()))
+    text = netlist.spice_text(bitcell.bitcell(cell_sizes.first_sizes()))
     assert ".subckt sram6t_cell BL BLB WL VDD_CELL VSS" in text
     assert text.count("sg13_lv_nmos") == 4 and text.count("sg13_lv_pmos") == 2
     assert "XPGL BL WL Q VSS sg13_lv_nmos w=0.200u l=0.130u" in text

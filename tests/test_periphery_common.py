@@ -1,8 +1,10 @@
 import klayout.db as db
 import pytest
 
-from skysizer import bitcell, draw, floorplan, layout, periphery, rules, spicerun
-from skysizer.draw import Gate
+from skysizer import rules
+from skysizer.cells import bitcell, draw, floorplan, layout, library, periphery
+from skysizer.cells.draw import Gate
+from skysizer.sizing import spicerun
 
 
 def drawn(geometry):
@@ -142,13 +144,13 @@ def test_sizes_file_must_be_there_and_sane(tmp_path):
 
 def test_unknown_cell_is_refused():
     with pytest.raises(periphery.PeripheryError):
-        periphery.module("nokit_decoder")
+        library.module("nokit_decoder")
 
 
 def test_report_names_command_commit_and_misses():
     figures = [periphery.Figure("sram6t_precharge", "precharge_ns", "ss_m40", 0.61, "ns", 0.5, "max"),
                periphery.Figure("sram6t_precharge", "standby_na", "tt", 0.2, "nA")]
-    text = periphery.report(figures, ["One note."], "make periphery", "abc1234")
+    text = library.report(figures, ["One note."], "make periphery", "abc1234")
     assert "`make periphery` at commit abc1234" in text
     assert "| sram6t_precharge | precharge_ns | ss_m40 | 0.61 | ns | max 0.5 | no |" in text
     assert "| sram6t_precharge | standby_na | tt | 0.2 | nA |  |  |" in text

@@ -1,13 +1,13 @@
 import pytest
 
-from skysizer import bitcell, floorplan, layout, periphery
 from skysizer.__main__ import PERIPHERY
+from skysizer.cells import bitcell, floorplan, layout, library, periphery
 
 COLUMN_CELLS = ("precharge", "write_driver", "sense_amp")
 
 
 def built(name):
-    source = periphery.module(name)
+    source = library.module(name)
     sizes = periphery.read_sizes(name)
     return source.cell(sizes), source.geometry(sizes)
 

@@ -2,8 +2,9 @@ import klayout.db as db
 import pytest
 
 from benchrun import shapes
-from skysizer import floorplan, layout, periphery, precharge, spicerun, tables
-from skysizer.sizing import read_sizes as bitcell_sizes
+from skysizer.cells import column, floorplan, layout, periphery, precharge
+from skysizer.sizing import spicerun, tables
+from skysizer.sizing.cell_sizes import read_sizes as bitcell_sizes
 
 SIZES = periphery.read_sizes("precharge")
 COLUMN, _ = floorplan.frames()
@@ -15,19 +16,19 @@ def test_sized_pullup_meets_the_target_at_the_sizing_corner():
 
 def test_narrowest_width_just_meets_a_tighter_target():
     target = precharge.restore_ns(0.5, SIZES["load_ff"])
-    width = precharge.narrowest(lambda w: precharge.restore_ns(w, SIZES["load_ff"]) <= target)
+    width = column.narrowest(lambda w: precharge.restore_ns(w, SIZES["load_ff"]) <= target)
     assert width == pytest.approx(0.5)
-    assert precharge.restore_ns(width - precharge.WIDTH_STEP_UM, SIZES["load_ff"]) > target
+    assert precharge.restore_ns(width - column.WIDTH_STEP_UM, SIZES["load_ff"]) > target
 
 
 def test_an_unreachable_target_is_refused():
     with pytest.raises(periphery.PeripheryError):
-        precharge.narrowest(lambda w: precharge.restore_ns(w, SIZES["load_ff"]) <= 0.01)
+        column.narrowest(lambda w: precharge.restore_ns(w, SIZES["load_ff"]) <= 0.01)
 
 
 def test_width_past_the_table_scales_the_widest_entry():
-    narrow = precharge.current("pmos", "tt", 0.3, 0.0, 0.0, 1.2, 1.2)
-    wide = precharge.current("pmos", "tt", 0.9, 0.0, 0.0, 1.2, 1.2)
+    narrow = column.current("pmos", "tt", 0.3, 0.0, 0.0, 1.2, 1.2)
+    wide = column.current("pmos", "tt", 0.9, 0.0, 0.0, 1.2, 1.2)
     assert wide == pytest.approx(3 * narrow)
 
 
@@ -89,8 +90,8 @@ def test_rails_span_the_cell():
 
 @pytest.fixture(scope="module")
 def restore_log(tmp_path_factory):
-    netlists = periphery.extract(list(precharge.CELLS))
-    process, temp = spicerun.process_of(precharge.SIZING_CORNER)
+    netlists = periphery.extract(list(column.CELLS))
+    process, temp = spicerun.process_of(column.SIZING_CORNER)
     return spicerun.run_deck(precharge.RESTORE_DECK, tmp_path_factory.mktemp("restore"), netlists, process, temp)
 
 
@@ -102,7 +103,7 @@ def test_table_integral_agrees_with_the_extracted_column(restore_log):
 def test_rc_estimate_reads_high_within_bounds(restore_log):
     # the pull-up is saturated over most of the swing, so R C ln 20 reads about a third high
     simulated = spicerun.figure(restore_log, "precharge_both_low_ns")
-    ratio = precharge.average_rc_restore_ns(SIZES["pullup_w"], SIZES["load_ff"], precharge.SIZING_CORNER) / simulated
+    ratio = precharge.average_rc_restore_ns(SIZES["pullup_w"], SIZES["load_ff"], column.SIZING_CORNER) / simulated
     assert 1.1 < ratio < 1.6
 
 
@@ -119,11 +120,11 @@ def _standby_by_hand() -> float:
     so its WE device takes the full line voltage, and the stack on BLB has both devices off; and the
     three pull-ups draw gate current.
     """
-    vdd = precharge.VDD
+    vdd = column.VDD
     table = tables.tables()
     cell = bitcell_sizes()
     access = table["nmos"].sized("tt", cell.pg_w, cell.pg_l)
-    stack = table["nmos"].sized("tt", periphery.read_sizes("write_driver")["driver_w"], precharge.LENGTH_UM)
+    stack = table["nmos"].sized("tt", periphery.read_sizes("write_driver")["driver_w"], column.LENGTH_UM)
     pull_up = table["pmos"].sized("tt", SIZES["pullup_w"], SIZES["length"])
     low, high = 0.0, vdd
     for _ in range(60):
@@ -139,5 +140,5 @@ def _standby_by_hand() -> float:
 
 
 def test_standby_against_table_leakage(tmp_path):
-    simulated = precharge.standby(tmp_path)["precharge_na"]
+    simulated = column.standby(tmp_path)["precharge_na"]
     assert 0.7 <= simulated / _standby_by_hand() <= 1.4

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from skysizer import reduce
+from skysizer.benches import reduce
 
 FIXTURES = Path(__file__).parent / "fixtures" / "extracted"
 

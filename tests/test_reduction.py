@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from skysizer import reduction
-from skysizer.reduction import ReductionError, Row
+from skysizer.benches import reduction
+from skysizer.benches.reduction import ReductionError, Row
 
 
 def log(**changes) -> str:

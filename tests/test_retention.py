@@ -6,7 +6,8 @@ import textwrap
 import numpy as np
 import pytest
 
-from skysizer import retention, snm, tiledecks
+from skysizer.benches import retention, tiledecks
+from skysizer.sizing import snm
 
 
 def linear_snm(crossing_mv, slope=0.5):

@@ -6,14 +6,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from skysizer import netlist, periphery, row_decoder, spicerun, tables
-from skysizer.floorplan import ROWS, frames
-from skysizer.row_decoder import NAME
+from skysizer import netlist
+from skysizer.cells import periphery, row_decoder, row_decoder_layout, row_decoder_sizing
+from skysizer.cells.floorplan import ROWS, frames
+from skysizer.cells.row_decoder import NAME
+from skysizer.sizing import spicerun, tables
 
-SIZES = row_decoder.size()
+SIZES = row_decoder_sizing.size()
 COLUMN, ROW = frames()
 BELOW = len(row_decoder.BELOW)
-TARGET_NS = row_decoder.RISE_SHARE * periphery.WORD_LINE_RISE_NS
+TARGET_NS = row_decoder_sizing.RISE_SHARE * periphery.WORD_LINE_RISE_NS
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 
@@ -24,13 +26,13 @@ def extracted():
 
 @pytest.fixture(scope="module")
 def drawn():
-    return row_decoder.geometry(SIZES)
+    return row_decoder_layout.geometry(SIZES)
 
 
 # sizing
 
 def test_sizes_are_deterministic_and_on_the_width_grid():
-    assert row_decoder.size() == SIZES
+    assert row_decoder_sizing.size() == SIZES
     assert set(SIZES) == set(row_decoder.KEYS)
     for key, value in SIZES.items():
         assert value >= 0.13
@@ -44,21 +46,21 @@ def test_committed_sizes_are_the_tool_sizes():
 @pytest.mark.parametrize("kind", ["pmos", "nmos"])
 def test_driver_edge_is_just_inside_its_target(kind):
     width = SIZES[f"driver_{kind[0]}_w"]
-    corner = row_decoder.slowest_corner(kind)
-    assert row_decoder.hand_edge_ns(kind, width, corner) <= TARGET_NS
-    assert row_decoder.hand_edge_ns(kind, width - row_decoder.WIDTH_GRID_UM, corner) > TARGET_NS
+    corner = row_decoder_sizing.slowest_corner(kind)
+    assert row_decoder_sizing.hand_edge_ns(kind, width, corner) <= TARGET_NS
+    assert row_decoder_sizing.hand_edge_ns(kind, width - row_decoder.WIDTH_GRID_UM, corner) > TARGET_NS
 
 
 def test_slowest_corner_is_the_one_with_least_drive():
-    corner = row_decoder.slowest_corner("pmos")
+    corner = row_decoder_sizing.slowest_corner("pmos")
     names = [c.name for c in tables.specification_corners()]
-    assert all(row_decoder.hand_edge_ns("pmos", 1.0, corner) >= row_decoder.hand_edge_ns("pmos", 1.0, name)
+    assert all(row_decoder_sizing.hand_edge_ns("pmos", 1.0, corner) >= row_decoder_sizing.hand_edge_ns("pmos", 1.0, name)
                for name in names)
 
 
 def test_hand_edge_scales_inversely_with_width():
-    narrow = row_decoder.hand_edge_ns("pmos", 0.9)
-    wide = row_decoder.hand_edge_ns("pmos", 1.8)
+    narrow = row_decoder_sizing.hand_edge_ns("pmos", 0.9)
+    wide = row_decoder_sizing.hand_edge_ns("pmos", 1.8)
     assert narrow == pytest.approx(2 * wide, rel=1e-6)
 
 
@@ -66,14 +68,14 @@ def test_hand_edge_against_the_table_current_by_hand():
     # constant current at mid swing is within 15 % of the charge integral
     device = tables.tables()["pmos"].sized("ss_m40", 0.3, 0.13)
     current = -float(device.current(0.0, 0.6, 1.2, 1.2))
-    by_hand = row_decoder.WORD_LINE_LOAD_FF * 1e-15 * 0.96 / current * 1e9
-    assert row_decoder.hand_edge_ns("pmos", 0.3, "ss_m40") == pytest.approx(by_hand, rel=0.15)
+    by_hand = row_decoder_sizing.WORD_LINE_LOAD_FF * 1e-15 * 0.96 / current * 1e9
+    assert row_decoder_sizing.hand_edge_ns("pmos", 0.3, "ss_m40") == pytest.approx(by_hand, rel=0.15)
 
 
 @pytest.mark.parametrize("stage, driver, factor", [("nand_p_w", "driver_p_w", 1), ("nand_n_w", "driver_n_w", 2)])
 def test_nand_follows_the_fanout_rule(stage, driver, factor):
-    assert SIZES[stage] * row_decoder.FANOUT >= factor * SIZES[driver]
-    assert (SIZES[stage] - 0.01) * row_decoder.FANOUT < factor * SIZES[driver]
+    assert SIZES[stage] * row_decoder_sizing.FANOUT >= factor * SIZES[driver]
+    assert (SIZES[stage] - 0.01) * row_decoder_sizing.FANOUT < factor * SIZES[driver]
 
 
 # schematic
@@ -100,7 +102,7 @@ def test_logic_selects_exactly_one_line_and_none_without_wlen():
         assert not any(row_decoder.logic(address, False)[f"WL{row}"] for row in range(ROWS))
 
 
-@pytest.mark.parametrize("build", [row_decoder.cell, row_decoder.geometry])
+@pytest.mark.parametrize("build", [row_decoder.cell, row_decoder_layout.geometry])
 def test_missing_size_is_refused(build):
     sizes = dict(SIZES)
     del sizes["driver_p_w"]
@@ -116,7 +118,7 @@ def test_garbled_size_is_refused(value):
 
 def test_unknown_size_is_refused():
     with pytest.raises(ValueError):
-        row_decoder.geometry(SIZES | {"driver_w": 1.0})
+        row_decoder_layout.geometry(SIZES | {"driver_w": 1.0})
 
 
 # layout frame
@@ -160,7 +162,7 @@ def test_width_is_one_slice_and_its_well_tap(drawn):
     # from the array: N-well distance, NW.c, driver, two NAND2 columns with their gaps, pSD.i, pSD.d,
     # the well tap on end and NW.e
     s = {key: round(value * 1000) for key, value in SIZES.items()}
-    slice_width = s["driver_p_w"] + 2 * (max(s["nand_p_w"], s["nand_n_w"]) + row_decoder.COLUMN_GAP)
+    slice_width = s["driver_p_w"] + 2 * (max(s["nand_p_w"], s["nand_n_w"]) + row_decoder_layout.COLUMN_GAP)
     bound = ROW.nwell_from_edge + 310 + slice_width + 300 + 180 + 300 + 240
     assert bound == 7210
     x0, y0, x1, y1 = drawn.bbox()
@@ -180,9 +182,9 @@ def test_predecoded_lines_start_at_their_own_rows(drawn):
 @pytest.mark.parametrize("row, message", [(-BELOW - 1, "share its row"), (row_decoder.below_row("ph1"), "Metal1 space")])
 def test_a_gate_beside_another_needs_room_and_a_partner(monkeypatch, row, message):
     moved = [dataclasses.replace(gate, row=row) if gate.prefix == "a1" else gate for gate in row_decoder.gates()]
-    monkeypatch.setattr(row_decoder, "gates", lambda: moved)
+    monkeypatch.setattr(row_decoder_layout, "gates", lambda: moved)
     with pytest.raises(ValueError, match=message):
-        row_decoder.arrange(SIZES)
+        row_decoder_layout.arrange(SIZES)
 
 
 def test_every_port_is_labelled_on_its_layer(drawn):
@@ -214,7 +216,7 @@ def _timing_deck(keep_rows: set[int]) -> str:
         if line.startswith(".meas tran unset_cells "):
             continue
         lines.append(line)
-    lumped = [f"rl{row} wl{row} wl{row}_15 {{16*rcell}}\ncl{row} wl{row}_15 0 {row_decoder.WORD_LINE_LOAD_FF}f"
+    lumped = [f"rl{row} wl{row} wl{row}_15 {{16*rcell}}\ncl{row} wl{row}_15 0 {row_decoder_sizing.WORD_LINE_LOAD_FF}f"
               for row in range(ROWS) if row not in keep_rows]
     index = lines.index(".tran 5p 11n")
     return "\n".join(lines[:index] + lumped + lines[index:]) + "\n"
@@ -238,7 +240,7 @@ iwl 0 wl 10u
 .end
 """
     log = spicerun.run_deck(deck, tmp_path, {"sram6t_cell": extracted["sram6t_cell"]}, "tt", 27)
-    assert spicerun.figure(log, "load_ff") == pytest.approx(row_decoder.WORD_LINE_LOAD_FF, rel=0.1)
+    assert spicerun.figure(log, "load_ff") == pytest.approx(row_decoder_sizing.WORD_LINE_LOAD_FF, rel=0.1)
 
 
 @pytest.fixture(scope="module")
@@ -249,8 +251,8 @@ def lumped_timing(extracted, tmp_path_factory):
 def test_rise_against_the_driver_resistance(lumped_timing):
     log = lumped_timing
     rise = spicerun.figure(log, "wl_rise_ns")
-    resistance = row_decoder.effective_resistance_ohm("pmos", SIZES["driver_p_w"], "tt")
-    by_hand = math.log(9) * resistance * row_decoder.WORD_LINE_LOAD_FF * 1e-15 * 1e9
+    resistance = row_decoder_sizing.effective_resistance_ohm("pmos", SIZES["driver_p_w"], "tt")
+    by_hand = math.log(9) * resistance * row_decoder_sizing.WORD_LINE_LOAD_FF * 1e-15 * 1e9
     # the estimate leaves out input slope and drain junctions, which measured 1.3 times at ss_m40
     assert 1.0 <= rise / by_hand <= 1.6
     assert spicerun.figure(log, "unselected_peak_mv") < periphery.WORD_LINE_LOW_MV
@@ -261,7 +263,7 @@ def _wlen_deck(row: int) -> str:
     """WLEN's rise to one word line's far end, each line lumped, with its own edges and measure."""
     lines = " ".join(f"wl{index}" for index in range(ROWS))
     address = "\n".join(f"va{bit} a{bit} 0 {{vdd*{(row >> bit) & 1}}}" for bit in range(4))
-    loads = "\n".join(f"rl{index} wl{index} far{index} 18.9\ncl{index} far{index} 0 {row_decoder.WORD_LINE_LOAD_FF}f"
+    loads = "\n".join(f"rl{index} wl{index} far{index} 18.9\ncl{index} far{index} 0 {row_decoder_sizing.WORD_LINE_LOAD_FF}f"
                       for index in range(ROWS))
     return f"""WLEN to one word line on the extracted decoder, every line lumped
 .param vdd=1.2
@@ -301,7 +303,7 @@ def _function_deck(swap_a0_a1: bool = False) -> str:
     text = (BENCHES / "row_decoder_function.sp").read_text()
     lines = [line for line in text.splitlines()
              if not re.match(r"^(rw|xc|vbl|\.ic |\.meas tran (q_|qb_|gap_|unset_cells )|\.include \.\./build/extracted/sram6t_cell)", line)]
-    lumped = [f"rl{row} wl{row} wl{row}_15 19\ncl{row} wl{row}_15 0 {row_decoder.WORD_LINE_LOAD_FF}f" for row in range(ROWS)]
+    lumped = [f"rl{row} wl{row} wl{row}_15 19\ncl{row} wl{row}_15 0 {row_decoder_sizing.WORD_LINE_LOAD_FF}f" for row in range(ROWS)]
     index = next(i for i, line in enumerate(lines) if line.startswith(".tran "))
     text = "\n".join(lines[:index] + lumped + lines[index:]) + "\n"
     if swap_a0_a1:

@@ -6,13 +6,14 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from skysizer import layout, periphery, sense_amp, spicerun, tables
-from skysizer.floorplan import frames
-from skysizer.sense_amp import SizingError
+from skysizer.cells import layout, periphery, sense_amp, sense_amp_layout, sense_amp_sizing
+from skysizer.cells.floorplan import frames
+from skysizer.cells.sense_amp import SizingError
+from skysizer.sizing import spicerun, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/sense_amp"
-SIZES = sense_amp.size()
+SIZES = sense_amp_sizing.size()
 TT = tables.Corner("tt", "tt", 27.0)
 SS_HOT = tables.Corner("ss_125", "ss", 125.0)
 SPLIT_MV = 85.0
@@ -21,81 +22,81 @@ SPLIT_MV = 85.0
 # sizing
 
 def test_sizing_is_deterministic_and_on_the_grid():
-    assert sense_amp.size() == SIZES
+    assert sense_amp_sizing.size() == SIZES
     assert all(abs(value / 0.005 - round(value / 0.005)) < 1e-6 for value in SIZES.values())
     assert set(SIZES) == set(sense_amp.KEYS)
 
 
 def test_pair_meets_the_offset_target_and_one_step_narrower_misses_it():
     w, l = SIZES["pair_w"], SIZES["pair_l"]
-    assert sense_amp.pair_sigma_mv(w, l) <= sense_amp.OFFSET_SIGMA_MV
-    assert sense_amp.pair_sigma_mv(round(w - 0.005, 3), l) > sense_amp.OFFSET_SIGMA_MV
+    assert sense_amp_sizing.pair_sigma_mv(w, l) <= sense_amp_sizing.OFFSET_SIGMA_MV
+    assert sense_amp_sizing.pair_sigma_mv(round(w - 0.005, 3), l) > sense_amp_sizing.OFFSET_SIGMA_MV
 
 
 def test_offset_target_just_inside_and_just_past():
-    sigma = sense_amp.pair_sigma_mv(SIZES["pair_w"], SIZES["pair_l"])
-    assert sense_amp.pair_size(sigma + 0.01) == (SIZES["pair_w"], SIZES["pair_l"])
-    wider = sense_amp.pair_size(sigma - 0.01)
+    sigma = sense_amp_sizing.pair_sigma_mv(SIZES["pair_w"], SIZES["pair_l"])
+    assert sense_amp_sizing.pair_size(sigma + 0.01) == (SIZES["pair_w"], SIZES["pair_l"])
+    wider = sense_amp_sizing.pair_size(sigma - 0.01)
     assert wider[0] * wider[1] > SIZES["pair_w"] * SIZES["pair_l"]
 
 
 def test_pair_takes_the_shortest_length_that_stays_inside_the_tables():
     # 18 mV needs 0.102 um2: 0.785 um at 0.13 um is past the table's 0.6 um, 0.57 um at 0.18 um is not
     assert SIZES["pair_l"] == 0.18
-    assert sense_amp.pair_size(30.0)[1] == 0.13
+    assert sense_amp_sizing.pair_size(30.0)[1] == 0.13
 
 
 def test_a_pair_longer_than_the_tables_is_refused_by_the_table_rules():
     with pytest.raises(tables.TableError):
-        sense_amp.tail_node(0.4, 0.25, 0.4, 0.13)
+        sense_amp_sizing.tail_node(0.4, 0.25, 0.4, 0.13)
 
 
 def test_an_offset_target_beyond_the_tables_is_refused():
     with pytest.raises(SizingError):
-        sense_amp.pair_size(5.0)
+        sense_amp_sizing.pair_size(5.0)
 
 
 def test_tail_length_just_inside_and_just_past_the_tail_node_limit():
     w, l = SIZES["pair_w"], SIZES["pair_l"]
-    short = sense_amp.tail_node(w, l, w, 0.13)
-    long = sense_amp.tail_node(w, l, w, 0.18)
+    short = sense_amp_sizing.tail_node(w, l, w, 0.13)
+    long = sense_amp_sizing.tail_node(w, l, w, 0.18)
     assert short < long
-    assert sense_amp.tail_size(w, l, short + 0.001) == (w, 0.13)
-    assert sense_amp.tail_size(w, l, long + 0.001) == (w, 0.18)
+    assert sense_amp_sizing.tail_size(w, l, short + 0.001) == (w, 0.13)
+    assert sense_amp_sizing.tail_size(w, l, long + 0.001) == (w, 0.18)
     with pytest.raises(SizingError):
-        sense_amp.tail_size(w, l, short - 0.001)
+        sense_amp_sizing.tail_size(w, l, short - 0.001)
 
 
 def test_tail_node_agrees_with_a_hand_balance():
     # at the solved node the two pair devices carry what the two tail halves do
     t = tables.tables()["nmos"]
     w, l, tl = SIZES["pair_w"], SIZES["pair_l"], SIZES["tail_l"]
-    node = sense_amp.tail_node(w, l, w, tl)
+    node = sense_amp_sizing.tail_node(w, l, w, tl)
     pair = t.sized("tt", w, l).channel(1.2 - node, 1.2 - node, node)
     tail = t.sized("tt", w, tl).channel(1.2, node)
     assert pair == pytest.approx(tail, rel=0.02)
 
 
 def test_pmos_share_just_inside_and_just_past():
-    share = sense_amp.pmos_share(SIZES["pair_w"], SIZES["pair_l"], SIZES["pmos_w"], SIZES["pmos_l"])
-    assert sense_amp.size(share_limit=share + 0.001) == SIZES
+    share = sense_amp_sizing.pmos_share(SIZES["pair_w"], SIZES["pair_l"], SIZES["pmos_w"], SIZES["pmos_l"])
+    assert sense_amp_sizing.size(share_limit=share + 0.001) == SIZES
     with pytest.raises(SizingError):
-        sense_amp.size(share_limit=share - 0.001)
+        sense_amp_sizing.size(share_limit=share - 0.001)
 
 
 def test_keeper_ratio_just_inside_and_just_past():
     s = SIZES
-    ratio = min(sense_amp.keeper_ratio(s["logic_w"], s["logic_l"], s["keeper_w"], s["keeper_l"], corner.name)
+    ratio = min(sense_amp_sizing.keeper_ratio(s["logic_w"], s["logic_l"], s["keeper_w"], s["keeper_l"], corner.name)
                 for corner in tables.specification_corners())
-    assert sense_amp.size(keeper_limit=ratio - 0.001) == SIZES
+    assert sense_amp_sizing.size(keeper_limit=ratio - 0.001) == SIZES
     with pytest.raises(SizingError):
-        sense_amp.size(keeper_limit=ratio + 0.001)
+        sense_amp_sizing.size(keeper_limit=ratio + 0.001)
 
 
 def test_series_current_agrees_with_a_hand_balance():
     # the middle node of the stack carries the same current through both devices
     device = tables.tables()["nmos"].sized("tt", SIZES["logic_w"], SIZES["logic_l"])
-    current = sense_amp.series_current(device, 0.6)
+    current = sense_amp_sizing.series_current(device, 0.6)
     middle = np.linspace(0, 0.6, 6001)
     lower = device.channel(1.2, middle)
     node = middle[np.argmax(lower >= current)]
@@ -107,14 +108,14 @@ def test_series_current_agrees_with_a_hand_balance():
 def test_set_fingers_just_inside_and_just_past():
     s = SIZES
     args = (s["logic_w"], s["logic_l"], s["keeper_w"], s["keeper_l"])
-    assert sense_amp.set_fingers(*args) == s["set_fingers"] == 2
+    assert sense_amp_sizing.set_fingers(*args) == s["set_fingers"] == 2
     # the ratio at which one finger just suffices
-    low, high = 0.1, sense_amp.SET_DRIVE_RATIO
+    low, high = 0.1, sense_amp_sizing.SET_DRIVE_RATIO
     for _ in range(40):
         middle = (low + high) / 2
-        low, high = (middle, high) if sense_amp.set_fingers(*args, ratio=middle) == 1 else (low, middle)
-    assert sense_amp.set_fingers(*args, ratio=low) == 1
-    assert sense_amp.set_fingers(*args, ratio=high + 1e-6) == 2
+        low, high = (middle, high) if sense_amp_sizing.set_fingers(*args, ratio=middle) == 1 else (low, middle)
+    assert sense_amp_sizing.set_fingers(*args, ratio=low) == 1
+    assert sense_amp_sizing.set_fingers(*args, ratio=high + 1e-6) == 2
 
 
 def test_untimed_devices_take_the_narrowest_stack():
@@ -130,14 +131,14 @@ def test_a_fractional_finger_count_is_refused():
 
 def test_a_finger_count_the_layout_cannot_draw_is_refused():
     with pytest.raises(ValueError):
-        sense_amp.geometry(SIZES | {"set_fingers": 3})
+        sense_amp_layout.geometry(SIZES | {"set_fingers": 3})
 
 
 def test_logic_width_is_the_widest_the_columns_hold():
     width = round(SIZES["logic_w"] * 1000)
-    sense_amp.logic_x(width)
+    sense_amp_layout.logic_x(width)
     with pytest.raises(ValueError):
-        sense_amp.logic_x(width + 5)
+        sense_amp_layout.logic_x(width + 5)
 
 
 @pytest.mark.parametrize("key", sense_amp.KEYS)
@@ -146,7 +147,7 @@ def test_a_missing_size_is_refused(key):
     with pytest.raises(SizingError):
         sense_amp.cell(sizes)
     with pytest.raises(SizingError):
-        sense_amp.geometry(sizes)
+        sense_amp_layout.geometry(sizes)
 
 
 @pytest.mark.parametrize("value", ["0.3", -0.3, 0.0, math.nan, None])
@@ -206,7 +207,7 @@ def test_output_stage_sets_through_setn_and_resets_through_sn():
 
 @pytest.fixture(scope="module")
 def drawn():
-    geometry = sense_amp.geometry(SIZES)
+    geometry = sense_amp_layout.geometry(SIZES)
     target = db.Layout()
     target.dbu = 0.001
     cell = layout.to_cell(target, geometry)
@@ -279,7 +280,7 @@ def test_s_and_sb_devices_are_mirror_images(drawn):
     swap = {"S": "SB", "SB": "S", "BL": "BLB", "BLB": "BL"}
     for layer in ("Activ", "GatPoly"):
         shapes = {(s.net, s.box) for s in geometry.shapes if s.layer == layer and s.net in swap}
-        mirrored = {(swap[net], (sense_amp._mirror(x1), y0, sense_amp._mirror(x0), y1)) for net, (x0, y0, x1, y1) in shapes}
+        mirrored = {(swap[net], (sense_amp_layout._mirror(x1), y0, sense_amp_layout._mirror(x0), y1)) for net, (x0, y0, x1, y1) in shapes}
         assert shapes == mirrored, layer
 
 
@@ -321,7 +322,7 @@ def test_the_mismatch_draw_holds_between_bisection_steps(netlists, tmp_path):
         "let second_uv = (second_s - second_sb) * 1e6",
         'echo "second_uv = $&second_uv"',
     ])
-    deck = control(sense_amp.OFFSET_DECK.read_text(), body)
+    deck = control(sense_amp_sizing.OFFSET_DECK.read_text(), body)
     one = spicerun.run_deck(deck, tmp_path / "one", {sense_amp.NAME: netlists[sense_amp.NAME]}, "tt", 27, seed=1)
     two = spicerun.run_deck(deck, tmp_path / "two", {sense_amp.NAME: netlists[sense_amp.NAME]}, "tt", 27, seed=2)
     assert spicerun.figure(one, "first_uv") == pytest.approx(spicerun.figure(one, "second_uv"), abs=1.0)
@@ -331,7 +332,7 @@ def test_the_mismatch_draw_holds_between_bisection_steps(netlists, tmp_path):
 
 def test_offset_moves_by_a_known_shift_on_bl(netlists, tmp_path):
     # 20 mV more on BL must take 20 mV off the split needed, which fixes the sign of the figure
-    deck = sense_amp.OFFSET_DECK.read_text()
+    deck = sense_amp_sizing.OFFSET_DECK.read_text()
     shifted = deck.replace("xdut bl blb sae", "vshift bl_pin bl 20m\nxdut bl_pin blb sae")
     assert shifted != deck
     plain = spicerun.run_deck(deck, tmp_path / "plain", {sense_amp.NAME: netlists[sense_amp.NAME]})
@@ -340,30 +341,30 @@ def test_offset_moves_by_a_known_shift_on_bl(netlists, tmp_path):
 
 
 def test_offset_sigma_against_the_pelgrom_estimate(netlists, tmp_path):
-    values = sense_amp.offset_samples(tmp_path, netlists[sense_amp.NAME], TT, range(1, 17), 2)
-    measured = sense_amp.statistics(values).sigma_mv
-    estimate = sense_amp.pair_sigma_mv(SIZES["pair_w"], SIZES["pair_l"])
+    values = sense_amp_sizing.offset_samples(tmp_path, netlists[sense_amp.NAME], TT, range(1, 17), 2)
+    measured = sense_amp_sizing.statistics(values).sigma_mv
+    estimate = sense_amp_sizing.pair_sigma_mv(SIZES["pair_w"], SIZES["pair_l"])
     assert 0.6 <= measured / estimate <= 1.6
 
 
 def test_offset_statistics_by_hand():
-    stats = sense_amp.statistics([-10.0, 0.0, 10.0, 20.0])
+    stats = sense_amp_sizing.statistics([-10.0, 0.0, 10.0, 20.0])
     assert stats.mean_mv == pytest.approx(5.0)
     assert stats.sigma_mv == pytest.approx(math.sqrt(500 / 3))
     assert stats.worst_mv == 20.0
     assert stats.required_split_mv == pytest.approx(5.0 + 3 * math.sqrt(500 / 3) + periphery.SENSE_MARGIN_MV)
     with pytest.raises(ValueError):
-        sense_amp.statistics([1.0])
+        sense_amp_sizing.statistics([1.0])
 
 
 @pytest.fixture(scope="module")
 def column_tt(netlists, tmp_path_factory):
-    return sense_amp.column_run(sense_amp.RESOLVE_DECK, tmp_path_factory.mktemp("resolve"), netlists, TT, SPLIT_MV)
+    return sense_amp_sizing.column_run(sense_amp_sizing.RESOLVE_DECK, tmp_path_factory.mktemp("resolve"), netlists, TT, SPLIT_MV)
 
 
 def test_a_stored_1_reads_as_q_1_at_the_required_split(column_tt):
     log, reached = column_tt
-    assert reached == pytest.approx(SPLIT_MV, abs=sense_amp.SPLIT_TOLERANCE_MV)
+    assert reached == pytest.approx(SPLIT_MV, abs=sense_amp_sizing.SPLIT_TOLERANCE_MV)
     assert spicerun.figure(log, "unset_cells") == 0
     assert spicerun.figure(log, "q_read_1_v") > 0.9 * 1.2
     assert spicerun.figure(log, "q_read_0_v") < 0.1 * 1.2
@@ -374,7 +375,7 @@ def test_resolution_against_a_second_simulation(netlists, column_tt, tmp_path):
     # ideal sources hold the split on S and SB before SAE; on the column S still lags BL, so the
     # column read is slower, by 1.45 times at tt with the present output stage
     log, _ = column_tt
-    ideal = spicerun.run_deck(sense_amp.with_split((CASES / "resolve_ideal.sp").read_text(), SPLIT_MV), tmp_path,
+    ideal = spicerun.run_deck(sense_amp_sizing.with_split((CASES / "resolve_ideal.sp").read_text(), SPLIT_MV), tmp_path,
                               {sense_amp.NAME: netlists[sense_amp.NAME]})
     ratio = spicerun.figure(log, "resolve_0_ns") / spicerun.figure(ideal, "resolve_0_ns")
     assert 1.0 <= ratio <= 1.6
@@ -387,47 +388,47 @@ def _fake_runs(monkeypatch, splits):
     def run_deck(deck, folder, *args, **kwargs):
         split = next(given)
         return "resolve_ns = 0.3\n" + ("" if split is None else f"split_mv = {split}\n")
-    monkeypatch.setattr(sense_amp.spicerun, "run_deck", run_deck)
+    monkeypatch.setattr(sense_amp_sizing.spicerun, "run_deck", run_deck)
 
 
 def test_column_run_moves_the_trigger_until_the_split_is_reached(monkeypatch, tmp_path):
-    _fake_runs(monkeypatch, [95.0, 85.0 + sense_amp.SPLIT_TOLERANCE_MV - 0.1])
-    log, reached = sense_amp.column_run(sense_amp.RESOLVE_DECK, tmp_path, {}, TT, 85.0)
-    assert reached == pytest.approx(85.0 + sense_amp.SPLIT_TOLERANCE_MV - 0.1)
+    _fake_runs(monkeypatch, [95.0, 85.0 + sense_amp_sizing.SPLIT_TOLERANCE_MV - 0.1])
+    log, reached = sense_amp_sizing.column_run(sense_amp_sizing.RESOLVE_DECK, tmp_path, {}, TT, 85.0)
+    assert reached == pytest.approx(85.0 + sense_amp_sizing.SPLIT_TOLERANCE_MV - 0.1)
 
 
-@pytest.mark.parametrize("off", [sense_amp.SPLIT_TOLERANCE_MV + 0.1, -sense_amp.SPLIT_TOLERANCE_MV - 0.1])
+@pytest.mark.parametrize("off", [sense_amp_sizing.SPLIT_TOLERANCE_MV + 0.1, -sense_amp_sizing.SPLIT_TOLERANCE_MV - 0.1])
 def test_column_run_refuses_a_split_just_past_the_tolerance(monkeypatch, tmp_path, off):
     _fake_runs(monkeypatch, [85.0 + off] * 3)
     with pytest.raises(ValueError):
-        sense_amp.column_run(sense_amp.RESOLVE_DECK, tmp_path, {}, TT, 85.0)
+        sense_amp_sizing.column_run(sense_amp_sizing.RESOLVE_DECK, tmp_path, {}, TT, 85.0)
 
 
 def test_column_run_refuses_a_log_without_the_split(monkeypatch, tmp_path):
     _fake_runs(monkeypatch, [None])
     with pytest.raises(spicerun.SpiceError):
-        sense_amp.column_run(sense_amp.RESOLVE_DECK, tmp_path, {}, TT, 85.0)
+        sense_amp_sizing.column_run(sense_amp_sizing.RESOLVE_DECK, tmp_path, {}, TT, 85.0)
 
 
 def test_an_unset_cell_voids_the_read(netlists, tmp_path):
-    deck = sense_amp.RESOLVE_DECK.read_text()
+    deck = sense_amp_sizing.RESOLVE_DECK.read_text()
     loose = re.sub(r"(?m)^\.ic v\(xc5\.q\).*$", "", deck)
     assert loose != deck
-    log = spicerun.run_deck(sense_amp.with_split(loose, 120), tmp_path, netlists)
+    log = spicerun.run_deck(sense_amp_sizing.with_split(loose, 120), tmp_path, netlists)
     assert spicerun.figure(log, "unset_cells") == 1
     assert spicerun.figure(log, "read_ok") == 0
 
 
 def test_resolution_meets_the_target_at_ss_125(netlists, tmp_path):
     # 80 mV lies below the required split at ss 125 C, which keeps the check on the safe side
-    log, reached = sense_amp.column_run(sense_amp.RESOLVE_DECK, tmp_path, netlists, SS_HOT, 80.0)
-    assert reached == pytest.approx(80.0, abs=sense_amp.SPLIT_TOLERANCE_MV)
+    log, reached = sense_amp_sizing.column_run(sense_amp_sizing.RESOLVE_DECK, tmp_path, netlists, SS_HOT, 80.0)
+    assert reached == pytest.approx(80.0, abs=sense_amp_sizing.SPLIT_TOLERANCE_MV)
     assert spicerun.figure(log, "read_ok") == 1
     assert spicerun.figure(log, "resolve_ns") <= periphery.SENSE_RESOLVE_NS
 
 
 def test_q_holds_through_a_write_and_a_precharge(netlists, tmp_path):
-    log = sense_amp.hold_run(tmp_path, netlists, TT, SPLIT_MV)
+    log = sense_amp_sizing.hold_run(tmp_path, netlists, TT, SPLIT_MV)
     assert spicerun.figure(log, "hold_ok") == 1
     assert spicerun.figure(log, "bl_swing_v") < 0.05
     assert spicerun.figure(log, "blb_swing_v") < 0.05
@@ -435,23 +436,23 @@ def test_q_holds_through_a_write_and_a_precharge(netlists, tmp_path):
 
 def test_hold_bench_flags_a_sense_during_a_write(netlists, tmp_path):
     # SAE fired in the middle of the first write must reset Q, and the figure must say so
-    deck = sense_amp.HOLD_DECK.read_text()
+    deck = sense_amp_sizing.HOLD_DECK.read_text()
     broken = deck.replace("vwin win 0 pwl(0 0 0.6n 0 0.65n {vdd} 1.6n {vdd} 1.65n 0 3.4n",
                           "vwin win 0 pwl(0 0 0.6n 0 0.65n {vdd} 1.6n {vdd} 1.65n 0 2.5n 0 2.55n {vdd} 2.75n {vdd} 2.8n 0 3.4n")
     assert broken != deck
-    log = spicerun.run_deck(sense_amp.with_split(broken, SPLIT_MV), tmp_path, netlists)
+    log = spicerun.run_deck(sense_amp_sizing.with_split(broken, SPLIT_MV), tmp_path, netlists)
     assert spicerun.figure(log, "hold_ok") == 0
     assert spicerun.figure(log, "q_low_1_v") < 0.1 * 1.2
 
 
 def test_standby_against_the_table_estimate(netlists, tmp_path):
-    log = spicerun.run_deck(sense_amp.STANDBY_DECK, tmp_path, {sense_amp.NAME: netlists[sense_amp.NAME]})
+    log = spicerun.run_deck(sense_amp_sizing.STANDBY_DECK, tmp_path, {sense_amp.NAME: netlists[sense_amp.NAME]})
     assert spicerun.figure(log, "state_gap_v") > 0.9 * 1.2
-    ratio = spicerun.figure(log, "standby_na") / sense_amp.standby_estimate_na(SIZES)
+    ratio = spicerun.figure(log, "standby_na") / sense_amp_sizing.standby_estimate_na(SIZES)
     assert 0.75 <= ratio <= 1.33
 
 
 def test_with_split_needs_its_parameter_line():
     with pytest.raises(ValueError):
-        sense_amp.with_split("title\n.end\n", 80)
-    assert ".param split=0.08500" in sense_amp.with_split(sense_amp.RESOLVE_DECK.read_text(), 85)
+        sense_amp_sizing.with_split("title\n.end\n", 80)
+    assert ".param split=0.08500" in sense_amp_sizing.with_split(sense_amp_sizing.RESOLVE_DECK.read_text(), 85)

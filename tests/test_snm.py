@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from benchrun import ngspice_run
-from skysizer import bitcell, snm
+from skysizer.cells import bitcell
+from skysizer.sizing import snm
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2

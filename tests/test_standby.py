@@ -2,8 +2,12 @@ import math
 
 import pytest
 
-from skysizer import bitcell, periphery, precharge, sense_amp, spicerun, tile, tiledecks
-from skysizer.standby import StandbyError, hand_figure
+from skysizer.benches import tiledecks
+from skysizer.benches.standby import StandbyError, hand_figure
+from skysizer.cells import bitcell, periphery, sense_amp, sense_amp_sizing, tile
+from skysizer.cells.column import standby as column_standby
+from skysizer.sizing import spicerun
+from skysizer.views import tile as tile_views
 
 BENCHES = spicerun.BENCHES
 PERIPHERY = {"precharge": 0.1, "write_driver": 0.02, "sense_amp": 0.1, "decoder": 2.0}
@@ -51,15 +55,15 @@ def test_unknown_or_listed_periphery_is_refused():
 
 def test_tile_standby_agrees_with_the_hand_figure(tmp_path):
     # tile and bitcell on their schematics; the periphery benches include the extracted cells
-    netlist = tile.write_netlist(tmp_path / f"{tile.NAME}.spice")
+    netlist = tile_views.write_netlist(tmp_path / f"{tile.NAME}.spice")
     log = spicerun.run_deck(tiledecks.standby().text(), tmp_path / "tile", {tile.NAME: netlist}, "tt", 27.0)
     assert spicerun.figure(log, "unset_cells") == 0
     total, cells, supply_side = (spicerun.figure(log, name) for name in ("total_na", "cell_na", "periphery_na"))
 
     cell_pa = spicerun.leakage_pa(bitcell.bitcell(), "tt", tmp_path / "cell")
-    column = precharge.standby(tmp_path / "column")
+    column = column_standby(tmp_path / "column")
     extracted = periphery.extract([sense_amp.NAME, "sram6t_row_decoder"])
-    amplifier = spicerun.run_deck(sense_amp.STANDBY_DECK, tmp_path / "sense_amp",
+    amplifier = spicerun.run_deck(sense_amp_sizing.STANDBY_DECK, tmp_path / "sense_amp",
                                   {sense_amp.NAME: extracted[sense_amp.NAME]}, "tt", 27.0)
     assert spicerun.figure(amplifier, "state_gap_v") > 0.9 * 1.2
     decoder = spicerun.run_deck(BENCHES / "row_decoder_standby.sp", tmp_path / "decoder",

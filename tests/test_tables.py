@@ -8,8 +8,8 @@ from typing import NamedTuple
 import numpy as np
 import pytest
 
-from skysizer import tables
-from skysizer.tables import TableError
+from skysizer.sizing import tables
+from skysizer.sizing.tables import TableError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/tables"

@@ -5,8 +5,10 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from skysizer import floorplan, layout, sizing, tile
-from skysizer.floorplan import COLUMNS, ROWS
+from skysizer.cells import floorplan, layout, tile
+from skysizer.cells.floorplan import COLUMNS, ROWS
+from skysizer.sizing import cell_sizes
+from skysizer.views import tile as tile_views
 
 COLUMN, ROW = floorplan.frames()
 ARRAY_TOP = ROWS * ROW.pitch
@@ -30,7 +32,7 @@ def drawn(parts):
 
 @pytest.fixture(scope="module")
 def blocked(drawn):
-    return tile.obstructions(drawn)
+    return tile_views.obstructions(drawn)
 
 
 def slot(column, row):
@@ -115,7 +117,7 @@ def test_one_decoder_on_the_address_and_word_lines(schematic, parts):
 
 
 def test_written_netlist_has_one_subckt_per_part_and_no_multiplier(parts, tmp_path):
-    text = tile.write_netlist(tmp_path / "tile.spice", parts).read_text()
+    text = tile_views.write_netlist(tmp_path / "tile.spice", parts).read_text()
     assert not [line for line in text.splitlines() if re.search(r"\bm\s*=", line, re.IGNORECASE)]
     names = Counter(line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt"))
     assert names == Counter([part.name for part in parts.all()] + [tile.NAME])
@@ -180,7 +182,7 @@ def test_column_cells_stack_above_and_below_their_column(drawn, parts):
 
 @pytest.fixture(scope="module")
 def bitcell_geometry():
-    return layout.bitcell_geometry(sizing.read_sizes())
+    return layout.bitcell_geometry(cell_sizes.read_sizes())
 
 
 # 4x4 and 3x6 fail under the former 2 * x0 + 2 * c * width, which holds only for c = 1
@@ -254,7 +256,7 @@ def test_supply_pins_are_the_full_height_straps(drawn):
 
 # obstructions
 
-@pytest.mark.parametrize("name", tile.METALS)
+@pytest.mark.parametrize("name", tile_views.METALS)
 def test_obstructions_are_rectangles_inside_the_tile(blocked, drawn, name):
     x0, y0, x1, y1 = drawn.bbox
     assert blocked[name]
@@ -262,7 +264,7 @@ def test_obstructions_are_rectangles_inside_the_tile(blocked, drawn, name):
         assert x0 <= left < right <= x1 and y0 <= bottom < top <= y1
 
 
-@pytest.mark.parametrize("name", tile.METALS)
+@pytest.mark.parametrize("name", tile_views.METALS)
 def test_obstructions_clear_the_pins_and_cover_the_rest_of_the_metal(blocked, drawn, name):
     pins = region(pin_boxes(drawn, name))
     covered = region(blocked[name])
@@ -278,7 +280,7 @@ def test_metal1_has_no_pin_and_is_blocked_whole(blocked, drawn):
 # LEF
 
 def test_lef_has_one_pin_per_port_with_direction_and_use(drawn, schematic):
-    text = tile.lef_text(drawn, schematic)
+    text = tile_views.lef_text(drawn, schematic)
     found = re.findall(r"^  PIN (\S+)\n    DIRECTION (\S+) ;\n    USE (\S+) ;\n    PORT\n      LAYER (\S+) ;",
                        text, re.MULTILINE)
     assert found == [(port.name, port.direction, port.use, port.layer) for port in schematic.ports]
@@ -288,7 +290,7 @@ def test_lef_has_one_pin_per_port_with_direction_and_use(drawn, schematic):
 def test_lef_refuses_a_port_without_a_pin(drawn, schematic):
     short = dataclasses.replace(drawn, pins={net: boxes for net, boxes in drawn.pins.items() if net != "SAE"})
     with pytest.raises(ValueError, match="SAE"):
-        tile.lef_text(short, schematic)
+        tile_views.lef_text(short, schematic)
 
 
 def test_lef_refuses_a_pin_outside_the_tile(drawn, schematic):
@@ -299,9 +301,9 @@ def test_lef_refuses_a_pin_outside_the_tile(drawn, schematic):
         if px1 + shift <= x1:
             continue
         with pytest.raises(ValueError, match="SAE.*outside"):
-            tile.lef_text(dataclasses.replace(drawn, pins=moved), schematic)
+            tile_views.lef_text(dataclasses.replace(drawn, pins=moved), schematic)
     inside = dict(drawn.pins, SAE=[(layer_name, (px0 - 5, py0, px1 - 5, py1))])
-    assert "PIN SAE" in tile.lef_text(dataclasses.replace(drawn, pins=inside), schematic)
+    assert "PIN SAE" in tile_views.lef_text(dataclasses.replace(drawn, pins=inside), schematic)
 
 
 def test_tile_has_its_boundary(drawn):
@@ -323,6 +325,6 @@ def test_lef_refuses_metal_past_the_tile_edge(drawn, schematic, name, side):
               (x1 - 400, y0 + 5000, x1, y0 + 5400), (x0 + 5000, y1 - 400, x0 + 5400, y1)][side]
     outside = list(inside)
     outside[side] += -5 if side < 2 else 5
-    tile.lef_text(with_metal(drawn, name, inside), schematic)
+    tile_views.lef_text(with_metal(drawn, name, inside), schematic)
     with pytest.raises(ValueError, match=name):
-        tile.lef_text(with_metal(drawn, name, tuple(outside)), schematic)
+        tile_views.lef_text(with_metal(drawn, name, tuple(outside)), schematic)

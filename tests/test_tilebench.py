@@ -1,6 +1,6 @@
 import pytest
 
-from skysizer import tilebench
+from skysizer.benches import tilebench
 
 
 def test_inner_nodes_take_the_flat_names():

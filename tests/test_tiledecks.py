@@ -3,9 +3,10 @@ from collections import Counter
 
 import pytest
 
-from skysizer import benchdecks, tile, tiledecks
-from skysizer.benchdecks import DeckError
-from skysizer.tiledecks import COLUMNS, INNER, ROWS, Pattern
+from skysizer.benches import decks, tiledecks
+from skysizer.benches.decks import DeckError
+from skysizer.benches.tiledecks import COLUMNS, INNER, ROWS, Pattern
+from skysizer.cells import tile
 
 ALL_CELLS = {(row, column) for row in range(ROWS) for column in range(COLUMNS)}
 CELL_NODE = re.compile(r"^x\w+\.xr(\d+)c(\d+)\.(q|qb)$")
@@ -243,11 +244,11 @@ def test_deck_has_its_title_a_control_block_and_its_end(describe):
     deck = describe()
     lines = deck.text().splitlines()
     assert lines[0] == deck.title and not lines[0].startswith(("*", "."))
-    assert lines[1] == f"* {benchdecks.GENERATOR}"
+    assert lines[1] == f"* {decks.GENERATOR}"
     assert lines[-1] == ".end" and lines.count(".end") == 1
     assert lines.count(".control") == 1 and lines.count(".endc") == 1
     assert lines.index(".control") < lines.index(".endc") < len(lines) - 1
-    assert deck.text() == (benchdecks.BENCHES / f"{deck.name}.sp").read_text()
+    assert deck.text() == (decks.BENCHES / f"{deck.name}.sp").read_text()
 
 
 def test_standby_deck_sets_both_copies():

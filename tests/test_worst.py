@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from skysizer.worst import ResultError, Worst, worst, worst_of_row
+from skysizer.sizing.worst import ResultError, Worst, worst, worst_of_row
 
 READ_SNM = {"tt": 234.8, "ff_125": 181.0, "ss_m40": 265.8}
 

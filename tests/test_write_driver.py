@@ -2,8 +2,10 @@ import numpy as np
 import pytest
 
 from benchrun import shapes
-from skysizer import bitcell, floorplan, netlist, periphery, precharge, spicerun, tables, write_driver
-from skysizer.write_driver import NAME
+from skysizer import netlist
+from skysizer.cells import bitcell, column, floorplan, periphery, write_driver
+from skysizer.cells.write_driver import NAME
+from skysizer.sizing import spicerun, tables
 
 SIZES = periphery.read_sizes("write_driver")
 COLUMN, _ = floorplan.frames()
@@ -14,7 +16,7 @@ def test_sized_driver_meets_the_target_at_the_sizing_corner():
 
 
 def test_driver_is_the_narrowest_that_meets_the_target():
-    narrower = SIZES["driver_w"] - precharge.WIDTH_STEP_UM
+    narrower = SIZES["driver_w"] - column.WIDTH_STEP_UM
     assert write_driver.pull_ns(narrower, SIZES["load_ff"]) > periphery.WRITE_PULL_NS
 
 
@@ -27,7 +29,7 @@ def test_fighting_cell_slows_the_pull_and_stops_once_flipped():
 
 
 def test_stack_current_lies_below_one_device():
-    one = precharge.current("nmos", "ss_m40", SIZES["driver_w"], 1.2, 1.2, 0.0, 0.0)
+    one = column.current("nmos", "ss_m40", SIZES["driver_w"], 1.2, 1.2, 0.0, 0.0)
     two = write_driver.stack_current(SIZES["driver_w"], np.array(1.2))
     assert 0.5 * one < two < one
 
@@ -80,14 +82,14 @@ def test_every_port_is_labelled_on_its_metal():
 
 @pytest.fixture(scope="module")
 def write_log(tmp_path_factory):
-    netlists = periphery.extract(list(precharge.CELLS))
-    process, temp = spicerun.process_of(precharge.SIZING_CORNER)
+    netlists = periphery.extract(list(column.CELLS))
+    process, temp = spicerun.process_of(column.SIZING_CORNER)
     return spicerun.run_deck(write_driver.WRITE_DECK, tmp_path_factory.mktemp("write"), netlists, process, temp)
 
 
 def test_hand_estimate_agrees_with_the_free_pull(write_log):
     simulated = spicerun.figure(write_log, "free_pull_ns")
-    hand = write_driver.hand_pull_ns(SIZES["driver_w"], SIZES["load_ff"], precharge.SIZING_CORNER)
+    hand = write_driver.hand_pull_ns(SIZES["driver_w"], SIZES["load_ff"], column.SIZING_CORNER)
     assert hand == pytest.approx(simulated, rel=0.25)
 
 
@@ -135,7 +137,7 @@ def test_flip_against_a_second_simulation(write_log, tmp_path, value):
     # with the deck's own edges: the cell's Q and QB crossing and WE at 0.6 V
     schematics = {NAME: netlist.write(tmp_path / f"{NAME}.spice", write_driver.cell(SIZES)),
                   "sram6t_cell": netlist.write(tmp_path / "sram6t_cell.spice", bitcell.bitcell())}
-    process, temp = spicerun.process_of(precharge.SIZING_CORNER)
+    process, temp = spicerun.process_of(column.SIZING_CORNER)
     log = spicerun.run_deck(_flip_deck(value), tmp_path / "run", schematics, process, temp)
     ratio = spicerun.figure(write_log, f"write{value}_flip_ns") / spicerun.figure(log, "flip_ns")
     assert 0.9 < ratio < 1.25
@@ -144,7 +146,7 @@ def test_flip_against_a_second_simulation(write_log, tmp_path, value):
 def _standby_by_hand() -> float:
     """Table leakage into the driver's own VDD at tt with D and WE low: the inverter's off NMOS, the gate
     current of its on PMOS and that of the data device that DB holds on."""
-    vdd = precharge.VDD
+    vdd = column.VDD
     table = tables.tables()
     off = table["nmos"].sized("tt", SIZES["inverter_n_w"], SIZES["length"]).current(0, vdd, 0, 0)
     pull_up = table["pmos"].sized("tt", SIZES["inverter_p_w"], SIZES["length"]).gate_into(0, vdd, vdd, vdd)
@@ -153,5 +155,5 @@ def _standby_by_hand() -> float:
 
 
 def test_standby_against_table_leakage(tmp_path):
-    simulated = precharge.standby(tmp_path)["write_driver_na"]
+    simulated = column.standby(tmp_path)["write_driver_na"]
     assert 0.7 <= simulated / _standby_by_hand() <= 1.4

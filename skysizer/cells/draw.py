@@ -8,7 +8,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from . import rules as r
+from .. import rules as r
 from .layout import Geometry
 
 CONTACT_SPACE = 180         # Cnt.b

@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 
 from . import layout
-from .sizing import Sizes, read_sizes
+from ..sizing.cell_sizes import Sizes, read_sizes
 
 ROWS = 16
 COLUMNS = 16

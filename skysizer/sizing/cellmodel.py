@@ -9,7 +9,7 @@ from functools import lru_cache
 import numpy as np
 
 from . import snm, tables
-from .sizing import Sizes
+from .cell_sizes import Sizes
 
 DEVICES = ("PDL", "PUL", "PGL", "PDR", "PUR", "PGR")
 VDD = 1.2

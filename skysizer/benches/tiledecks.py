@@ -18,7 +18,7 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass
 
-from .benchdecks import Deck, DeckError
+from .decks import Deck, DeckError
 
 ROWS = COLUMNS = 16
 INNER = (7, 7)

@@ -2,8 +2,8 @@
 
 from __future__ import annotations
 
-from .model import Array, Cell, Device, Port
-from .sizing import Sizes, read_sizes
+from ..model import Array, Cell, Device, Port
+from ..sizing.cell_sizes import Sizes, read_sizes
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 

@@ -11,10 +11,11 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import netlist, snm, tables
-from .model import Cell
+from .. import netlist
+from . import snm, tables
+from ..model import Cell
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 TIMEOUT_S = 600
 

@@ -16,9 +16,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import L_MIN_UM, W_MIN_UM, snap_up
+from ..model import L_MIN_UM, W_MIN_UM, snap_up
 
-SIZES_FILE = Path(__file__).resolve().parents[1] / "data" / "sizes.toml"
+SIZES_FILE = Path(__file__).resolve().parents[2] / "data" / "sizes.toml"
 
 
 @dataclass(frozen=True)

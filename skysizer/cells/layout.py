@@ -15,9 +15,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import rules as r
-from .model import Cell
-from .sizing import Sizes
+from .. import rules as r
+from ..model import Cell
+from ..sizing.cell_sizes import Sizes
 
 LAYERS = {
     "Activ": (1, 0),

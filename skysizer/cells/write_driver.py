@@ -8,11 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import draw, floorplan, periphery, precharge, rules as r, spicerun, tables
+from .. import rules as r
+from ..model import Cell, Device, Port
+from ..sizing import spicerun, tables
+from ..sizing.cell_sizes import SIZES_FILE, read_sizes as bitcell_sizes
+from . import draw, floorplan, periphery
+from .column import (BENCHES, CORNERS, NMOS, PMOS, SIZING_CORNER, VDD, WRITE_FRACTION, current, grown_pad,
+                     rail_via, run_corners, standby)
 from .layout import Geometry, up5
-from .model import Cell, Device, Port
-from .precharge import LENGTH_UM, NMOS, PMOS, SIZING_CORNER, VDD, WRITE_FRACTION, current, narrowest
-from .sizing import SIZES_FILE, read_sizes as bitcell_sizes
 
 NAME = "sram6t_write_driver"
 # D settles before WE rises, so the inverter is off the write path and drawn at the narrowest stack
@@ -77,43 +80,6 @@ def hand_pull_ns(driver_w: float, load_ff: float, corner: str) -> float:
     swing = (1 - WRITE_FRACTION) * VDD
     amps = float(stack_current(driver_w, np.array(VDD * (1 + WRITE_FRACTION) / 2), corner))
     return load_ff * 1e-15 * swing / amps * 1e9
-
-
-def column_widths(load: precharge.Load | None = None, restore_target: float = periphery.PRECHARGE_RESTORE_NS,
-                  pull_target: float = periphery.WRITE_PULL_NS) -> dict[str, float]:
-    """Pull-up and driver widths together, since each one's drains load the other's bit line."""
-    load = load or precharge.load()
-    height = column_height_um()
-    pullup_w = driver_w = precharge.W_MIN_UM
-    for _ in range(20):
-        restore_ff = load.restore_ff(pullup_w, driver_w, height)
-        new_pullup = narrowest(lambda w: max(precharge.restore_ns(w, restore_ff + load.pmos_ff_per_um * (w - pullup_w), corner)
-                                             for corner in periphery.SLOW_CORNERS) <= restore_target)
-        write_ff = load.write_ff(new_pullup, driver_w, height)
-        new_driver = narrowest(lambda w: max(pull_ns(w, write_ff + load.nmos_ff_per_um * (w - driver_w), corner)
-                                             for corner in periphery.SLOW_CORNERS) <= pull_target)
-        if (new_pullup, new_driver) == (pullup_w, driver_w):
-            break
-        pullup_w, driver_w = new_pullup, new_driver
-    else:
-        raise periphery.PeripheryError("the column widths did not settle")
-    return {"pullup_w": pullup_w, "driver_w": driver_w,
-            "restore_ff": round(load.restore_ff(pullup_w, driver_w, height), 3),
-            "write_ff": round(load.write_ff(pullup_w, driver_w, height), 3)}
-
-
-def column_height_um() -> float:
-    """Bit line length through both periphery cells; neither height depends on the widths."""
-    narrow = precharge.W_MIN_UM
-    pre = precharge.geometry({"pullup_w": narrow, "equaliser_w": narrow, "length": LENGTH_UM}).boundary
-    own = geometry({"driver_w": narrow, "inverter_n_w": narrow, "inverter_p_w": narrow, "length": LENGTH_UM}).boundary
-    return (pre[3] - pre[1] + own[3] - own[1]) / 1000
-
-
-def size() -> dict[str, float]:
-    widths = column_widths()
-    return {"driver_w": widths["driver_w"], "inverter_n_w": INVERTER_W_UM, "inverter_p_w": INVERTER_W_UM,
-            "length": LENGTH_UM, "load_ff": widths["write_ff"]}
 
 
 # schematic
@@ -185,7 +151,7 @@ def plan(sizes: dict[str, float]) -> Plan:
 
 def via_stack(g: Geometry, x: int, y: int, net: str) -> None:
     """Contact pad's Metal1 up to Metal3; the Metal2 pad is drawn tall to M2.d."""
-    precharge.grown_pad(g, x, y, net, 0)
+    grown_pad(g, x, y, net, 0)
     g.add("Via1", x - r.VIA1 // 2, y - r.VIA1 // 2, x + r.VIA1 // 2, y + r.VIA1 // 2, net)
     tall = 2 * up5(draw.M2_AREA / draw.VIA1_PAD / 2) + 10
     g.add("Metal2", x - draw.VIA1_PAD // 2, y - tall // 2, x + draw.VIA1_PAD // 2, y + tall // 2, net)
@@ -233,7 +199,7 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     g.add("pSD", tie_left - r.PSD_TIE_ENCLOSURE, vss_y - implant_height // 2,
           tie_left - r.PSD_TIE_ENCLOSURE + 2 * up5(r.PSD_AREA / implant_height / 2) + 10, vss_y + implant_height // 2, "VSS")
     for x, y, net in ((p.inverter_x, vdd_y, "VDD"), (tie_x, vdd_y, "VDD"), (p.inverter_x, vss_y, "VSS"), (tie_x, vss_y, "VSS")):
-        precharge.rail_via(g, x, y, net, 0)
+        rail_via(g, x, y, net, 0)
 
     # write stacks in one diffusion, sharing the VSS row
     gate_we = draw.Gate("WE", p.length, pad="none")
@@ -254,7 +220,7 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     g.add("GatPoly", spine, s.gates[0][1], spine + r.POLY_WIDTH, we_y + r.POLY_WIDTH // 2, "WE")
     g.add("GatPoly", spine, we_y - r.POLY_WIDTH // 2, p.stack_x, we_y + r.POLY_WIDTH // 2, "WE")
     poly_contact(g, p.stack_x, we_y, "WE")
-    precharge.rail_via(g, p.stack_x, we_y, "WE", 0)
+    rail_via(g, p.stack_x, we_y, "WE", 0)
 
     # DB line up the right side; D over to its line
     (_, _, db_pad_y), (_, _, d_pad_y) = [pad for pad in s.pads]
@@ -288,12 +254,12 @@ def geometry(sizes: dict[str, float]) -> Geometry:
 
 # characterisation
 
-WRITE_DECK = precharge.BENCHES / "sram6t_write_driver_write.sp"
+WRITE_DECK = BENCHES / "sram6t_write_driver_write.sp"
 
 
 def characterise(folder: Path, jobs: int):
     sizes = periphery.read_sizes("write_driver")
-    logs = precharge.run_corners(WRITE_DECK, Path(folder) / "write", precharge.CORNERS, jobs)
+    logs = run_corners(WRITE_DECK, Path(folder) / "write", CORNERS, jobs)
     figures = []
     for corner, log in logs.items():
         if spicerun.figure(log, "unset_cells") != 0:
@@ -307,7 +273,7 @@ def characterise(folder: Path, jobs: int):
             figures.append(periphery.Figure(NAME, f"write{value}_flip_ns", corner,
                                             spicerun.figure(log, f"write{value}_flip_ns"), "ns"))
         figures.append(periphery.Figure(NAME, "free_pull_ns", corner, spicerun.figure(log, "free_pull_ns"), "ns"))
-    current = precharge.standby(Path(folder) / "standby")
+    current = standby(Path(folder) / "standby")
     figures.append(periphery.Figure(NAME, "standby_na", "tt", current["write_driver_na"], "nA"))
 
     width, load_ff = sizes["driver_w"], sizes["load_ff"]

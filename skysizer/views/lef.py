@@ -4,8 +4,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .layout import Geometry
-from .model import Cell
+from ..cells.layout import Geometry
+from ..model import Cell
 
 METALS = ("Metal1", "Metal2", "Metal3")
 

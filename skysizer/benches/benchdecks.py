@@ -1,0 +1,38 @@
+"""The bench decks with long runs of bitcells, the periphery columns and the tile, written from short descriptions."""
+
+from __future__ import annotations
+
+import argparse
+from pathlib import Path
+
+from . import column_decks, decoder_decks, tiledecks
+from .decks import BENCHES, Deck
+
+DECKS = (decoder_decks.row_decoder_function, decoder_decks.row_decoder_standby, decoder_decks.row_decoder_timing,
+         column_decks.precharge_restore, column_decks.precharge_standby, column_decks.sense_amp_hold,
+         column_decks.sense_amp_resolve, column_decks.write_driver_write)
+
+
+def decks() -> list[Deck]:
+    return [describe() for describe in DECKS + tiledecks.DECKS]
+
+
+def write(folder: Path = BENCHES) -> list[Path]:
+    written = []
+    for deck in decks():
+        path = Path(folder) / f"{deck.name}.sp"
+        path.write_text(deck.text())
+        written.append(path)
+    return written
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the generated bench decks")
+    parser.add_argument("--out", default=BENCHES, type=Path)
+    args = parser.parse_args()
+    for path in write(args.out):
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
