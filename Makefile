@@ -24,9 +24,10 @@ build:
 	$(PYTHON) -m skysizer build
 	$(MAKE) reduced
 
-# the tile's benches run on Magic's R and C netlist reduced by skysizer.reduce
+# Magic's netlist of every cell, which the periphery decks include; the tile's benches
+# run on its R and C netlist reduced by skysizer.reduce
 reduced:
-	signoff extract -D tile_netlist= $(CONFIG) sram6t_16x16 --out build/signoff/extract
+	signoff extract -D tile_netlist= $(CONFIG) --out build/signoff/extract
 	$(PYTHON) -m skysizer.reduce
 
 # the build of a fault that patches the tile: a layout that no longer matches its schematic

@@ -312,6 +312,14 @@ def test_report_names_the_run_and_derives_both_splits():
     assert "| full | 20 | any | 15632 | 20.3 | 680.2 | 410.1 | 150.3 | 40.7 | 6512 | 3 |" in text
 
 
+def test_report_names_the_pinned_cores_it_was_given():
+    figures = costprobe.read_log(log_of(FIGURES_20), 20)
+    runs = [(each, figures) for each in both() + both("2,3")]
+    assert "under `taskset -c 0,1`" in costprobe.report(runs, "make cost", "abc1234", 8)
+    text = costprobe.report(runs, "make cost", "abc1234", 8, pinned="2,3")
+    assert "under `taskset -c 2,3`" in text and "taskset -c 0,1" not in text
+
+
 def test_report_rows_do_not_depend_on_the_run_order():
     figures = costprobe.read_log(log_of(FIGURES_20), 20)
     runs = [(each, figures) for each in both() + both("0,1")]

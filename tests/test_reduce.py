@@ -76,12 +76,12 @@ def test_single_fast_resistor_is_contracted():
 
 
 def test_time_constant_limit_both_sides():
-    # the net of the chain holds 12 fF, so a piece joins below 5 ps / 12 fF = 416.7 ohm
-    below = chain().replace("R2 Y__a Y__b 1000", "R2 Y__a Y__b 416.6")
-    above = chain().replace("R2 Y__a Y__b 1000", "R2 Y__a Y__b 416.8")
+    # the net of the chain holds 12 fF, so a piece joins below the envelope's 4.93 ps / 12 fF = 410.8 ohm
+    below = chain().replace("R2 Y__a Y__b 1000", "R2 Y__a Y__b 410.7")
+    above = chain().replace("R2 Y__a Y__b 1000", "R2 Y__a Y__b 410.9")
     assert elements(reduced(below)[0])[0][("Y", "Y__X2_1")] == pytest.approx(2000.0)
-    assert elements(reduced(above)[0])[0][("Y", "Y__X2_1")] == pytest.approx(2416.8)
-    assert reduced(below)[1].removed_tau == pytest.approx(416.6 * 12e-15)
+    assert elements(reduced(above)[0])[0][("Y", "Y__X2_1")] == pytest.approx(2410.9)
+    assert reduced(below)[1].removed_tau == pytest.approx(410.7 * 12e-15)
     assert reduced(above)[1].removed_tau == 0.0
 
 
@@ -177,19 +177,60 @@ def test_envelope_limits():
         reduce.check_envelope(reduce.Envelope(0.0, "", reduce.ENVELOPE_TAU * 1.001, "Y"))
 
 
-def test_netlist_outside_the_envelope_fails_the_build(tmp_path):
-    # Y couples to twenty nets by just under 0.3 % of its 10 fF each, so 6 % of it is grounded
-    neighbours = [f"N{index}" for index in range(20)]
+def wide(values: list[float]) -> str:
+    """Y (10 fF in all) coupled to one neighbour for each value, every one below 0.3 % of Y."""
+    neighbours = [f"N{index}" for index in range(len(values))]
     body = [*INVERTER, *[f"X{index + 2} {name} A VSS VSS sg13_lv_nmos w=0.15u l=0.13u"
                          for index, name in enumerate(neighbours)]]
-    body += ["C0 Y VSS 8e-15", "C1 A VSS 1e-15"]
-    body += [f"C{index + 2} Y {name} 0.0249e-15" for index, name in enumerate(neighbours)]
-    body += [f"C{index + 30} {name} VSS 20e-15" for index, name in enumerate(neighbours)]
+    body += [f"C0 Y VSS {10e-15 - math.fsum(values)!r}", "C1 A VSS 1e-15"]
+    body += [f"C{index + 2} Y {name} {value!r}" for index, (name, value) in enumerate(zip(neighbours, values))]
+    body += [f"C{index + 40} {name} VSS 20e-15" for index, name in enumerate(neighbours)]
+    return netlist(*body, ports="A Y VDD VSS " + " ".join(neighbours))
+
+
+def test_grounding_stops_at_the_envelope_smallest_first():
+    # twenty couplings of 0.0249 fF and one of 0.0100 fF: the small one and twelve others fit
+    # under 3.1 % of 10 fF (0.31 fF), the other eight stay
+    values = [0.0249e-15] * 20 + [0.0100e-15]
+    for order in (values, values[::-1]):
+        result, envelope = reduced(wide(order))
+        _, capacitors = elements(result)
+        kept = sorted(value for (a, b), value in capacitors.items() if "VSS" not in (a, b) and "Y" in (a, b))
+        assert kept == pytest.approx([0.0249e-15] * 8)
+        assert envelope.grounded_net == "Y"
+        assert envelope.grounded_fraction == pytest.approx((0.0100 + 12 * 0.0249) / 10)
+        assert envelope.grounded_fraction <= reduce.ENVELOPE_GROUNDED_FRACTION
+
+
+def test_grounding_just_inside_and_just_past_the_envelope():
+    # twelve couplings of 0.0249 fF with 0.0111 fF make 3.099 % of Y and are all grounded;
+    # with 0.0113 fF they would make 3.101 %, so the last 0.0249 fF one stays
+    inside, envelope = reduced(wide([0.0249e-15] * 12 + [0.0111e-15]))
+    assert envelope.grounded_fraction == pytest.approx(0.03099)
+    assert not [pair for pair in elements(inside)[1] if "VSS" not in pair]
+    past, envelope = reduced(wide([0.0249e-15] * 12 + [0.0113e-15]))
+    assert envelope.grounded_fraction == pytest.approx((0.0113 + 11 * 0.0249) / 10)
+    assert [value for pair, value in elements(past)[1].items() if "VSS" not in pair] == pytest.approx([0.0249e-15])
+
+
+def test_no_piece_above_the_envelope_time_constant_is_removed():
+    # one 1 kohm piece before 4.95 fF: 4.95 ps lies under the 5 ps limit but over the envelope
+    text = netlist(*INVERTER, "X2 VSS Y__a VSS VSS sg13_lv_nmos w=0.15u l=0.13u",
+                   "R1 Y Y__a 1000", "C1 Y VSS 2.95e-15", "C2 Y__a VSS 2e-15", "C3 A VSS 1e-15")
+    result, envelope = reduced(text)
+    assert elements(result)[0] == {("Y", "Y__X2_1"): pytest.approx(1000.0)}
+    assert envelope.removed_tau == 0.0
+    joined, envelope = reduced(text.replace(" 1000", " 980"))
+    assert elements(joined)[0] == {}
+    assert envelope.removed_tau == pytest.approx(980 * 4.95e-15)
+
+
+def test_netlist_outside_the_envelope_fails_the_build(tmp_path, monkeypatch):
+    # the reduction itself never leaves the envelope, so a reduction without the stop stands in
     source = tmp_path / "wide.spice"
-    source.write_text(netlist(*body, ports="A Y VDD VSS " + " ".join(neighbours)))
-    envelope = reduced(source.read_text())[1]
-    assert envelope.grounded_net == "Y"
-    assert envelope.grounded_fraction > reduce.ENVELOPE_GROUNDED_FRACTION
+    source.write_text(wide([0.0249e-15] * 20))
+    unbounded = reduce.reduce
+    monkeypatch.setattr(reduce, "reduce", lambda netlist: unbounded(netlist, share_max=1.0))
     with pytest.raises(reduce.ReduceError, match="envelope"):
         reduce.reduce_file(source, tmp_path / "out.spice")
     assert not (tmp_path / "out.spice").exists()

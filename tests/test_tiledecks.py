@@ -201,12 +201,30 @@ def test_write_margin_is_the_first_flipped_point():
     assert "let margin = 1000 * vecmax(flipped_bl)" in text
 
 
+def pwl_corners(line: str) -> list[tuple[str, str]]:
+    values = re.search(r"pwl\((.*)\)", line).group(1).split()
+    return list(zip(values[::2], values[1::2]))
+
+
+@pytest.mark.parametrize("describe", [tiledecks.butterfly, tiledecks.butterfly_read, tiledecks.write],
+                         ids=lambda describe: describe.__name__)
+def test_swept_source_breaks_every_microsecond_while_the_holders_let_go(describe):
+    swept = [line for line in describe().text().splitlines() if line.startswith(("vs ", "vbl "))]
+    assert len(swept) == 1
+    corners = pwl_corners(swept[0])
+    assert [time for time, _ in corners] == ["0"] + [f"{index}u" for index in range(1, 21)] + ["1220u"]
+    if swept[0].startswith("vs "):
+        assert [value for _, value in corners] == [f"{index - 20}m" for index in range(21)] + ["{vdd}"]
+    else:
+        assert [value for _, value in corners] == ["{vdd}"] * 21 + ["0"]
+
+
 def test_sweep_counts_are_taken_once_the_holders_are_off():
     for describe in (tiledecks.butterfly, tiledecks.write):
         body = describe().text().splitlines()
         for index, line in enumerate(body):
             if line == "linearize":
-                assert body[index + 1] == "let start = 1"
+                assert body[index + 1] == "let start = 4"
         assert body.count("linearize") == (4 if describe is tiledecks.butterfly else 1)
 
 
@@ -326,7 +344,7 @@ def test_accessed_row_is_held_to_half_the_supply():
 
 @pytest.mark.parametrize("describe", [tiledecks.butterfly, tiledecks.butterfly_read, tiledecks.write],
                          ids=lambda describe: describe.__name__)
-def test_sweeps_hold_every_cell_until_10_us_and_step_20_mv(describe):
+def test_sweeps_hold_every_cell_until_10_us_and_step_5_mv(describe):
     lines = describe().text().splitlines()
     assert not any(line.startswith(".ic ") for line in lines)
     holders = [line for line in lines if line.startswith("bhold_")]
@@ -335,4 +353,4 @@ def test_sweeps_hold_every_cell_until_10_us_and_step_20_mv(describe):
     inner = [node for node in held if node.startswith("xdut.xr7c7.")]
     assert len(held) == len(set(held)) == 2 * 255 + 2 * COLUMNS + len(inner)
     assert inner == ([] if describe is not tiledecks.write else ["xdut.xr7c7.q", "xdut.xr7c7.qb"])
-    assert ".tran 20u 1220u 0 20u" in lines
+    assert ".tran 5u 1220u 0 5u" in lines

@@ -358,7 +358,7 @@ def probe(length_ns: float, folder: Path, cores: str | None = None,
 # report
 
 def report(runs: list[tuple[Run, dict[str, float]]], command: str, commit: str, cores: int,
-           changed: bool = False) -> str:
+           changed: bool = False, pinned: str = PINNED_CORES) -> str:
     ratio_of = ratios([run for run, _ in runs])
     made = f"Made by `{command}` at commit {commit}"
     if changed:
@@ -381,7 +381,7 @@ def report(runs: list[tuple[Run, dict[str, float]]], command: str, commit: str, 
         "(set num_threads=1), because ngspice 45 starts two OpenMP threads by default and does not read "
         "OMP_NUM_THREADS. CPU time is the "
         "user and system time of that process (getrusage of the children), wall time is measured around it. "
-        "The pinned runs are started under `taskset -c 0,1`. The full and the reduced netlist run back to back at "
+        f"The pinned runs are started under `taskset -c {pinned}`. The full and the reduced netlist run back to back at "
         "each length and core setting, so the two runs behind a ratio see much the same load. The machine was "
         "shared with other simulations, so the one-minute load average is given at the start and at the end of "
         "each run.",
@@ -437,6 +437,8 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="skysizer.costprobe")
     parser.add_argument("--out", type=Path, default=REPORT)
     parser.add_argument("--folder", type=Path, default=FOLDER)
+    parser.add_argument("--pinned", default=PINNED_CORES, help="the two cores of the pinned runs")
+    parser.add_argument("--command", default=COMMAND)
     args = parser.parse_args(argv)
 
     for netlist, path in NETLISTS.items():
@@ -450,14 +452,14 @@ def main(argv=None) -> int:
 
     # full and reduced back to back
     runs = []
-    for cores in (None, PINNED_CORES):
+    for cores in (None, args.pinned):
         for length in LENGTHS_NS:
             for netlist in NETLISTS:
                 name = f"{length:g}ns_" + ("pinned" if cores else "free")
                 run, figures = probe(length, args.folder / netlist / name, cores, netlist)
                 print(f"{netlist} {name}: {run.cpu_s:.1f} CPU s, {run.wall_s:.1f} s, {run.points} points")
                 runs.append((run, figures))
-    args.out.write_text(report(runs, COMMAND, commit, len(os.sched_getaffinity(0)), changed))
+    args.out.write_text(report(runs, args.command, commit, len(os.sched_getaffinity(0)), changed, args.pinned))
     print(f"wrote {args.out}")
     return 0
 

@@ -46,6 +46,11 @@ GROUND_FRACTION = 0.003
 # (4929 fs, SAE), each rounded up at the precision printed
 ENVELOPE_GROUNDED_FRACTION = 0.031
 ENVELOPE_TAU = 4.93e-12
+# A redrawn or faulted tile can bring a net past the envelope (the access_widened copy put
+# 3.21 % of xdec_ph3 to ground), so the reduction stops there: it grounds a net's couplings
+# smallest first while the net's grounded share stays within the envelope, and keeps the
+# rest, and it removes no piece above the envelope's time constant.
+SHARE_MAX = ENVELOPE_GROUNDED_FRACTION
 
 GROUND = "VSS"
 # The supply meshes carry the read and precharge currents of a whole row at DC, and
@@ -193,8 +198,9 @@ def farthest(name: str, resistors: list[tuple[str, str, float]]) -> float:
     return float(np.max(np.diag(np.linalg.inv(inner))))
 
 
-def reduce(netlist: Netlist, tau_max: float = TAU_MAX, ground_fraction: float = GROUND_FRACTION,
-           ground: str = GROUND, supplies: tuple[str, ...] = SUPPLIES) -> tuple[Netlist, Envelope]:
+def reduce(netlist: Netlist, tau_max: float = min(TAU_MAX, ENVELOPE_TAU), ground_fraction: float = GROUND_FRACTION,
+           ground: str = GROUND, supplies: tuple[str, ...] = SUPPLIES,
+           share_max: float = SHARE_MAX) -> tuple[Netlist, Envelope]:
     net_c = net_capacitance(netlist)
     by_net: dict[str, list[tuple[str, str, float]]] = defaultdict(list)
     for a, b, value in netlist.resistors:
@@ -287,9 +293,10 @@ def reduce(netlist: Netlist, tau_max: float = TAU_MAX, ground_fraction: float = 
     total = {name: math.fsum(values) for name, values in totals.items()}
     grounded: dict[str, list[float]] = defaultdict(list)
     capacitors: dict[tuple[str, str], list[float]] = defaultdict(list)
-    for (a, b), value in sorted(joined.items()):
+    for (a, b), value in sorted(joined.items(), key=lambda item: (item[1], item[0])):
         na, nb = net_of(a), net_of(b)
-        if not {na, nb} & set(supplies) and value < ground_fraction * min(total[na], total[nb]):
+        small = not {na, nb} & set(supplies) and value < ground_fraction * min(total[na], total[nb])
+        if small and all(math.fsum(grounded[name]) + value <= share_max * total[name] for name in (na, nb)):
             capacitors[tuple(sorted((a, ground)))].append(value)
             capacitors[tuple(sorted((b, ground)))].append(value)
             grounded[na].append(value)

@@ -421,7 +421,7 @@ def same_reduction(sources: list[Path], folder: Path) -> list[tuple[str, int, st
 
 def grounded_variant(full: Path, target: Path) -> Path:
     """The reduction with every coupling below half of the smaller net grounded, bl7 to bl8 among them."""
-    netlist, envelope = reduce.reduce(reduce.parse(full.read_text()), ground_fraction=GROUNDED_FRACTION)
+    netlist, envelope = reduce.reduce(reduce.parse(full.read_text()), ground_fraction=GROUNDED_FRACTION, share_max=1.0)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(reduce.write(netlist, full.name, envelope))
     return target

@@ -24,9 +24,11 @@ ROWS = COLUMNS = 16
 INNER = (7, 7)
 SET_GAP = 0.9
 ACCESSED_GAP = 0.5
-# 20 mV steps lowered the SNM of the extracted bitcell by 1.4 mV at most against 1 mV
-# steps (hold and read at ff 125 C, read at ss -40 C), and 10 mV steps by 0.1 mV
-SWEEP_STEP_MV = 20
+# The tile's sweeps take at most 5 us (5 mV) a step. With 20 us ngspice stepped over the
+# holders' release in one step, and on the reduced netlist one cell of the read sweep on
+# mismatch sample 8 at tt (r7c14) came out flipped and the read sweep at ss -40 C stopped
+# on a time step too small at 65 us; with 5 us both ran clean in the same CPU time.
+SWEEP_STEP_MV = 5
 STEP_MV = 10
 RELEASE_MV = 40             # s runs from -40 mV, the holders are fully on below -30 mV
 FULL_HOLD_MV = 30
@@ -247,13 +249,33 @@ OPEN, SHUT = "1e15", "1e-3"
 # constant lags it by a microvolt and every point is a DC point, and a failed Newton step
 # is cut in time instead of restarting from gmin stepping, which lost the other cells'
 # states in a DC sweep. A hard .ic in place of the holders did not converge at ff -40 C.
-SETTLE = "20u"              # the swept value rises from -20 mV to 0 V while the holders let go
+SETTLE_US = 20
+SETTLE = f"{SETTLE_US}u"    # the swept value rises from -20 mV to 0 V while the holders let go
 # the set count is taken at 20 us, once the holders are off: linearize puts the run on a
-# 20 us grid in a plot of its own, whose second point is 20 us
-AFTER_RELEASE = ("linearize", "let start = 1")
+# grid of one step in a plot of its own
+AFTER_RELEASE = ("linearize", f"let start = {SETTLE_US // SWEEP_STEP_MV}")
 RELEASE_TIME = "10u"
 END = "1220u"               # 1 mV a microsecond up to 1.2 V
 STEP = f"{SWEEP_STEP_MV}u"
+# A 5 us step across the release asks one Newton solve to carry every cell from held to
+# free. On the reduced netlist that solve stopped on a time step too small at 6.4 us, or
+# left a cell between its states, on 20 of the 40 mismatch samples at tt. Each corner of
+# a PWL source is a breakpoint, so the swept source gets a corner every microsecond of the
+# settling time, which keeps the steps there at 1 us or less. With breakpoints every
+# microsecond there, the read sweeps of six of those samples ran clean.
+BREAK_US = 1
+
+
+def settling(first_mv: float, last_mv: float | None = None) -> str:
+    """PWL corners every BREAK_US up to SETTLE on the line from first_mv to last_mv, or at {vdd}."""
+    points = []
+    for time_us in range(0, SETTLE_US + 1, BREAK_US):
+        if last_mv is None:
+            value = "{vdd}"
+        else:
+            value = f"{first_mv + (last_mv - first_mv) * time_us / SETTLE_US:g}m"
+        points.append(f"{time_us}u {value}" if time_us else f"0 {value}")
+    return " ".join(points)
 
 
 def butterfly(read_only: bool = False) -> Deck:
@@ -280,7 +302,7 @@ rwlen_high vdd wlen {OPEN}
 rwlen_low wlen 0 {SHUT}
 
 * one storage node of the inner cell follows s through 1 mohm, the other is read
-vs s 0 pwl(0 -20m {SETTLE} 0 {END} {{vdd}})
+vs s 0 pwl({settling(-20, 0)} {END} {{vdd}})
 rforce_q s {q} {SHUT}
 rforce_qb s {qb} {OPEN}
 .tran {STEP} {END} 0 {STEP}
@@ -341,7 +363,7 @@ vcell vdd_cell 0 {{vdd}}
         [tile_instance("xdut", ("vdd", "vdd_cell"), "q", inputs), ""],
         f"""
 * BL{column} stays at VDD while the clamps let go, then falls to 0 V; BLB{column} is held at VDD
-vbl xdut.bl{column} 0 pwl(0 {{vdd}} {SETTLE} {{vdd}} {END} 0)
+vbl xdut.bl{column} 0 pwl({settling(0)} {END} 0)
 vblb xdut.blb{column} 0 {{vdd}}
 .tran {STEP} {END} 0 {STEP}
 """,
@@ -360,7 +382,7 @@ meas tran q_settled find v({q}) at={SETTLE}
 meas tran qb_settled find v({qb}) at={SETTLE}
 let start_gap = q_settled - qb_settled
 * the margin is the bit line at the first point at which the cell has flipped, which lies at
-* most one 20 mV step below the flip, so the figure errs low; the interpolated crossing is
+* most one {SWEEP_STEP_MV} mV step below the flip, so the figure errs low; the interpolated crossing is
 * printed beside it
 meas tran bl_flip find v(xdut.bl{column}) when v({q})=v({qb}) fall=1
 let flipped_bl = v(xdut.bl{column}) * ((v({q}) - v({qb})) lt 0)
