@@ -12,7 +12,7 @@ MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
 .PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
-	reduction clean
+	reduction retention clean
 
 all: signoff
 
@@ -73,6 +73,10 @@ decks:
 # the reduced tile netlist against the full extraction at three corners, reported in reports/reduction.md
 reduction: build
 	$(PYTHON) -m skysizer.reduction -j $(JOBS)
+
+# retention voltage of the tile at the five corners, outside the sign-off
+retention: build
+	signoff sim signoff/retention.toml retention --corner tt,ff_m40,ff_125,ss_m40,ss_125 -j $(JOBS) --out build/retention
 
 # CPU seconds per simulated ns of the extracted tile, free and on two cores, reported in reports/tile_cost.md
 cost:

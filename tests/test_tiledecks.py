@@ -206,17 +206,19 @@ def pwl_corners(line: str) -> list[tuple[str, str]]:
     return list(zip(values[::2], values[1::2]))
 
 
-@pytest.mark.parametrize("describe", [tiledecks.butterfly, tiledecks.butterfly_read, tiledecks.write],
+@pytest.mark.parametrize("describe", [tiledecks.butterfly, tiledecks.butterfly_read],
                          ids=lambda describe: describe.__name__)
 def test_swept_source_breaks_every_microsecond_while_the_holders_let_go(describe):
-    swept = [line for line in describe().text().splitlines() if line.startswith(("vs ", "vbl "))]
+    swept = [line for line in describe().text().splitlines() if line.startswith("vs ")]
     assert len(swept) == 1
     corners = pwl_corners(swept[0])
     assert [time for time, _ in corners] == ["0"] + [f"{index}u" for index in range(1, 21)] + ["1220u"]
-    if swept[0].startswith("vs "):
-        assert [value for _, value in corners] == [f"{index - 20}m" for index in range(21)] + ["{vdd}"]
-    else:
-        assert [value for _, value in corners] == ["{vdd}"] * 21 + ["0"]
+    assert [value for _, value in corners] == [f"{index - 20}m" for index in range(21)] + ["{vdd}"]
+
+
+def test_write_sweep_has_no_breakpoints_in_its_release():
+    swept = [line for line in tiledecks.write().text().splitlines() if line.startswith("vbl ")]
+    assert [time for time, _ in pwl_corners(swept[0])] == ["0", "20u", "1220u"]
 
 
 def test_sweep_counts_are_taken_once_the_holders_are_off():

@@ -262,18 +262,17 @@ STEP = f"{SWEEP_STEP_MV}u"
 # left a cell between its states, on 20 of the 40 mismatch samples at tt. Each corner of
 # a PWL source is a breakpoint, so the swept source gets a corner every microsecond of the
 # settling time, which keeps the steps there at 1 us or less. With breakpoints every
-# microsecond there, the read sweeps of six of those samples ran clean.
+# microsecond there, the read sweeps of six of those samples ran clean. The write deck has
+# none: with them its run at ss 125 C stopped on a time step too small as the cell flipped
+# (760 us), and without them it ran clean at every corner.
 BREAK_US = 1
 
 
-def settling(first_mv: float, last_mv: float | None = None) -> str:
-    """PWL corners every BREAK_US up to SETTLE on the line from first_mv to last_mv, or at {vdd}."""
+def settling(first_mv: float, last_mv: float) -> str:
+    """PWL corners every BREAK_US up to SETTLE on the line from first_mv to last_mv."""
     points = []
     for time_us in range(0, SETTLE_US + 1, BREAK_US):
-        if last_mv is None:
-            value = "{vdd}"
-        else:
-            value = f"{first_mv + (last_mv - first_mv) * time_us / SETTLE_US:g}m"
+        value = f"{first_mv + (last_mv - first_mv) * time_us / SETTLE_US:g}m"
         points.append(f"{time_us}u {value}" if time_us else f"0 {value}")
     return " ".join(points)
 
@@ -363,7 +362,7 @@ vcell vdd_cell 0 {{vdd}}
         [tile_instance("xdut", ("vdd", "vdd_cell"), "q", inputs), ""],
         f"""
 * BL{column} stays at VDD while the clamps let go, then falls to 0 V; BLB{column} is held at VDD
-vbl xdut.bl{column} 0 pwl({settling(0)} {END} 0)
+vbl xdut.bl{column} 0 pwl(0 {{vdd}} {SETTLE} {{vdd}} {END} 0)
 vblb xdut.blb{column} 0 {{vdd}}
 .tran {STEP} {END} 0 {STEP}
 """,

@@ -60,7 +60,7 @@ No file, layout or command differed. The committed decks, data files and views w
 
 ## Unit tests
 
-`nice -n 10 build/venv/bin/python -m pytest -q tests` on the new tree gave 1 failed, 804 passed and 3 xfailed in 291 s. The same command on the base tree gave 5 failed, 794 passed and 3 xfailed. Four of the base failures are tests of tests/test_mc.py that read the commit with `git rev-parse`, which fails in the unpacked copy; in a git worktree of 59dfca3 all 50 tests of that file passed. The remaining failure is the same in both trees, tests/test_fault_build.py::test_faulted_cell_reaches_the_reduced_netlist. With the access devices of the access_widened fault, `python3 -m skysizer.reduce` stops on a grounded coupling fraction of 0.0321 on xdec_ph3, outside its compared envelope of 0.031, so `make fault-build` leaves no reduced netlist. The sign-off was not run.
+`nice -n 10 build/venv/bin/python -m pytest -q tests` on the new tree gave 1 failed, 804 passed and 3 xfailed in 291 s. The same command on the base tree gave 5 failed, 794 passed and 3 xfailed. Four of the base failures are tests of tests/test_mc.py that read the commit with `git rev-parse`, which fails in the unpacked copy; in a git worktree of 59dfca3 all 50 tests of that file passed. The remaining failure is the same in both trees, tests/test_fault_build.py::test_faulted_cell_reaches_the_reduced_netlist. With the access devices of the access_widened fault, `python3 -m skysizer.reduce` stops on a grounded coupling fraction of 0.0321 on xdec_ph3, outside its compared envelope of 0.031, so `make fault-build` leaves no reduced netlist. The sign-off was not run. That failure is mended in 6a0018f, where the reduction stops grounding at the envelope (finding T8 of the design review), and all 812 tests passed there (`build/venv/bin/python -m pytest -q tests`, 309 s).
 
 ## Fault patches
 
