@@ -12,7 +12,7 @@ MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
 .PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
-	reduction clean
+	reduction march clean
 
 all: signoff
 
@@ -77,6 +77,11 @@ reduction: build
 # CPU seconds per simulated ns of the extracted tile, free and on two cores, reported in reports/tile_cost.md
 cost:
 	$(PYTHON) -m skysizer.costprobe
+
+# the short March at tt on the reduced tile, records in build/march/tt; the full form at every
+# corner and its report come with the rest of the March
+march: build
+	$(PYTHON) -m skysizer.march --form short --corner tt --out build/march/tt
 
 # refresh the committed views after a change that moves them
 views: build
