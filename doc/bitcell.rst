@@ -110,7 +110,7 @@ seeds the extracted netlist gives 141.88 mV at mean minus three sigma and the
 schematic 164.12 mV (sigma 8.98 mV). The extracted netlist lists the six devices
 in another order, so the same seed may draw other offsets for each device. That
 cause was not confirmed. The 1000 samples of ``make mc`` on the extracted
-netlist give 151.37 mV (sigma 12.40 mV), reported in reports/mc_bitcell.md.
+netlist give 151.37 mV (sigma 12.40 mV), reported in the report Mismatch of the bitcell margins.
 
 The write bench starts from Q high and voids the run when Q - QB at the start
 of the sweep is below half the supply. The 0.9 VDD_CELL level used elsewhere

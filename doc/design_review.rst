@@ -11,9 +11,9 @@ before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
-built, and findings T1 to T6 while the tile was built. The tile's bench method was then
+built, and findings T1 to T9 while the tile was built. The tile's bench method was then
 reviewed by one reviewer who saw only the requirements, the architecture and the tile note,
-and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). Figures in rows T1 to T6 and U2 without a named commit come from ``signoff sim`` runs on working copies between commits 7a4b65d and 444b708. Each row gives the failing case, its severity, the fix and
+and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). The plan's simulation-cost change was reviewed by one reviewer who saw only the requirements, the specification and the plan (findings N1 to N6), and the rows below give how the reduced netlist answers them. Figures in rows T1 to T6 and U2 without a named commit come from ``signoff sim`` runs on working copies between commits 7a4b65d and 444b708. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
 part and stays open until it lands.
 
@@ -55,7 +55,7 @@ part and stays open until it lands.
      - The planned sign-off is about 15 CPU-hours against a 60-minute CI.
      - high
      - Short forms are fixed from a measured cost of the extracted tile. The tile's DC benches sweep in 10 mV steps, the butterfly runs only its read sweeps on the mismatch samples, and the March's short form is chosen from the transient cost in the March part.
-     - ``make cost`` at 47cd19a (cost report): a transient of the extracted tile with the package model at tt costs 31.5 to 34.7 CPU s per simulated ns after 70 to 75 s of set-up, free and under ``taskset -c 0,1``, about three times the review's 9.8 to 11.8 s/ns. The DC benches' times and the CI time are in the tile note.
+     - ``make cost`` at 7aa38f4 (cost report): a transient of the tile with the package model at tt costs 38.3 to 40.5 CPU s per simulated ns on Magic's netlist and 5.65 to 6.70 s on the reduced one, which the tile's benches use. The CI times are in the README.
      - open (March)
    * - R6
      - Full March, fault campaign and false-alarm study run to thousands of core-hours.
@@ -153,13 +153,13 @@ part and stays open until it lands.
      - The corner rows are judged without mismatch. At ff 125 C, 200 mismatch samples of the cell then chosen gave a read SNM mean of 116.7 mV and 74.1 mV at mean minus three sigma, so most cells lie below 120 mV there.
      - low
      - None, because the specification sets the mismatch row at tt only and holds the corner rows nominally. For the present cell the table model gives 92.0 mV at mean minus three sigma at ff 125 C and 81.7 mV at fs 125 C, and the datasheet states both.
-     - doc/bitcell.rst gives the figures. No test.
+     - The bitcell note gives the figures. No test.
      - open, stated
    * - P1
      - The periphery was to be sized at ss and -40 C as the slowest corner. With the full gate voltage, ss and 125 C drives less (NMOS 290 against 331 uA/um, PMOS 165 against 182 uA/um), and a column with 0.5 um pull-ups and 0.8 um write devices precharged in 394 against 341 ps and wrote in 281 against 244 ps, about 15 % slower.
      - medium
      - Drivers are sized at the slower of ss -40 C and ss 125 C (``periphery.SLOW_CORNERS``), and every timing target holds at both. The chosen sizes did not move.
-     - ``make periphery`` holds each timing figure at all five corners; the precharge and write driver bind at ss_125 (reports/periphery.md).
+     - ``make periphery`` holds each timing figure at all five corners; the precharge and write driver bind at ss_125 (periphery characterisation report).
      - closed
    * - P2
      - The architecture puts the bit lines on Metal2 and the word line on Metal3, while the drawn bitcell has them on Metal1 and Metal2. Column cells drawn to the architecture would join nothing by abutment.
@@ -264,11 +264,65 @@ part and stays open until it lands.
      - ``tests/test_tiledecks.py::test_sweep_counts_are_taken_once_the_holders_are_off`` and ``test_flipped_count_covers_every_cell_once_against_its_bit``.
      - closed
    * - T6
-     - On some extractions the tile's slow transients stop on a time step too small at one decoder node (xdec_row4_n, a piece of the row 4 NAND output behind 17 ohm and less than 1 fF): in CI at 5b30d3c the butterfly at ss 125 C and two of its samples, and in CI at a6a14d1 the write at ff -40 C at 796 us. In CI at 444b708 (stopped before its end) the write at ff -40 C (404.1 mV) and the butterfly at ss 125 C (483.2 and 194.6 mV) ran clean, so a run that fails once can pass the next time.
+     - On some extractions the tile's slow transients stopped on a time step too small at one decoder node (xdec_row4_n, a piece of the row 4 NAND output behind 17 ohm and less than 1 fF): in CI at 5b30d3c the butterfly at ss 125 C and two of its samples, and in CI at a6a14d1 the write at ff -40 C at 796 us. Because Magic numbers the pieces afresh on each run, a run that failed once could pass the next time. On the reduced netlist, which is the same from every extraction, the failures repeat exactly, and they turned out to lie in the sweep and not in the piece: with 20 us steps the read sweep at ss -40 C stopped at 65 us and r7c14 of mismatch sample 8 came out between its states, and with 5 us steps every corner ran clean but 20 of the 40 samples at tt were void, most of them stopping at 6.4 us while the holders let go. The node that ngspice names is the first of the netlist, and KLU reported singular matrices at PSP noise nodes and supply-mesh pieces just before.
      - high
-     - Not fixed yet. The node's time constant is about 1e-17 s, where trapezoidal integration can ring, so ``.options method=gear`` is the next thing to try. One run of it on the failing write deck was stopped in its operating point, with no result. The hold_snm, read_snm and write_margin rows stay in signoff/pending until a full sign-off runs clean.
-     - A full ``signoff run`` with every tile butterfly and write run converging.
-     - open
+     - The tile is signed off on the reduced netlist, which joins the 17 ohm piece into its net. The sweeps take 5 us (5 mV) steps. In the butterfly decks the swept source has a corner every microsecond of the first 20 us, so no step crosses the holders' release in one Newton solve. With these breakpoints the read sweeps of six samples that had been void ran clean (runs outside CI on the sample decks of the sign-off run at cd88d92 with 5 us steps), and all 40 samples and the five corners ran clean in CI at 6a0018f. The write deck keeps plain 5 us steps, because with the breakpoints its run at ss 125 C stopped on a time step too small at 760 us, where the cell flips, and without them it converged at every corner. No setting was found that is shown to converge for every deck. A change of netlist or deck can move a stop to another run, so every new stop is recorded here with its corner and kept in signoff/pending until it runs clean.
+     - The three-extraction run of the reduction report (section Three extractions): the three reduced netlists are byte-identical, so a sign-off run on one stands for all three. The sign-off runs named in the tile note. ``tests/test_tiledecks.py::test_swept_source_breaks_every_microsecond_while_the_holders_let_go`` and ``test_write_sweep_has_no_breakpoints_in_its_release``.
+     - open: the stops are avoided by the step settings, and their cause is not shown
+   * - T7
+     - The tile drew its bitcell from the committed sizes file and not from the cell model it was given, so a copy with the access_widened fault built a widened bitcell and schematic but a tile layout with the old cell, and LVS of sram6t_16x16 failed in the fault's copy.
+     - medium
+     - The tile draws the bitcell from the sizes of its own cell model (0627586).
+     - ``tests/test_fault_build.py::test_faulted_cell_reaches_the_reduced_netlist``.
+     - closed
+   * - T8
+     - The envelope check failed the build of a faulted copy: with the access_widened fault the reduction put 3.21 % of xdec_ph3 to ground, past the compared envelope of 3.1 %, so ``make fault-build`` left no reduced netlist and the faulted tile could not be simulated.
+     - high
+     - The reduction grounds a net's small couplings smallest first while the net's grounded share stays within the envelope and keeps the rest as couplings, and it removes no piece above the envelope's time constant. The committed tile reduces to a netlist byte-identical to the one before the change (compared with cmp).
+     - ``tests/test_reduce.py``: ``test_grounding_stops_at_the_envelope_smallest_first`` (both orders), ``test_grounding_just_inside_and_just_past_the_envelope``, ``test_no_piece_above_the_envelope_time_constant_is_removed``; ``tests/test_fault_build.py``.
+     - closed
+   * - T9
+     - Once the tile's extraction moved into ``make build``, only the tile was extracted there, and the periphery decks include every cell's extracted netlist by path. On a fresh build directory 19 periphery rows of the sign-off stopped on a missing include.
+     - high
+     - ``make build`` extracts every cell with ``signoff extract`` before the reduction.
+     - The periphery rows of the sign-off on a clean clone (README, sign-off time).
+     - closed
+   * - N1
+     - About 17 transient runs of the tile in the sign-off (March, pulldown_open and the screen) at 7 CPU s per simulated ns would take over two hours on two cores before any other check.
+     - high
+     - The CI budget is stated for two cores as well as for eight, and the tile's benches run on the reduced netlist, which costs 0.15 to 0.17 of the full netlist's CPU time per simulated ns (5.65 to 6.70 s against 38.3 to 40.5 s, cost report at 7aa38f4). The March's short form will be sized from these times.
+     - The README's two CI times, each with its commit; the cost report.
+     - open (March)
+   * - N2
+     - Grounding the bl7 to bl8 coupling (4.61 fF of bl7's 10.87 fF) raises the bit line load, because with a solid word both lines fall together and the coupling carries almost no charge.
+     - high
+     - A coupling is grounded only below 0.3 % of the smaller net's total, so bl7 to bl8 (42 %) stays a coupling. At 1 % the grounded share of PRE_N reached 16.5 % and the read pin-current peaks fell by 4.3 %, which is why the threshold is 0.3 %.
+     - The reduction report runs a variant that grounds every coupling below half of the smaller net, bl7 to bl8 among them, against the full netlist, and ``make reduction`` fails unless that variant falls outside the tolerances (section Bit line coupling grounded). ``tests/test_reduction.py``.
+     - closed
+   * - N3
+     - A fault patched into a copy of the project leaves the copy's reduced netlist clean unless the fault's build draws, extracts and reduces again.
+     - high
+     - Every fault that patches the tile's layout or schematic builds with ``make fault-build``, which removes the extracted and reduced tile, builds, extracts and reduces again. pulldown_open and its screen half will use the same build when they are written.
+     - ``tests/test_fault_build.py`` (the access_widened copy's reduced netlist carries the widened access devices; a layout that no longer matches leaves no netlist). bitline_wordline_short is caught on ``lvs:sram6t_16x16`` in the sign-off.
+     - closed for the faults written
+   * - N4
+     - Greedy node removal depends on element order, and a schematic-named node merged away breaks the .ic lines and the cell counts.
+     - medium
+     - Signal nets below 5 ps are joined whole and the rest are reduced in a fixed order (net name, then the piece's coordinates). Every schematic-named node is kept, and two named nodes in one piece stop the reduction.
+     - ``tests/test_reduce.py``: two element orders of one chain, the named node kept, two committed extractions of one small cell (tests/fixtures/extracted) reducing to one netlist. The reduction report's three extractions of the tile reduce to byte-identical netlists.
+     - closed
+   * - N5
+     - Tolerances checked once at tt would not show a redraw pushing the reduction past them, and tt has neither the fastest edges nor the smallest split.
+     - medium
+     - ``make reduction`` runs the comparison at tt, ff -40 C and ss 125 C and commits the envelope it covered (largest grounded share 0.0309 on xdec_ph3, largest removed time constant 4929 fs on SAE). The reduction prints both on every build, stops within them (finding T8), and fails the build when either lies outside.
+     - The reduction report at d674657: 29 of its 30 figures lie within tolerance. The write margin at ff -40 C differs by +2.66 mV, where the margin's own resolution is the 5 mV step, and the interpolated crossings differ by 1.49 mV. ``tests/test_reduce.py::test_envelope_limits`` and ``test_netlist_outside_the_envelope_fails_the_build``.
+     - open: one static figure outside its tolerance
+   * - N6
+     - A March with solid words never reads with bl8 falling beside a bl7 that must stay high.
+     - medium
+     - The March's short form will write an alternating-bit background, and ``make march`` will run both.
+     - The March part.
+     - open (March)
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
 of the three was simulated here, because the tile, the sense amplifier and the

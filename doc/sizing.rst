@@ -160,4 +160,4 @@ standby current, tt       18.3 pA      16.4 pA
 ========================  ===========  ============
 
 Standby currents are ngspice figures of the schematic. The run behind these
-figures is reported in reports/sizing.md.
+figures is reported in the report Sizing of the bitcell from the device tables.

@@ -110,6 +110,120 @@ in, and the sense amplifier's S wire moved 25 nm inward. Both moves are a few
 tens of nanometres and leave the cells' sizes unchanged. The periphery figures
 in the periphery report were measured before the moves.
 
+Reduced netlist
+---------------
+
+The tile's benches run on a reduced form of Magic's R and C extraction.
+``make build`` extracts every cell with ``signoff extract`` and then runs
+``python3 -m skysizer.reduce``, which writes build/reduced/sram6t_16x16.spice.
+The tile's ``extracted`` key in the sign-off configuration names that file, so
+LVS and the parasitic check judge it as they judge Magic's netlist. The reduction
+keeps every device with its parameters, the port order, every node that carries a
+schematic name and every net's total capacitance. It works through the nets in a
+fixed order (net name, then the coordinates in the piece's name), so two
+extractions of one layout, which Magic numbers differently, reduce to the same
+netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - rule
+     - reason
+   * - signal net
+     - joined whole when its farthest piece lies less than 5 ps (R x the net's
+       capacitance) from its named node, otherwise each resistor below 5 ps is
+       contracted
+     - every signal net lies below 5 ps (SAE 4.9 ps, predecode lines 3.0 ps, word
+       lines 1.8 ps, bit lines 0.7 ps) against source edges of 50 ps
+   * - supply mesh (VDD, VDD_CELL, VSS)
+     - every resistor kept, capacitors moved to the pin
+     - the meshes carry a row's read and precharge current at DC; joined whole
+       they lowered the read SNM by 3.5 mV at tt
+   * - coupling capacitor
+     - grounded at both ends below 0.3 % of the smaller net's total, smallest
+       first while the net's grounded share stays within 3.1 %
+     - at 1 % the grounded share of PRE_N reached 16.5 % and the read pin-current
+       peaks fell by 4.3 %; bl7 to bl8 (42 % of bl7) stays a coupling
+
+The reduction prints the largest grounded share of any net and the largest
+removed time constant on every build, and fails the build when either lies
+outside the envelope that the comparison with the full netlist covered (3.1 %
+and 4.93 ps). The committed tile gives 3.09 % (xdec_ph3) and 4929 fs (SAE).
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - devices
+     - resistors
+     - capacitors
+   * - Magic's R and C extraction (the reduction report's run)
+     - 2256
+     - 14456
+     - 24462
+   * - reduced
+     - 2256
+     - 8527
+     - 6128
+
+A fault that patches the tile's layout or schematic builds with
+``make fault-build``, which draws, extracts and reduces again, so the faulted
+copy's benches see the fault (``tests/test_fault_build.py``).
+
+``make reduction`` (python3 -m skysizer.reduction) runs the reduced and the
+full netlist side by side at tt, ff -40 C and ss 125 C. A 21 ns window writes
+and reads 0 and 1 on row 7 (w0, r0, w1, r1) with the package model on
+VDD_CELL, and the sign-off's butterfly, write and standby benches run on each
+netlist through the tile's ``extracted`` key. The run at d674657 (reduction
+report) gave the following worst differences, reduced less full.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tolerance
+     - largest difference
+     - corner
+   * - pin-current peak of an operation
+     - 5 %
+     - +1.27 % (w0)
+     - ff -40 C
+   * - bit line split at SAE
+     - 5 %
+     - +3.61 % (r1, 172.0 against 178.2 mV)
+     - ss 125 C
+   * - hold SNM
+     - 2 mV
+     - +0.79 mV
+     - ss 125 C
+   * - read SNM
+     - 2 mV
+     - +0.16 mV
+     - ss 125 C
+   * - write margin
+     - 2 mV
+     - +2.66 mV (418.12 against 420.78 mV), outside
+     - ff -40 C
+   * - standby current
+     - 2 %
+     - +0.01 %
+     - ff -40 C
+
+The write margin at ff -40 C is the one figure outside its tolerance. The
+margin is the bit line at the first time point after the cell has flipped,
+and the two netlists put their time points apart, 5 mV at most, so the figure
+carries up to 5 mV of the step by itself. The interpolated crossings of the
+same runs differ by 1.49 mV (419.70 against 421.19 mV). No run with finer
+steps was made to settle it.
+
+The same window on a reduction that grounds every coupling below half of the
+smaller net, bl7 to bl8 among them, moves the read peaks by 66 to 71 % and the
+splits by 12 to 29 %, so 12 of its 18 figures fall outside, as the comparison
+requires. Three ``signoff extract`` runs of the tile, which differ in 29809 to
+32027 lines, reduce to one netlist (SHA-256 beginning 6f868bb6364019a9).
+
+
 Benches
 -------
 
@@ -199,16 +313,24 @@ with ``alter`` on resistors in place of ``alterparam`` and ``reset``, because
 writes sets ``num_threads=1``, because ngspice 45 starts two OpenMP threads
 and does not read OMP_NUM_THREADS.
 
-Sweeps take 20 mV steps. On the extracted bitcell, hold and read SNM from 20 mV
-steps came out lower than from 1 mV steps by 0.12, 0.15 and 1.4 mV (hold and
-read at ff 125 C, read at ss -40 C), and from 10 mV steps by 0.1 mV at most.
+Sweeps take at most 5 us, 5 mV of the swept node, a step. On the extracted
+bitcell, hold and read SNM from 20 mV steps came out lower than from 1 mV steps
+by 0.12, 0.15 and 1.4 mV (hold and read at ff 125 C, read at ss -40 C), and from
+10 mV steps by 0.1 mV at most. The swept source has a corner every microsecond of
+the first 20 us, and each corner is a breakpoint, so no time step crosses the
+holders' release in one Newton solve. Without those breakpoints the read sweeps
+of 20 of the 40 mismatch samples at tt came out void on the reduced netlist (a
+time step too small at 6.4 us, or a cell left between its states), and with 20 us
+steps the read sweep at ss -40 C stopped at 65 us (finding T6).
 
 Retention
 ~~~~~~~~~
 
-The retention bench is the command ``python3 -m skysizer.retention``, run with
-``signoff sim`` and not yet in the sign-off's bench list, because it takes 10 to
-30 minutes a corner and the CI time is not known yet. It loads
+The retention bench is the command ``python3 -m skysizer.retention``. It is not
+in the sign-off's bench list, because on the reduced netlist it takes 2 to 12
+minutes a corner and the two-core CI time has no room for it. ``make retention``
+runs it at the five corners through signoff/retention.toml, which adds the bench
+to the sign-off configuration. It loads
 the tile once in an ngspice session driven through a pipe, and for each trial
 VDD_CELL it alters the cell supply, sweeps the hold butterfly of r7c7 forward
 and reverse as a DC sweep with released holders, and computes the hold SNM with
@@ -235,9 +357,9 @@ deck's own models and netlist, and computes the SNM with skysizer.sizing.snm.
 Results
 -------
 
-No full sign-off of the tile has run clean yet (finding T6 of the design
-review). The figures below come from the runs named beside them, all on the
-extracted tile with R and C.
+The tile's rows come from the clean-clone CI run at d674657
+(``CI=true taskset -c 2-7 bash .ci/run``) on the reduced netlist, except the
+retention voltage, whose run is named in the table.
 
 .. list-table::
    :header-rows: 1
@@ -246,62 +368,94 @@ extracted tile with R and C.
      - limit
      - figures
      - run
-   * - write_margin
-     - at least 200 mV
-     - tt 419.6, ff_125 484.9, ff_m40 404.0, ss_125 441.3, ss_m40 375.3 mV
-     - ``CI=true bash .ci/run`` at 5b30d3c (at a6a14d1 the same, but ff_m40 stopped on a time step too small)
    * - hold_snm
      - at least 300 mV
-     - tt 487.9, ff_125 423.4, ff_m40 476.5 mV; ss_125 stopped on a time step too small, ss_m40 did not finish
-     - ``CI=true bash .ci/run`` at 5b30d3c, stopped before its end
+     - tt 488.98, ff_125 424.11, ff_m40 477.54, ss_125 485.45, ss_m40 534.00 mV
+     - CI at d674657
    * - read_snm
      - at least 120 mV
-     - tt 207.8, ff_125 151.6, ff_m40 214.1 mV, the other two corners as hold_snm
-     - as hold_snm
+     - tt 209.02, ff_125 151.52, ff_m40 214.22, ss_125 194.83, ss_m40 240.10 mV
+     - CI at d674657
    * - read_snm_3sigma
      - at least 30 mV
-     - 7 of 10 samples finished, 157.7 to 217.3 mV; samples 1, 4 and 8 stopped on a time step too small
-     - as hold_snm
+     - 163.11 mV at the mean less three sigma of 40 samples at tt (158.12 to
+       220.69 mV a sample)
+     - CI at d674657
+   * - write_margin
+     - at least 200 mV
+     - tt 432.50, ff_125 503.12, ff_m40 420.78, ss_125 458.12, ss_m40 387.50 mV,
+       with no cell unset or flipped
+     - CI at d674657; the same figures by ``signoff sim signoff/sram6t.toml write`` at 59f4615
    * - standby_current
      - at most 100 nA
-     - 9.27 nA at tt (cell 2.50, periphery 6.77 nA); 9.68 nA on the schematic
-     - ``signoff sim signoff/sram6t.toml standby --corner tt`` on an earlier form of the deck, before 8cd43cf (the full CI runs stopped before they reached standby)
+     - 9.27 nA at tt (cells 2.50, periphery 6.77 nA), with no cell unset
+     - CI at d674657
    * - retention_voltage (stretch)
      - at most 600 mV
-     - 120 mV at tt, ss_m40, ss_125 and ff_125
-     - ``signoff sim signoff/sram6t.toml retention --corner X --samples 0`` at e7168f0
+     - 100 mV at tt, ff_m40 and ss_m40, 120 mV at ss_125 and ff_125
+     - ``make retention`` (``signoff sim signoff/retention.toml retention``, one corner at a time) at 6a0018f
 
-The tile's standby at tt agrees with the hand figure of 256 cells times the
+In CI at 6a0018f the write run at ss 125 C stopped on a time step too small at
+760 us, as the cell flipped, with the release breakpoints then in the write
+deck (finding T6). The write deck has had none since 7aa38f4, and every tile
+run of the sign-off converged in CI at d674657.
+
+At tt the standby agrees with the hand figure of 256 cells times the
 single-cell leakage plus the periphery (10.34 nA) within 6.4 % on the
-schematic (``tests/test_standby.py``).
+schematic (``tests/test_standby.py``). Retention at tt, ff_m40 and ss_m40 lies
+at the search's lower end: r7c7 still held 10.22, 19.17 and 10.04 mV of hold SNM
+at 100 mV. Each corner took 2 to 13 minutes on one core.
+
+Convergence
+~~~~~~~~~~~
+
+Three ``signoff extract`` runs of the same layout reduce to byte-identical
+netlists (reduction report, section Three extractions), and a rerun of one
+deck on one netlist repeats its result exactly, so the sign-off runs on one
+extraction stand for all three. In the CI run at d674657 every butterfly run
+(five corners and 40 samples), every write run and the standby run converged
+with every cell set. The stops seen on the reduced netlist are listed in
+finding T6 of the design review.
 
 Cost
 ----
 
-``make cost`` (python3 -m skysizer.costprobe, cost report) times a transient of
-the extracted tile at tt with the package model on VDD_CELL (0.1 ohm, 1 nH and
-500 fF) and a 10 ps maximum step, over four 5 ns operations on one address. It
-ran at commit 47cd19a on this machine (8 cores) while other simulations shared
-it.
+``make cost`` (python3 -m skysizer.costprobe, cost report) times a transient
+of the full and the reduced tile netlist at tt with the package model on
+VDD_CELL (0.1 ohm, 1 nH and 500 fF) and a 10 ps maximum step, over 5 ns and
+20 ns of the operations w1, r, w0, r on row 7. It ran at 7aa38f4 under
+``taskset -c 2,3``, with other simulations on the other cores, so the free runs
+also had those two cores.
 
 .. list-table::
    :header-rows: 1
 
-   * - run
+   * - netlist
+     - cores
      - set-up (CPU s)
      - CPU s per simulated ns
-   * - free
-     - 70.0
-     - 34.7
-   * - under ``taskset -c 0,1``
-     - 75.3
-     - 31.5
+   * - full
+     - free (2,3)
+     - 54.2
+     - 40.45
+   * - full
+     - pinned 2,3
+     - 65.8
+     - 38.32
+   * - reduced
+     - free (2,3)
+     - 26.8
+     - 6.70
+   * - reduced
+     - pinned 2,3
+     - 36.7
+     - 5.65
 
-The set-up is almost all the first operating point. About 85 % of the
-transient's time goes into factoring the matrix of 14,175 equations, and the
-10 ps limit alone sets the step (526 points for 5 ns), so the cost scales with
-that limit. A 120 ns short March would take about 80 + 120 x 35 s, 71 minutes
-on one core.
+The reduced netlist costs 0.15 to 0.17 of the full one per simulated ns and
+about half of its set-up. Its transient has 9863 equations against 14175, and
+the matrix factoring that took 85 % of the full netlist's transient time takes
+29 % of the reduced one's, where device loading now dominates. The short March
+of 181 ns took 1068 CPU s on the reduced netlist at tt (section March).
 
 March
 -----
