@@ -187,8 +187,8 @@ report) gave the following worst differences, reduced less full.
      - corner
    * - pin-current peak of an operation
      - 5 %
-     - +1.27 % (w0)
-     - ff -40 C
+     - -1.35 % (r0)
+     - ss 125 C
    * - bit line split at SAE
      - 5 %
      - +3.61 % (r1, 172.0 against 178.2 mV)
