@@ -264,9 +264,9 @@ part and stays open until it lands.
      - ``tests/test_tiledecks.py::test_sweep_counts_are_taken_once_the_holders_are_off`` and ``test_flipped_count_covers_every_cell_once_against_its_bit``.
      - closed
    * - T6
-     - On some extractions the tile's slow transients stopped on a time step too small at one decoder node (xdec_row4_n, a piece of the row 4 NAND output behind 17 ohm and less than 1 fF): in CI at 5b30d3c the butterfly at ss 125 C and two of its samples, and in CI at a6a14d1 the write at ff -40 C at 796 us. Because Magic numbers the pieces afresh on each run, a run that failed once could pass the next time. On the reduced netlist, which is the same from every extraction, the failures repeat exactly, and they turned out to lie in the sweep and not in the piece: with 20 us steps the read sweep at ss -40 C stopped at 65 us and r7c14 of mismatch sample 8 came out between its states, and with 5 us steps every corner ran clean but 20 of the 40 samples at tt were void, most of them stopping at 6.4 us while the holders let go. The node that ngspice names is the first of the netlist, and KLU reported singular matrices at PSP noise nodes and supply-mesh pieces just before.
+     - On some extractions the tile's slow transients stopped on a time step too small at one decoder node (xdec_row4_n, a piece of the row 4 NAND output behind 17 ohm and less than 1 fF): in CI at 5b30d3c the butterfly at ss 125 C and two of its samples, and in CI at a6a14d1 the write at ff -40 C at 796 us. Because Magic numbers the pieces afresh on each run, a run that failed once could pass the next time. On the reduced netlist, which is the same from every extraction, the failures repeat exactly, and they turned out to lie in the sweep and not in the piece (``signoff run`` on working trees over 59dfca3): with 20 us steps the read sweep at ss -40 C stopped at 65 us and r7c14 of mismatch sample 8 came out between its states, and with 5 us steps every corner ran clean but 20 of the 40 samples at tt were void, most of them stopping at 6.4 us while the holders let go. The node that ngspice names is the first of the netlist, and KLU reported singular matrices at PSP noise nodes and supply-mesh pieces just before.
      - high
-     - The tile is signed off on the reduced netlist, which joins the 17 ohm piece into its net. The sweeps take 5 us (5 mV) steps. In the butterfly decks the swept source has a corner every microsecond of the first 20 us, so no step crosses the holders' release in one Newton solve. With these breakpoints the read sweeps of six samples that had been void ran clean (runs outside CI on the sample decks of the sign-off run at cd88d92 with 5 us steps), and all 40 samples and the five corners ran clean in CI at 6a0018f. The write deck keeps plain 5 us steps, because with the breakpoints its run at ss 125 C stopped on a time step too small at 760 us, where the cell flips, and without them it converged at every corner. No setting was found that is shown to converge for every deck. A change of netlist or deck can move a stop to another run, so every new stop is recorded here with its corner and kept in signoff/pending until it runs clean.
+     - The tile is signed off on the reduced netlist, which joins the 17 ohm piece into its net. The sweeps take 5 us (5 mV) steps. In the butterfly decks the swept source has a corner every microsecond of the first 20 us, so no step crosses the holders' release in one Newton solve. With these breakpoints the read sweeps of six samples that had been void ran clean (runs outside CI on the sample decks of a ``signoff run`` on a working tree over 59dfca3 with 5 us steps), and all 40 samples and the five corners ran clean in CI at 6a0018f. The write deck keeps plain 5 us steps, because with the breakpoints its run at ss 125 C stopped on a time step too small at 760 us, where the cell flips, and without them it converged at every corner. No setting was found that is shown to converge for every deck. A change of netlist or deck can move a stop to another run, so every new stop is recorded here with its corner and kept in signoff/pending until it runs clean.
      - The three-extraction run of the reduction report (section Three extractions): the three reduced netlists are byte-identical, so a sign-off run on one stands for all three. The sign-off runs named in the tile note. ``tests/test_tiledecks.py::test_swept_source_breaks_every_microsecond_while_the_holders_let_go`` and ``test_write_sweep_has_no_breakpoints_in_its_release``.
      - open: the stops are avoided by the step settings, and their cause is not shown
    * - T7

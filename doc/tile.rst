@@ -321,7 +321,8 @@ the first 20 us, and each corner is a breakpoint, so no time step crosses the
 holders' release in one Newton solve. Without those breakpoints the read sweeps
 of 20 of the 40 mismatch samples at tt came out void on the reduced netlist (a
 time step too small at 6.4 us, or a cell left between its states), and with 20 us
-steps the read sweep at ss -40 C stopped at 65 us (finding T6).
+steps the read sweep at ss -40 C stopped at 65 us (``signoff run`` on working
+trees over 59dfca3, finding T6).
 
 Retention
 ~~~~~~~~~
