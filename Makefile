@@ -12,7 +12,7 @@ MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
 .PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
-	reduction retention march clean
+	reduction reduction-write retention march clean
 
 all: signoff
 
@@ -95,3 +95,8 @@ views: build
 
 clean:
 	rm -rf build
+
+# the tile's write margin of the full and the reduced netlist at 1 mV steps, a section of
+# reports/reduction.md
+reduction-write: build
+	$(PYTHON) -m skysizer.reduction_write -j $(JOBS)
