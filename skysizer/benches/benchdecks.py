@@ -5,7 +5,7 @@ from __future__ import annotations
 import argparse
 from pathlib import Path
 
-from . import column_decks, decoder_decks, tiledecks
+from . import column_decks, decoder_decks, march, tiledecks
 from .decks import BENCHES, Deck
 
 DECKS = (decoder_decks.row_decoder_function, decoder_decks.row_decoder_standby, decoder_decks.row_decoder_timing,
@@ -23,6 +23,7 @@ def write(folder: Path = BENCHES) -> list[Path]:
         path = Path(folder) / f"{deck.name}.sp"
         path.write_text(deck.text())
         written.append(path)
+    written.append(march.write_deck(Path(folder) / f"{march.NAME}.sp"))
     return written
 
 
