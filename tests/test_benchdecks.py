@@ -38,7 +38,8 @@ def test_title_first_and_the_generator_second():
 
 def test_write_gives_the_same_files(tmp_path):
     written = benchdecks.write(tmp_path)
-    assert {path.stem for path in written} == GENERATED
+    # the March deck has a generator line of its own
+    assert {path.stem for path in written} == GENERATED | {"march"}
     for path in written:
         assert path.read_bytes() == (decks.BENCHES / path.name).read_bytes()
 
