@@ -12,7 +12,7 @@ MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
 .PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
-	reduction reduction-write retention march clean
+	reduction reduction-write retention march march-short clean
 
 all: signoff
 
@@ -82,9 +82,12 @@ retention: build
 cost:
 	$(PYTHON) -m skysizer.costprobe
 
-# the short March at tt on the reduced tile, records in build/march/tt; the full form at every
-# corner and its report come with the rest of the March
+# the full March at every corner with both backgrounds, reported in reports/march.md
 march: build
+	$(PYTHON) -m skysizer.march_full -j $(JOBS)
+
+# the short form at tt alone, records in build/march/tt
+march-short: build
 	$(PYTHON) -m skysizer.march --form short --corner tt --out build/march/tt
 
 # refresh the committed views after a change that moves them

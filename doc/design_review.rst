@@ -315,8 +315,8 @@ part and stays open until it lands.
      - Tolerances checked once at tt would not show a redraw pushing the reduction past them, and tt has neither the fastest edges nor the smallest split.
      - medium
      - ``make reduction`` runs the comparison at tt, ff -40 C and ss 125 C and commits the envelope it covered (largest grounded share 0.0309 on xdec_ph3, largest removed time constant 4929 fs on SAE). The reduction prints both on every build, stops within them (finding T8), and fails the build when either lies outside.
-     - The reduction report at d674657: 29 of its 30 figures lie within tolerance. The write margin at ff -40 C differs by +2.66 mV, where the margin's own resolution is the 5 mV step, and the interpolated crossings differ by 1.49 mV. ``tests/test_reduce.py::test_envelope_limits`` and ``test_netlist_outside_the_envelope_fails_the_build``.
-     - open: one static figure outside its tolerance
+     - The reduction report at d674657: 29 of its 30 figures lie within tolerance. The write margin at ff -40 C differs by +2.66 mV, where the margin's own resolution is the 5 mV step, and the interpolated crossings differ by 1.49 mV. The same write deck at 1 mV steps (``make reduction-write``, run at e2f0626 under ``taskset -c 3-7``) puts the two netlists 0.88 to 1.09 mV apart at the three corners, within 2 mV (reduction report, section Write margin at 1 mV steps). ``tests/test_reduce.py::test_envelope_limits``, ``test_netlist_outside_the_envelope_fails_the_build`` and ``tests/test_reduction_write.py``.
+     - closed
    * - N6
      - A March with solid words never reads with bl8 falling beside a bl7 that must stay high.
      - medium

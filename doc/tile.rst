@@ -210,12 +210,17 @@ report) gave the following worst differences, reduced less full.
      - +0.01 %
      - ff -40 C
 
-The write margin at ff -40 C is the one figure outside its tolerance. The
-margin is the bit line at the first time point after the cell has flipped,
-and the two netlists put their time points apart, 5 mV at most, so the figure
-carries up to 5 mV of the step by itself. The interpolated crossings of the
-same runs differ by 1.49 mV (419.70 against 421.19 mV). No run with finer
-steps was made to settle it.
+The write margin at ff -40 C is the one figure of the sign-off's decks outside
+its tolerance. The margin is the bit line at the first time point after the
+cell has flipped, and the two netlists put their time points apart, 5 mV at
+most, so the figure carries up to 5 mV of the step by itself. The interpolated
+crossings of the same runs differ by 1.49 mV (419.70 against 421.19 mV). The
+same deck with 1 us (1 mV) steps was then run on both netlists at the three
+corners (``python3 -m skysizer.reduction_write``, reduction report, section
+Write margin at 1 mV steps, at e2f0626). The reduced netlist's margin lies
+0.88 to 1.09 mV above the full one's, 1.00 mV at ff -40 C (419.50 against
+420.50 mV), so every write margin lies within 2 mV at the finer step. The
+sign-off keeps its 5 us step.
 
 The same window on a reduction that grounds every coupling below half of the
 smaller net, bl7 to bl8 among them, moves the read peaks by 66 to 71 % and the

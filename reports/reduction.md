@@ -117,3 +117,15 @@ The same window on the reduction with every coupling below 0.5 of the smaller ne
 | ss_125 | split_4_r1_mv | 171.99 | 124.74 | -27.47 % | 5 % | OUTSIDE |
 
 12 of 18 figures fall outside their tolerance.
+
+## Write margin at 1 mV steps
+
+Made by `taskset -c 3-7 python3 -m skysizer.reduction_write -j 5` at commit e2f0626. The sign-off's write deck with 1 us steps in place of 5 us, so its margin lies on a grid of about 1 mV, on both netlists. The interpolated crossing of Q and QB is given beside it.
+
+| corner | full | reduced | difference | tolerance | result | crossing, full | crossing, reduced |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 433.68 | 434.77 | +1.09 mV | 2 mV | within | 433.68 | 434.78 |
+| ff_m40 | 419.50 | 420.50 | +1.00 mV | 2 mV | within | 420.13 | 421.13 |
+| ss_125 | 457.62 | 458.50 | +0.88 mV | 2 mV | within | 457.94 | 459.12 |
+
+3 of 3 write margins lie within their tolerance.
