@@ -12,7 +12,7 @@ MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
 .PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
-	reduction reduction-write retention march clean
+	reduction reduction-write retention march march-package clean
 
 all: signoff
 
@@ -86,6 +86,11 @@ cost:
 # corner and its report come with the rest of the March
 march: build
 	$(PYTHON) -m skysizer.march --form short --corner tt --out build/march/tt
+
+# the short March at tt with the bypass and the bond wire moved and at a 5 ps step, each against the
+# nominal run, reported in reports/march_package.md
+march-package: build
+	$(PYTHON) -m skysizer.march_package -j $(JOBS)
 
 # refresh the committed views after a change that moves them
 views: build
