@@ -151,8 +151,8 @@ def test_control_edges_follow_the_timing():
     pre = next(line for line in lines if line.startswith("vpre_n "))
     assert pre.startswith("vpre_n pre_n 0 pwl(0 0 1n 0 1.5n 0 1.55n {vdd} 3.45n {vdd} 3.5n 0 4n 0 4.05n {vdd}")
     sae = next(line for line in lines if line.startswith("vsae "))
-    # the first read is the second operation, from 3.5 ns: SAE 1.3 to 2.1 ns into it
-    assert sae.startswith("vsae sae 0 pwl(0 0 4.8n 0 4.85n {vdd} 5.6n {vdd} 5.65n 0")
+    # the first read is the second operation, from 3.5 ns: SAE 1.4 to 2.2 ns into it
+    assert sae.startswith("vsae sae 0 pwl(0 0 4.9n 0 4.95n {vdd} 5.7n {vdd} 5.75n 0")
     we = next(line for line in lines if line.startswith("vwe "))
     assert we.startswith("vwe we 0 pwl(0 0 1.6n 0 1.65n {vdd} 2.9n {vdd} 2.95n 0 6.6n 0")
 

@@ -70,7 +70,7 @@ class Package:
         return [
             "* package model on VDD_CELL",
             "* 0.1 ohm is the bond wire with the pad and the package trace: about 1 mm of 25 um gold",
-            "* (35 mohm) and as much again in the pad and trace. The pin current is read from an ideal",
+            "* (50 mohm) and as much again in the pad, trace and pin. The pin current is read from an ideal",
             "* 0 V source behind the bypass with no sensor bandwidth, because the screen judges the",
             "* simulated waveform; its peaks are those of the maximum step below.",
             f".param rbond={self.bond_ohm:g} lbond={self.bond_nh:g}n cbypass={self.bypass_ff:g}f",
@@ -129,9 +129,9 @@ TIMINGS = {
     "5.0": Timing(cycle=5.0, precharge=1.0, wlen_on=1.1, wlen_off=3.5, sae_on=1.9, sae_off=4.5),
     "4.0": Timing(cycle=4.0, precharge=0.8, wlen_on=0.9, wlen_off=2.9, sae_on=1.7, sae_off=3.6),
     "3.0": Timing(cycle=3.0, precharge=0.6, wlen_on=0.7, wlen_off=2.3, sae_on=1.5, sae_off=2.6),
-    "2.5": Timing(cycle=2.5, precharge=0.5, wlen_on=0.6, wlen_off=1.9, sae_on=1.3, sae_off=2.1),
+    "2.5": Timing(cycle=2.5, precharge=0.5, wlen_on=0.6, wlen_off=1.9, sae_on=1.4, sae_off=2.2),
 }
-CYCLE = "5.0"
+CYCLE = "2.5"
 
 
 # addresses
@@ -424,7 +424,7 @@ def deck_text(form: str = "short", addresses=None, timing: Timing | None = None,
         "",
         *saved(),
         "",
-        "* the 1 nH and 500 fF tank rings near 6 GHz, hence the 10 ps maximum step",
+        "* the nominal bond wire and bypass ring near 6 GHz, so the step is held to a small fraction of that period",
         f".tran {step} {ns(stop_of(len(operations), timing))} 0 {step}",
         "",
         ".control",
