@@ -25,7 +25,10 @@ The long runs have targets of their own. Their outputs are committed, so neither
 | `make decks` | writes the periphery and tile decks with long runs of bitcells | seconds |
 | `make reduction` | runs the reduced tile netlist beside Magic's full one at tt, ff -40 C and ss 125 C (a window of w0, r0, w1 and r1, and the static benches), reduces two more extractions, and writes reports/reduction.md | about 45 min on 4 cores |
 | `make retention` | runs the retention bench of the tile at the five corners outside the sign-off, through signoff/retention.toml | about 13 min |
-| `make march` | runs the short March on the reduced tile at tt and writes one record per operation (pin and bond-wire current peaks, quiescent current, read word) to build/march/tt/records.csv | about 18 min |
+| `make march` | runs the full March (192 operations) on the reduced tile at the five corners with the alternating and the solid background, in slices side by side, and writes reports/march.md | see the March report |
+| `make march-short` | runs the short March at tt and writes one record per operation (pin and bond-wire current peaks, quiescent current, read word) to build/march/tt/records.csv | about 8 min |
+| `make march-package` | runs the short March at tt with the bypass at 400, 500 and 600 fF and the bond wire at 0.8, 1.0 and 1.2 nH, and at a 5 ps step, against the nominal run, and writes reports/march_package.md | see its report |
+| `make reduction-write` | runs the tile's write deck at 1 mV steps on the full and the reduced netlist at the reduction's three corners and writes that section of reports/reduction.md | about 10 min on 5 cores |
 | `make cost` | times a transient of the full and the reduced tile netlist for 5 and 20 ns, free and under `taskset -c 0,1`, one run at a time, and writes reports/tile_cost.md | about 45 min, one run at a time |
 
 ## Sign-off
