@@ -473,8 +473,8 @@ the cost deck (0.1 ohm, 1 nH, and 500 fF at the pad), with a 0 V source
 between the pad and the pin, and the maximum step is 10 ps.
 
 The rows are kept in data/march_addresses.toml, which the pulldown_open fault
-and the screen will read as well. The short form visits rows 0, 7 and 15 (36
-operations, 181 ns) and is committed as benches/march.sp. The full form visits
+and the screen will read as well. The short form visits rows 0 and 15 (24
+operations, 121 ns) and is committed as benches/march.sp. The full form visits
 all 16 rows (192 operations). Its deck (about 200 kB) is written into the run
 folder by ``--form full`` and is not committed.
 
@@ -508,10 +508,10 @@ waveform is missing, garbled or ends before the last operation.
 
 Not built yet: the full form at every corner and its report, the solid
 background, the split into parallel runs, the peaks' movement at a 5 ps step,
-the short form's cycle at the slow corner, and the March as a sign-off bench
-with the pulldown_open fault.
+the short form's cycle at the slow corner, and the March as a sign-off bench,
+without which the faults check cannot catch the pulldown_open fault.
 
-The short form ran once at tt on the reduced netlist with ``python3 -m
+The short form, then on rows 0, 7 and 15 (36 operations, 181 ns), ran once at tt on the reduced netlist with ``python3 -m
 skysizer.march --form short --corner tt --out build/march/tt``, on an
 uncommitted tree over commit 6a0018f, with one thread while other simulations
 shared the machine. ngspice took 1068 CPU s for the 181 ns, about 5.8 s a
@@ -553,3 +553,51 @@ The lowest write peak is the first w0 on row 0, whose cells already held that
 word. The quiescent means are not standby figures, because the last 1 ns of an
 operation still holds the fall of SAE (4.5 ns), the start of the next
 precharge (4.95 ns) and the tank's ringing.
+
+Opened pull-down
+~~~~~~~~~~~~~~~~
+
+The pulldown_open fault (tests/faults/pulldown_open.patch) opens the source of
+PDL in cell r0c7, the pull-down that discharges Q when Q holds 0. The row is
+the lowest of the short form's rows in data/march_addresses.toml, which the
+patched tile reads when it is built, and the column is 7. The patch places a
+second leaf, sram6t_cell_pdopen, in that slot. Its PDL source diffusion ends
+35 nm short of the VSS contact region that it shares with PDR (breaking Act.b),
+and its schematic puts that source on the internal net PDL_SOURCE. The faulted
+tile still matches in LVS, and the reduced netlist carries the source as
+xr0c7_pdl_source, on no other device and no resistor.
+tests/test_fault_build.py checks this.
+
+The short form ran once at tt on a copy of commit 3d58b47 with the patch
+applied and ``make fault-build`` run in it::
+
+   cd <copy> && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 taskset -c 1 python3 -m skysizer.march \
+       --form short --corner tt --netlist <copy>/build/reduced/sram6t_16x16.spice --out <folder>
+
+ngspice took 742 CPU s and gave read_errors = 3, split_min_mv = -93.5 and
+end_mismatch_cells = 1. The three wrong reads are the reads of row 0 in which
+r0c7 holds 0 on Q, and in each Q7 alone is wrong. The other nine reads gave the
+expected word. split_min_mv is the smallest bit-line split when SAE crosses
+half VDD, negative where the pair leans to the wrong bit, and
+end_mismatch_cells counts the cells that do not hold their row's word at the
+end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - operation
+     - element, row
+     - read (Q0 first)
+     - expected
+   * - 5, r1
+     - 2, 0
+     - 1010101110101010
+     - 1010101010101010
+   * - 20, r1
+     - 4, 0
+     - 1010101110101010
+     - 1010101010101010
+   * - 24, r1
+     - 4, 0
+     - 1010101110101010
+     - 1010101010101010
