@@ -466,28 +466,67 @@ of 181 ns took 1068 CPU s on the reduced netlist at tt (section March).
 March
 -----
 
-``make march`` (python3 -m skysizer.march) runs the 12n March {(w0);
-(r0,w1,r1,w0,r0); (w1); (r1,w0,r0,w1,r1)} on the reduced tile netlist in
-ngspice. Elements 1 to 3 visit the rows in ascending order and element 4 in
-descending order. Each operation takes 5 ns with the control timing of the
-reduction's window deck, and the address and data change 0.1 ns into it, while
-PRE_N is low and WLEN is off. A write of 0 puts the alternating word 0101...
-(D0 first) on D and a write of 1 its complement. Every cell starts from the
-checkerboard, set by .ic lines. VDD_CELL is fed through the package model of
-the cost deck (0.1 ohm, 1 nH, and 500 fF at the pad), with a 0 V source
-between the pad and the pin, and the maximum step is 10 ps.
+The March bench (benches/march.sp, written by skysizer.benches.march) runs the
+12n March {(w0); (r0,w1,r1,w0,r0); (w1); (r1,w0,r0,w1,r1)} on the reduced tile
+netlist. Elements 1 to 3 visit the rows in ascending order and element 4 in
+descending order. A write of 0 puts the alternating word 0101... (D0 first) on
+D and a write of 1 its complement, because a solid word lets neighbouring bit
+lines fall together and hides the coupling of bl7 to bl8 (4.61 fF of 10.87 fF).
+Every cell starts from the checkerboard, set by ``.ic`` lines, and the deck
+counts the cells and latches less than 0.9 of their supply apart at time zero.
+The deck names nodes as the schematic does, so the sign-off runs it as it is
+and the project's own runs flatten the names as the reduced netlist has them.
 
-The rows are kept in data/march_addresses.toml, which the pulldown_open fault
-and the screen will read as well. The short form visits rows 0, 7 and 15 (36
-operations, 181 ns) and is committed as benches/march.sp. The full form visits
-all 16 rows (192 operations). Its deck (about 200 kB) is written into the run
-folder by ``--form full`` and is not committed.
+VDD_CELL is fed through the package model: an ideal 1.2 V source, 0.1 ohm and
+1 nH of bond wire, and 500 fF from the pad to VSS. A 0 V source between the
+pad and the tile's VDD_CELL pin reads the pin current. The 0.1 ohm stands for
+about 1 mm of 25 um gold wire (50 mohm) and as much again in the pad, the
+package trace and the pin. No sensor bandwidth is modelled, because the screen
+judges the simulated pin current itself. The maximum step is 10 ps, a sixteenth
+of the tank's period near 6 GHz. The periphery's VDD comes from an ideal source.
 
-The deck prints read_errors, the number of reads whose Q word 0.1 ns before the
-end of the operation differs from the expected word, and writes the pin
-current, the bond-wire current and Q0 to Q15 to march.txt in the run folder.
-One record per operation is taken from that waveform and written to
-records.csv:
+Each operation takes one cycle. Address and data change 0.1 ns into it, while
+PRE_N is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge (ns from the start of the operation)
+     - 2.5 ns cycle
+   * - PRE_N rises (precharge off)
+     - 0.5
+   * - WLEN rises, and WE with it on a write
+     - 0.6
+   * - SAE rises on a read
+     - 1.4
+   * - WLEN and WE fall
+     - 1.9
+   * - SAE falls
+     - 2.2
+   * - Q word taken
+     - 2.4
+   * - PRE_N falls (precharge on)
+     - 2.45
+
+The deck prints these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - unset_cells
+     - cells and output latches less than 0.9 of their supply apart at time zero
+   * - read_errors
+     - reads whose Q word 0.1 ns before the end of the operation differs from the expected word
+   * - split_min_mv
+     - smallest bit line split at SAE's half-supply crossing over every read and column, counted positive toward the expected bit
+   * - end_mismatch_cells
+     - cells of all 16 rows that do not hold the word the March leaves, at least 0.9 VDD_CELL apart, at the end
+
+It also writes the pin current, the bond-wire current and Q0 to Q15 to
+march.txt, from which ``python3 -m skysizer.march`` takes one record per
+operation into records.csv:
 
 .. list-table::
    :header-rows: 1
@@ -511,50 +550,170 @@ The command fails when a cell or latch does not start in its set state, when
 the deck's read_errors differs from the count of the records, and when the
 waveform is missing, garbled or ends before the last operation.
 
-Not built yet: the full form at every corner and its report, the solid
-background, the split into parallel runs, the peaks' movement at a 5 ps step,
-the short form's cycle at the slow corner, and the March as a sign-off bench
-with the pulldown_open fault.
+Short form
+~~~~~~~~~~
 
-The short form ran once at tt on the reduced netlist with ``python3 -m
-skysizer.march --form short --corner tt --out build/march/tt``, on an
-uncommitted tree over commit 6a0018f, with one thread while other simulations
-shared the machine. ngspice took 1068 CPU s for the 181 ns, about 5.8 s a
-simulated ns after the set-up, and gave read_errors = 0 with every cell set at
-time zero. That run's command stopped while reading the waveform, because the
-last time point came back 1 fs before the last window's end. The records were
-then taken from the same waveform by the mended code.
+The rows are kept in data/march_addresses.toml, which the pulldown_open fault
+reads as well. The short form visits rows 0 and 15, the fewest rows on which
+the ascending and the descending elements both run, and the decoder's first
+and last word line. It has 24 operations and runs 61 ns. The sign-off runs it
+at every corner with four rows of the project's own beside the specification's
+march_errors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - march_errors
+     - read_errors
+     - 0
+   * - march_cells_set
+     - unset_cells
+     - 0
+   * - march_end_state
+     - end_mismatch_cells
+     - 0
+   * - march_split_at_sae
+     - split_min_mv
+     - at least 97 mV
+
+The split limit lies above the largest required split of the sense amplifier
+at any corner (96.4 mV at ff 125 C, the offset's mean plus three sigma plus 25
+mV, periphery note). The cells are sized for nominal devices, so a cell with a
+weak read current gives less split than the figure, and the sense amplifier's
+pending row stays until that case is run.
+
+Cycle
+~~~~~
+
+The cycle was chosen on the short form at both slow corners. Its parts are the
+precharge (0.5 ns, the precharge row's limit for a bit line from 0 V), 0.1 ns
+from PRE_N to WLEN, the time from WLEN to SAE, a SAE pulse of 0.8 ns against a
+resolution of at most 0.46 ns at the slow corners, and 0.3 ns to take the Q
+word and start the next precharge. The time from WLEN to SAE holds the
+decoder's delay to the word line, up to 0.65 ns at ss 125 C, and the growth of
+the split after it. The runs below were made with ``python3 -m skysizer.march
+--form short --corner CORNER --cycle CYCLE`` on working trees over c7620eb, one
+thread a run with others sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cycle, WLEN to SAE
+     - corner
+     - read errors
+     - end mismatch
+     - smallest split (mV)
+     - CPU s
+   * - 2.5 ns, 0.7 ns
+     - ss -40 C
+     - 0
+     - 0
+     - 24.6
+     - 433
+   * - 2.5 ns, 0.7 ns
+     - ss 125 C
+     - 0
+     - 0
+     - 40.8
+     - 459
+   * - 3.0 ns, 0.8 ns
+     - ss -40 C
+     - 0
+     - 0
+     - 162.3
+     - 497
+   * - 3.0 ns, 0.8 ns
+     - ss 125 C
+     - 0
+     - 0
+     - 128.4
+     - 521
+   * - 2.5 ns, 0.8 ns
+     - ss -40 C
+     - 0
+     - 0
+     - 152.8
+     - 437
+   * - 2.5 ns, 0.8 ns
+     - ss 125 C
+     - 0
+     - 0
+     - 128.1
+     - 451
+   * - 2.5 ns, 0.8 ns
+     - tt
+     - 0
+     - 0
+     - 441.2
+     - 458
+   * - 2.5 ns, 0.8 ns
+     - ff -40 C
+     - 0
+     - 0
+     - 786.2
+     - 449
+   * - 2.5 ns, 0.8 ns
+     - ff 125 C
+     - 0
+     - 0
+     - 673.2
+     - 454
+
+With 0.7 ns from WLEN to SAE every read passed, but row 0 gave 25 to 60 mV of
+split at ss -40 C against 125 to 333 mV on row 15, because its word line had
+only just risen. The next 0.1 ns lifts row 0 to at least 128 mV. The 2.5 ns
+cycle with 0.8 ns from WLEN to SAE is the shortest of the candidates that
+meets every row at both slow corners, and it is the sign-off's. A cycle below
+2.5 ns would have to cut the SAE pulse below 0.8 ns or the precharge below
+0.5 ns, and was not run.
+
+Opened pull-down
+~~~~~~~~~~~~~~~~
+
+The pulldown_open fault (tests/faults/pulldown_open.patch) opens the source of
+PDL in cell r0c7, the pull-down that discharges Q when Q holds 0. The row is
+the lowest of the short form's rows in data/march_addresses.toml, which the
+patched tile reads when it is built, and the column is 7. The patch places a
+second leaf, sram6t_cell_pdopen, in that slot. Its PDL source diffusion ends
+35 nm short of the VSS contact region that it shares with PDR (breaking Act.b),
+and its schematic puts that source on the internal net PDL_SOURCE. The faulted
+tile still matches in LVS, and the reduced netlist carries the source as
+xr0c7_pdl_source, on no other device and no resistor.
+tests/test_fault_build.py checks this.
+
+The short form ran once at tt, at the 5 ns cycle of the time, on a copy of
+commit 3d58b47 with the patch applied and ``make fault-build`` run in it::
+
+   cd <copy> && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 taskset -c 1 python3 -m skysizer.march \
+       --form short --corner tt --netlist <copy>/build/reduced/sram6t_16x16.spice --out <folder>
+
+ngspice took 742 CPU s and gave read_errors = 3, split_min_mv = -93.5 and
+end_mismatch_cells = 1. The three wrong reads are the reads of row 0 in which
+r0c7 holds 0 on Q, and in each Q7 alone is wrong. The other nine reads gave the
+expected word. split_min_mv is the smallest bit-line split when SAE crosses
+half VDD, negative where the pair leans to the wrong bit, and
+end_mismatch_cells counts the cells that do not hold their row's word at the
+end.
 
 .. list-table::
    :header-rows: 1
 
    * - operation
-     - count
-     - pin-current peak (uA)
-     - bond-wire peak (uA)
-     - quiescent (uA)
-   * - w0
-     - 9
-     - 183.6 to 519.5
-     - 239.4 to 651.9
-     - -0.81 to 2.06
-   * - w1
-     - 9
-     - 484.8 to 513.5
-     - 580.8 to 639.4
-     - -0.81 to 1.31
-   * - r0
-     - 9
-     - 235.4 to 275.7
-     - 338.2 to 394.2
-     - -7.78 to -5.02
-   * - r1
-     - 9
-     - 257.1 to 297.3
-     - 367.5 to 423.3
-     - -7.34 to -4.59
-
-The lowest write peak is the first w0 on row 0, whose cells already held that
-word. The quiescent means are not standby figures, because the last 1 ns of an
-operation still holds the fall of SAE (4.5 ns), the start of the next
-precharge (4.95 ns) and the tank's ringing.
+     - element, row
+     - read (Q0 first)
+     - expected
+   * - 5, r1
+     - 2, 0
+     - 1010101110101010
+     - 1010101010101010
+   * - 20, r1
+     - 4, 0
+     - 1010101110101010
+     - 1010101010101010
+   * - 24, r1
+     - 4, 0
+     - 1010101110101010
+     - 1010101010101010
