@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..sizing import spicerun
-from . import march_records, tiledecks
+from . import march_description, march_records, tiledecks
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "sram6t_16x16"
@@ -515,9 +515,17 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     folder = args.out or FOLDER / args.corner
-    result = run(args.form, args.corner, folder, args.netlist, TIMINGS[args.cycle], kind=args.background)
+    timing = TIMINGS[args.cycle]
+    result = run(args.form, args.corner, folder, args.netlist, timing, kind=args.background)
     path = march_records.write_csv(result.records, folder / "records.csv")
     print(f"wrote {path}")
+
+    # the screen compares two runs only when these agree
+    rows = load_addresses(args.form)
+    description = march_description.describe(args.netlist, path, args.corner, STEP, args.form, args.background,
+                                             rows, (0, len(sequence(rows))), args.cycle, timing, NOMINAL,
+                                             len(result.records))
+    print(f"wrote {march_description.write(description, folder / march_description.NAME)}")
     print(f"cpu_s = {result.cpu_s:.1f}")
     print(f"split_min_mv = {result.split_min_mv:.1f}")
     print(f"end_mismatch_cells = {result.end_mismatch_cells}")
