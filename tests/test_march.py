@@ -1,6 +1,6 @@
 import pytest
 
-from skysizer.benches import march, march_records
+from skysizer.benches import march, march_description, march_records
 from skysizer.benches.march import MarchError
 from skysizer.benches.march_records import RecordError, Window
 
@@ -428,3 +428,17 @@ def test_command_writes_the_records(tmp_path, monkeypatch, capsys):
     assert march.main(["--out", str(tmp_path / "run"), "--netlist", str(netlist), "--cycle", "5.0"]) == 1
     assert len((tmp_path / "run" / "records.csv").read_text().splitlines()) == 13
     assert "read_errors = 3" in capsys.readouterr().out
+
+
+def test_command_describes_its_run(tmp_path, monkeypatch):
+    points, outputs = twelve_operations("0101010101010101")
+    netlist = fake_run(tmp_path, monkeypatch, "unset_cells = 0\nread_errors = 3\nsplit_min_mv = -80\nend_mismatch_cells = 0\n",
+                       points, outputs)
+    folder = tmp_path / "run"
+    # a run with wrong reads is described as well, because a faulted copy is screened on it
+    assert march.main(["--out", str(folder), "--netlist", str(netlist), "--cycle", "5.0", "--corner", "ss_125"]) == 1
+    found = march_description.read(folder / march_description.NAME)
+    assert (found.corner, found.step, found.form, found.cycle, found.rows, found.part) == \
+        ("ss_125", march.STEP, "short", "5.0", (0,), (0, 12))
+    assert found.netlist_sha256 == found.base_sha256 == march_description.digest(netlist) and found.fault is None
+    assert found.records_sha256 == march_description.digest(folder / "records.csv") and found.operations == 12
