@@ -558,3 +558,175 @@ The lowest write peak is the first w0 on row 0, whose cells already held that
 word. The quiescent means are not standby figures, because the last 1 ns of an
 operation still holds the fall of SAE (4.5 ns), the start of the next
 precharge (4.95 ns) and the tank's ringing.
+
+Write peak by hand
+~~~~~~~~~~~~~~~~~~
+
+The largest pin-current peak of the short March is that of a write that flips
+every cell of a row. The peak of w1 in element 2 on row 15 (493.1 uA at tt,
+2.5 ns cycle, records of the cycle study copied to
+``tests/fixtures/march/records_tt_2.5.csv``) is compared with a hand estimate
+in ``tests/test_screen.py``. The bound is a factor of the square root of 2 either
+way, so an estimate is told from one that is a factor of 2 off.
+
+VDD_CELL supplies the charge of every node that rises against a plate that is
+not VDD_CELL itself. A capacitor between a rising node and the VDD_CELL wiring
+returns to the pin what the pull-up puts into it, so it is left out, and so is
+the coupling to the word line, which rises with the node. In each of the 16
+cells one storage node rises and the other falls. The capacitances are read
+from the reduced netlist (row 15, mean of its 16 cells) and from the kit's
+model cards at zero bias:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of a flipping cell
+     - capacitance (fF)
+   * - rising node's wiring, less VDD_CELL and the word line, with q to qb counted twice (it swings 2.4 V)
+     - 0.827
+   * - gate of the pull-down that the rising node drives (0.22/0.13 um, tox 2.24 nm)
+     - 0.441
+   * - pull-down and access drains on the rising node (bottom and side junctions)
+     - 0.152
+   * - falling node's wiring to VDD_CELL
+     - 0.123
+   * - falling node's pull-up drain in the N-well, which VDD_CELL charges as the node falls
+     - 0.130
+
+At 1.2 V this is 2.01 fC a cell and 32.1 fC for the row. The cells flip while
+their word line rises, so the word line's rise is taken as the edge. It carries
+43.7 fF (23.4 fF of wiring, 32 access gates of 0.60 fF and the driver's drains)
+and is charged by the 1.74/0.13 um PMOS of the word-line driver. The device
+table stops at 0.3 um, so its 64.4 uA at 0.3 um (tt, 1.2 V on gate and drain) is
+scaled to 373 uA, which gives 140 ps. A triangle of 32.1 fC over 140 ps peaks
+at 457 uA, 0.93 of the simulated 493.1 uA.
+
+Note that the agreement is closer than the parts. A deck of this one
+operation, written by ``march.deck_text("short", part=(8, 9))`` with the word
+line, the bit lines and the storage nodes of columns 7 and 8 saved, was run
+once at tt on the same reduced netlist (about one minute of CPU). Its pin
+current peaks at 488.3 uA. Its word line rises from 10 to 90 % in 170 ps, and
+the flip's current pulse carries 60.7 fC over a base of about 220 ps. The
+estimate thus accounts for about half of the pulse's charge, and the rest is
+the current through both pull-ups while the cell passes its trip point, which
+no capacitance gives. Its edge is correspondingly short, so the two
+differences partly cancel. The check holds the records to the right magnitude
+and catches a factor of 2, but it does not confirm the split of the charge.
+
+Dynamic-current screen
+----------------------
+
+``python3 -m skysizer.screen GOLDEN FAULTED...`` (skysizer/benches/screen.py)
+judges March runs of faulted netlist copies against the fault-free run of the
+same job, after the reference paper (Simulation Modeling and Testing of SRAMs
+using Dynamic Current, section 2.3). Operations are matched by element, row,
+place within that row's element and name (w0, r0, w1, r1), because r0 and r1
+appear twice in one element on one row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - detection
+     - rule
+   * - iDDT
+     - any pin-current peak at least 20 % above or below its fault-free value
+   * - IDDQ
+     - any quiescent current at least 50 uA above its fault-free value (a fall does not count)
+   * - voltage
+     - any read that returns a word other than the expected one
+
+For each fault the screen prints the three detections, the operation whose
+peak moved most with its move, the operation whose quiescent current rose most
+and the count of wrong reads.
+
+Each March run writes run.json beside its records.csv. The screen compares two
+runs only when these fields agree, and fails on any other pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - field
+     - meaning
+   * - corner, step
+     - corner and maximum time step of the transient
+   * - form, background, rows, part, cycle, timing
+     - March form, data background, its rows, the slice of its operations and the control timing
+   * - package
+     - bond wire and bypass of the package model
+   * - netlist_sha256, base_sha256, fault
+     - digest of the simulated netlist, digest of the fault-free netlist that it was made from, and the fault's name
+   * - operations, records_sha256
+     - count of records and digest of the records.csv that the run wrote
+
+The base digests must agree. A fault-free run has no fault and equal digests,
+and a faulted run has a fault and differing digests. The fault-free run must
+read every word correctly. A records.csv that differs from the one its run
+described, a missing or garbled line, a file that ends within a line or a
+record present in one run only fails the screen.
+
+Fault models
+~~~~~~~~~~~~
+
+``python3 -m skysizer.faults LIST NAME SOURCE TARGET`` (skysizer/benches/faults.py)
+writes a copy of the reduced netlist with one fault of a TOML list applied. A
+fault is a ``[[fault]]`` table with a name, a class, a site, and optionally a
+value with its reason:
+
+.. code-block:: toml
+
+   [[fault]]
+   name = "r15c7_pull_down_source"
+   class = "open_resistive"
+   site = "X1234.s"
+
+.. list-table::
+   :header-rows: 1
+
+   * - class
+     - site
+     - element added
+     - value
+   * - open_resistive
+     - DEVICE.TERMINAL (d, g, s, b) or a resistor of a supply wire
+     - series resistor
+     - 10 Mohm
+   * - open_capacitive
+     - the same
+     - series capacitor
+     - 10 aF
+   * - gate_oxide_short
+     - DEVICE.g-s, DEVICE.g-d or DEVICE.g-b
+     - resistor from the gate
+     - 5 kohm
+   * - bridge
+     - NET~NET, two nets that share a coupling capacitor
+     - resistor
+     - 1 kohm
+   * - disturb
+     - AGGRESSOR>VICTIM, storage nodes of cells adjacent in a row or a column (xr7c7_q>xr8c7_q)
+     - sg13_lv_nmos with gate and drain on the aggressor, source on the victim, bulk on VSS
+     - 0.15/0.13 um
+
+The reference paper gives no values, so each is set against the tile. A
+storage node carries about 1.4 fF and the cycle is 2.5 ns, so 10 Mohm starves
+an opened terminal over several cycles while it still passes DC. 10 aF is
+about the capacitance across a broken contact. The device tables give on
+resistances at tt of about 13 kohm for the pull-down, 25 kohm for the pull-up
+and 2 kohm for the word-line driver, so a 5 kohm oxide short loads its gate
+driver more than the device itself does, and a 1 kohm bridge overrides a cell.
+The disturb device is the smallest of the model's range, weaker than the
+cell's 0.22 um pull-down. A value of a fault's own needs its reason in the
+list.
+
+A patch adds exactly one element before ``.ends`` and one comment line before
+``.subckt`` (``* fault NAME (CLASS SITE VALUE) on base sha256 DIGEST``), from
+which the March run takes its base digest. An open also moves the opened
+terminal of its device or wire onto a new node (``NET__open_NAME``). Every
+other line stays as it was. A device, terminal, resistor, net or storage node
+that the netlist does not have, a bridge between nets without a coupling
+capacitor, a disturb between cells that are not neighbours and a netlist that
+already carries a fault are refused.
+
+Not built yet: the fault list of the campaign, the campaign itself, the
+sign-off's iddt bench and the pulldown_open_screen command. No faulted copy
+has been simulated.

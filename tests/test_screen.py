@@ -6,6 +6,7 @@ import pytest
 from skysizer.benches import faults, march, march_description, march_records, screen
 from skysizer.benches.march_records import Record
 from skysizer.benches.screen import ScreenError
+from skysizer.sizing import tables
 
 UA = 1e-6
 TILE = Path(__file__).parent / "cases" / "faults" / "tile3.spice"
@@ -204,3 +205,64 @@ def test_command_prints_one_line_a_fault(tmp_path, capsys):
     assert screen.main([str(golden), str(faulted)]) == 0
     assert capsys.readouterr().out.startswith("lines: iddt yes, iddq no, voltage no; largest peak move +40.0 %")
     assert screen.main([str(golden), str(tmp_path / "none")]) == 1
+
+
+# hand estimate of a write peak
+
+FIXTURE = Path(__file__).parent / "fixtures" / "march" / "records_tt_2.5.csv"
+VDD = 1.2
+# row 15 of build/reduced/sram6t_16x16.spice (fixture README), mean over its 16 cells, fF
+WIRE_Q, WIRE_QB, PAIR = 0.7797, 0.7930, 0.2371
+TO_CELL_Q, TO_CELL_QB = 0.1602, 0.0862
+TO_WORD_Q, TO_WORD_QB = 0.0725, 0.0746
+WORD_LINE_WIRE = 23.439
+# kit model cards at tt: oxide thickness (m) and zero-bias junction capacitance (F/m2, F/m)
+OXIDE_NMOS = 2.2404e-9
+BOTTOM_NMOS, SIDE_NMOS = 0.97636e-3, 2.5279e-11
+BOTTOM_PMOS, SIDE_PMOS = 0.86306e-3, 3.1915e-11
+EPSILON_OXIDE = 3.9 * 8.8542e-12
+# an estimate within a factor of sqrt(2) either way tells it from one a factor of 2 off
+BOUND = 2 ** 0.5
+
+
+def junction(area_um2, perimeter_um, bottom, side):
+    return (area_um2 * 1e-12 * bottom + perimeter_um * 1e-6 * side) * 1e15
+
+
+def gate(width_um, length_um):
+    return width_um * length_um * 1e-12 * EPSILON_OXIDE / OXIDE_NMOS * 1e15
+
+
+def write_peak_estimate_ua() -> float:
+    """Pin-current peak of a write that flips all 16 cells of a row (alternating word), from charge over edge."""
+    # the rising node, less what it shares with VDD_CELL and the rising word line; q to qb swings twice
+    wiring = ((WIRE_Q - TO_CELL_Q - TO_WORD_Q) + (WIRE_QB - TO_CELL_QB - TO_WORD_QB)) / 2 + PAIR
+    drains = 2 * junction(0.05945, 0.715, BOTTOM_NMOS, SIDE_NMOS)
+    rising = wiring + gate(0.22, 0.13) + drains
+
+    # the falling node's coupling to VDD_CELL and its pull-up's drain in the N-well
+    falling = (TO_CELL_Q + TO_CELL_QB) / 2 + junction(0.1005, 1.34, BOTTOM_PMOS, SIDE_PMOS)
+    charge_fc = 16 * (rising + falling) * VDD
+
+    # the cells flip while the word line rises; its driver is a 1.74/0.13 PMOS
+    word_line = (WORD_LINE_WIRE + 32 * gate(0.30, 0.13) + junction(0.5916, 4.16, BOTTOM_PMOS, SIDE_PMOS)
+                 + junction(0.3196, 2.56, BOTTOM_NMOS, SIDE_NMOS))
+    # the table stops at 0.3 um, so its current per width stands for the wide driver
+    driver = tables.tables()["pmos"].sized("tt", 0.30, 0.13).channel(VDD, VDD) * 1.74 / 0.30
+    edge_ns = word_line * 1e-15 * VDD / driver * 1e9
+
+    # a triangle over the edge
+    return 2 * charge_fc / edge_ns
+
+
+def test_write_peak_against_the_hand_estimate():
+    simulated = screen.read_records(FIXTURE)[screen.Key(2, 15, 2, "w1")].pin_peak / UA
+    estimate = write_peak_estimate_ua()
+    assert simulated == pytest.approx(493.142)
+    assert 1 / BOUND <= estimate / simulated <= BOUND, f"estimate {estimate:.0f} uA, simulated {simulated:.0f} uA"
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_estimate_bound_catches_a_factor_of_two(factor):
+    simulated = screen.read_records(FIXTURE)[screen.Key(2, 15, 2, "w1")].pin_peak / UA
+    assert not 1 / BOUND <= write_peak_estimate_ua() / (factor * simulated) <= BOUND
