@@ -604,7 +604,7 @@ at 457 uA, 0.93 of the simulated 493.1 uA.
 Note that the agreement is closer than the parts. A deck of this one
 operation, written by ``march.deck_text("short", part=(8, 9))`` with the word
 line, the bit lines and the storage nodes of columns 7 and 8 saved, was run
-once at tt on the same reduced netlist (about one minute of CPU). Its pin
+once at tt on the same reduced netlist, in about a minute. Its pin
 current peaks at 488.3 uA. Its word line rises from 10 to 90 % in 170 ps, and
 the flip's current pulse carries 60.7 fC over a base of about 220 ps. The
 estimate thus accounts for about half of the pulse's charge, and the rest is
@@ -677,7 +677,7 @@ value with its reason:
    [[fault]]
    name = "r15c7_pull_down_source"
    class = "open_resistive"
-   site = "X1234.s"
+   site = "X1516.s"
 
 .. list-table::
    :header-rows: 1
