@@ -639,6 +639,15 @@ For each fault the screen prints the three detections, the operation whose
 peak moved most with its move, the operation whose quiescent current rose most
 and the count of wrong reads.
 
+Note that a record's peak is the largest magnitude over the whole window, and a
+window opens as PRE_N rises again after the operation before it. In the tt
+run of the cycle study every read's peak is a negative pulse 75 to 85 ps into
+its window (276 to 322 uA), where the precharge restores the bit lines that the
+write or read before it pulled down and the bit lines' coupling pushes charge
+back out of the VDD_CELL pin. A read's own current is smaller, so a fault that
+changes only the read current moves a read record only once it exceeds that
+pulse, and an iDDT detection on a read may belong to the operation before it.
+
 Each March run writes run.json beside its records.csv. The screen compares two
 runs only when these fields agree, and fails on any other pair:
 
