@@ -12,7 +12,7 @@ MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
 .PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
-	reduction reduction-write retention march march-short march-package clean
+	reduction reduction-write retention march march-short march-package variants clean
 
 all: signoff
 
@@ -94,6 +94,11 @@ march-short: build
 # nominal run, reported in reports/march_package.md
 march-package: build
 	$(PYTHON) -m skysizer.march_package -j $(JOBS)
+
+# the tile of two other cell pitches (tests/cases/variants), each with its own periphery sizes, built under
+# build/variants and checked by drc and lvs, reported in reports/variants.md
+variants: build
+	$(PYTHON) -m skysizer.variants run
 
 # refresh the committed views after a change that moves them
 views: build

@@ -51,6 +51,19 @@ its line on a Metal2 track within its own row.
 The predecoder of A3 and A2 lies next to the slices, so that its lines, which
 carry WLEN to the word lines, are the shorter ones.
 
+Every periphery cell is drawn from the frames that skysizer/cells/floorplan.py
+reads off the drawn bitcell: the column's edges and bit line tracks, the row
+pitch and the word line track. No width or track of one cell is written into a
+periphery drawing, so ``python3 -m skysizer build --sizes FILE --periphery FILE
+--out DIR`` builds the whole tile of another cell. In the sense amplifier,
+whatever faces a mirrored neighbour keeps half of its rule from the column's
+edge, and the latch with its gate pads and the SAE line is placed about the
+column's middle. A narrower column therefore brings the two groups closer. The
+logic devices on the read edges take the widest width, on a 10 nm step, that
+two mirrored logic columns hold, so ``make periphery-size`` narrows them with
+the column (0.42 um on the committed 2.68 um pitch, 0.40 um on 2.64 um). The
+column height of the cells does not depend on the pitch.
+
 The array's edges set keep-out bands for the periphery:
 
 .. list-table::

@@ -110,6 +110,41 @@ in, and the sense amplifier's S wire moved 25 nm inward. Both moves are a few
 tens of nanometres and leave the cells' sizes unchanged. The periphery figures
 in the periphery report were measured before the moves.
 
+Other cell pitches
+------------------
+
+``make variants`` (python3 -m skysizer.variants) builds the tile of two more
+cells, whose sizes files in tests/cases/variants/ each name the rule that chose
+them on their first line. Each variant's periphery is sized again for its cell
+(bit line and word line loads from its own extraction, the write driver against
+its own pull-up and write margin, the sense amplifier's logic for its column)
+and written beside it. Every view is built under build/variants/NAME/ and
+judged by ``signoff run build/variants/NAME/signoff.toml --only drc,lvs``,
+which includes the locked limits. The committed build is not touched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - pd_w / pg_w / pu_w (um), L 0.13 um
+     - pitch
+     - rule
+   * - wide
+     - 0.30 / 0.20 / 0.15
+     - 2.73 um
+     - the first sizes of the classic read and write constraints
+   * - narrow
+     - 0.30 / 0.30 / 0.30
+     - 2.64 um
+     - the narrowest pitch of the drawing plan, least bounding box among those
+
+The narrowest pitch that the bitcell drawing allows is 40 nm below the
+committed 2.68 um. A 2.62 um cell, which the plan gave before, put the
+cross-coupling Metal1 of QB 160 nm from the Q strap (M1.b asks 180 nm) once
+both inner gates of the PMOS strip took the short contact space, so the plan
+now widens the cell by that shortfall. The results of the run are in
+reports/variants.md.
+
 Reduced netlist
 ---------------
 

@@ -1,4 +1,4 @@
-"""Command line: python3 -m skysizer build [--out build]."""
+"""Command line: python3 -m skysizer build [--out build] [--sizes FILE] [--periphery FILE]."""
 
 from __future__ import annotations
 
@@ -10,13 +10,14 @@ import klayout.db as db
 
 from . import netlist
 from .cells import bitcell, layout, library, periphery
-from .sizing.cell_sizes import read_sizes
+from .cells.tile import Parts, parts
+from .sizing.cell_sizes import SIZES_FILE
 from .views import lef, tile
 
 
-def build(out: Path) -> list[Path]:
-    sizes = read_sizes()
-    cell = bitcell.bitcell(sizes)
+def build(out: Path, sizes_file: Path = SIZES_FILE, periphery_file: Path = periphery.SIZES_FILE) -> list[Path]:
+    chosen = parts(sizes_file, periphery_file)
+    cell = chosen.bitcell
     array = bitcell.array2x2(cell)
     geometry = layout.bitcell_geometry(layout.sizes_of(cell), cell.name)
     written = [netlist.write(out / "spice" / f"{cell.name}.spice", cell),
@@ -36,8 +37,8 @@ def build(out: Path) -> list[Path]:
     written.append(layout.write_gds(out / "gds" / f"{array.name}.gds", tiled))
 
     for name in PERIPHERY:
-        written += build_periphery(out, name)
-    written += tile.build(out)
+        written += build_periphery(out, name, chosen)
+    written += tile.build(out, chosen)
     return written
 
 
@@ -45,11 +46,9 @@ def build(out: Path) -> list[Path]:
 PERIPHERY: tuple[str, ...] = ("precharge", "write_driver", "sense_amp", "row_decoder")
 
 
-def build_periphery(out: Path, name: str) -> list[Path]:
-    source = library.module(name)
-    sizes = periphery.read_sizes(name)
-    cell = source.cell(sizes)
-    geometry = source.geometry(sizes)
+def build_periphery(out: Path, name: str, chosen: Parts) -> list[Path]:
+    cell = library.module(name).cell(chosen.periphery_sizes[name])
+    geometry = chosen.geometry(name)
     drawn = db.Layout()
     drawn.dbu = 0.001
     layout.to_cell(drawn, geometry)
@@ -62,8 +61,16 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="skysizer")
     parser.add_argument("command", choices=["build"])
     parser.add_argument("--out", default="build", type=Path)
+    parser.add_argument("--sizes", default=SIZES_FILE, type=Path, help="the bitcell's sizes (make size)")
+    parser.add_argument("--periphery", default=periphery.SIZES_FILE, type=Path,
+                        help="the periphery's sizes (make periphery-size)")
     args = parser.parse_args(argv)
-    for path in build(args.out):
+    try:
+        written = build(args.out, args.sizes, args.periphery)
+    except (ValueError, periphery.PeripheryError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for path in written:
         print(f"wrote {path}")
     return 0
 

@@ -125,3 +125,11 @@ def test_pitch_of_the_plan_is_the_drawn_boundary():
     plan = layout.plan(SIZED)
     boundary = db.Region(cell.begin_shapes_rec(target.layer(*layout.LAYERS["prBoundary"]))).bbox()
     assert (boundary.width(), boundary.height()) == (plan.right - plan.left, plan.top) == (2680, 2375)
+
+
+@pytest.mark.parametrize("sizes", VARIANTS + [replace(FIRST, pu_w=0.30, pg_w=0.30)],
+                         ids=["sized", "first", "pg060", "pd045", "pu030", "all030"])
+def test_storage_node_metal_keeps_its_space(sizes):
+    geometry, cell, target = drawn(sizes)
+    metal = db.Region(cell.begin_shapes_rec(target.layer(*layout.LAYERS["Metal1"]))).merged()
+    assert metal.space_check(rules.M1_SPACE).is_empty()

@@ -11,6 +11,7 @@ import numpy as np
 
 from .. import rules as r
 from ..sizing import spicerun, tables
+from ..sizing.cell_sizes import Sizes
 from . import draw, floorplan, periphery
 from .layout import Geometry, up5
 
@@ -62,7 +63,7 @@ class Load:
         return self.restore_ff(pullup_w, driver_w, height_um) - self.array_ff + self.array_write_ff
 
 
-def wire_ff_per_um(extracted: Path) -> float:
+def wire_ff_per_um(extracted: Path, bitcell: Sizes | None = None) -> float:
     """Wiring capacitance of the bitcell's BL per um of cell height, from the Magic extraction."""
     total = 0.0
     for line in Path(extracted).read_text().splitlines():
@@ -71,7 +72,7 @@ def wire_ff_per_um(extracted: Path) -> float:
             total += float(fields[3])
     if total <= 0:
         raise periphery.PeripheryError(f"{extracted} has no wiring capacitance on BL")
-    return total * 1e15 / (floorplan.frames()[1].pitch / 1000)
+    return total * 1e15 / (floorplan.frames(bitcell)[1].pitch / 1000)
 
 
 def load_deck() -> str:
@@ -106,8 +107,10 @@ def load_deck() -> str:
 
 
 @lru_cache(maxsize=2)
-def load(corner: str = SIZING_CORNER, folder: Path = periphery.ROOT / "build" / "periphery" / "load") -> Load:
-    extracted = periphery.extract(["sram6t_cell"])["sram6t_cell"]
+def load(corner: str = SIZING_CORNER, folder: Path = periphery.ROOT / "build" / "periphery" / "load",
+         extracted: Path | None = None, bitcell: Sizes | None = None) -> Load:
+    """The load of a column of the committed cell, or of another cell from its own extraction."""
+    extracted = extracted or periphery.extract(["sram6t_cell"])["sram6t_cell"]
     process, temp = spicerun.process_of(corner)
     log = spicerun.run_deck(load_deck(), folder, {"sram6t_cell": extracted}, process, temp)
     restore_v, write_v = RESTORE_FRACTION * VDD, (1 - WRITE_FRACTION) * VDD
@@ -118,7 +121,7 @@ def load(corner: str = SIZING_CORNER, folder: Path = periphery.ROOT / "build" / 
     return Load(array_ff=q["bl_restore"] / restore_v, array_write_ff=q["bl_write"] / write_v,
                 pmos_ff_per_um=p_slope, pmos_ff=q["p1_restore"] / restore_v - p_slope,
                 nmos_ff_per_um=n_slope, nmos_ff=q["n1_restore"] / restore_v - n_slope,
-                wire_ff_per_um=wire_ff_per_um(extracted))
+                wire_ff_per_um=wire_ff_per_um(extracted, bitcell))
 
 
 # stacks are centred on a 5 nm grid point, so their widths keep to 10 nm

@@ -152,6 +152,14 @@ def plan(sizes: Sizes) -> Plan:
     # cross-coupling contacts: A joins the left gate to QB, B the right gate to Q
     right_gate = 2 * center - pd_gate - length
     cross_a = right_gate - r.POLY_SPACE - r.CONT_POLY_ENCLOSURE - r.CONT
+    # A's Metal1 keeps M1.b from the Q strap, which stands furthest right when both inner
+    # gates take the short contact space; the cell then widens by twice the shortfall
+    q_strap = max(q_contact, pu_q_contact) + r.CONT
+    short = q_strap + r.M1_SPACE + r.M1_ENDCAP - cross_a
+    if short > 0:
+        center += up5(short / 2)
+        right_gate = 2 * center - pd_gate - length
+        cross_a = right_gate - r.POLY_SPACE - r.CONT_POLY_ENCLOSURE - r.CONT
     cross_b = 2 * center - cross_a - r.CONT
     if cross_a - r.CONT_POLY_ENCLOSURE > pd_gate + length:
         raise ValueError("the cross-coupling pad does not reach its gate")

@@ -51,17 +51,21 @@ def write_sizes(names=MODULES, path: Path = SIZES_FILE) -> Path:
         kept = {name: read_sizes(name, path) for name in tomllib.loads(Path(path).read_text())}
     for name in names:
         kept[name] = module(name).size()
-    lines = [f"# {GENERATOR}", "# widths and lengths in um, counts as whole numbers", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(sizes_text(kept, GENERATOR))
+    return path
+
+
+def sizes_text(sections: dict[str, dict], generator: str) -> str:
+    lines = [f"# {generator}", "# widths and lengths in um, counts as whole numbers", ""]
     for name in MODULES:
-        if name not in kept:
+        if name not in sections:
             continue
         lines.append(f"[{name}]")
         lines += [f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}"
-                  for key, value in kept[name].items()]
+                  for key, value in sections[name].items()]
         lines.append("")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-    return path
+    return "\n".join(lines)
 
 
 def report(figures: list[Figure], notes: list[str], command: str, commit: str) -> str:

@@ -11,6 +11,7 @@ import numpy as np
 from .. import rules as r
 from ..model import Cell, Device, Port
 from ..sizing import spicerun
+from ..sizing.cell_sizes import Sizes
 from . import draw, floorplan, periphery
 from .column import (BENCHES, CORNERS, PMOS, RESTORE_FRACTION, SIZING_CORNER, VDD, current, grown_pad, rail_via,
                      run_corners, standby)
@@ -79,11 +80,11 @@ class Plan:
     nwell_bottom: int
 
 
-def plan(sizes: dict[str, float]) -> Plan:
+def plan(sizes: dict[str, float], bitcell: Sizes | None = None) -> Plan:
     s = checked(sizes)
     if s["equaliser_w"] != s["pullup_w"]:
         raise periphery.PeripheryError(f"{NAME}: the layout draws the equaliser at the pull-up width")
-    column, _ = floorplan.frames()
+    column, _ = floorplan.frames(bitcell)
     width, length = round(s["pullup_w"] * 1000), round(s["length"] * 1000)
     center = (column.bl[0] + column.blb[1]) // 2
 
@@ -98,9 +99,9 @@ def plan(sizes: dict[str, float]) -> Plan:
     return Plan(center, width, length, pre_rail, stack_bottom, nwell_bottom)
 
 
-def geometry(sizes: dict[str, float]) -> Geometry:
-    p = plan(sizes)
-    column, _ = floorplan.frames()
+def geometry(sizes: dict[str, float], bitcell: Sizes | None = None) -> Geometry:
+    p = plan(sizes, bitcell)
+    column, _ = floorplan.frames(bitcell)
     left, right = column.left, column.right
     g = Geometry(NAME, (left, 0, right, 0))
 

@@ -14,7 +14,8 @@ from dataclasses import dataclass
 
 from .. import rules as r
 from . import draw
-from .floorplan import ROWS, frames
+from ..sizing.cell_sizes import Sizes
+from .floorplan import ROWS, RowFrame, frames
 from .layout import Geometry, nm
 from .row_decoder import BELOW, LENGTH_UM, NAME, Gate, _checked, gates
 
@@ -30,7 +31,8 @@ PAD_METAL = (345, 130)                      # pad Metal1 from centre - 345 to ce
 PAD_VIA = 200                               # pad's Via1 left of the contact, clear of it
 VERTICAL = 210                              # Metal1 verticals carry Via1 with V1.c on both sides
 ROW_JOIN = r.CONT // 2 + r.M1_ENDCAP        # half height of a contact row's Metal1
-TRACKS = {"t0": 240, "t1": 1165, "t2": 1575}
+# t0 is the word line track of the bitcell; t1 and t2 are the decoder's own
+INNER_TRACKS = {"t1": 1165, "t2": 1575}
 # the driver's pad has no via and sits midway between the stage output's row joins
 DRIVER_PAD = 1315
 VSS_RAIL = 755
@@ -155,8 +157,14 @@ def _track(m: Mirror, x0: int, x1: int, y: int, net: str) -> None:
     m.add("Metal2", min(start, end), y - r.M2_WIDTH // 2, max(start, end), y + r.M2_WIDTH // 2, net)
 
 
-def draw_row(g: Geometry, plan: RowPlan, pitch: int, bus_x: dict[str, int]) -> None:
+def tracks(row: RowFrame) -> dict[str, int]:
+    return {"t0": row.wl_offset} | INNER_TRACKS
+
+
+def draw_row(g: Geometry, plan: RowPlan, row: RowFrame, bus_x: dict[str, int]) -> None:
     gate = plan.gate
+    pitch = row.pitch
+    track_y = tracks(row)
     m = Mirror(g, gate.row, pitch)
     local = _local(pitch)
     p_bottom = pitch - (2 * r.CONT + 2 * r.CONT_ACTIV_ENCLOSURE + 2 * r.CONT_GATE_SPACE + nm(LENGTH_UM)) + r.CONT_ACTIV_ENCLOSURE + r.CONT // 2
@@ -193,7 +201,7 @@ def draw_row(g: Geometry, plan: RowPlan, pitch: int, bus_x: dict[str, int]) -> N
     # gate strips and their pads
     everything = plan.columns + ([plan.driver] if plan.driver else [])
     for column in everything:
-        y = TRACKS.get(column.track, DRIVER_PAD)
+        y = track_y.get(column.track, DRIVER_PAD)
         low = min(gate_low, y - draw.POLY_PAD // 2)
         local.add("GatPoly", column.left - STRIP[0], low, column.left - STRIP[1], gate_high, column.net)
         cx = column.pad_x
@@ -233,7 +241,7 @@ def draw_row(g: Geometry, plan: RowPlan, pitch: int, bus_x: dict[str, int]) -> N
     if plan.driver:
         join(n_low, metal_span(n_stacks[-1])[0], plan.out_x + half, gate.driver_out)
         join(p_low, metal_span(p_stacks[-1])[0], plan.out_x + half, gate.driver_out)
-        out_low = TRACKS["t0"] - r.VIA1 // 2 - r.M1_VIA1_ENDCAP
+        out_low = track_y["t0"] - r.VIA1 // 2 - r.M1_VIA1_ENDCAP
         m.add("Metal1", plan.out_x - half, out_low, plan.out_x + half, p_low + ROW_JOIN, gate.driver_out)
 
     # supplies
@@ -253,7 +261,7 @@ def draw_row(g: Geometry, plan: RowPlan, pitch: int, bus_x: dict[str, int]) -> N
 
     # inputs from the buses
     for column in plan.columns:
-        y = TRACKS[column.track]
+        y = track_y[column.track]
         via_x = column.pad_x - PAD_VIA
         _via1_pad(m, via_x, y, column.net)
         _track(m, bus_x[column.net], via_x, y, column.net)
@@ -261,18 +269,18 @@ def draw_row(g: Geometry, plan: RowPlan, pitch: int, bus_x: dict[str, int]) -> N
 
     # output
     if gate.section == "slice":
-        y = TRACKS["t0"]
+        y = track_y["t0"]
         _via1_pad(m, plan.out_x, y, gate.output)
         m.add("Metal2", plan.out_x - r.VIA1 // 2 - draw.MN_VIA_ENDCAP, y - r.M2_WIDTH // 2, 0, y + r.M2_WIDTH // 2,
               gate.output)
     elif plan.driver:
-        y = TRACKS["t0"]
+        y = track_y["t0"]
         _via1_pad(m, plan.out_x, y, gate.output)
         _track(m, plan.out_x, bus_x[gate.output], y, gate.output)
         _via2(m, bus_x[gate.output], y, gate.output)
     else:
         # the stage output's vertical is the via's Metal1
-        y = TRACKS[gate.out_track]
+        y = track_y[gate.out_track]
         m.add("Via1", plan.out_x - r.VIA1 // 2, y - r.VIA1 // 2, plan.out_x + r.VIA1 // 2, y + r.VIA1 // 2, gate.output)
         _track(m, plan.out_x, bus_x[gate.output], y, gate.output)
         _via2(m, bus_x[gate.output], y, gate.output)
@@ -320,8 +328,8 @@ def _spans(pitch: int, top: int) -> dict[str, tuple[int, int]]:
     return spans
 
 
-def arrange(s: dict) -> Layout:
-    _, row = frames()
+def arrange(s: dict, bitcell: Sizes | None = None) -> Layout:
+    _, row = frames(bitcell)
     pitch = row.pitch
     top = ROWS * pitch
     slice_gate = [gate for gate in gates() if gate.section == "slice"][0]
@@ -363,16 +371,16 @@ def _left_of(gate: Gate, gate_x: int, driver_right: int, s: dict) -> int:
     return driver_right - plan_row(gate, 0, s).columns[-1].right
 
 
-def geometry(sizes: dict) -> Geometry:
+def geometry(sizes: dict, bitcell: Sizes | None = None) -> Geometry:
     s = _checked(sizes)
-    _, row = frames()
+    _, row = frames(bitcell)
     pitch = row.pitch
-    a = arrange(s)
+    a = arrange(s, bitcell)
     g = Geometry(NAME, (a.west, a.bottom, 0, a.top))
     rows = range(-len(BELOW), ROWS)
 
     for gate in gates():
-        draw_row(g, plan_row(gate, _left_of(gate, a.gate_x, a.driver_right, s), s), pitch, a.bus_x)
+        draw_row(g, plan_row(gate, _left_of(gate, a.gate_x, a.driver_right, s), s), row, a.bus_x)
 
     # supply rails
     rail_left = a.west

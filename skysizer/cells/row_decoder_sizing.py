@@ -67,16 +67,16 @@ def slowest_corner(kind: str) -> str:
     return max(names, key=lambda name: hand_edge_ns(kind, 1.0, name))
 
 
-def _width_for(kind: str, target_ns: float) -> float:
-    device_ns = hand_edge_ns(kind, 1.0, slowest_corner(kind))
+def _width_for(kind: str, target_ns: float, load_ff: float = WORD_LINE_LOAD_FF) -> float:
+    device_ns = hand_edge_ns(kind, 1.0, slowest_corner(kind), load_ff)
     return _snap(device_ns / target_ns)
 
 
-def size() -> dict[str, float]:
+def size(load_ff: float = WORD_LINE_LOAD_FF) -> dict[str, float]:
     # equal fall, so that on an address change the old word line is down by the time the new one is up
     target = RISE_SHARE * periphery.WORD_LINE_RISE_NS
-    driver_p = _width_for("pmos", target)
-    driver_n = _width_for("nmos", target)
+    driver_p = _width_for("pmos", target, load_ff)
+    driver_n = _width_for("nmos", target, load_ff)
     p_share = driver_p / (driver_p + driver_n)
 
     # fan-out rule: each stage drives FANOUT times its own input width, split as the driver

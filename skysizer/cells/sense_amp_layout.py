@@ -2,10 +2,13 @@
 
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 from .. import rules as r
+from ..sizing.cell_sizes import Sizes
 from . import draw
 from .draw import Gate
-from .floorplan import frames
+from .floorplan import ColumnFrame, frames
 from .layout import Geometry, up5
 from .sense_amp import NAME, checked
 
@@ -57,25 +60,83 @@ def _rail(g: Geometry, y: int, net: str, left: int, right: int) -> None:
     g.add("Metal2", left, y - 100, right, y + 100, net)
 
 
-LEFT, RIGHT = -175, 2505
 TRACK_PITCH = 410
-# metal3 columns: supplies on the outer lines, SAE on the middle one
-VSS_X, VDD_X = 30, 2300
-SAE_X = 1165
+VIA1_PAD_HALF = 145
+# the S and SB risers on Metal3, either side of the SAE line
+RISER_OFFSET = 520
 
 
-def logic_x(width: int) -> int:
+@dataclass(frozen=True)
+class Across:
+    """x of the cell's columns and lines, from the bitcell column's edges and its middle.
+
+    What faces a mirrored neighbour keeps half of its rule from the edge. The latch and its
+    gate pads are placed about the middle, so a narrower column brings the two groups closer.
+    """
+
+    left: int
+    right: int
+
+    @classmethod
+    def of(cls, frame: ColumnFrame) -> "Across":
+        return cls(frame.left, frame.right)
+
+    def mirror(self, x: int) -> int:
+        return self.left + self.right - x
+
+    @property
+    def middle(self) -> int:
+        return (self.left + self.right) // 2
+
+    @property
+    def vss_x(self) -> int:
+        return self.left + draw.M3_SPACE // 2 + draw.M3_WIDTH // 2
+
+    @property
+    def vdd_x(self) -> int:
+        return self.mirror(self.vss_x)
+
+    @property
+    def pad(self) -> int:
+        """Gate pads of the left pmos and pair stacks, Gat.b from their mirror images."""
+        return self.middle - r.POLY_SPACE // 2 - draw.POLY_PAD // 2
+
+    @property
+    def wire_x(self) -> int:
+        """The S wire, whose Metal2 track end keeps half of M2.b from the edge."""
+        return self.left + r.M2_SPACE // 2 + VIA1_PAD_HALF
+
+    @property
+    def sb_up(self) -> int:
+        return self.middle - RISER_OFFSET
+
+    @property
+    def s_up(self) -> int:
+        return self.mirror(self.sb_up)
+
+    def check(self) -> None:
+        line = draw.M3_WIDTH + draw.M3_SPACE
+        if self.sb_up - self.vss_x < line or self.middle - self.sb_up < line:
+            raise ValueError(f"{NAME}: a column {self.right - self.left} nm wide leaves no room for the SB riser")
+
+
+def _across(across: Across | None) -> Across:
+    return across or Across.of(frames()[0])
+
+
+def logic_x(width: int, across: Across | None = None) -> int:
     """x of the left logic column: as far out as its outer gate pads allow (Gat.b to the left
     neighbour's mirror image), and its output line 410 nm from the VSS line."""
-    x = max(VSS_X + TRACK_PITCH - 5,
-            LEFT + r.POLY_SPACE // 2 + draw.POLY_PAD // 2 + r.POLY_CONT_ACTIV_SPACE + r.CONT // 2 + width // 2)
-    if x + width // 2 + r.POLY_CONT_ACTIV_SPACE + r.CONT // 2 + draw.POLY_PAD // 2 > (LEFT + RIGHT) // 2 - r.POLY_SPACE // 2:
+    a = _across(across)
+    x = max(a.vss_x + TRACK_PITCH - 5,
+            a.left + r.POLY_SPACE // 2 + draw.POLY_PAD // 2 + r.POLY_CONT_ACTIV_SPACE + r.CONT // 2 + width // 2)
+    if x + width // 2 + r.POLY_CONT_ACTIV_SPACE + r.CONT // 2 + draw.POLY_PAD // 2 > a.middle - r.POLY_SPACE // 2:
         raise ValueError(f"{NAME}: logic devices {width} nm wide do not fit two columns across the cell")
     return x
 
 
-def _mirror(x: int) -> int:
-    return LEFT + RIGHT - x
+def _mirror(x: int, across: Across | None = None) -> int:
+    return _across(across).mirror(x)
 
 
 def _nm(value_um: float) -> int:
@@ -133,7 +194,7 @@ def _drop(item: dict, width: int) -> int:
     return item["pad_x"] - (45 if item["nmos"].width >= width else 0) * item["column"].toward
 
 
-def _gate_pair(g: Geometry, y0: int, nets: list[dict], w: int, length: int, gap: int):
+def _gate_pair(g: Geometry, across: Across, y0: int, nets: list[dict], w: int, length: int, gap: int):
     """Two mirrored logic columns, NMOS from y0 and PMOS above, every stack centred on its column.
 
     Each column holds a kind, 'inv', 'nand' or 'pull' (the NMOS stack of a nand with no PMOS),
@@ -142,7 +203,7 @@ def _gate_pair(g: Geometry, y0: int, nets: list[dict], w: int, length: int, gap:
     upper width and length. w is the width that places the columns.
     Returns the drawn stacks and the rows.
     """
-    columns = [_Column(logic_x(w), "right"), _Column(_mirror(logic_x(w)), "left")]
+    columns = [_Column(logic_x(w, across), "right"), _Column(across.mirror(logic_x(w, across)), "left")]
     made = []
     for column, net in zip(columns, nets):
         a, out = Gate(net["a"], length, column.pad_side), net["out"]
@@ -211,44 +272,44 @@ def _gate_pair(g: Geometry, y0: int, nets: list[dict], w: int, length: int, gap:
                        "stacks": stacks + ([upper] if upper not in stacks else []), "top_out": rows[-1]})
     vss_y = made[0][2].node_y("VSS")[0]
     vdd_y = next(item for item in result if item["pmos"])["pmos"].node_y("VDD")[0]
-    _rail(g, vss_y, "VSS", LEFT, RIGHT)
+    _rail(g, vss_y, "VSS", across.left, across.right)
     for y in [vdd_y] + extra_vdd:
-        _rail(g, y, "VDD", LEFT, RIGHT)
-        _via2(g, VDD_X, y, "VDD")
+        _rail(g, y, "VDD", across.left, across.right)
+        _via2(g, across.vdd_x, y, "VDD")
 
     # implant, well tie and well
     psd = draw.p_implant(g, [stack for item in result if item["pmos"] for stack in item["stacks"]])
     tap_y0 = _tap_above(psd[3])
-    cx, cy = _well_tap(g, 1015, tap_y0, "VDD")
+    cx, cy = _well_tap(g, across.middle - draw.STACK_WIDTH_MIN // 2, tap_y0, "VDD")
     _via1(g, cx, cy, "VDD", m1=320)
-    _rail(g, cy, "VDD", LEFT, RIGHT)
-    _via2(g, VDD_X, cy, "VDD")
+    _rail(g, cy, "VDD", across.left, across.right)
+    _via2(g, across.vdd_x, cy, "VDD")
     well_bottom = y1 - r.NWELL_PMOS_ENCLOSURE
     well_top = tap_y0 + TIE_HEIGHT + r.NWELL_TIE_ENCLOSURE
-    g.add("NWell", LEFT, well_bottom, RIGHT, well_top, "VDD")
+    g.add("NWell", across.left, well_bottom, across.right, well_top, "VDD")
     return result, {"y1": y1, "well_top": well_top, "vss": vss_y, "vdd": vdd_y, "tap": cy}
 
 
-def geometry(sizes: dict[str, float]) -> Geometry:
+def geometry(sizes: dict[str, float], bitcell: Sizes | None = None) -> Geometry:
     s = checked(sizes)
-    frame, _ = frames()
-    if (frame.left, frame.right) != (LEFT, RIGHT):
-        raise ValueError(f"{NAME} is drawn for a column from {LEFT} to {RIGHT} nm, the frame is {frame.left} to {frame.right}")
+    frame, _ = frames(bitcell)
+    across = Across.of(frame)
+    across.check()
+    mirror, pad = across.mirror, across.pad
     pair_w, pair_l, tail_l = _nm(s["pair_w"]), _nm(s["pair_l"]), _nm(s["tail_l"])
     pmos_w, pmos_l = _nm(s["pmos_w"]), _nm(s["pmos_l"])
     logic_w, logic_l = _nm(s["logic_w"]), _nm(s["logic_l"])
     keeper_w, keeper_l = _nm(s["keeper_w"]), _nm(s["keeper_l"])
     restore_w, set_fingers = _nm(s["restore_w"]), int(s["set_fingers"])
-    g = Geometry(NAME, (LEFT, 0, RIGHT, 0))
+    g = Geometry(NAME, (across.left, 0, across.right, 0))
     half = r.CONT // 2 + r.M1_ENDCAP
 
     # isolation and latch pmos, one stack per side on the bit line's side
-    pad = 925
     well_bottom = frame.nwell_from_edge
     x_p = pad - pmos_w // 2 - r.POLY_CONT_ACTIV_SPACE - r.CONT // 2
     left = draw.stack(g, "p", x_p, well_bottom + r.NWELL_PMOS_ENCLOSURE, pmos_w,
                       ["BL", Gate("SAE", pmos_l, "right"), "S", Gate("SB", pmos_l, "right"), "VDD"])
-    right = draw.stack(g, "p", _mirror(x_p), well_bottom + r.NWELL_PMOS_ENCLOSURE, pmos_w,
+    right = draw.stack(g, "p", mirror(x_p), well_bottom + r.NWELL_PMOS_ENCLOSURE, pmos_w,
                        ["BLB", Gate("SAE", pmos_l, "left"), "SB", Gate("S", pmos_l, "left"), "VDD"])
     psd = [draw.p_implant(g, [stack]) for stack in (left, right)]
     if draw.pad_x(left, "right") != pad:
@@ -259,13 +320,13 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     draw.pin(g, "Metal1", "BL", (frame.bl[0], 0, frame.bl[1], bl_y + half))
     _box(g, "Metal1", frame.bl[0], bl_y - half, x_p + r.CONT // 2, bl_y + half, "BL")
     draw.pin(g, "Metal1", "BLB", (frame.blb[0], 0, frame.blb[1], bl_y + half))
-    _box(g, "Metal1", frame.blb[1], bl_y - half, _mirror(x_p) - r.CONT // 2, bl_y + half, "BLB")
+    _box(g, "Metal1", frame.blb[1], bl_y - half, mirror(x_p) - r.CONT // 2, bl_y + half, "BLB")
 
     # sae of the isolation gates, up to the sae line on metal3
     sae_1 = [y for net, _, y in left.pads if net == "SAE"][0]
-    _box(g, "Metal1", pad - 80, sae_1 - 145, _mirror(pad) + 80, sae_1 + 145, "SAE")
-    _via1(g, SAE_X, sae_1, "SAE", m1=0, m2=True)
-    _via2(g, SAE_X, sae_1, "SAE")
+    _box(g, "Metal1", pad - 80, sae_1 - 145, mirror(pad) + 80, sae_1 + 145, "SAE")
+    _via1(g, across.middle, sae_1, "SAE", m1=0, m2=True)
+    _via2(g, across.middle, sae_1, "SAE")
 
     # supply and well tie above each pmos stack
     vdd_1 = left.node_y("VDD")[0]
@@ -274,9 +335,9 @@ def geometry(sizes: dict[str, float]) -> Geometry:
         _via1(g, stack.x, vdd_1, "VDD")
         cx, cy = _well_tap(g, stack.x - draw.STACK_WIDTH_MIN // 2, tap_y0, "VDD")
         _box(g, "Metal1", stack.x - r.CONT // 2, vdd_1, stack.x + r.CONT // 2, cy, "VDD")
-    _rail(g, vdd_1, "VDD", LEFT, RIGHT)
+    _rail(g, vdd_1, "VDD", across.left, across.right)
     well_top = tap_y0 + TIE_HEIGHT + r.NWELL_TIE_ENCLOSURE
-    g.add("NWell", LEFT, well_bottom, RIGHT, well_top, "VDD")
+    g.add("NWell", across.left, well_bottom, across.right, well_top, "VDD")
 
     # cross links: S to the right gates, SB to the left gates, and both up on metal3
     # The latch offset follows any difference between the loads of S and SB (0.27 fF gave 19 mV),
@@ -287,13 +348,13 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     link_sb = link_s + 2 * TRACK_PITCH
     shields = (link_s - TRACK_PITCH, link_s + TRACK_PITCH, link_sb + TRACK_PITCH)
     for y in shields:
-        _rail(g, y, "VDD", LEFT, RIGHT)
-        for x in (VSS_X, VDD_X):
+        _rail(g, y, "VDD", across.left, across.right)
+        for x in (across.vss_x, across.vdd_x):
             _via2(g, x, y, "VDD")
-    for x in (VSS_X, VDD_X):
+    for x in (across.vss_x, across.vdd_x):
         _via2(g, x, vdd_1, "VDD")
-    _m3(g, VSS_X, vdd_1, shields[-1], "VDD")
-    s_up, sb_up = 1685, 645
+    _m3(g, across.vss_x, vdd_1, shields[-1], "VDD")
+    s_up, sb_up = across.s_up, across.sb_up
 
     # latch nmos with the tail halves in their diffusion
     x_n = pad - pair_w // 2 - r.POLY_CONT_ACTIV_SPACE - r.CONT // 2
@@ -304,35 +365,35 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     tail_offset = probe.node_y("TAIL")[0]
     n_bottom = max(n_bottom, shields[-1] + TRACK_PITCH - tail_offset)
     n_left = draw.stack(g, "n", x_n, n_bottom, pair_w, terms)
-    n_right = draw.stack(g, "n", _mirror(x_n), n_bottom, pair_w,
+    n_right = draw.stack(g, "n", mirror(x_n), n_bottom, pair_w,
                          ["SB", Gate("S", pair_l, "left"), "TAIL", Gate("SAE", tail_l, "left"), "VSS"])
-    if n_left.left < LEFT + r.ACTIV_SPACE // 2:
+    if n_left.left < across.left + r.ACTIV_SPACE // 2:
         raise ValueError(f"{NAME}: a {pair_w} nm pair device does not fit beside its gate pads")
 
     # S and SB wires beside the stacks, and the gate columns
     s_low, s_high = left.node_y("S")[0], n_left.node_y("S")[0]
     # the S track's Metal2 end keeps half of M2.b from the edge, which a mirrored neighbour shares
-    wire = (-5, 155)
+    wire = (across.wire_x - r.M1_WIDTH // 2, across.wire_x + r.M1_WIDTH // 2)
     _box(g, "Metal1", wire[0], s_low - half, x_p + r.CONT // 2, s_low + half, "S")
     _box(g, "Metal1", wire[0], s_low - half, wire[1], s_high + half, "S")
     _box(g, "Metal1", wire[0], s_high - half, x_n + r.CONT // 2, s_high + half, "S")
-    _box(g, "Metal1", _mirror(wire[0]), s_low - half, _mirror(x_p) - r.CONT // 2, s_low + half, "SB")
-    _box(g, "Metal1", _mirror(wire[0]), s_low - half, _mirror(wire[1]), s_high + half, "SB")
-    _box(g, "Metal1", _mirror(wire[0]), s_high - half, _mirror(x_n) - r.CONT // 2, s_high + half, "SB")
+    _box(g, "Metal1", mirror(wire[0]), s_low - half, mirror(x_p) - r.CONT // 2, s_low + half, "SB")
+    _box(g, "Metal1", mirror(wire[0]), s_low - half, mirror(wire[1]), s_high + half, "SB")
+    _box(g, "Metal1", mirror(wire[0]), s_high - half, mirror(x_n) - r.CONT // 2, s_high + half, "SB")
     sb_low = [y for net, _, y in left.pads if net == "SB"][0]
     sb_high = [y for net, _, y in n_left.pads if net == "SB"][0]
     _link(g, pad, sb_low, sb_high, "SB")
-    _link(g, _mirror(pad), sb_low, sb_high, "S")
+    _link(g, mirror(pad), sb_low, sb_high, "S")
 
     wire_x = (wire[0] + wire[1]) // 2
     _via1(g, wire_x, link_s, "S")
-    _via1(g, _mirror(pad), link_s, "S")
+    _via1(g, mirror(pad), link_s, "S")
     _via2(g, s_up, link_s, "S")
     _track(g, link_s, wire_x, s_up, "S")
-    _via1(g, _mirror(wire_x), link_sb, "SB")
+    _via1(g, mirror(wire_x), link_sb, "SB")
     _via1(g, pad, link_sb, "SB")
     _via2(g, sb_up, link_sb, "SB")
-    _track(g, link_sb, _mirror(wire_x), sb_up, "SB")
+    _track(g, link_sb, mirror(wire_x), sb_up, "SB")
 
     # tail halves joined on metal2
     tail_y = n_left.node_y("TAIL")[0]
@@ -342,11 +403,11 @@ def geometry(sizes: dict[str, float]) -> Geometry:
 
     # sae of the tail gates, up to the sae line clear of the tail track
     sae_2 = [y for net, _, y in n_left.pads if net == "SAE"][0]
-    _box(g, "Metal1", pad - 80, sae_2 - 145, _mirror(pad) + 80, sae_2 + 145, "SAE")
+    _box(g, "Metal1", pad - 80, sae_2 - 145, mirror(pad) + 80, sae_2 + 145, "SAE")
     sae_via = tail_y + 100 + r.M2_SPACE + 145
-    _box(g, "Metal1", SAE_X - 80, sae_2, SAE_X + 80, sae_via + 145, "SAE")
-    _via1(g, SAE_X, sae_via, "SAE", m2=True)
-    _via2(g, SAE_X, sae_via, "SAE")
+    _box(g, "Metal1", across.middle - 80, sae_2, across.middle + 80, sae_via + 145, "SAE")
+    _via1(g, across.middle, sae_via, "SAE", m2=True)
+    _via2(g, across.middle, sae_via, "SAE")
 
     # substrate ties above the pair, VSS rail on them
     vss_row = n_left.node_y("VSS")[0]
@@ -356,12 +417,12 @@ def geometry(sizes: dict[str, float]) -> Geometry:
         _box(g, "Metal1", stack.x - r.CONT // 2, vss_row, stack.x + r.CONT // 2, ty, "VSS")
         _via1(g, tx, ty, "VSS")
     vss_2 = ty
-    _rail(g, vss_2, "VSS", LEFT, RIGHT)
+    _rail(g, vss_2, "VSS", across.left, across.right)
 
     # output logic: buffers, set gate and reset pull-down, output stage with its keeper
-    out_left, out_right = logic_x(logic_w) + 5, _mirror(logic_x(logic_w) + 5)
+    out_left, out_right = logic_x(logic_w, across) + 5, mirror(logic_x(logic_w, across) + 5)
     a_base = up5(max(ty + 250 + r.NWELL_NPLUS_SPACE, vss_2 + TRACK_PITCH - 150))
-    buffers, a = _gate_pair(g, a_base, [{"kind": "inv", "a": "SB", "out": "SBN", "nmos_w": restore_w},
+    buffers, a = _gate_pair(g, across, a_base, [{"kind": "inv", "a": "SB", "out": "SBN", "nmos_w": restore_w},
                                         {"kind": "inv", "a": "S", "out": "SN", "nmos_w": restore_w}],
                             logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
     in_track = a["vss"] + TRACK_PITCH
@@ -378,7 +439,7 @@ def geometry(sizes: dict[str, float]) -> Geometry:
         _via2(g, x, out_track, net)
 
     b_base = up5(a["well_top"] + r.NWELL_NPLUS_SPACE)
-    gates, b = _gate_pair(g, b_base, [{"kind": "nand", "a": "SBN", "b": "SAE", "out": "SETN", "pmos_w": restore_w},
+    gates, b = _gate_pair(g, across, b_base, [{"kind": "nand", "a": "SBN", "b": "SAE", "out": "SETN", "pmos_w": restore_w},
                                       {"kind": "pull", "a": "SN", "b": "SAE", "out": "Q"}],
                           logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
     in_track = [y for net, _, y in gates[0]["nmos"].pads if net == "SBN"][0]
@@ -390,12 +451,12 @@ def geometry(sizes: dict[str, float]) -> Geometry:
         # the pull-down's input pad has no link to a pmos gate, so its via pad grows for M1.d
         _via1(g, drop, in_track, net, down=150 if item["pmos"] is None else 0)
     sae_rail = in_track + TRACK_PITCH
-    draw.pin(g, "Metal2", "SAE", (LEFT, sae_rail - 100, RIGHT, sae_rail + 100))
+    draw.pin(g, "Metal2", "SAE", (across.left, sae_rail - 100, across.right, sae_rail + 100))
     for item in gates:
         _via1(g, item["outer_x"], sae_rail, "SAE")
     _link(g, gates[1]["outer_x"], gates[1]["b_low"], sae_rail, "SAE")
-    _via2(g, SAE_X, sae_rail, "SAE")
-    _m3(g, SAE_X, sae_1, sae_rail, "SAE")
+    _via2(g, across.middle, sae_rail, "SAE")
+    _m3(g, across.middle, sae_1, sae_rail, "SAE")
 
     # Q of the pull-down rises on metal1 to the height of SETN's lower output row
     pull = gates[1]
@@ -405,7 +466,7 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     _via2(g, out_right, q_rise, "Q")
 
     c_base = up5(b["well_top"] + r.NWELL_NPLUS_SPACE)
-    latch, c = _gate_pair(g, c_base, [{"kind": "nand", "a": "SETN", "b": "QN", "out": "Q", "nmos_w": restore_w,
+    latch, c = _gate_pair(g, across, c_base, [{"kind": "nand", "a": "SETN", "b": "QN", "out": "Q", "nmos_w": restore_w,
                                        "pmos_fingers": set_fingers, "upper": (keeper_w, keeper_l), "upper_gates": 2},
                                       {"kind": "inv", "a": "Q", "out": "QN", "nmos_w": restore_w, "pmos_w": restore_w}],
                           logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE + 100)
@@ -435,14 +496,14 @@ def geometry(sizes: dict[str, float]) -> Geometry:
     top = c["well_top"]
     q_low = latch[0]["top_out"]
     draw.pin(g, "Metal3", "Q", (out_left - 100, q_low, out_left + 100, top))
-    _m3(g, VSS_X, vss_2, c["vss"], "VSS")
+    _m3(g, across.vss_x, vss_2, c["vss"], "VSS")
     for y in (vss_2, a["vss"], b["vss"], c["vss"]):
-        _via2(g, VSS_X, y, "VSS")
-    _m3(g, VDD_X, vdd_1, c["tap"], "VDD")
-    g.labels.append(("Metal2", "VDD", LEFT + 300, vdd_1))
-    g.labels.append(("Metal2", "VSS", LEFT + 300, vss_2))
+        _via2(g, across.vss_x, y, "VSS")
+    _m3(g, across.vdd_x, vdd_1, c["tap"], "VDD")
+    g.labels.append(("Metal2", "VDD", across.left + 300, vdd_1))
+    g.labels.append(("Metal2", "VSS", across.left + 300, vss_2))
 
-    g.boundary = (LEFT, 0, RIGHT, top)
+    g.boundary = (across.left, 0, across.right, top)
     g.add("prBoundary", *g.boundary)
     return g
 

@@ -11,9 +11,11 @@ import numpy as np
 
 from ..model import snap_up
 from ..sizing import spicerun, tables
+from ..sizing.cell_sizes import Sizes
 from . import periphery
+from .floorplan import frames
 from .sense_amp import NAME, STACK_WIDTH_UM, SizingError, checked
-from .sense_amp_layout import logic_x
+from .sense_amp_layout import Across, logic_x
 
 VDD = 1.2
 
@@ -78,7 +80,8 @@ def pmos_share(pair_w: float, pair_l: float, pmos_w: float, pmos_l: float, corne
 
 
 def size(sigma_mv: float = OFFSET_SIGMA_MV, tail_limit: float = TAIL_NODE_MAX_V,
-         share_limit: float = PMOS_SHARE_MAX, keeper_limit: float = KEEPER_RATIO_MIN) -> dict[str, float]:
+         share_limit: float = PMOS_SHARE_MAX, keeper_limit: float = KEEPER_RATIO_MIN,
+         bitcell: Sizes | None = None) -> dict[str, float]:
     """Sizes in um: the pair from the offset target, the tail from the tail node, the isolation
     and latch PMOS at the narrowest stack, the logic on either read edge at the widest that fits,
     with the set PMOS in fingers of it, and the logic that only restores or holds at the narrowest
@@ -90,7 +93,7 @@ def size(sigma_mv: float = OFFSET_SIGMA_MV, tail_limit: float = TAIL_NODE_MAX_V,
     share = pmos_share(pair_w, pair_l, pmos_w, pmos_l)
     if share > share_limit:
         raise SizingError(f"a {pmos_w} um PMOS carries {share:.2f} of the pair's current, above {share_limit}")
-    logic_w, logic_l = logic_width(), tables.LENGTHS_UM[0]
+    logic_w, logic_l = logic_width(bitcell), tables.LENGTHS_UM[0]
     keeper_w, keeper_l = STACK_WIDTH_UM, tables.LENGTHS_UM[-1]
     ratio = min(keeper_ratio(logic_w, logic_l, keeper_w, keeper_l, corner.name) for corner in tables.specification_corners())
     if ratio < keeper_limit:
@@ -139,19 +142,21 @@ def series_current(device: tables.SizedDevice, vds: float) -> float:
     return float(upper[np.argmax(upper <= lower)])
 
 
-def logic_width() -> float:
+def logic_width(bitcell: Sizes | None = None) -> float:
     """The widest logic devices, in um, that the two mirrored logic columns hold.
 
     The logic drives mostly wire (2.4 to 2.8 fF a net in the extraction), so its delay falls
     with width all the way to this limit, and the resolution target is not met at 0.30 um.
     """
+    across = Across.of(frames(bitcell)[0])
     width = 1000 * STACK_WIDTH_UM
+    # the stacks are centred on their columns, so their widths keep to 10 nm
     while True:
         try:
-            logic_x(int(width + 5))
+            logic_x(int(width + 10), across)
         except ValueError:
             return round(width / 1000, 3)
-        width += 5
+        width += 10
 
 
 # characterisation

@@ -18,12 +18,13 @@ decoder's bottom edge; D leaves at the top and Q at the bottom.
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
 from ..model import Cell, Port
-from ..sizing.cell_sizes import read_sizes
+from ..sizing.cell_sizes import SIZES_FILE, Sizes, read_sizes
 from . import bitcell, floorplan, layout, library, periphery
 from .layout import LAYERS, Geometry
 
@@ -68,15 +69,22 @@ class Parts:
     write_driver: Cell
     sense_amp: Cell
     row_decoder: Cell
+    sizes: Sizes
+    periphery_sizes: dict[str, dict] = field(default_factory=dict)
 
     def all(self) -> list[Cell]:
         return [self.bitcell, self.precharge, self.write_driver, self.sense_amp, self.row_decoder]
 
+    def geometry(self, name: str) -> Geometry:
+        return library.module(name).geometry(self.periphery_sizes[name], self.sizes)
 
-def parts() -> Parts:
-    made = {name: library.module(name).cell(periphery.read_sizes(name)) for name in periphery.MODULES}
-    return Parts(bitcell.bitcell(read_sizes()), made["precharge"], made["write_driver"], made["sense_amp"],
-                 made["row_decoder"])
+
+def parts(sizes_file: Path = SIZES_FILE, periphery_file: Path = periphery.SIZES_FILE) -> Parts:
+    sizes = read_sizes(sizes_file)
+    chosen = {name: periphery.read_sizes(name, periphery_file) for name in periphery.MODULES}
+    made = {name: library.module(name).cell(chosen[name]) for name in periphery.MODULES}
+    return Parts(bitcell.bitcell(sizes), made["precharge"], made["write_driver"], made["sense_amp"],
+                 made["row_decoder"], sizes, chosen)
 
 
 def cell(p: Parts | None = None) -> Cell:
@@ -135,9 +143,9 @@ class TileLayout:
 
 def draw(p: Parts | None = None) -> TileLayout:
     p = p or parts()
-    column, row = floorplan.frames()
-    cell_geometry = layout.bitcell_geometry(layout.sizes_of(p.bitcell), p.bitcell.name)
-    geometries = {name: library.module(name).geometry(periphery.read_sizes(name)) for name in periphery.MODULES}
+    column, row = floorplan.frames(p.sizes)
+    cell_geometry = layout.bitcell_geometry(p.sizes, p.bitcell.name)
+    geometries = {name: p.geometry(name) for name in periphery.MODULES}
 
     out = db.Layout()
     out.dbu = 0.001

@@ -11,7 +11,7 @@ import numpy as np
 from .. import rules as r
 from ..model import Cell, Device, Port
 from ..sizing import spicerun, tables
-from ..sizing.cell_sizes import SIZES_FILE, read_sizes as bitcell_sizes
+from ..sizing.cell_sizes import SIZES_FILE, Sizes, read_sizes as bitcell_sizes
 from . import draw, floorplan, periphery
 from .column import (BENCHES, CORNERS, NMOS, PMOS, SIZING_CORNER, VDD, WRITE_FRACTION, current, grown_pad,
                      rail_via, run_corners, standby)
@@ -47,29 +47,30 @@ def stack_current(driver_w: float, bit_line, corner: str = SIZING_CORNER, rounds
     return current("nmos", corner, driver_w, VDD, (low + high) / 2, 0.0, 0.0)
 
 
-def flip_level(corner: str) -> float:
+def flip_level(corner: str, sizes_file: Path = SIZES_FILE) -> float:
     """Bit line voltage at which the cell flips, the optimiser's predicted write margin at that corner."""
-    data = tomllib.loads(SIZES_FILE.read_text())
+    data = tomllib.loads(Path(sizes_file).read_text())
     return data["predicted"][corner]["write_margin_mv"] / 1000
 
 
-def fight_current(bit_line, corner: str = SIZING_CORNER) -> np.ndarray:
+def fight_current(bit_line, corner: str = SIZING_CORNER, sizes_file: Path = SIZES_FILE) -> np.ndarray:
     """Bound on what the cell being overwritten returns to the bit line until it flips.
 
     Its pull-up is taken fully on with Q at the bit line voltage. A balance of pull-up and
     access device alone gave a pull time a third short of the extracted column's.
     """
-    s = bitcell_sizes()
+    s = bitcell_sizes(sizes_file)
     pull_up = tables.tables()["pmos"].sized(corner, s.pu_w, s.pu_l)
     bit_line = np.asarray(bit_line, dtype=float)
-    return np.where(bit_line > flip_level(corner), -pull_up.current(0.0, bit_line, VDD, VDD), 0.0)
+    return np.where(bit_line > flip_level(corner, sizes_file), -pull_up.current(0.0, bit_line, VDD, VDD), 0.0)
 
 
-def pull_ns(driver_w: float, load_ff: float, corner: str = SIZING_CORNER, steps: int = 200) -> float:
+def pull_ns(driver_w: float, load_ff: float, corner: str = SIZING_CORNER, steps: int = 200,
+            sizes_file: Path = SIZES_FILE) -> float:
     """Time for one stack to take the bit line from VDD to 10 % of VDD against the cell's pull-up."""
     volts = np.linspace(WRITE_FRACTION * VDD, VDD, steps + 1)
     middle = (volts[:-1] + volts[1:]) / 2
-    amps = stack_current(driver_w, middle, corner) - fight_current(middle, corner)
+    amps = stack_current(driver_w, middle, corner) - fight_current(middle, corner, sizes_file)
     if np.any(amps <= 0):
         return float("inf")
     return float(np.sum(load_ff * 1e-15 * np.diff(volts) / amps) * 1e9)
@@ -122,9 +123,9 @@ class Plan:
     d_x: int                # the D line on Metal3
 
 
-def plan(sizes: dict[str, float]) -> Plan:
+def plan(sizes: dict[str, float], bitcell: Sizes | None = None) -> Plan:
     s = checked(sizes)
-    column, _ = floorplan.frames()
+    column, _ = floorplan.frames(bitcell)
     width, length = round(s["driver_w"] * 1000), round(s["length"] * 1000)
     inverter_n, inverter_p = round(s["inverter_n_w"] * 1000), round(s["inverter_p_w"] * 1000)
     half_pad = draw.VIA1_PAD // 2 + 20
@@ -163,9 +164,9 @@ def poly_contact(g: Geometry, x: int, y: int, net: str) -> None:
     g.add("Cont", x - r.CONT // 2, y - r.CONT // 2, x + r.CONT // 2, y + r.CONT // 2, net)
 
 
-def geometry(sizes: dict[str, float]) -> Geometry:
-    p = plan(sizes)
-    column, _ = floorplan.frames()
+def geometry(sizes: dict[str, float], bitcell: Sizes | None = None) -> Geometry:
+    p = plan(sizes, bitcell)
+    column, _ = floorplan.frames(bitcell)
     left, right = column.left, column.right
     g = Geometry(NAME, (left, 0, right, 0))
     gate_d = draw.Gate("D", p.length, pad="none")

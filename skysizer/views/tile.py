@@ -82,8 +82,8 @@ def lef_text(t: TileLayout, c: Cell) -> str:
     return "\n".join(lines)
 
 
-def build(out: Path) -> list[Path]:
-    p = parts()
+def build(out: Path, p: Parts | None = None) -> list[Path]:
+    p = p or parts()
     c = cell(p)
     t = draw(p)
     lef_path = out / "lef" / f"{NAME}.lef"
