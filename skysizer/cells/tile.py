@@ -69,11 +69,15 @@ class Parts:
     write_driver: Cell
     sense_amp: Cell
     row_decoder: Cell
-    sizes: Sizes
     periphery_sizes: dict[str, dict] = field(default_factory=dict)
 
     def all(self) -> list[Cell]:
         return [self.bitcell, self.precharge, self.write_driver, self.sense_amp, self.row_decoder]
+
+    @property
+    def sizes(self) -> Sizes:
+        """The bitcell's sizes as its devices hold them, which the drawing and the frames follow."""
+        return layout.sizes_of(self.bitcell)
 
     def geometry(self, name: str) -> Geometry:
         return library.module(name).geometry(self.periphery_sizes[name], self.sizes)
@@ -84,7 +88,7 @@ def parts(sizes_file: Path = SIZES_FILE, periphery_file: Path = periphery.SIZES_
     chosen = {name: periphery.read_sizes(name, periphery_file) for name in periphery.MODULES}
     made = {name: library.module(name).cell(chosen[name]) for name in periphery.MODULES}
     return Parts(bitcell.bitcell(sizes), made["precharge"], made["write_driver"], made["sense_amp"],
-                 made["row_decoder"], sizes, chosen)
+                 made["row_decoder"], chosen)
 
 
 def cell(p: Parts | None = None) -> Cell:
@@ -143,8 +147,9 @@ class TileLayout:
 
 def draw(p: Parts | None = None) -> TileLayout:
     p = p or parts()
-    column, row = floorplan.frames(p.sizes)
-    cell_geometry = layout.bitcell_geometry(p.sizes, p.bitcell.name)
+    drawn = p.sizes
+    column, row = floorplan.frames(drawn)
+    cell_geometry = layout.bitcell_geometry(drawn, p.bitcell.name)
     geometries = {name: p.geometry(name) for name in periphery.MODULES}
 
     out = db.Layout()
