@@ -11,7 +11,7 @@ before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
-built, and findings T1 to T9 while the tile was built. The tile's bench method was then
+built, findings T1 to T9 while the tile was built, and M1 to M6 while the March and the pitch-matched periphery were built. The tile's bench method was then
 reviewed by one reviewer who saw only the requirements, the architecture and the tile note,
 and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). The plan's simulation-cost change was reviewed by one reviewer who saw only the requirements, the specification and the plan (findings N1 to N6), and the rows below give how the reduced netlist answers them. Figures in rows T1 to T6 and U2 without a named commit come from ``signoff sim`` runs on working copies between commits 7a4b65d and 444b708. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
@@ -37,8 +37,8 @@ part and stays open until it lands.
      - The bond wire and bypass ring near 6 GHz, so bond-wire peaks move by over 100 % for a 2 % change of the bypass.
      - high
      - The screen judges the current into the VDD_CELL pin behind the bypass. Quiescent current is the mean over the last 1 ns of each operation.
-     - The fault-free short March with bypass and bond wire at plus and minus 20 %, in the March and screen parts.
-     - open (March)
+     - ``make march-package`` (``taskset -c 0-2 python3 -m skysizer.march_package -j 3`` at efe4955, March package report): the short March at tt with the bypass at 400, 500 and 600 fF and the bond wire at 0.8, 1.0 and 1.2 nH against nominal. Every write peak stays within 4.47 %, but read peaks move by up to 9.08 % (r0 of element 2 on row 0, 500 fF and 1.2 nH), so 1 of the 8 variants keeps every pin-current peak within 5 %. A read's recorded peak is the pulse that the precharge's restore of the bit lines couples out of the pin at the start of its window (finding M2), which rides on the supply's ringing. The same run at a 5 ps step moves no peak by more than 0.85 %. ``tests/test_march_package.py``.
+     - open: read peaks outside 5 % across the package
    * - R3
      - Tables at VSB = 0 make the write margin 13 to 18 % optimistic.
      - high
@@ -55,8 +55,8 @@ part and stays open until it lands.
      - The planned sign-off is about 15 CPU-hours against a 60-minute CI.
      - high
      - Short forms are fixed from a measured cost of the extracted tile. The tile's DC benches sweep in 10 mV steps, the butterfly runs only its read sweeps on the mismatch samples, and the March's short form is chosen from the transient cost in the March part.
-     - ``make cost`` at 7aa38f4 (cost report): a transient of the tile with the package model at tt costs 38.3 to 40.5 CPU s per simulated ns on Magic's netlist and 5.65 to 6.70 s on the reduced one, which the tile's benches use. The CI times are in the README.
-     - open (March)
+     - ``make cost`` at 7aa38f4 (cost report): a transient of the tile with the package model at tt costs 38.3 to 40.5 CPU s per simulated ns on Magic's netlist and 5.65 to 6.70 s on the reduced one, which the tile's benches use. The CI times are in the README. The short March visits rows 0 and 15 at a 2.5 ns cycle (24 operations, 61 ns), about 450 CPU s a run at every corner (tile note, section Cycle).
+     - open until the CI time with the March is stated
    * - R6
      - Full March, fault campaign and false-alarm study run to thousands of core-hours.
      - high
@@ -79,8 +79,8 @@ part and stays open until it lands.
      - An open on a row that the short March never visits is not caught.
      - medium
      - pulldown_open opens a named cell on a visited row, and the screen half has its own command.
-     - ``signoff run`` shows both pulldown_open entries caught, in the March part.
-     - open (March)
+     - pulldown_open opens PDL of r0c7, in the lowest row of the short form read from data/march_addresses.toml. ``signoff sim signoff/sram6t.toml march`` on a patched copy after ``make fault-build`` (tree of 20221b9): march_errors 3 at ff 125 C and 2 at tt, 0 at ss 125 C (finding M5). The screen half is not written yet.
+     - open (screen half)
    * - R10
      - Tables of four quantities overflow a 1 MB cap.
      - low
@@ -302,8 +302,8 @@ part and stays open until it lands.
    * - N3
      - A fault patched into a copy of the project leaves the copy's reduced netlist clean unless the fault's build draws, extracts and reduces again.
      - high
-     - Every fault that patches the tile's layout or schematic builds with ``make fault-build``, which removes the extracted and reduced tile, builds, extracts and reduces again. pulldown_open and its screen half will use the same build when they are written.
-     - ``tests/test_fault_build.py`` (the access_widened copy's reduced netlist carries the widened access devices; a layout that no longer matches leaves no netlist). bitline_wordline_short is caught on ``lvs:sram6t_16x16`` in the sign-off.
+     - Every fault that patches the tile's layout or schematic builds with ``make fault-build``, which removes the extracted and reduced tile, builds, extracts and reduces again. pulldown_open uses the same build, and its screen half will when it is written.
+     - ``tests/test_fault_build.py`` (the access_widened copy's reduced netlist carries the widened access devices; a layout that no longer matches leaves no netlist). bitline_wordline_short is caught on ``lvs:sram6t_16x16`` in the sign-off. ``test_opened_pulldown_reaches_the_reduced_netlist``: the pulldown_open copy's reduced netlist carries r0c7's PDL source on a node of its own, and the other 511 pull-down sources on VSS.
      - closed for the faults written
    * - N4
      - Greedy node removal depends on element order, and a schematic-named node merged away breaks the .ic lines and the cell counts.
@@ -320,9 +320,45 @@ part and stays open until it lands.
    * - N6
      - A March with solid words never reads with bl8 falling beside a bl7 that must stay high.
      - medium
-     - The March's short form will write an alternating-bit background, and ``make march`` will run both.
-     - The March part.
-     - open (March)
+     - The March writes 0101... for 0 and its complement for 1. ``make march`` runs the full form with the alternating and the solid background.
+     - ``tests/test_march.py::test_alternating_background`` and ``test_solid_background``. The March report gives both backgrounds at every corner that ran.
+     - closed
+   * - M1
+     - With 0.7 ns from WLEN to SAE at a 2.5 ns cycle, every read of the short March passed, but row 0 gave 25 to 60 mV of split at ss -40 C, under the sense amplifier's required split, because its word line had only just risen.
+     - high
+     - SAE follows WLEN by 0.8 ns, which gives at least 128 mV at both slow corners. The sign-off holds the smallest split of every read and column to at least 97 mV at every corner (row march_split_at_sae).
+     - Cycle study in the tile note, section Cycle (short form at ss -40 C and ss 125 C, both timings). ``tests/test_march.py::test_split_is_taken_at_sae_with_the_expected_sign``.
+     - closed
+   * - M2
+     - A read's recorded peak is not its own current. The window opens as the precharge restores the bit lines that the operation before pulled down, and the coupling of the bit lines pushes a 276 to 322 uA pulse out of the VDD_CELL pin 75 to 85 ps into it (tt, 2.5 ns cycle). A fault that changes only a read's current moves that record only past the pulse, and an iDDT detection on a read may belong to the operation before.
+     - medium
+     - None yet. The screen's records must split each window at PRE_N's rise, or take the read's peak after it, before the fault campaign relies on read records.
+     - Tile note, section Dynamic-current screen, from the tt records of the cycle study.
+     - open (screen)
+   * - M3
+     - At a 2.5 ns cycle the last 1 ns of an operation still holds the fall of SAE and PRE_N's fall, so the quiescent mean of a read at ss 125 C and ss -40 C is 16 to 30 uA, a third to a half of the 50 uA IDDQ threshold.
+     - medium
+     - None yet. The screen issue must take the quiescent mean where the tile is quiet, or state the margin that remains.
+     - Records of the cycle study at both slow corners.
+     - open (screen)
+   * - M4
+     - Records keep six significant digits, so a peak move within about 5e-6 of the 20 % threshold is decided by rounding.
+     - low
+     - None. The threshold is a screening rule, not a limit of the specification.
+     - ``skysizer/benches/march_records.py``, write_csv.
+     - open
+   * - M5
+     - With PDL of r0c7 opened, the short March at ss 125 C reads every word right: the opened cell's bit line pair leans 4.3 mV toward the expected bit when SAE fires, and the cell flips later. march_errors then catches the fault only at the faster corners.
+     - medium
+     - The fault names march_errors, which it fails at tt (2 reads) and ff 125 C (3 reads). At ss 125 C it fails march_end_state (1 cell) and march_split_at_sae (4.3 mV).
+     - ``signoff sim`` on the patched copy at tt, ff 125 C and ss 125 C (tree of 20221b9). The sign-off's faults check in CI.
+     - closed
+   * - M6
+     - The narrowest bitcell that the drawing holds clean is 2.64 um, 40 nm under the committed 2.68 um, because every 2.62 um plan broke M1.b; the pitch-matching issue asks for a variant at least 50 nm narrower.
+     - medium
+     - The bitcell plan now widens a cell whose storage-node metal would break M1.b. The narrow variant is the narrowest clean one.
+     - Variants report (``make variants`` at 9ae8532); ``tests/test_layout.py::test_storage_node_metal_keeps_its_space``; ``tests/test_variants.py``.
+     - open: no variant 50 nm narrower
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
 of the three was simulated here, because the tile, the sense amplifier and the

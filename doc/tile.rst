@@ -705,6 +705,118 @@ meets every row at both slow corners, and it is the sign-off's. A cycle below
 2.5 ns would have to cut the SAE pulse below 0.8 ns or the precharge below
 0.5 ns, and was not run.
 
+Full March
+~~~~~~~~~~
+
+``make march`` (python3 -m skysizer.march_full) runs the 192 operations on
+all 16 rows at every corner, cut at element and address boundaries into six
+slices of at most 40 operations that run side by side. Each slice starts from
+the array state that the March leaves before it and counts, at its end, the
+cells that do not hold the state from which the next slice starts. The
+alternating background ran with ``taskset -c 3-7 python3 -m skysizer.march_full
+-j 5 --background alternating``, from 008bbff on (the deck is the same up to
+51f8d17), in 4.7 CPU hours (March report).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - read errors
+     - end mismatch
+     - smallest split (mV)
+     - CPU s
+   * - tt
+     - 0
+     - 0
+     - 417.5
+     - 3497
+   * - ff -40 C
+     - 0
+     - 0
+     - 769.8
+     - 3337
+   * - ff 125 C
+     - 0
+     - 0
+     - 656.3
+     - 3418
+   * - ss -40 C
+     - 0
+     - 0
+     - 137.3
+     - 3352
+   * - ss 125 C
+     - 0
+     - 0
+     - 107.2
+     - 3414
+
+Every read of the full March is right at every corner, and no cell is left
+in the wrong state. The smallest split at ss 125 C (107.2 mV, in the slice of
+element 4 on rows 7 to 0) lies below that of the short form (128.1 mV) and
+above the 97 mV of the sign-off's row. The read that gives it was not traced,
+so the short form does not hold the tile's smallest split. Over all
+corners the pin-current peaks run from 86 to 528 uA on reads and 132 to 751 uA
+on writes, and the quiescent mean reaches 43 uA (finding M3).
+
+Package and time step
+~~~~~~~~~~~~~~~~~~~~~
+
+``make march-package`` runs the short form at tt with the bypass at 400, 500
+and 600 fF and the bond wire at 0.8, 1.0 and 1.2 nH, and the nominal package
+at a 5 ps maximum step, each against the nominal run operation by operation
+(March package report, ``taskset -c 0-2 python3 -m skysizer.march_package -j
+3`` at efe4955). The table splits each variant's largest pin-peak move by the
+kind of operation, read from the records.csv files of the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bypass (fF)
+     - bond wire (nH)
+     - largest write-peak move
+     - largest read-peak move
+   * - 400
+     - 0.8
+     - 4.47 %
+     - 7.80 %
+   * - 400
+     - 1.0
+     - 3.91 %
+     - 6.33 %
+   * - 400
+     - 1.2
+     - 3.82 %
+     - 4.91 %
+   * - 500
+     - 0.8
+     - 2.15 %
+     - 5.48 %
+   * - 500
+     - 1.2
+     - 3.85 %
+     - 9.08 %
+   * - 600
+     - 0.8
+     - 3.36 %
+     - 5.03 %
+   * - 600
+     - 1.0
+     - 3.34 %
+     - 8.62 %
+   * - 600
+     - 1.2
+     - 3.31 %
+     - 8.26 %
+
+Every write peak stays within 5 % of nominal, but the read peaks do not, so
+only one of the eight packages keeps every pin-current peak within 5 %. A
+read's recorded peak is the pulse that the restore of the bit lines couples out
+of the pin at the start of its window (design review, finding M2), and that
+small pulse rides on VDD_CELL's ringing, which the package sets. This is not
+met, and the design review's row R2 stays open. At a 5 ps step no peak moves by
+more than 0.85 % (pin) or 1.18 % (bond wire), so the 10 ps step stands.
+
 Write peak by hand
 ~~~~~~~~~~~~~~~~~~
 
