@@ -12,7 +12,7 @@ MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
 .PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
-	reduction reduction-write retention march march-short march-package variants clean
+	reduction reduction-write retention march march-short march-package variants rules rules-check clean
 
 all: signoff
 
@@ -43,7 +43,18 @@ signoff: build
 unit: $(PY) build
 	$(PY) -m pytest -q
 
-test: unit signoff
+test: unit signoff rules
+
+# the kit's rules LU.b and wide-metal spacing measured by the own scripts on every built layout
+RULE_LAYOUTS := $(patsubst %,build/gds/%.gds,sram6t_cell sram6t_array2x2 sram6t_precharge sram6t_write_driver \
+	sram6t_sense_amp sram6t_row_decoder sram6t_16x16)
+
+rules: build
+	$(MAKE) rules-check
+
+rules-check:
+	$(PYTHON) -m rules.latchup_lub $(RULE_LAYOUTS)
+	$(PYTHON) -m rules.wide_metal_spacing $(RULE_LAYOUTS)
 
 # device tables from ngspice sweeps, committed under data/tables
 tables:
