@@ -104,7 +104,8 @@ sram6t_16x16         496       204    9.965 um               0.705 um, M3.e 0.24
 ===================  ========  =====  =====================  ==============================
 
 The tile's largest LU.b distance lies at (9.725, -15.875), and its smallest
-wide-metal space is on Metal3 at (42.952, -3.043). No Metal1 line is wider than 0.3 um and no Metal2 line wider than 0.39 um in any layout.
+wide-metal space is on Metal3 at (42.952, -3.043). No Metal1 line is wider
+than 0.3 um and no Metal2 line wider than 0.39 um in any layout.
 
 Agreement with the kit's deck
 -----------------------------
