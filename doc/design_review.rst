@@ -321,7 +321,7 @@ part and stays open until it lands.
      - A March with solid words never reads with bl8 falling beside a bl7 that must stay high.
      - medium
      - The March writes 0101... for 0 and its complement for 1. ``make march`` runs the full form with the alternating and the solid background.
-     - ``tests/test_march.py::test_alternating_background`` and ``test_solid_background``. The March report gives both backgrounds at every corner that ran.
+     - ``tests/test_march.py::test_alternating_background`` and ``test_solid_background``. The March report gives both backgrounds at every corner: the alternating one gives the smaller split at each.
      - closed
    * - M1
      - With 0.7 ns from WLEN to SAE at a 2.5 ns cycle, every read of the short March passed, but row 0 gave 25 to 60 mV of split at ss -40 C, under the sense amplifier's required split, because its word line had only just risen.

@@ -709,55 +709,60 @@ Full March
 ~~~~~~~~~~
 
 ``make march`` (python3 -m skysizer.march_full) runs the 192 operations on
-all 16 rows at every corner, cut at element and address boundaries into six
-slices of at most 40 operations that run side by side. Each slice starts from
-the array state that the March leaves before it and counts, at its end, the
-cells that do not hold the state from which the next slice starts. The
-alternating background ran with ``taskset -c 3-7 python3 -m skysizer.march_full
--j 5 --background alternating``, from 008bbff on (the deck is the same up to
-51f8d17), in 4.7 CPU hours (March report).
+all 16 rows at every corner with both backgrounds, cut at element and address
+boundaries into six slices of at most 40 operations that run side by side.
+Each slice starts from the array state that the March leaves before it and
+counts, at its end, the cells that do not hold the state from which the next
+slice starts. The alternating slices ran from 008bbff and the solid ones from
+e9fbd85 (the deck is the same in both), each with ``taskset -c 3-7 python3 -m
+skysizer.march_full -j 5 --background BACKGROUND``, and the March report was
+written from their kept summaries at 871d15b. The 60 slices took 9.6 CPU
+hours.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - read errors
-     - end mismatch
-     - smallest split (mV)
-     - CPU s
+     - read errors, either background
+     - end mismatch, either background
+     - smallest split, alternating (mV)
+     - smallest split, solid (mV)
    * - tt
      - 0
      - 0
      - 417.5
-     - 3497
+     - 610.3
    * - ff -40 C
      - 0
      - 0
      - 769.8
-     - 3337
+     - 1058.1
    * - ff 125 C
      - 0
      - 0
      - 656.3
-     - 3418
+     - 913.4
    * - ss -40 C
      - 0
      - 0
      - 137.3
-     - 3352
+     - 212.6
    * - ss 125 C
      - 0
      - 0
      - 107.2
-     - 3414
+     - 169.4
 
-Every read of the full March is right at every corner, and no cell is left
-in the wrong state. The smallest split at ss 125 C (107.2 mV, in the slice of
-element 4 on rows 7 to 0) lies below that of the short form (128.1 mV) and
-above the 97 mV of the sign-off's row. The read that gives it was not traced,
-so the short form does not hold the tile's smallest split. Over all
-corners the pin-current peaks run from 86 to 528 uA on reads and 132 to 751 uA
-on writes, and the quiescent mean reaches 43 uA (finding M3).
+Every read of the full March is right at every corner with both backgrounds,
+and no cell is left in the wrong state. The alternating background gives the
+smaller split at every corner, by 27 to 37 %, because a bit line then falls
+beside one that must stay high. The smallest split at ss 125 C (107.2 mV, in
+the slice of element 4 on rows 7 to 0) lies below that of the short form
+(128.1 mV) and above the 97 mV of the sign-off's row. The read that gives it
+was not traced, so the short form does not hold the tile's smallest split.
+Over all corners and both backgrounds the pin-current peaks run from 57 to 571
+uA on reads and 132 to 776 uA on writes, and the quiescent mean reaches 43 uA
+(finding M3).
 
 Package and time step
 ~~~~~~~~~~~~~~~~~~~~~
