@@ -517,8 +517,8 @@ VDD_CELL is fed through the package model: an ideal 1.2 V source, 0.1 ohm and
 pad and the tile's VDD_CELL pin reads the pin current. The 0.1 ohm stands for
 about 1 mm of 25 um gold wire (50 mohm) and as much again in the pad, the
 package trace and the pin. No sensor bandwidth is modelled, because the screen
-judges the simulated pin current itself. The maximum step is 10 ps, a sixteenth
-of the tank's period near 6 GHz. The periphery's VDD comes from an ideal source.
+judges the simulated pin current itself. The project's runs take a 10 ps maximum
+step, a sixteenth of the tank's period near 6 GHz. The periphery's VDD comes from an ideal source.
 
 Each operation takes one cycle. Address and data change 0.1 ns into it, while
 PRE_N is low.
@@ -613,6 +613,16 @@ march_errors:
    * - march_split_at_sae
      - split_min_mv
      - at least 97 mV
+
+The sign-off's deck takes a 50 ps maximum step, because the faults check runs
+pulldown_open's March at the five corners one after another. At tt it took 291
+CPU s against 458 s at 10 ps, read every word right, and gave a smallest split
+of 438.5 mV against 441.2 mV (``march.run`` with ``step="50p"`` on the tree of
+7d2672c, compared with the cycle study's tt run). Its pin-current peaks lie up
+to 7.2 % (w1 of element 4 on row 0) and its bond-wire peaks up to 11.1 % off
+those of the 5 ps run of the package report, so the deck's peaks serve no
+screen. ``make march``, ``make march-short`` and ``make march-package`` keep
+the 10 ps step.
 
 The split limit lies above the largest required split of the sense amplifier
 at any corner (96.4 mV at ff 125 C, the offset's mean plus three sigma plus 25

@@ -111,7 +111,7 @@ T5 = march.TIMINGS["5.0"]
 
 
 def test_committed_deck_is_the_generated_one():
-    assert march.DECK.read_text() == march.deck_text("short")
+    assert march.DECK.read_text() == march.deck_text("short", step=march.SIGNOFF_STEP)
 
 
 def test_deck_head_and_package_model():

@@ -43,6 +43,11 @@ VDD = 1.2
 LEAD_NS = 1.0               # the .ic settle lies before the first operation's window
 EDGE_NS = 0.05
 STEP = "10p"
+# The sign-off's short form judges reads, splits and cell states, not peaks, and the faults
+# check runs it at five corners one after another. At 50 ps it took 291 CPU s against 458 s
+# at 10 ps (tt), with the same reads and a split 2.7 mV apart; its peaks lie up to 7.2 % off
+# those at 5 ps, so the screen's runs keep STEP.
+SIGNOFF_STEP = "50p"
 # ngspice took about 6 CPU s a simulated ns on the reduced netlist at tt; ten times that is allowed
 TIMEOUT_S_PER_NS = 60
 TIMEOUT_S_SETUP = 600
@@ -424,7 +429,8 @@ def deck_text(form: str = "short", addresses=None, timing: Timing | None = None,
         "",
         *saved(),
         "",
-        "* the nominal bond wire and bypass ring near 6 GHz, so the step is held to a small fraction of that period",
+        "* the nominal bond wire and bypass ring near 6 GHz, so the step is held to a small fraction of that period"
+        if step == STEP else f"* a {step} maximum step: this deck judges reads, splits and cell states, not current peaks",
         f".tran {step} {ns(stop_of(len(operations), timing))} 0 {step}",
         "",
         ".control",
@@ -439,7 +445,7 @@ def deck_text(form: str = "short", addresses=None, timing: Timing | None = None,
 
 
 def write_deck(path: Path = DECK) -> Path:
-    path.write_text(deck_text("short"))
+    path.write_text(deck_text("short", step=SIGNOFF_STEP))
     return path
 
 
