@@ -12,7 +12,8 @@ MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
 .PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
-	reduction reduction-write retention march march-short march-package variants rules rules-check clean
+	reduction reduction-write retention march march-short march-package march-sensor variants rules rules-check clean \
+	screen-reference screen-check
 
 all: signoff
 
@@ -36,6 +37,15 @@ fault-build:
 	rm -f build/extracted/sram6t_16x16.spice build/reduced/sram6t_16x16.spice
 	$(PYTHON) -m skysizer build
 	-$(MAKE) reduced
+
+# the fault-free tile netlist kept before a fault's build, and the screen of the rebuilt tile against it
+# (the faults check's pulldown_open_screen)
+screen-reference:
+	mkdir -p build/screen
+	cp build/reduced/sram6t_16x16.spice build/screen/reference.spice
+
+screen-check:
+	$(PYTHON) -m skysizer.iddt layout --name pulldown_open --reference build/screen/reference.spice
 
 signoff: build
 	signoff run $(CONFIG)
@@ -105,6 +115,11 @@ march-short: build
 # nominal run, reported in reports/march_package.md
 march-package: build
 	$(PYTHON) -m skysizer.march_package -j $(JOBS)
+
+# the package sweep's pin currents through a sensor of finite bandwidth, from the run folders of
+# make march-package, reported in reports/march_sensor.md
+march-sensor:
+	$(PYTHON) -m skysizer.march_sensor
 
 # the tile of two other cell pitches (tests/cases/variants), each with its own periphery sizes, built under
 # build/variants and checked by drc and lvs, reported in reports/variants.md

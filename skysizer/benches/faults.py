@@ -14,6 +14,10 @@ left as it was.
 | gate_oxide_short | DEVICE.g-s, DEVICE.g-d or DEVICE.g-b | resistor from gate to that terminal |
 | bridge | NET~NET, two nets with a coupling capacitor | resistor between the nets |
 | disturb | AGGRESSOR>VICTIM, storage nodes of adjacent cells | diode-connected sg13_lv_nmos |
+
+DEVICE is an element of the netlist, or a bitcell device by its schematic name (r0c3.PGL),
+which is found in the extraction by its model and the nets on its terminals, because the
+extraction numbers its devices afresh. TERMINAL then names the schematic's terminal.
 """
 
 from __future__ import annotations
@@ -27,6 +31,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..cells import bitcell
 from . import march_description, reduce
 
 # Values of each class. The reference paper gives none for its fault list, so each is
@@ -60,6 +65,8 @@ DEFAULTS = {"open_resistive": OPEN_OHM, "open_capacitive": OPEN_FARAD, "gate_oxi
 TERMINALS = ("d", "g", "s", "b")
 NAME = re.compile(r"^[A-Za-z0-9_]+$")
 STORAGE = re.compile(r"^xr(\d+)c(\d+)_(q|qb)$")
+CELL_DEVICE = re.compile(r"^r(\d+)c(\d+)\.([A-Z]+)$")
+CELL_PORTS = ("BL", "BLB", "WL", "VDD_CELL", "VSS")
 
 
 class FaultError(ValueError):
@@ -162,6 +169,43 @@ def device_of(tile: Tile, name: str) -> reduce.Device:
     raise FaultError(f"the netlist has no device {name}")
 
 
+def tile_net(row: int, column: int, net: str) -> str:
+    """The tile's net of a bitcell net, as the reduced netlist names it (lower case apart from supplies)."""
+    if net in ("VDD_CELL", "VSS"):
+        return net
+    if net in CELL_PORTS:
+        return f"{net.lower()}{row if net == 'WL' else column}"
+    return f"xr{row}c{column}_{net.lower()}"
+
+
+def cell_device(tile: Tile, name: str) -> tuple[str, dict[str, str]]:
+    """(element name, schematic terminal to element terminal) of a bitcell device named r0c3.PGL;
+    a name of another form is returned as it stands."""
+    match = CELL_DEVICE.match(name)
+    if not match:
+        return name, {terminal: terminal for terminal in TERMINALS}
+    row, column, role = int(match[1]), int(match[2]), match[3]
+    devices = {device.name: device for device in bitcell.bitcell().devices}
+    if role not in devices:
+        raise FaultError(f"{name}: the bitcell has no device {role}; it has {', '.join(sorted(devices))}")
+    schematic = devices[role]
+    nets = {terminal: tile_net(row, column, net).lower()
+            for terminal, net in zip("dgs", (schematic.drain, schematic.gate, schematic.source))}
+    found = []
+    for device in tile.netlist.devices:
+        if not device.rest or device.rest[0] != schematic.model:
+            continue
+        drain, gate, source = (reduce.net_of(node).lower() for node in device.nodes[:3])
+        if gate == nets["g"] and {drain, source} == {nets["d"], nets["s"]}:
+            found.append((device, drain))
+    if len(found) != 1:
+        raise FaultError(f"{name}: {len(found)} devices of the netlist are {schematic.model} with gate {nets['g']} "
+                         f"between {nets['d']} and {nets['s']}, not one")
+    device, drain = found[0]
+    swapped = drain != nets["d"]
+    return device.name, {"d": "s" if swapped else "d", "g": "g", "s": "d" if swapped else "s", "b": "b"}
+
+
 def split_terminal(site: str, allowed) -> tuple[str, str]:
     device, dot, terminal = site.rpartition(".")
     if not dot or not device or terminal not in allowed:
@@ -180,6 +224,8 @@ def open_patch(tile: Tile, item: Fault) -> tuple[int, str, str]:
     letter = "R" if item.kind == "open_resistive" else "C"
     if "." in item.site:
         name, terminal = split_terminal(item.site, TERMINALS)
+        name, terminals = cell_device(tile, name)
+        terminal = terminals[terminal]
         device_of(tile, name)
         index = element_line(tile, name)
         position = 1 + TERMINALS.index(terminal)
@@ -198,8 +244,9 @@ def open_patch(tile: Tile, item: Fault) -> tuple[int, str, str]:
 
 def short_patch(tile: Tile, item: Fault) -> str:
     name, pair = split_terminal(item.site, ("g-s", "g-d", "g-b"))
+    name, terminals = cell_device(tile, name)
     device = device_of(tile, name)
-    gate, other = device.nodes[1], device.nodes[TERMINALS.index(pair[-1])]
+    gate, other = device.nodes[1], device.nodes[TERMINALS.index(terminals[pair[-1]])]
     if gate == other:
         raise FaultError(f"{item.site}: gate and {pair[-1]} are one node ({gate})")
     return f"Rfault_{item.name} {gate} {other} {item.value:g}"

@@ -473,12 +473,19 @@ class Result:
 
 def run(form: str, corner: str, folder: Path, netlist: Path = NETLIST, timing: Timing | None = None,
         package: Package = NOMINAL, step: str = STEP, kind: str = "alternating",
-        part: tuple[int, int] | None = None) -> Result:
-    """One run of the March, or of a slice of it, in folder."""
+        part: tuple[int, int] | None = None, addresses=None, faulted: bool = False) -> Result:
+    """One run of the March, or of a slice of it, in folder; addresses narrows the form's rows.
+
+    A faulted netlist may leave a cell unset at time zero, which is then the fault's doing and
+    no error of the run.
+    """
     if not Path(netlist).is_file():
         raise MarchError(f"{netlist} is missing; make build writes it")
     timing = TIMINGS[CYCLE] if timing is None else timing
-    addresses = load_addresses(form)
+    rows = load_addresses(form)
+    addresses = rows if addresses is None else tuple(sorted(addresses))
+    if not addresses or not set(addresses) <= set(rows):
+        raise MarchError(f"rows {list(addresses)} are not rows of the {form} form ({list(rows)})")
     every = sequence(addresses)
     first, stop = (0, len(every)) if part is None else part
     operations = every[first:stop]
@@ -500,7 +507,7 @@ def run(form: str, corner: str, folder: Path, netlist: Path = NETLIST, timing: T
         mismatch = spicerun.figure(log, "end_mismatch_cells")
     except spicerun.SpiceError as error:
         raise MarchError(f"{folder}: {error}") from None
-    if unset != 0:
+    if unset != 0 and not faulted:
         raise MarchError(f"{folder}: {unset:g} cells or latches did not start in their set state")
     found = march_records.records(waveform, windows(operations, timing, kind), VDD / 2)
     wrong = sum(record.read_error for record in found)
