@@ -41,11 +41,11 @@ fault-build:
 # the fault-free tile netlist kept before a fault's build, and the screen of the rebuilt tile against it
 # (the faults check's pulldown_open_screen)
 screen-reference:
-	mkdir -p build/screen
-	cp build/reduced/sram6t_16x16.spice build/screen/reference.spice
+	mkdir -p build/reference
+	cp build/reduced/sram6t_16x16.spice build/reference/sram6t_16x16.spice
 
 screen-check:
-	$(PYTHON) -m skysizer.iddt layout --name pulldown_open --reference build/screen/reference.spice
+	$(PYTHON) -m skysizer.iddt layout --name pulldown_open --reference build/reference/sram6t_16x16.spice
 
 signoff: build
 	signoff run $(CONFIG)

@@ -160,3 +160,12 @@ def test_march_refuses_a_row_outside_its_form(tmp_path):
     skipped = next(row for row in range(16) if row not in march.load_addresses("short"))
     with pytest.raises(march.MarchError, match="not rows"):
         march.run("short", "tt", tmp_path, TILE, addresses=(skipped,))
+
+
+def test_layout_screen_refuses_a_reference_inside_its_run_folder(tmp_path):
+    (tmp_path / "out").mkdir()
+    reference = tmp_path / "out" / "reference.spice"
+    reference.write_text(TILE.read_text())
+    with pytest.raises(iddt.IddtError, match="empties"):
+        iddt.layout_screen(tmp_path / "out", "pulldown_open", reference, TILE, "tt")
+    assert reference.is_file()

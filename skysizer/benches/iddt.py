@@ -173,6 +173,9 @@ def layout_screen(folder: Path, name: str, reference: Path, netlist: Path, corne
             raise IddtError(f"{path} is missing")
     row = march.load_addresses(FORM)[0]
     folder = Path(folder)
+    for path in (reference, netlist):
+        if folder.resolve() in Path(path).resolve().parents:
+            raise IddtError(f"{path} lies in the run folder {folder}, which each run empties")
     if folder.exists():
         shutil.rmtree(folder)
     (folder / name).mkdir(parents=True)
@@ -220,7 +223,7 @@ def layout_main(argv) -> int:
     parser.add_argument("--reference", type=Path, required=True, help="the tile netlist built before the fault")
     parser.add_argument("--netlist", type=Path, default=march.NETLIST)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", type=Path, default=FOLDER)
+    parser.add_argument("--out", type=Path, default=FOLDER / "layout")
     args = parser.parse_args(argv)
     try:
         verdict = layout_screen(args.out, args.name, args.reference, args.netlist, args.corner)
