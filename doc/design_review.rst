@@ -11,7 +11,7 @@ before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
-built, findings T1 to T9 while the tile was built, and M1 to M6 while the March and the pitch-matched periphery were built. The tile's bench method was then
+built, findings T1 to T9 while the tile was built, M1 to M6 while the March and the pitch-matched periphery were built, and I1 and I2 while the sign-off's iDDT bench was built. The tile's bench method was then
 reviewed by one reviewer who saw only the requirements, the architecture and the tile note,
 and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). The plan's simulation-cost change was reviewed by one reviewer who saw only the requirements, the specification and the plan (findings N1 to N6), and the rows below give how the reduced netlist answers them. Figures in rows T1 to T6 and U2 without a named commit come from ``signoff sim`` runs on working copies between commits 7a4b65d and 444b708. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
@@ -37,8 +37,8 @@ part and stays open until it lands.
      - The bond wire and bypass ring near 6 GHz, so bond-wire peaks move by over 100 % for a 2 % change of the bypass.
      - high
      - The screen judges the current into the VDD_CELL pin behind the bypass. Quiescent current is the mean over the last 1 ns of each operation.
-     - ``make march-package`` (``taskset -c 0-2 python3 -m skysizer.march_package -j 3`` at efe4955, March package report): the short March at tt with the bypass at 400, 500 and 600 fF and the bond wire at 0.8, 1.0 and 1.2 nH against nominal. Every write peak stays within 4.47 %, but read peaks move by up to 9.08 % (r0 of element 2 on row 0, 500 fF and 1.2 nH), so 1 of the 8 variants keeps every pin-current peak within 5 %. A read's recorded peak is the pulse that the precharge's restore of the bit lines couples out of the pin at the start of its window (finding M2), which rides on the supply's ringing. The same run at a 5 ps step moves no peak by more than 0.85 %. ``tests/test_march_package.py``.
-     - open: read peaks outside 5 % across the package
+     - ``make march-package`` (``taskset -c 0-2 python3 -m skysizer.march_package -j 3`` at efe4955, March package report): the short March at tt with the bypass at 400, 500 and 600 fF and the bond wire at 0.8, 1.0 and 1.2 nH against nominal. Every write peak stays within 4.47 %, but read peaks move by up to 9.08 % (r0 of element 2 on row 0, 500 fF and 1.2 nH), so 1 of the 8 variants keeps every pin-current peak within 5 %. A read's recorded peak is the pulse that the precharge's restore of the bit lines couples out of the pin at the start of its window (finding M2), which rides on the supply's ringing. The same run at a 5 ps step moves no peak by more than 0.85 %. ``tests/test_march_package.py``. Three further attempts (tile note, section Package and time step): the largest current drawn in place of the largest magnitude, 13.09 %; a first-order sensor of 0.3 to 4 GHz, at best 6.12 % at 4 GHz with 3 of 8 within (``make march-sensor`` at 41c7ee9, sensor report, ``tests/test_march_sensor.py``); and a probe of 2 pF with 30 ohm of on-chip decoupling behind the pin, 7.58 % against 7.80 % at 400 fF and 0.8 nH.
+     - open: out of reach with the brief's package model after four attempts (pending row ``skysizer:march:package_sweep``, best 6.12 %)
    * - R3
      - Tables at VSB = 0 make the write margin 13 to 18 % optimistic.
      - high
@@ -73,14 +73,14 @@ part and stays open until it lands.
      - Committed golden peaks shift 39 % with the time step and 9 % with extraction.
      - medium
      - Goldens are made in the same job as the faulted runs, keyed by element, address and operation.
-     - An unfaulted copy gives no detection at any corner, in the screen part.
-     - open (screen)
+     - The sign-off's iddt bench runs its fault-free run beside the faulted ones in one job, and the screen refuses a pair that differs in corner, step, base netlist, March form, rows, slice, timing or package (``tests/test_screen.py``). ``make screen-reference screen-check`` on the unfaulted tree at d855984 (tt) flags nothing. The other corners come with the fault campaign.
+     - closed at tt; other corners open (campaign)
    * - R9
      - An open on a row that the short March never visits is not caught.
      - medium
      - pulldown_open opens a named cell on a visited row, and the screen half has its own command.
-     - pulldown_open opens PDL of r0c7, in the lowest row of the short form read from data/march_addresses.toml. ``signoff sim signoff/sram6t.toml march`` on a patched copy after ``make fault-build`` (tree of 20221b9): march_errors 3 at ff 125 C and 2 at tt, 0 at ss 125 C (finding M5). The screen half is not written yet.
-     - open (screen half)
+     - pulldown_open opens PDL of r0c7, in the lowest row of the short form read from data/march_addresses.toml. ``signoff sim signoff/sram6t.toml march`` on a patched copy after ``make fault-build`` (tree of 20221b9): march_errors 3 at ff 125 C and 2 at tt, 0 at ss 125 C (finding M5). The screen half is the ``[[fault]]`` pulldown_open_screen, which runs ``make screen-check`` on the patched copy against the netlist that the same copy built before the patch. On a copy of d855984 the screen moved no peak by more than 6.0 % and no quiescent current by more than 3.34 uA, so it does not flag the cell (finding I1, tile note, section Screen of pulldown_open).
+     - open: the screen half is built and does not catch its fault (pending row ``sram6t:faults:pulldown_open_screen``)
    * - R10
      - Tables of four quantities overflow a 1 MB cap.
      - low
@@ -359,6 +359,18 @@ part and stays open until it lands.
      - The bitcell plan now widens a cell whose storage-node metal would break M1.b. The narrow variant is the narrowest clean one.
      - Variants report (``make variants`` at 9ae8532); ``tests/test_layout.py::test_storage_node_metal_keeps_its_space``; ``tests/test_variants.py``.
      - open: no variant 50 nm narrower
+   * - I1
+     - A fault in one cell moves the tile's pin-current peaks by about a sixteenth, because every operation of the March writes or reads a whole 16-bit row. With the fixed list of the iddt bench at tt (one fault of each class on row 0) no peak moved by more than 14.8 % and no quiescent current rose by more than 30.2 uA, so the dynamic-current screen detected none of the five faults, where the reference paper reports 98.2 % on one cell with its bit lines. Four of the five read a wrong word.
+     - high
+     - None within this issue. The threshold of 20 % and the March of the brief stay. The fault campaign must measure the screen with operations in which the faulted cell carries a larger share of the current, for example words that differ from the stored word in one bit, so that a write flips one cell, and state the coverage of the brief's March beside it.
+     - ``signoff sim signoff/sram6t.toml iddt --corner tt`` with the code of 41c7ee9 (tile note, section iDDT bench): coverage_pct 0, voltage_detected 4. ``make screen-check`` on the pulldown_open copy: not flagged.
+     - open (campaign)
+   * - I2
+     - The first layout screen kept its reference netlist in build/screen, the folder that it empties before its runs, so the check deleted its own reference and stopped.
+     - medium
+     - The reference lies in build/reference, and the check refuses a reference or netlist inside its run folder.
+     - ``tests/test_iddt.py::test_layout_screen_refuses_a_reference_inside_its_run_folder``, d855984.
+     - closed
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
 of the three was simulated here, because the tile, the sense amplifier and the

@@ -828,9 +828,46 @@ Every write peak stays within 5 % of nominal, but the read peaks do not, so
 only one of the eight packages keeps every pin-current peak within 5 %. A
 read's recorded peak is the pulse that the restore of the bit lines couples out
 of the pin at the start of its window (design review, finding M2), and that
-small pulse rides on VDD_CELL's ringing, which the package sets. This is not
-met, and the design review's row R2 stays open. At a 5 ps step no peak moves by
-more than 0.85 % (pin) or 1.18 % (bond wire), so the 10 ps step stands.
+small pulse rides on VDD_CELL's ringing, which the package sets. At a 5 ps step
+no peak moves by more than 0.85 % (pin) or 1.18 % (bond wire), so the 10 ps
+step stands.
+
+Three further attempts were made on the same waveforms or the same deck, and
+none keeps every peak within 5 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - largest pin-peak move
+     - variants within 5 %
+     - run
+   * - ideal sensor, largest magnitude (as committed)
+     - 9.08 %
+     - 1 of 8
+     - March package report
+   * - ideal sensor, largest current drawn into the pin
+     - 13.09 %
+     - 1 of 8
+     - ``make march-sensor`` at 41c7ee9
+   * - first-order sensor of 4, 2, 1, 0.5 and 0.3 GHz
+     - 6.12, 6.29, 7.24, 9.40 and 8.84 %
+     - 3, 5, 5, 4 and 4 of 8
+     - ``make march-sensor`` at 41c7ee9
+   * - 2 pF in series with 30 ohm from VDD_CELL to VSS behind the pin (ideal elements, a probe of on-chip decoupling)
+     - 7.58 % at 400 fF and 0.8 nH, against 7.80 % without
+     - not run past that variant
+     - probe deck from ``march.Package.lines`` with the two elements added, at 6771704
+
+The sensor report (``make march-sensor``) filters each pin current with a
+first-order low-pass, exact on each linear segment of the waveform. Its ideal
+row gives the committed report's 9.08 % on the same operation. A slower sensor
+removes the ring but leaves the charge that VDD_CELL's own capacitance trades
+with the bypass in each window, which moves by up to 9 % between packages, and
+the damped decoupling probe changed the worst case by 0.2 %. The requirement
+of the design review's row R2 is therefore not met with the package model of
+the brief, and stays as the pending row ``skysizer:march:package_sweep`` with
+the best figure, 6.12 % at 4 GHz. The screen keeps the ideal sensor.
 
 Write peak by hand
 ~~~~~~~~~~~~~~~~~~
@@ -1057,6 +1094,128 @@ that the netlist does not have, a bridge between nets without a coupling
 capacitor, a disturb between cells that are not neighbours and a netlist that
 already carries a fault are refused.
 
-Not built yet: the fault list of the campaign, the campaign itself, the
-sign-off's iddt bench and the pulldown_open_screen command. No faulted copy
-has been simulated.
+A device site may also name a bitcell device by its schematic name and
+terminal (``r0c3.PGL.d``). The patch then finds the device in the extraction by
+its model, its gate net and the two nets on its drain and source, because the
+extraction numbers devices afresh and may swap drain and source.
+
+iDDT bench
+~~~~~~~~~~
+
+The sign-off's iddt bench (``python3 -m skysizer.iddt bench``) runs at tt, as
+the specification's stretch row names it, on the tile netlist that the sign-off
+gives. It reads the fixed fault list data/iddt_faults.toml, one fault of each
+class, all in cells of row 0. A fault is simulated only on the operations of its
+own row, so the bench runs the short March with row 0 alone (twelve operations
+of elements 1 to 4, 31 ns), once fault-free and once with each fault applied to
+a copy of the netlist. The six runs go side by side, one ngspice thread each, on
+as many processes as the CPU affinity allows, at the 10 ps step of the screen.
+The screen judges each faulted run against the fault-free one, and the bench
+prints coverage_pct (faults detected by iDDT or IDDQ, out of those run), the
+same for each class, and voltage_detected (faults that also read a wrong word).
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - class
+     - site
+     - value
+   * - access_drain_open
+     - open_resistive
+     - r0c3.PGL.d, the bit-line contact of an access device
+     - 10 Mohm
+   * - pulldown_source_floating
+     - open_capacitive
+     - r0c5.PDR.s, the VSS contact of a pull-down
+     - 10 aF
+   * - pulldown_gate_short
+     - gate_oxide_short
+     - r0c9.PDL.g-s, pull-down gate to its grounded source
+     - 5 kohm
+   * - storage_bridge
+     - bridge
+     - xr0c10_q~xr0c10_qb, the two storage nodes of one cell (0.24 fF of coupling)
+     - 1 kohm
+   * - neighbour_disturb
+     - disturb
+     - xr0c13_q>xr0c14_q, Q of one cell into Q of its neighbour in the row
+     - 0.15/0.13 um
+
+The values are the classes' own (section Fault models). The bench ran once at
+tt with the code of 41c7ee9::
+
+   taskset -c 6,7 signoff sim signoff/sram6t.toml iddt --corner tt -j 1
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - iDDT
+     - largest peak move
+     - IDDQ
+     - largest quiescent rise
+     - wrong reads
+   * - access_drain_open
+     - no
+     - -6.0 % (w0, element 2)
+     - no
+     - +0.30 uA
+     - 3
+   * - pulldown_source_floating
+     - no
+     - -6.3 % (w1, element 4)
+     - no
+     - +3.21 uA
+     - 3
+   * - pulldown_gate_short
+     - no
+     - -6.0 % (w0, element 4)
+     - no
+     - +30.23 uA
+     - 3
+   * - storage_bridge
+     - no
+     - +3.5 % (w0, element 1)
+     - no
+     - +15.68 uA
+     - 6
+   * - neighbour_disturb
+     - no
+     - +14.8 % (w0, element 1)
+     - no
+     - +27.73 uA
+     - 0
+
+coverage_pct is 0 at tt, and four of the five faults read a wrong word. The
+six runs took 850 s of wall time on two cores. Every operation of the March
+moves a whole row: a write flips the 16 cells of the word and a read draws
+current through 16 bit lines. A fault that removes or adds one cell's share
+therefore moves the row's peak by about a sixteenth, far inside the 20 %
+threshold, and the largest IDDQ rise (30 uA, the oxide short) stays under 50
+uA. The reference paper's simulations are of one cell with its bit lines and
+periphery (section 2, Figure 1), in which a fault changes the whole of the
+measured current. The design review gives this as finding S1.
+
+Screen of pulldown_open
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make screen-check`` (``python3 -m skysizer.iddt layout``) screens a tree into
+which a fault was drawn. ``make screen-reference`` copies the tile's reduced
+netlist to build/reference before the fault's build, and the check runs the
+short March's first row on that reference and on the rebuilt netlist, marked
+with the fault's name and the reference's digest, and prints ``the screen flags
+pulldown_open`` with a failing exit when the screen detects it by iDDT or IDDQ.
+The sign-off's ``[[fault]]`` pulldown_open_screen applies the pulldown_open
+patch, builds with ``make screen-reference fault-build`` and runs the check.
+
+The check ran on a copy of the tree at d855984 with the patch applied and
+``make screen-reference fault-build`` run in it, under ``taskset -c 6,7``
+(4.2 min of wall time for the two runs): the
+largest peak move is -6.0 % (w0, element 4), the largest quiescent rise +3.34
+uA, and three reads are wrong, so the screen does not flag the fault and the
+sign-off's faults check does not catch it (pending row
+``sram6t:faults:pulldown_open_screen``). The same check on the unfaulted tree
+(``make screen-reference screen-check``) flags nothing.
+
+Not built yet: the fault list of the campaign and the campaign itself.
