@@ -13,7 +13,7 @@ MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples 
 
 .PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
 	reduction reduction-write retention march march-short march-package march-sensor variants rules rules-check clean \
-	screen-reference screen-check
+	screen-reference screen-check address-check
 
 all: signoff
 
@@ -46,6 +46,10 @@ screen-reference:
 
 screen-check:
 	$(PYTHON) -m skysizer.iddt layout --name pulldown_open --reference build/reference/sram6t_16x16.spice
+
+# the one-hot address pattern on the tile's schematic (the faults check's addressing faults)
+address-check:
+	$(PYTHON) -m skysizer.address --netlist build/spice/sram6t_16x16.spice
 
 signoff: build
 	signoff run $(CONFIG)

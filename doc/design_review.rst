@@ -90,9 +90,9 @@ part and stays open until it lands.
    * - C1
      - A decoder that ignores A, or raises several rows, passes the March with zero errors, and swapped data columns pass too.
      - high
-     - The tile adds a run that writes 1 << A to each address and reads all 16 words back, on the schematic in CI and extracted at every corner.
-     - ``skysizer:tile:row_decoder:address_pattern`` in signoff/pending until the tile lands.
-     - open (tile)
+     - The tile adds a run that writes 1 << A to each address and reads all 16 words back, on the schematic in CI and extracted at every corner. As built, the sign-off runs it on the reduced extraction at tt only (rows address_errors and address_cells_set), because it checks wiring that no corner changes and the two-core CI time has no room for four more corners; the schematic run judges three schematic faults.
+     - Tile note, section Address pattern: 0 wrong reads on the schematic and on the reduced extraction at tt. The faults decoder_ignores_a0, word_line_two_rows and data_columns_swapped, each caught by ``make address-check`` on the patched schematic; ``tests/test_address.py``.
+     - closed at tt; other corners not run
    * - C2
      - The sense amplifier offset is never measured, so a latch with 30 mV of offset misreads a 20 mV split while the matched March passes.
      - high

@@ -971,6 +971,54 @@ end.
      - 1010101110101010
      - 1010101010101010
 
+Address pattern
+---------------
+
+The March writes whole-word backgrounds, so a decoder that ignores an address
+bit, a word line that reaches a second row or two swapped data columns pass
+it. The address pattern (benches/tile_address.sp, written by
+skysizer/benches/address.py) writes address A with the word 1 << A (D_A high,
+every other data bit low) for A from 0 to 15, and then reads the 16 rows in the
+same order, at the March's 2.5 ns cycle and control timing. Every cell starts in
+the checkerboard, which no address's word matches, and the deck prints
+unset_cells at time zero and address_errors, the count of reads that return
+another word. The sign-off runs it on the reduced tile at tt (rows
+address_errors, at most 0, and address_cells_set). It checks wiring that no
+corner changes, and the March holds the reads at every corner, so the two-core
+CI time is spent on neither the other four corners nor on layout faults.
+
+``make address-check`` (``python3 -m skysizer.address``) runs the same deck on
+the tile's schematic and fails when a read is wrong. The faults check applies
+three schematic patches and runs it on each, because a layout fault would add
+an extraction and a tile transient each. Runs under ``taskset``, one core each,
+with the code of this change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - address_errors
+     - wall time
+   * - schematic
+     - 0
+     - 143 s
+   * - reduced extraction
+     - 0
+     - 274 s
+   * - schematic, decoder_ignores_a0 (A0 tied to VSS)
+     - 8, the reads of the even rows
+     - 153 s
+   * - schematic, word_line_two_rows (row 1 on WL0)
+     - 1, the read of address 1
+     - 163 s
+   * - schematic, data_columns_swapped (D3 and D4 exchanged at the write drivers)
+     - 2, the reads of addresses 3 and 4
+     - 150 s
+
+The wall times are of one ngspice thread at a 50 ps maximum step, and the
+patched schematics were each built by ``python3 -m skysizer build`` in a copy of
+the tree with the patch applied.
+
 Dynamic-current screen
 ----------------------
 

@@ -5,7 +5,7 @@ from __future__ import annotations
 import argparse
 from pathlib import Path
 
-from . import column_decks, decoder_decks, march, tiledecks
+from . import address, column_decks, decoder_decks, march, tiledecks
 from .decks import BENCHES, Deck
 
 DECKS = (decoder_decks.row_decoder_function, decoder_decks.row_decoder_standby, decoder_decks.row_decoder_timing,
@@ -24,6 +24,7 @@ def write(folder: Path = BENCHES) -> list[Path]:
         path.write_text(deck.text())
         written.append(path)
     written.append(march.write_deck(Path(folder) / f"{march.NAME}.sp"))
+    written.append(address.write_deck(Path(folder) / f"{address.NAME}.sp"))
     return written
 
 

@@ -30,6 +30,7 @@ The long runs have targets of their own. Their outputs are committed, so neither
 | `make march-package` | runs the short March at tt with the bypass at 400, 500 and 600 fF and the bond wire at 0.8, 1.0 and 1.2 nH, and at a 5 ps step, against the nominal run, and writes reports/march_package.md | see its report |
 | `make march-sensor` | passes the pin currents of the `make march-package` run folders through a first-order current sensor of 0.3 to 4 GHz and writes reports/march_sensor.md | seconds |
 | `make screen-reference screen-check` | keeps the tile netlist in build/reference, then runs the short March's first row on it and on the tile netlist as built now and screens the second against the first; the sign-off's fault pulldown_open_screen runs the same with the pulldown_open patch built in between | about 4 min on 2 cores |
+| `make address-check` | runs the one-hot address pattern (benches/tile_address.sp) on the tile's schematic and fails on a wrong read; the sign-off's addressing faults run it on patched schematics | about 2.5 min |
 | `make variants` | sizes the periphery again for the two cells of tests/cases/variants, builds each tile under build/variants/NAME with `python3 -m skysizer build --sizes FILE --periphery FILE --out DIR`, runs drc and lvs on every cell and writes reports/variants.md | about 1 min on 2 cores |
 | `make reduction-write` | runs the tile's write deck at 1 mV steps on the full and the reduced netlist at the reduction's three corners and writes that section of reports/reduction.md | about 10 min on 5 cores |
 | `make cost` | times a transient of the full and the reduced tile netlist for 5 and 20 ns, free and under `taskset -c 0,1`, one run at a time, and writes reports/tile_cost.md | about 45 min, one run at a time |
