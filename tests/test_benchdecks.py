@@ -38,8 +38,8 @@ def test_title_first_and_the_generator_second():
 
 def test_write_gives_the_same_files(tmp_path):
     written = benchdecks.write(tmp_path)
-    # the March deck has a generator line of its own
-    assert {path.stem for path in written} == GENERATED | {"march"}
+    # the March and address decks have generator lines of their own
+    assert {path.stem for path in written} == GENERATED | {"march", "tile_address"}
     for path in written:
         assert path.read_bytes() == (decks.BENCHES / path.name).read_bytes()
 
