@@ -55,41 +55,14 @@ def data_words(found) -> list[str]:
     return words
 
 
-def stimulus(found, timing: march.Timing) -> list[str]:
-    starts = [march.start_of(index, timing) for index in range(len(found))]
-    precharge = ["0 0"]
-    for start in starts:
-        precharge += [f"{march.ns(start)} 0", f"{march.ns(start + timing.precharge)} 0",
-                      f"{march.ns(start + timing.precharge + march.EDGE_NS)} {{vdd}}",
-                      f"{march.ns(start + timing.cycle - march.EDGE_NS)} {{vdd}}"]
-    accesses = [(start + timing.wlen_on, start + timing.wlen_off) for start in starts]
-    writes = [pair for pair, (kind, _) in zip(accesses, found) if kind == "write"]
-    reads = [(start + timing.sae_on, start + timing.sae_off) for start, (kind, _) in zip(starts, found)
-             if kind == "read"]
-    lines = [f"va{bit} a{bit} 0 {march.levels([address >> bit & 1 for _, address in found], timing)}"
-             for bit in range(4)]
-    lines += [f"vpre_n pre_n 0 pwl({' '.join(precharge)})", f"vwlen wlen 0 {march.pulses(accesses)}",
-              f"vwe we 0 {march.pulses(writes)}", f"vsae sae 0 {march.pulses(reads)}"]
-    words = data_words(found)
-    lines += [f"vd{column} d{column} 0 {march.levels([int(item[column]) for item in words], timing)}"
-              for column in range(COLUMNS)]
-    return lines
-
-
 def measures(found, timing: march.Timing) -> list[str]:
-    half = march.VDD / 2
     lines = [*tiledecks.unset_count("xdut", "q", "vdd_cell", "vdd", at="0"), 'echo "unset_cells = $&unset_cells"',
              "let address_errors = 0"]
     for index, (kind, address) in enumerate(found):
         if kind != "read":
             continue
-        expected = word(address)
-        label = f"{index + 1}"
-        lines += [f"meas tran q{label}_{column} find v(q{column}) at={march.ns(march.sample_of(index, timing))}"
-                  for column in range(COLUMNS)]
-        wrong = " + ".join(f"(q{label}_{column} {'lt' if expected[column] == '1' else 'gt'} {half:g})"
-                           for column in range(COLUMNS))
-        lines.append(f"let address_errors = address_errors + (({wrong}) gt 0)")
+        measured, wrong = march.read_check(index, word(address), timing)
+        lines += [*measured, f"let address_errors = address_errors + (({wrong}) gt 0)"]
     lines.append('echo "address_errors = $&address_errors"')
     return lines
 
@@ -110,7 +83,7 @@ def deck_text(step: str = STEP) -> str:
         "vperiphery vdd 0 {vdd}",
         "",
         f"* {len(found)} operations of {timing.cycle:g} ns from {march.LEAD_NS:g} ns, the March's control timing",
-        *stimulus(found, timing),
+        *march.sources(found, data_words(found), timing),
         "",
         tiledecks.tile_instance("xdut", ("vdd", "vdd_cell"), "q", driven),
         "",

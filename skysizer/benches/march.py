@@ -292,25 +292,40 @@ def data_words(operations, kind: str = "alternating", first: str | None = None) 
     return words
 
 
-def stimulus(operations, timing: Timing, kind: str = "alternating") -> list[str]:
-    starts = [start_of(index, timing) for index in range(len(operations))]
+def sources(accesses, words, timing: Timing) -> list[str]:
+    """The sources of address, control and data for (kind, address) accesses with the word on D in each."""
+    starts = [start_of(index, timing) for index in range(len(accesses))]
     precharge = ["0 0"]
     for start in starts:
         precharge += [f"{ns(start)} 0", f"{ns(start + timing.precharge)} 0",
                       f"{ns(start + timing.precharge + EDGE_NS)} {{vdd}}",
                       f"{ns(start + timing.cycle - EDGE_NS)} {{vdd}}"]
-    writes = [start for start, operation in zip(starts, operations) if operation.kind == "write"]
-    reads = [start for start, operation in zip(starts, operations) if operation.kind == "read"]
-    lines = [f"va{bit} a{bit} 0 {levels([operation.address >> bit & 1 for operation in operations], timing)}"
+    writes = [start for start, (kind, _) in zip(starts, accesses) if kind == "write"]
+    reads = [start for start, (kind, _) in zip(starts, accesses) if kind == "read"]
+    lines = [f"va{bit} a{bit} 0 {levels([address >> bit & 1 for _, address in accesses], timing)}"
              for bit in range(4)]
     lines += [f"vpre_n pre_n 0 pwl({' '.join(precharge)})",
               f"vwlen wlen 0 {pulses([(start + timing.wlen_on, start + timing.wlen_off) for start in starts])}",
               f"vwe we 0 {pulses([(start + timing.wlen_on, start + timing.wlen_off) for start in writes])}",
               f"vsae sae 0 {pulses([(start + timing.sae_on, start + timing.sae_off) for start in reads])}"]
-    words = data_words(operations, kind, first=background(0, kind))
     lines += [f"vd{column} d{column} 0 {levels([int(word[column]) for word in words], timing)}"
               for column in range(tiledecks.COLUMNS)]
     return lines
+
+
+def stimulus(operations, timing: Timing, kind: str = "alternating") -> list[str]:
+    return sources([(operation.kind, operation.address) for operation in operations],
+                   data_words(operations, kind, first=background(0, kind)), timing)
+
+
+def read_check(index: int, word: str, timing: Timing) -> tuple[list[str], str]:
+    """Measures of the Q word of the read in operation index, and the count of its wrong bits."""
+    label, half = f"{index + 1}", VDD / 2
+    lines = [f"meas tran q{label}_{column} find v(q{column}) at={ns(sample_of(index, timing))}"
+             for column in range(tiledecks.COLUMNS)]
+    wrong = " + ".join(f"(q{label}_{column} {'lt' if word[column] == '1' else 'gt'} {half:g})"
+                       for column in range(tiledecks.COLUMNS))
+    return lines, wrong
 
 
 def sample_of(index: int, timing: Timing) -> float:
@@ -365,11 +380,8 @@ def measures(operations, timing: Timing, kind: str, end_state: dict[int, str]) -
         reads += 1
         label = f"{index + 1}"
         word = background(operation.expected, kind)
-        lines += [f"meas tran q{label}_{column} find v(q{column}) at={ns(sample_of(index, timing))}"
-                  for column in range(tiledecks.COLUMNS)]
-        wrong = " + ".join(f"(q{label}_{column} {'lt' if word[column] == '1' else 'gt'} {half:g})"
-                           for column in range(tiledecks.COLUMNS))
-        lines += [f"let wrong{label} = {wrong}", f"let read_errors = read_errors + (wrong{label} gt 0)"]
+        found, wrong = read_check(index, word, timing)
+        lines += [*found, f"let wrong{label} = {wrong}", f"let read_errors = read_errors + (wrong{label} gt 0)"]
         # the split at SAE's half-supply crossing, positive when the bit line pair leans to the expected bit
         for column in range(tiledecks.COLUMNS):
             sign = "" if word[column] == "1" else "-"
