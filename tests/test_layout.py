@@ -12,6 +12,8 @@ from skysizer.views import lef
 SIZED = cell_sizes.read_sizes()
 FIRST = cell_sizes.first_sizes()
 VARIANTS = [SIZED, FIRST, replace(FIRST, pg_w=0.60), replace(FIRST, pd_w=0.45), replace(FIRST, pu_w=0.30)]
+# every inner gate at the short contact space: the narrowest cell of the plan
+NARROW = replace(FIRST, pg_w=0.30, pu_w=0.30)
 
 
 def drawn(sizes):
@@ -127,9 +129,44 @@ def test_pitch_of_the_plan_is_the_drawn_boundary():
     assert (boundary.width(), boundary.height()) == (plan.right - plan.left, plan.top) == (2680, 2375)
 
 
-@pytest.mark.parametrize("sizes", VARIANTS + [replace(FIRST, pu_w=0.30, pg_w=0.30)],
-                         ids=["sized", "first", "pg060", "pd045", "pu030", "all030"])
+@pytest.mark.parametrize("sizes", VARIANTS + [NARROW, replace(NARROW, pd_w=0.45), replace(NARROW, pg_w=0.25)],
+                         ids=["sized", "first", "pg060", "pd045", "pu030", "all030", "narrow_pd045", "narrow_pg025"])
 def test_storage_node_metal_keeps_its_space(sizes):
     geometry, cell, target = drawn(sizes)
     metal = db.Region(cell.begin_shapes_rec(target.layer(*layout.LAYERS["Metal1"]))).merged()
     assert metal.space_check(rules.M1_SPACE).is_empty()
+
+
+def storage_straps(geometry, net):
+    """The storage node's contact pads and the strap between them on Metal1."""
+    boxes = [shape.box for shape in geometry.shapes if (shape.layer, shape.net) == ("Metal1", net)]
+    pads = [box for box in boxes if box[3] - box[1] == rules.CONT]
+    strap = max(boxes, key=lambda box: box[3] - box[1])
+    return pads, strap
+
+
+def test_committed_strap_runs_straight_over_its_contacts():
+    plan = layout.plan(SIZED)
+    geometry, _, _ = drawn(SIZED)
+    assert plan.strap_shift == 0
+    _, strap = storage_straps(geometry, "Q")
+    assert (strap[0], strap[2]) == (min(plan.q_contact, plan.pu_q_contact),
+                                    max(plan.q_contact, plan.pu_q_contact) + rules.CONT)
+
+
+def test_narrow_cell_moves_its_straps_out_before_it_widens():
+    plan = layout.plan(NARROW)
+    assert plan.strap_shift == rules.M1_ENDCAP
+    assert plan.right - plan.left == 2620
+    geometry, _, _ = drawn(NARROW)
+    for net, side in (("Q", 0), ("QB", 2)):
+        pads, strap = storage_straps(geometry, net)
+        outer = min(box[0] for box in pads) if side == 0 else max(box[2] for box in pads)
+        assert strap[side] == outer, net
+        assert strap[2] - strap[0] >= rules.M1_WIDTH
+
+
+def test_narrow_cell_is_the_pitch_step_under_the_committed_one():
+    from skysizer.benches.variants import PITCH_STEP_NM
+    committed, narrow = layout.plan(SIZED), layout.plan(NARROW)
+    assert (committed.right - committed.left) - (narrow.right - narrow.left) >= PITCH_STEP_NM

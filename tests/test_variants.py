@@ -27,7 +27,7 @@ def test_one_variant_is_wider_by_the_step_and_one_narrower():
     base = variants.pitch_nm(read_sizes())
     pitches = {name: variants.pitch_nm(read_sizes(variants.sizes_file(name))) for name in NAMES}
     assert pitches["wide"] - base >= variants.PITCH_STEP_NM
-    assert pitches["narrow"] < base
+    assert base - pitches["narrow"] >= variants.PITCH_STEP_NM
 
 
 def test_the_files_hold_what_their_rules_give():
@@ -75,6 +75,32 @@ def test_the_tile_is_drawn_on_the_variant_pitch(variant):
     array = db.Region(drawn.top.begin_shapes_rec(drawn.layout.layer(*layout.LAYERS["prBoundary"])))
     assert array.bbox().width() > floorplan.COLUMNS * column.width
     assert drawn.bbox[3] > floorplan.ROWS * row.pitch
+
+
+def test_array_of_the_tile_steps_by_the_variant_frames(variant):
+    name, parts = variant
+    column, row = floorplan.frames(parts.sizes)
+    drawn = tile.draw(parts)
+    boundary = drawn.layout.layer(*layout.LAYERS["prBoundary"])
+    array = db.Region()
+    for instance in drawn.top.each_inst():
+        if instance.cell.name == "sram6t_cell":
+            array += db.Region(instance.cell.begin_shapes_rec(boundary)).transformed(instance.trans)
+    box = array.merged().bbox()
+    assert (box.left, box.bottom) == (column.left, 0), name
+    assert (box.width(), box.height()) == (floorplan.COLUMNS * column.width, floorplan.ROWS * row.pitch), name
+
+
+def test_narrow_frames_follow_the_narrow_cell():
+    sizes = read_sizes(variants.sizes_file("narrow"))
+    column, row = floorplan.frames(sizes)
+    plan = layout.plan(sizes)
+    assert (column.left, column.right, row.pitch) == (plan.left, plan.right, plan.top)
+    assert column.width <= variants.pitch_nm(read_sizes()) - variants.PITCH_STEP_NM
+    committed, _ = floorplan.frames(read_sizes())
+    assert column.bl == committed.bl
+    assert column.blb[1] - column.blb[0] == committed.blb[1] - committed.blb[0]
+    assert column.right - column.blb[1] == committed.right - committed.blb[1]
 
 
 def test_committed_parts_are_those_of_the_data_folder():

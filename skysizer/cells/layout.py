@@ -99,6 +99,7 @@ class Plan:
     vss_rail_low: int
     left: int
     right: int
+    strap_shift: int = 0
 
     def mirror(self, x: int) -> int:
         return 2 * self.center - x
@@ -153,9 +154,12 @@ def plan(sizes: Sizes) -> Plan:
     right_gate = 2 * center - pd_gate - length
     cross_a = right_gate - r.POLY_SPACE - r.CONT_POLY_ENCLOSURE - r.CONT
     # A's Metal1 keeps M1.b from the Q strap, which stands furthest right when both inner
-    # gates take the short contact space; the cell then widens by twice the shortfall
+    # gates take the short contact space. The strap then moves out to the outer ends of its
+    # contact pads, and the cell widens by twice what is still short.
     q_strap = max(q_contact, pu_q_contact) + r.CONT
     short = q_strap + r.M1_SPACE + r.M1_ENDCAP - cross_a
+    strap_shift = r.M1_ENDCAP if short > 0 else 0
+    short -= strap_shift
     if short > 0:
         center += up5(short / 2)
         right_gate = 2 * center - pd_gate - length
@@ -185,7 +189,7 @@ def plan(sizes: Sizes) -> Plan:
     right = 2 * center - left
     return Plan(pd_w, pg_w, pu_w, length, bl_contact, pg_gate, q_contact, pd_gate, center,
                 pu_q_contact, pg_poly_contact, nmos_bottom, pmos_bottom, top,
-                cross_a, cross_b, cross_a_low, cross_b_low, pg_contact_low, vss_rail_low, left, right)
+                cross_a, cross_b, cross_a_low, cross_b_low, pg_contact_low, vss_rail_low, left, right, strap_shift)
 
 
 def _strip(geometry, p: Plan, contacts, gates, bottom):
@@ -266,10 +270,12 @@ def bitcell_geometry(sizes: Sizes, name: str = "sram6t_cell") -> Geometry:
     # storage nodes
     n_low = p.nmos_bottom + r.CONT_ACTIV_ENCLOSURE
     p_low = p.pmos_bottom + r.CONT_ACTIV_ENCLOSURE
-    for n_x, p_x, net in ((p.q_contact, p.pu_q_contact, "Q"), (mirror(p.q_contact + c), mirror(p.pu_q_contact + c), "QB")):
+    for n_x, p_x, net, outward in ((p.q_contact, p.pu_q_contact, "Q", -1),
+                                   (mirror(p.q_contact + c), mirror(p.pu_q_contact + c), "QB", 1)):
         g.add("Metal1", n_x - r.M1_ENDCAP, n_low, n_x + c + r.M1_ENDCAP, n_low + c, net)
         g.add("Metal1", p_x - r.M1_ENDCAP, p_low, p_x + c + r.M1_ENDCAP, p_low + c, net)
-        g.add("Metal1", min(n_x, p_x), n_low, max(n_x, p_x) + c, p_low + c, net)
+        shift = outward * p.strap_shift
+        g.add("Metal1", min(n_x, p_x) + shift, n_low, max(n_x, p_x) + c + shift, p_low + c, net)
     g.add("Metal1", p.cross_a - r.M1_ENDCAP, cross_a_low, mirror(p.q_contact) + r.M1_ENDCAP, cross_a_low + c, "QB")
     g.add("Metal1", p.q_contact - r.M1_ENDCAP, cross_b_low, p.cross_b + c + r.M1_ENDCAP, cross_b_low + c, "Q")
 

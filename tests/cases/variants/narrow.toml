@@ -1,5 +1,5 @@
 # narrow variant, chosen by rule: the narrowest pitch of the drawing plan over the optimiser's width ranges at 0.13 um, least bounding box among those
-# written by python3 -m skysizer.variants sizes; pitch 2640 nm, committed cell 2680 nm
+# written by python3 -m skysizer.variants sizes; pitch 2620 nm, committed cell 2680 nm
 
 [sizes]
 pd_w = 0.3
@@ -10,7 +10,7 @@ pu_w = 0.3
 pu_l = 0.13
 
 [predicted]
-area_um2 = 8.0916
+area_um2 = 8.0303
 leakage_pa = 36.005
 read_mean_mv = 206.50
 read_sigma_mv = 10.61
