@@ -1,12 +1,12 @@
 # Cell pitch variants
 
-Made by `make variants` at commit 9ae8532. Each variant's sizes file names its rule on its first line. Every view of a variant is built under build/variants/NAME/ from its own sizes file and its own periphery sizes, and `signoff run build/variants/NAME/signoff.toml --only drc,lvs` judges every cell. The sign-off's other checks, the benches and the rows of the specification were not run on the variants.
+Made by `make variants` at commit 29e3d67. Each variant's sizes file names its rule on its first line. Every view of a variant is built under build/variants/NAME/ from its own sizes file and its own periphery sizes, and `signoff run build/variants/NAME/signoff.toml --only drc,lvs` judges every cell. The sign-off's other checks, the benches and the rows of the specification were not run on the variants.
 
 | variant | pd_w / pg_w / pu_w, L (um) | pitch (nm) | row height (nm) | rule |
 | --- | --- | --- | --- | --- |
 | committed | 0.22 / 0.3 / 0.15, 0.13 | 2680 | 2375 | make size |
 | wide | 0.3 / 0.2 / 0.15, 0.13 | 2730 | 2375 | the first sizes of the classic read and write constraints (cell ratio 1.5 on a 0.20 um access device), where make size starts |
-| narrow | 0.3 / 0.3 / 0.3, 0.13 | 2640 | 2495 | the narrowest pitch of the drawing plan over the optimiser's width ranges at 0.13 um, least bounding box among those |
+| narrow | 0.3 / 0.3 / 0.3, 0.13 | 2620 | 2495 | the narrowest pitch of the drawing plan over the optimiser's width ranges at 0.13 um, least bounding box among those |
 
 ## drc and lvs
 
@@ -26,13 +26,13 @@ Bit line loads come from the column load run of `make periphery-size` on each ce
 
 | figure | committed | wide | narrow |
 | --- | --- | --- | --- |
-| bit line load, restore (fF) | 12.60 | 11.62 | 12.60 |
-| bit line load, write (fF) | 12.53 | 11.57 | 12.54 |
-| word line load (fF) | 29.84 | 26.61 | 29.85 |
+| bit line load, restore (fF) | 12.60 | 11.62 | 12.86 |
+| bit line load, write (fF) | 12.53 | 11.57 | 12.80 |
+| word line load (fF) | 29.84 | 26.61 | 29.84 |
 | read current at ss_m40 (uA) | 43.8 | 43.9 | 50.1 |
 | read current at ss_125 (uA) | 39.1 | 39.1 | 45.1 |
 | required split (mV) | 78.8 | 78.8 | 78.8 |
-| time to the split (ps) | 25 | 23 | 22 |
+| time to the split (ps) | 25 | 23 | 23 |
 
 Periphery sizes that differ from data/periphery.toml (widths in um):
 
@@ -47,13 +47,13 @@ Periphery sizes that differ from data/periphery.toml (widths in um):
 | wide | row_decoder | nand_n_w | 0.47 | 0.42 |
 | wide | row_decoder | predecode_p_w | 0.6 | 0.53 |
 | wide | row_decoder | predecode_n_w | 0.32 | 0.3 |
-| narrow | precharge | load_ff | 12.596 | 12.604 |
+| narrow | precharge | load_ff | 12.596 | 12.862 |
 | narrow | write_driver | driver_w | 0.36 | 0.45 |
-| narrow | write_driver | load_ff | 12.533 | 12.542 |
-| narrow | sense_amp | logic_w | 0.42 | 0.4 |
+| narrow | write_driver | load_ff | 12.533 | 12.8 |
+| narrow | sense_amp | logic_w | 0.42 | 0.39 |
 | narrow | row_decoder | driver_p_w | 1.74 | 1.73 |
 | narrow | row_decoder | driver_n_w | 0.94 | 0.93 |
 
 ## Result
 
-- failed: narrow: pitch 2640 nm lies within 50 nm of 2680
+Every variant lies at least 50 nm from the committed pitch and passes drc and lvs on every cell.
