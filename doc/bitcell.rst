@@ -60,6 +60,13 @@ contacts sit in the gap between the strips, one above the other. Where a
 diffusion widens from a narrow gate to a contact, the contact is placed
 0.14 um from the gate to keep Gat.d.
 
+Each storage node's Metal1 strap runs straight up over its NMOS and PMOS
+contacts. Where that strap would come closer than M1.b to the other node's
+cross-coupling Metal1, which happens when both inner gates take the short
+contact space, the strap is drawn flush with the outer ends of its contact pads
+instead. The cell is widened only if the 50 nm of this move is not enough. The
+chosen sizes keep the straight strap.
+
 The bottom edge carries the substrate tie and the top edge the N-well tie.
 Both are drawn whole and symmetric about their edge, so a row mirrored about
 that edge shares them. The access gates are contacted below the NMOS strip and

@@ -61,7 +61,7 @@ edge, and the latch with its gate pads and the SAE line is placed about the
 column's middle. A narrower column therefore brings the two groups closer. The
 logic devices on the read edges take the widest width, on a 10 nm step, that
 two mirrored logic columns hold, so ``make periphery-size`` narrows them with
-the column (0.42 um on the committed 2.68 um pitch, 0.40 um on 2.64 um). The
+the column (0.42 um on the committed 2.68 um pitch, 0.39 um on 2.62 um). The
 column height of the cells does not depend on the pitch.
 
 The array's edges set keep-out bands for the periphery:

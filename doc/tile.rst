@@ -135,15 +135,20 @@ which includes the locked limits. The committed build is not touched.
      - the first sizes of the classic read and write constraints
    * - narrow
      - 0.30 / 0.30 / 0.30
-     - 2.64 um
+     - 2.62 um
      - the narrowest pitch of the drawing plan, least bounding box among those
 
-The narrowest pitch that the bitcell drawing allows is 40 nm below the
-committed 2.68 um. A 2.62 um cell, which the plan gave before, put the
-cross-coupling Metal1 of QB 160 nm from the Q strap (M1.b asks 180 nm) once
-both inner gates of the PMOS strip took the short contact space, so the plan
-now widens the cell by that shortfall. The results of the run are in
-reports/variants.md.
+The narrow cell is 60 nm below the committed 2.68 um. Its pitch is set by the
+access gate's poly contact, which fixes the pull-down gate, and by the supply
+contact between the two pull-down gates, which takes the short contact space
+once the pull-down and the pull-up are at least as wide as the contact
+diffusion (0.30 um). In that cell a storage-node strap drawn straight over its
+contacts lies 160 nm from the cross-coupling Metal1 of the other node, and
+M1.b asks 180 nm. The strap is then drawn flush with the outer ends of its
+contact pads, 50 nm further out, and the cell is widened only for any
+shortfall that remains (see the bitcell note, section Layout). The committed
+and the wide cell keep their straight straps. The results of the run are in
+the report Cell pitch variants.
 
 Reduced netlist
 ---------------
