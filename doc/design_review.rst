@@ -357,7 +357,7 @@ part and stays open until it lands.
      - The narrowest bitcell that the drawing held clean was 2.64 um, 40 nm under the committed 2.68 um, and the pitch-matching issue asks for a variant at least 50 nm narrower. At 2.62 um (PD, PG and PU 0.30 um) the Q strap, drawn straight over its contacts, lay 160 nm from the cross-coupling Metal1 of QB, against 180 nm of M1.b, so the plan widened the cell by 20 nm.
      - medium
      - A storage-node strap that would break M1.b against the cross-coupling is drawn flush with the outer ends of its contact pads, 50 nm further out, and the cell widens only for what is still short. The narrow variant draws at 2.62 um, 60 nm under the committed cell. The committed and the wide cell keep their straight straps.
-     - Variants report (``make variants`` at 29e3d67 under ``taskset -c 2,3``, 89 s): drc and lvs pass on every cell of both variants. ``python3 tests/compare_builds.py --run`` of 6771704 against de4d406 under ``taskset -c 2,3``: 41 files, 7 GDS by XOR and 12 commands the same (report Committed tile against the pitch-following periphery). ``tests/test_layout.py``: ``test_storage_node_metal_keeps_its_space``, ``test_narrow_cell_moves_its_straps_out_before_it_widens``, ``test_committed_strap_runs_straight_over_its_contacts``, ``test_narrow_cell_is_the_pitch_step_under_the_committed_one``. ``tests/test_variants.py``: ``test_one_variant_is_wider_by_the_step_and_one_narrower``, ``test_narrow_frames_follow_the_narrow_cell``, ``test_array_of_the_tile_steps_by_the_variant_frames``.
+     - Variants report (``make variants`` at 29e3d67 under ``taskset -c 2,3``, 89 s): drc and lvs pass on every cell of both variants. ``python3 tests/compare_builds.py --run`` of 6771704 against de4d406 under ``taskset -c 2,3``: 41 files, 7 GDS by XOR and 12 commands the same, and ``make size`` run again on that tree chose the committed sizes (report Committed tile against the pitch-following periphery). ``tests/test_layout.py``: ``test_storage_node_metal_keeps_its_space``, ``test_narrow_cell_moves_its_straps_out_before_it_widens``, ``test_committed_strap_runs_straight_over_its_contacts``, ``test_narrow_cell_is_the_pitch_step_under_the_committed_one``. ``tests/test_variants.py``: ``test_one_variant_is_wider_by_the_step_and_one_narrower``, ``test_narrow_frames_follow_the_narrow_cell``, ``test_array_of_the_tile_steps_by_the_variant_frames``.
      - closed
 
 The rules behind C1 to C3 are written out in the tile requirements note. None

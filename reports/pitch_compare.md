@@ -20,6 +20,8 @@ BASE was an export of 6771704 (`git archive 6771704`, then `make build` in it) a
 
 The committed build is therefore unchanged in every view by the rule that lets the narrow variant draw at 2.62 um. The committed LEF under views/lef equals the LEF of that build.
 
+The rule narrows the drawn area of every candidate whose strap moves (pull-up 0.30 um with pull-down and access at 0.30 um or more), so the optimiser could in principle choose other sizes. `python3 -m skysizer.optimise -j 2 --out /tmp/size_check/sizes.toml` (the command of `make size`) was therefore run again on the tree at de4d406 under `taskset -c 2,3`, in 48 min of wall time. It evaluated the same 1120 candidates and chose the committed sizes (PD 0.22, PG 0.30, PU 0.15 um, L 0.13 um) with the same predicted figures. Only the CPU times of its record differ from data/sizes.toml.
+
 ## Pitch-following periphery
 
 BASE was an export of efe4955 and NEW the tree at 9ae8532, each after its own `make build`, both under `taskset -c 0,1`.
