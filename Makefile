@@ -39,12 +39,14 @@ fault-build:
 	-$(MAKE) reduced
 
 # the fault-free tile netlist kept before a fault's build, and the screen of the rebuilt tile against it
-# (the faults check's pulldown_open_screen)
+# (the faults check's pulldown_open_screen); a tree without a kept netlist is screened against itself,
+# as the faults check's run on the unpatched copy is
 screen-reference:
 	mkdir -p build/reference
 	cp build/reduced/sram6t_16x16.spice build/reference/sram6t_16x16.spice
 
 screen-check:
+	test -f build/reference/sram6t_16x16.spice || $(MAKE) screen-reference
 	$(PYTHON) -m skysizer.iddt layout --name pulldown_open --reference build/reference/sram6t_16x16.spice
 
 # the one-hot address pattern on the tile's schematic (the faults check's addressing faults)

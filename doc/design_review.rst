@@ -55,8 +55,8 @@ part and stays open until it lands.
      - The planned sign-off is about 15 CPU-hours against a 60-minute CI.
      - high
      - Short forms are fixed from a measured cost of the extracted tile. The tile's DC benches sweep in 10 mV steps, the butterfly runs only its read sweeps on the mismatch samples, and the March's short form is chosen from the transient cost in the March part.
-     - ``make cost`` at 7aa38f4 (cost report): a transient of the tile with the package model at tt costs 38.3 to 40.5 CPU s per simulated ns on Magic's netlist and 5.65 to 6.70 s on the reduced one, which the tile's benches use. The CI times are in the README. The short March visits rows 0 and 15 at a 2.5 ns cycle (24 operations, 61 ns), about 450 CPU s a run at a 10 ps step (tile note, section Cycle). A clean clone at e9fbd85 ran ``CI=true bash .ci/run`` green under ``taskset -c 0,1`` in 115 min (6909 s), over the 100 min budget, with faults taking 42 min, because the sign-off runs pulldown_open's March at five corners one after another. The sign-off's deck then took a 50 ps maximum step (291 against 458 CPU s at tt).
-     - open: the CI time over budget
+     - ``make cost`` at 7aa38f4 (cost report): a transient of the tile with the package model at tt costs 38.3 to 40.5 CPU s per simulated ns on Magic's netlist and 5.65 to 6.70 s on the reduced one, which the tile's benches use. The CI times are in the README. The short March visits rows 0 and 15 at a 2.5 ns cycle (24 operations, 61 ns), about 450 CPU s a run at a 10 ps step (tile note, section Cycle). A clean clone at e9fbd85 ran ``CI=true bash .ci/run`` green under ``taskset -c 0,1`` in 115 min (6909 s), over the 100 min budget, with faults taking 42 min, because the sign-off runs pulldown_open's March at five corners one after another. The sign-off's deck then took a 50 ps maximum step (291 against 458 CPU s at tt). A clean clone at 6771704 ran green in 43.6 min on 8 cores and in 100.3 min (6016 s) under ``taskset -c 0,1`` (unit tests 5.4 min, spec 65.2 min, faults 29.3 min), 0.3 min over the two-core budget. The iddt bench, the address pattern and their faults came after that commit.
+     - open: the two-core CI time over budget
    * - R6
      - Full March, fault campaign and false-alarm study run to thousands of core-hours.
      - high

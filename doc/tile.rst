@@ -1261,6 +1261,9 @@ with the fault's name and the reference's digest, and prints ``the screen flags
 pulldown_open`` with a failing exit when the screen detects it by iDDT or IDDQ.
 The sign-off's ``[[fault]]`` pulldown_open_screen applies the pulldown_open
 patch, builds with ``make screen-reference fault-build`` and runs the check.
+The faults check also runs the check on an unpatched copy, which keeps no
+reference, so the check then copies the tree's own netlist as the reference and
+screens it against itself.
 
 The check ran on a copy of the tree at d855984 with the patch applied and
 ``make screen-reference fault-build`` run in it, under ``taskset -c 6,7``

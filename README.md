@@ -11,7 +11,7 @@ skysizer sizes a low-power 6T SRAM bitcell for the IHP SG13G2 process at 1.2 V, 
 
 Both commands do their own set-up on a fresh machine of the project's kind. Further targets are `make build`, `make signoff`, `make rules`, which measures LU.b and the wide-metal spacing rules on every built layout with the own scripts in rules/ (see the rules note), and `make views`, which copies freshly built LEF and the tile's netlist into views/ after a change that moves them. `make build` writes every netlist, layout and LEF, extracts every cell with `signoff extract`, and reduces the tile's R and C extraction to the netlist that the tile's benches run on (build/reduced/sram6t_16x16.spice, see the tile note).
 
-A clean clone at d674657 ran `CI=true bash .ci/run` green (SIGNOFF OPEN) in 58.7 min under `taskset -c 0,1` and in 25.9 min under `taskset -c 2-7` (6 cores of this 8-core machine). The two runs went side by side, each on its own cores. The sign-off's spec check took 51 min of the first and 18 min of the second. A clean clone at 601c17b, which changed only documents and reports, ran green in 20.3 min on all 8 cores.
+A clean clone at 6771704 ran `CI=true bash .ci/run` green (SIGNOFF PASS, the lock not compared from a clone outside the shared folder) in 43.6 min on all 8 cores, and in 100.3 min (6016 s) under `taskset -c 0,1`, with the other six cores busy with other runs. Of the two-core run, the unit tests took 5.4 min, the spec check 65.2 min and the faults check 29.3 min. The two-core time is over the 100 min that the reduced-netlist issue allows, and the iddt bench, the address pattern and their faults, added since, are not in either figure.
 
 The long runs have targets of their own. Their outputs are committed, so neither `make` nor `make test` reruns them.
 
