@@ -38,7 +38,7 @@ part and stays open until it lands.
      - high
      - The screen judges the current into the VDD_CELL pin behind the bypass. Quiescent current is the mean over the last 1 ns of each operation.
      - ``make march-package`` (``taskset -c 0-2 python3 -m skysizer.march_package -j 3`` at efe4955, March package report): the short March at tt with the bypass at 400, 500 and 600 fF and the bond wire at 0.8, 1.0 and 1.2 nH against nominal. Every write peak stays within 4.47 %, but read peaks move by up to 9.08 % (r0 of element 2 on row 0, 500 fF and 1.2 nH), so 1 of the 8 variants keeps every pin-current peak within 5 %. A read's recorded peak is the pulse that the precharge's restore of the bit lines couples out of the pin at the start of its window (finding M2), which rides on the supply's ringing. The same run at a 5 ps step moves no peak by more than 0.85 %. ``tests/test_march_package.py``. Three further attempts (tile note, section Package and time step): the largest current drawn in place of the largest magnitude, 13.09 %; a first-order sensor of 0.3 to 4 GHz, at best 6.12 % at 4 GHz with 3 of 8 within (``make march-sensor`` at 41c7ee9, sensor report, ``tests/test_march_sensor.py``); and a probe of 2 pF with 30 ohm of on-chip decoupling behind the pin, 7.58 % against 7.80 % at 400 fF and 0.8 nH.
-     - open: out of reach with the brief's package model after four attempts (pending row ``skysizer:march:package_sweep``, best 6.12 %)
+     - open: out of reach with the brief's package model after four attempts (best 6.12 %); the locked pending list has no row for it
    * - R3
      - Tables at VSB = 0 make the write margin 13 to 18 % optimistic.
      - high
@@ -79,8 +79,8 @@ part and stays open until it lands.
      - An open on a row that the short March never visits is not caught.
      - medium
      - pulldown_open opens a named cell on a visited row, and the screen half has its own command.
-     - pulldown_open opens PDL of r0c7, in the lowest row of the short form read from data/march_addresses.toml. ``signoff sim signoff/sram6t.toml march`` on a patched copy after ``make fault-build`` (tree of 20221b9): march_errors 3 at ff 125 C and 2 at tt, 0 at ss 125 C (finding M5). The screen half is the ``[[fault]]`` pulldown_open_screen, which runs ``make screen-check`` on the patched copy against the netlist that the same copy built before the patch. On a copy of d855984 the screen moved no peak by more than 6.0 % and no quiescent current by more than 3.34 uA, so it does not flag the cell (finding I1, tile note, section Screen of pulldown_open).
-     - open: the screen half is built and does not catch its fault (pending row ``sram6t:faults:pulldown_open_screen``)
+     - pulldown_open opens PDL of r0c7, in the lowest row of the short form read from data/march_addresses.toml. ``signoff sim signoff/sram6t.toml march`` on a patched copy after ``make fault-build`` (tree of 20221b9): march_errors 3 at ff 125 C and 2 at tt, 0 at ss 125 C (finding M5). The screen half is ``make screen-check``, run on the patched copy against the netlist that the same copy built before the patch; as a ``[[fault]]`` of its own it was tried in a separate configuration and failed the faults check, so it is not in the sign-off's configuration. On a copy of d855984 the screen moved no peak by more than 6.0 % and no quiescent current by more than 3.34 uA, so it does not flag the cell (finding I1, tile note, section Screen of pulldown_open).
+     - open: the screen half is built and does not catch its fault (pending row ``skysizer:fault:pulldown_open_screen``)
    * - R10
      - Tables of four quantities overflow a 1 MB cap.
      - low
