@@ -13,7 +13,7 @@ MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples 
 
 .PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
 	reduction reduction-write retention march march-short march-package march-sensor variants rules rules-check clean \
-	screen-reference screen-check address-check
+	screen-reference screen-check address-check verilog-check
 
 all: signoff
 
@@ -50,6 +50,11 @@ screen-check:
 # the one-hot address pattern on the tile's schematic (the faults check's addressing faults)
 address-check:
 	$(PYTHON) -m skysizer.address --netlist build/spice/sram6t_16x16.spice
+
+# the committed Verilog model on the March's and the address pattern's vectors in iverilog, against the
+# reads of the transistor-level runs (the faults check's model faults)
+verilog-check:
+	$(PYTHON) -m skysizer.verilog_check
 
 signoff: build
 	signoff run $(CONFIG)
@@ -133,8 +138,10 @@ variants: build
 # refresh the committed views after a change that moves them
 views: build
 	cp build/lef/*.lef views/lef/
-	mkdir -p views/spice
+	mkdir -p views/spice views/xschem
 	cp build/spice/sram6t_16x16.spice views/spice/
+	cp build/xschem/sram6t_16x16.sym views/xschem/
+	cp build/verilog/sram6t_16x16.v views/
 
 clean:
 	rm -rf build

@@ -10,9 +10,10 @@ import klayout.db as db
 
 from . import netlist
 from .cells import bitcell, layout, library, periphery
-from .cells.tile import Parts, parts
+from .cells.tile import ROWS, Parts, parts
+from .cells.tile import cell as tile_cell
 from .sizing.cell_sizes import SIZES_FILE
-from .views import lef, tile
+from .views import lef, symbol, tile, verilog
 
 
 def build(out: Path, sizes_file: Path = SIZES_FILE, periphery_file: Path = periphery.SIZES_FILE) -> list[Path]:
@@ -39,6 +40,11 @@ def build(out: Path, sizes_file: Path = SIZES_FILE, periphery_file: Path = perip
     for name in PERIPHERY:
         written += build_periphery(out, name, chosen)
     written += tile.build(out, chosen)
+
+    # the tile's symbol and behavioural model, from its port table
+    top = tile_cell(chosen)
+    written += [symbol.write(out / "xschem" / f"{top.name}.sym", top),
+                verilog.write(out / "verilog" / f"{top.name}.v", top, ROWS)]
     return written
 
 

@@ -38,8 +38,9 @@ def test_title_first_and_the_generator_second():
 
 def test_write_gives_the_same_files(tmp_path):
     written = benchdecks.write(tmp_path)
-    # the March and address decks have generator lines of their own
-    assert {path.stem for path in written} == GENERATED | {"march", "tile_address"}
+    # the March and address decks and the Verilog testbenches have generator lines of their own
+    assert {path.stem for path in written} == GENERATED | {"march", "tile_address", "sram6t_16x16_march_tb",
+                                                           "sram6t_16x16_address_tb"}
     for path in written:
         assert path.read_bytes() == (decks.BENCHES / path.name).read_bytes()
 

@@ -1,11 +1,12 @@
-"""The bench decks with long runs of bitcells, the periphery columns and the tile, written from short descriptions."""
+"""The bench decks with long runs of bitcells, the periphery columns and the tile, written from short descriptions,
+and the testbenches of the tile's Verilog model."""
 
 from __future__ import annotations
 
 import argparse
 from pathlib import Path
 
-from . import address, column_decks, decoder_decks, march, tiledecks
+from . import address, column_decks, decoder_decks, march, tiledecks, verilog_bench
 from .decks import BENCHES, Deck
 
 DECKS = (decoder_decks.row_decoder_function, decoder_decks.row_decoder_standby, decoder_decks.row_decoder_timing,
@@ -25,6 +26,7 @@ def write(folder: Path = BENCHES) -> list[Path]:
         written.append(path)
     written.append(march.write_deck(Path(folder) / f"{march.NAME}.sp"))
     written.append(address.write_deck(Path(folder) / f"{address.NAME}.sp"))
+    written += verilog_bench.write_testbenches(folder)
     return written
 
 
