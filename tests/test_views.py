@@ -58,17 +58,39 @@ def xschem_pins(sym: Path, folder: Path) -> list[tuple[str, str]]:
     return found
 
 
-def xschem_subckt(sym: Path, folder: Path) -> list[str]:
-    """Ports of the .subckt line that xschem's SPICE netlist gives the symbol."""
-    xschem(folder, "--spice", "--netlist", "-o", str(folder), str(placed(sym, folder)))
+LABEL = """v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=label
+format="*.alias @lab"
+template="name=l1 lab=xxx"
+}
+V {}
+S {}
+E {}
+B 5 -1.25 -1.25 1.25 1.25 {name=p dir=inout}
+"""
+
+
+def xschem_instance(sym: Path, folder: Path) -> tuple[list[str], str]:
+    """The nets of x1 in xschem's SPICE netlist when a label named as each pin sits on that pin, and the
+    whole netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "label.sym").write_text(LABEL)
+    schematic = placed(sym, folder)
+    pins = re.findall(r"(?m)^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) ", Path(sym).read_text())
+    with schematic.open("a") as handle:
+        for index, (x0, y0, x1, y1, name) in enumerate(pins):
+            x, y = (float(x0) + float(x1)) / 2, (float(y0) + float(y1)) / 2
+            handle.write(f"C {{{(folder / 'label.sym').resolve()}}} {x:g} {y:g} 0 0 {{name=l{index} lab={name}}}\n")
+    xschem(folder, "--spice", "--netlist", "-o", str(folder), str(schematic))
     netlist = folder / "top.spice"
     if not netlist.is_file():
         raise RuntimeError("xschem wrote no netlist")
     text = re.sub(r"\n\+", " ", netlist.read_text())
-    match = re.search(rf"(?m)^\.subckt {tile.NAME} (.*)$", text)
+    match = re.search(rf"(?m)^x1 (.*) {tile.NAME}$", text)
     if not match:
-        raise RuntimeError(f"xschem's netlist has no .subckt of {tile.NAME}")
-    return match.group(1).split()
+        raise RuntimeError(f"xschem's netlist has no instance x1 of {tile.NAME}:\n{text}")
+    return match.group(1).split(), text
 
 
 DIRECTIONS = {"INPUT": "in", "OUTPUT": "out", "INOUT": "inout"}
@@ -82,10 +104,13 @@ def test_xschem_finds_every_port_of_the_table_with_its_direction(tmp_path):
     assert xschem_pins(SYMBOL, tmp_path) == [(port.name, DIRECTIONS[port.direction]) for port in tile.ports()]
 
 
-def test_xschem_netlists_the_symbol_with_the_committed_netlist_port_order(tmp_path):
+def test_xschem_netlists_an_instance_in_the_port_order_of_the_committed_netlist(tmp_path):
     committed = re.sub(r"\n\+", " ", NETLIST.read_text())
     ports = re.search(rf"(?m)^\.subckt {tile.NAME} (.*)$", committed).group(1).split()
-    assert xschem_subckt(SYMBOL, tmp_path) == ports == [port.name for port in tile.ports()]
+    nets, text = xschem_instance(SYMBOL, tmp_path)
+    assert nets == ports == [port.name for port in tile.ports()]
+    # the subcircuit is the committed netlist's, so xschem must not write one of its own
+    assert f".subckt {tile.NAME}" not in text.lower()
 
 
 def test_a_symbol_short_of_a_port_is_seen(tmp_path):

@@ -4,6 +4,11 @@ Inputs lie on the left edge and outputs on the right, in the order of the port
 table; power pins stand on the top edge and ground pins on the bottom. xschem
 takes the pin order of @pinlist from the order of the pin boxes, so the boxes
 are written in the port table's order, which is that of the .subckt line.
+
+The symbol is a primitive: xschem writes the instance line and leaves the
+subcircuit to the committed SPICE netlist, which the user includes. As a
+subcircuit with no schematic beside it, xschem would write an empty .subckt
+of the same name into every netlist.
 """
 
 from __future__ import annotations
@@ -73,7 +78,7 @@ def symbol_text(cell: Cell) -> str:
             placed[port.name] = (pin, inner, label)
 
     lines = [f"v {{{VERSION}", f"* {GENERATOR}", "}", "G {}",
-             "K {type=subcircuit", 'format="@name @pinlist @symname"', 'template="name=x1"', "}",
+             "K {type=primitive", 'format="@name @pinlist @symname"', 'template="name=x1"', "}",
              "V {}", "S {}", "E {}"]
     corners = [(-half_width, -half_height), (half_width, -half_height), (half_width, half_height),
                (-half_width, half_height)]
