@@ -11,7 +11,7 @@ before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
-built, findings T1 to T9 while the tile was built, M1 to M6 while the March and the pitch-matched periphery were built, and I1 and I2 while the sign-off's iDDT bench was built. The tile's bench method was then
+built, findings T1 to T9 while the tile was built, M1 to M6 while the March and the pitch-matched periphery were built, I1 and I2 while the sign-off's iDDT bench was built, and W1 to W5 while the tile's xschem symbol and Verilog model were built. The tile's bench method was then
 reviewed by one reviewer who saw only the requirements, the architecture and the tile note,
 and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). The plan's simulation-cost change was reviewed by one reviewer who saw only the requirements, the specification and the plan (findings N1 to N6), and the rows below give how the reduced netlist answers them. Figures in rows T1 to T6 and U2 without a named commit come from ``signoff sim`` runs on working copies between commits 7a4b65d and 444b708. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
@@ -370,6 +370,36 @@ part and stays open until it lands.
      - medium
      - The reference lies in build/reference, and the check refuses a reference or netlist inside its run folder.
      - ``tests/test_iddt.py::test_layout_screen_refuses_a_reference_inside_its_run_folder``, d855984.
+     - closed
+   * - W1
+     - The March's whole-word backgrounds pass a Verilog model that ignores the address. Both rows of the short form then land on one row, and every read finds there the word that the operations before it left.
+     - high
+     - ``make verilog-check`` replays the address pattern beside the March and compares its reads with the words written, which its transistor-level run at tt read back with address_errors = 0.
+     - ``tests/test_verilog.py::test_model_that_ignores_the_address_fails`` (March 0, address pattern 15 wrong reads); the sign-off's fault verilog_ignores_address.
+     - closed
+   * - W2
+     - An xschem subcircuit symbol with no schematic behind it makes xschem write an empty ``.subckt sram6t_16x16`` into every netlist that places it, beside the committed netlist that the user includes.
+     - medium
+     - The symbol is a primitive, so xschem writes only the instance line.
+     - ``tests/test_views.py::test_xschem_netlists_an_instance_in_the_port_order_of_the_committed_netlist``, 55ad1ea.
+     - closed
+   * - W3
+     - The pulldown_open patch carries context lines of skysizer/views/tile.py. Writing the symbol and the model from there made the patch fail to apply, so the sign-off's faults pulldown_open and pulldown_open_screen would have stopped before their checks.
+     - medium
+     - The build command writes the symbol and the model, and skysizer/views/tile.py is unchanged.
+     - ``tests/test_fault_build.py`` (three tests, the patch applied to a copy of the committed files) at 3c3b14a; ``patch -p1 --dry-run`` of every patch in tests/faults at 55ad1ea.
+     - closed
+   * - W4
+     - The Verilog model has no delays and no timing checks. A design that changes A or D while WLEN is high, or raises SAE before the bit lines have split, gets the model's zero-time answer, where the tile would write a second row or read a small split.
+     - medium
+     - None within this issue. The model assumes the March's 2.5 ns cycle, which the tile note states; the datasheet must give that cycle as the tile's access timing.
+     - None.
+     - open (datasheet)
+   * - W5
+     - The March's reference reads come from one transistor-level run at tt, the cycle study's, kept as a test fixture. A change of the tile that keeps the March's operations and cycle but alters a read would not reach the Verilog check until that run is repeated.
+     - low
+     - The check refuses a records file whose operations, order or windows differ from the present short form and cycle. The sign-off's march_errors row judges the reads of every build at every corner against the expected words, which the fixture's reads equal.
+     - ``tests/test_verilog.py::test_records_that_do_not_fit_the_present_march_fail`` and ``test_fixture_is_the_present_short_march_and_read_every_word_right``.
      - closed
 
 The rules behind C1 to C3 are written out in the tile requirements note. None

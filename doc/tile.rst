@@ -4,9 +4,10 @@ The 16x16 tile
 sram6t_16x16 stores 16 words of 16 bits. Each row of the array holds one word,
 and the 4-bit address selects a word line through the row decoder. The tile is
 built by ``python3 -m skysizer build`` (skysizer/cells/tile.py and skysizer/views/tile.py) from the bitcell and
-the four periphery cells, as one SPICE netlist, one layout and one LEF. The
-netlist and LEF are also committed under views/ and held equal to the built
-ones by the sign-off.
+the four periphery cells, as one SPICE netlist, one layout and one LEF, with an
+xschem symbol and a behavioural Verilog model from its port table. The
+netlist, LEF, symbol and model are also committed under views/ and held equal
+to the built ones by the sign-off.
 
 Floorplan
 ---------
@@ -96,6 +97,139 @@ Ports
 
 The address and data buses are written as single bits (A0 to A3 for A[3:0]),
 as the decoder and the netlists name them.
+
+Views
+-----
+
+``python3 -m skysizer build`` writes four views of the tile from the port
+table of skysizer/cells/tile.py. Each is committed and held equal to the
+built one by the sign-off's ``rebuilt`` check. ``make views`` copies them
+after a change that moves them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - committed file
+     - checked by
+   * - SPICE netlist
+     - views/spice/sram6t_16x16.spice
+     - LVS against the layout
+   * - LEF abstract
+     - views/lef/sram6t_16x16.lef
+     - the sign-off's ``lef`` check, and ``tests/test_views.py``: every port of the table is a pin of its own direction and use whose shapes touch no other pin
+   * - xschem symbol
+     - views/xschem/sram6t_16x16.sym
+     - ``tests/test_views.py``, which opens it in xschem
+   * - behavioural Verilog
+     - views/sram6t_16x16.v
+     - ``make verilog-check`` and ``tests/test_verilog.py``
+
+Symbol
+~~~~~~
+
+The symbol (skysizer/views/symbol.py) carries the inputs on its left edge,
+Q0 to Q15 on its right edge, VDD and VDD_CELL on its top edge and VSS on its
+bottom edge. Its pin boxes are written in the order of the port table, which
+xschem takes as the order of ``@pinlist``. The symbol is a primitive, so
+xschem writes only the instance line (``x1 A0 ... VSS sram6t_16x16``) and the
+subcircuit comes from the committed SPICE netlist, which the testbench
+includes. A subcircuit symbol with no schematic behind it would make xschem
+write an empty ``.subckt`` of the tile into every netlist.
+
+The tests place the symbol on a schematic and run xschem 3.4.7 in batch mode
+(``--no_x --quit --no_rcload``, with HOME in the test's own folder). xschem
+must list every port of the table with its direction, in order. With a label
+on every pin, its SPICE netlist must give the instance the port order of the
+committed netlist and hold no ``.subckt`` of its own. A test that cannot start
+xschem fails.
+
+Verilog model
+~~~~~~~~~~~~~
+
+The model (skysizer/views/verilog.py) has the ports of the table as single
+bits, as the table names them, and keeps VDD, VDD_CELL and VSS as ``inout``
+ports, because the table lists them as ports of the tile (INOUT, use POWER or
+GROUND). The model reads them: a supply that is not at its level blocks
+writes and sensing. It has no delays. Q changes in zero time at the rising edge
+of SAE, so the timing that it assumes is that of the March's cycle (section
+Cycle), which the tile is verified at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - effect
+   * - WLEN and WE high, supplies at their levels
+     - the addressed row takes the word on D, and follows D while both stay high
+   * - SAE rises with WLEN and PRE_N high, supplies at their levels
+     - Q takes the addressed row and holds it until SAE rises again
+   * - SAE rises with WLEN low or PRE_N low
+     - Q is unknown, because the bit lines carry no split and the latches resolve on their offset
+   * - before the first rise of SAE
+     - Q is unknown
+   * - WLEN and WE unknown together, or one unknown and the other high
+     - the addressed row is unknown
+   * - address unknown while a write is enabled
+     - every row is unknown
+   * - VDD_CELL not high or VSS not low
+     - every row is unknown
+
+Address and data must be stable while WLEN is high, as in the March, where
+they change 0.1 ns into the cycle with PRE_N low. A read with WE high returns
+the word on D, because the write drivers then hold the bit lines. The model
+does not represent the sense amplifier's resolve time, the write margin or
+any corner.
+
+``make verilog-check`` (``python3 -m skysizer.verilog_check``) compiles the
+committed model with two testbenches in Icarus Verilog 13 (``iverilog
+-g2005 -Wall``, where a warning fails the check) and runs them in vvp. The
+testbenches (benches/sram6t_16x16_march_tb.v and
+benches/sram6t_16x16_address_tb.v) are written by ``make decks`` from the
+functions that write the SPICE decks of the two benches, so they carry the
+same operations, the same word on D in every operation and the checkerboard
+as start state, set in the model's array. Every operation follows the 2.5 ns
+cycle of the table in section March, with each digital edge where the deck's
+50 ps ramp begins, and prints Q (Q0 first) 2.4 ns into the operation, where
+the deck takes its Q word.
+
+The March's reads are compared with the records of the transistor-level short
+March at tt in the test fixture (the cycle study's run at 2.5 ns with 0.8 ns
+from WLEN to SAE). The check refuses a records file whose operations, order or
+windows differ from the present short form and cycle, and the fixture's 24
+operations match them. The address pattern records no words. Its run on the
+reduced tile at tt gave address_errors = 0 (section Address pattern), so its
+reads are compared with the words written. In both testbenches Q must be
+unknown in every operation before the first read. The check fails on a
+difference, and on a missing file or tool, a compiler warning, an unparsed
+line of output, a missing end line or a run longer than 120 s.
+
+Two patches of the model are faults of the sign-off (``make verilog-check``
+must print that the reads differ). They change the committed view, so
+nothing is built. ``make verilog-check`` was run under ``taskset -c 7`` in
+copies of the committed files of 3c3b14a, with the patch applied where the
+table names one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - model
+     - March reads wrong (of 12)
+     - address reads wrong (of 16)
+   * - committed
+     - 0
+     - 0
+   * - verilog_data_bits_swapped (D3 and D4 exchanged)
+     - 12
+     - 2, at addresses 3 and 4
+   * - verilog_ignores_address (address tied to 0)
+     - 0
+     - 15, every address but 15
+
+The March does not see a model that ignores the address. Both of its rows then
+fall on one row, and each read finds the word that the operations before it
+left there. The address pattern is therefore part of the check. Each run took
+0.9 to 1.4 s of wall time.
 
 Column cells beside their mirror
 --------------------------------

@@ -64,6 +64,8 @@ def test_model_rules_outside_the_march_cycle(tmp_path):
         "precharge_on": unknown,
         "unknown_write": unknown,
         "supply_lost": unknown,
+        "read_while_writing": f"{0x4444:016b}",
+        "unknown_read_address": unknown,
         "unknown_address": unknown,
     }
 

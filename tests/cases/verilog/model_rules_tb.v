@@ -59,6 +59,13 @@ module model_rules_tb;
     read(6);
     $display("supply_lost %b", q);
 
+    a = 4; d = 16'h4444; #1 pre_n = 1; #1 wlen = 1; we = 1; #1 sae = 1; #1 wlen = 0; we = 0; sae = 0; #1 pre_n = 0; #1;
+    $display("read_while_writing %b", q);
+
+    read(4);
+    a = 4'b01x0; #1 pre_n = 1; #1 wlen = 1; #1 sae = 1; #1 wlen = 0; sae = 0; #1 pre_n = 0; #1;
+    $display("unknown_read_address %b", q);
+
     write(9, 16'h5555);
     write(2, 16'haaaa);
     a = 4'bx000; d = 16'h0000; #1 pre_n = 1; #1 wlen = 1; we = 1; #1 wlen = 0; we = 0; #1 pre_n = 0; #1;
