@@ -125,6 +125,10 @@ after a change that moves them.
      - views/sram6t_16x16.v
      - ``make verilog-check`` and ``tests/test_verilog.py``
 
+``signoff run signoff/sram6t.toml --only rebuilt,lef`` on the build of aa1d7bc
+passed both checks, with 9 of 9 committed views equal to the built ones and 18
+of 18 LEF items.
+
 Symbol
 ~~~~~~
 
