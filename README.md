@@ -9,7 +9,7 @@ skysizer sizes a low-power 6T SRAM bitcell for the IHP SG13G2 process at 1.2 V, 
 | `make` | builds every netlist, layout and LEF under build/ and runs the sign-off |
 | `make test` | sets up a Python environment in build/venv, runs the unit tests, then the same build and sign-off, and then `make rules` |
 
-Both commands do their own set-up on a fresh machine of the project's kind. Further targets are `make build`, `make signoff`, `make rules`, which measures LU.b and the wide-metal spacing rules on every built layout with the own scripts in rules/ (see the rules note), and `make views`, which copies freshly built LEF and the tile's netlist into views/ after a change that moves them. `make build` writes every netlist, layout and LEF, extracts every cell with `signoff extract`, and reduces the tile's R and C extraction to the netlist that the tile's benches run on (build/reduced/sram6t_16x16.spice, see the tile note).
+Both commands do their own set-up on a fresh machine of the project's kind. Further targets are `make build`, `make signoff`, `make rules`, which measures LU.b and the wide-metal spacing rules on every built layout with the own scripts in rules/ (see the rules note), and `make views`, which copies freshly built LEF and the tile's netlist, xschem symbol and Verilog model into views/ after a change that moves them. `make verilog-check` runs the committed Verilog model of the tile in Icarus Verilog on the vectors of the March and the address pattern and compares its reads with those of the transistor-level runs (see the tile note). `make build` writes every netlist, layout and LEF, the tile's symbol and Verilog model, extracts every cell with `signoff extract`, and reduces the tile's R and C extraction to the netlist that the tile's benches run on (build/reduced/sram6t_16x16.spice, see the tile note).
 
 A clean clone at 6771704 ran `CI=true bash .ci/run` green (SIGNOFF PASS, the lock not compared from a clone outside the shared folder) in 43.6 min on all 8 cores, and in 100.3 min (6016 s) under `taskset -c 0,1`, with the other six cores busy with other runs. Of the two-core run, the unit tests took 5.4 min, the spec check 65.2 min and the faults check 29.3 min. The two-core time is over the 100 min that the reduced-netlist issue allows, and the iddt bench, the address pattern and their faults, added since, are not in either figure.
 
@@ -50,6 +50,8 @@ The sign-off is the command `signoff`, run as `signoff run signoff/sram6t.toml`.
 | Python 3.11 with NumPy | the skysizer package |
 | SciPy | the optimiser of `make size`, installed into build/venv |
 | pytest | unit tests, installed into build/venv by `make test` |
+| Icarus Verilog 13 (iverilog, vvp) | the tile's Verilog model on the March and address vectors (`make verilog-check` and the unit tests) |
+| xschem 3.4.7 | opens the tile's symbol in batch mode in the unit tests |
 
 The PDK is read from $PDK_ROOT (default /opt/pdk) with PDK=ihp-sg13g2.
 
@@ -60,13 +62,13 @@ The PDK is read from $PDK_ROOT (default /opt/pdk) with PDK=ihp-sg13g2.
 | skysizer/ | the typed model, the drawing rules and the model's SPICE text, which every stage uses, the build command (`python3 -m skysizer build`), and a module of a few lines for each other command that the Makefile, the sign-off configuration or a generated file names |
 | skysizer/sizing/ | device tables and corners, first sizes and the sizes file, the table model of the bitcell, SNM extraction, the worst-corner picker, the model's agreement with ngspice, and the ngspice runner |
 | skysizer/cells/ | drawing primitives and the floorplan, the bitcell's schematic, layout and optimiser, what the column cells share, the precharge, write driver, sense amplifier and row decoder with their sizing and characterisation, the periphery cells by name, and the tile |
-| skysizer/views/ | LEF of the drawn cells, and the tile's netlist, LEF and GDS |
-| skysizer/benches/ | generated deck writers, the tile's butterfly command, the standby estimate from the single-cell leakage, retention, the Monte Carlo report, the netlist reduction and its comparison, the cost probe, the March with its records, full runs and package sweep, and the screen with its fault models |
+| skysizer/views/ | LEF of the drawn cells, and the tile's netlist, LEF, GDS, xschem symbol and behavioural Verilog |
+| skysizer/benches/ | generated deck writers, the tile's butterfly command, the standby estimate from the single-cell leakage, retention, the Monte Carlo report, the netlist reduction and its comparison, the cost probe, the March with its records, full runs and package sweep, the screen with its fault models, and the testbenches and check of the tile's Verilog model |
 | data/ | generated device tables and chosen sizes, each naming its generator, and the March's address list (hand-written) |
-| benches/ | ngspice decks run by the sign-off and the periphery characterisation. The periphery and tile decks with long runs of bitcells are generated by `make decks` (python3 -m skysizer.benchdecks) and say so on their second line. |
+| benches/ | ngspice decks run by the sign-off and the periphery characterisation. The periphery and tile decks with long runs of bitcells are generated by `make decks` (python3 -m skysizer.benchdecks) and say so on their second line, as are the two testbenches of the tile's Verilog model (sram6t_16x16_march_tb.v and sram6t_16x16_address_tb.v). |
 | rules/ | the own KLayout Python scripts of the kit's rules LU.b and wide-metal spacing |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| views/ | committed LEF of every cell and the tile's SPICE netlist, held equal to the built ones by the sign-off |
+| views/ | committed LEF of every cell and the tile's SPICE netlist, xschem symbol (views/xschem) and behavioural Verilog, held equal to the built ones by the sign-off |
 | doc/ | design notes of the bitcell, the sizing, the periphery and the tile, the own rule checks, and the design review table |
 | reports/ | short reports of runs outside CI |
 | tests/ | unit tests, test inputs (cases/), planted faults (faults/), the import graph check and the comparison of two builds |
