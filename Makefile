@@ -13,13 +13,13 @@ MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples 
 
 .PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
 	reduction reduction-write retention march march-short march-package march-sensor variants rules rules-check clean \
-	screen-reference screen-check address-check verilog-check
+	screen-reference screen-check address-check verilog-check datasheet
 
 all: signoff
 
 $(PY):
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(PY) -m pip install --no-cache-dir --quiet pytest scipy
+	$(PY) -m pip install --no-cache-dir --quiet pytest scipy matplotlib
 
 build:
 	$(PYTHON) -m skysizer build
@@ -136,6 +136,14 @@ march-sensor:
 # build/variants and checked by drc and lvs, reported in reports/variants.md
 variants: build
 	$(PYTHON) -m skysizer.variants run
+
+# the datasheet's specification table and plots from one sign-off run's folder; RUN_COMMIT names the
+# commit that the run was made at, which the folder itself does not record
+RUN ?= build/signoff/sram6t
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+
+datasheet: $(PY)
+	$(PY) -m skysizer.datasheet $(RUN) --commit $(RUN_COMMIT)
 
 # refresh the committed views after a change that moves them
 views: build
