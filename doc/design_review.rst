@@ -11,7 +11,7 @@ before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
-built, findings T1 to T9 while the tile was built, M1 to M6 while the March and the pitch-matched periphery were built, I1 and I2 while the sign-off's iDDT bench was built, and W1 to W5 while the tile's xschem symbol and Verilog model were built. The tile's bench method was then
+built, findings T1 to T9 while the tile was built, M1 to M6 while the March and the pitch-matched periphery were built, I1 and I2 while the sign-off's iDDT bench was built, W1 to W5 while the tile's xschem symbol and Verilog model were built, and D1 to D4 while the datasheet was written. The tile's bench method was then
 reviewed by one reviewer who saw only the requirements, the architecture and the tile note,
 and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). The plan's simulation-cost change was reviewed by one reviewer who saw only the requirements, the specification and the plan (findings N1 to N6), and the rows below give how the reduced netlist answers them. Figures in rows T1 to T6 and U2 without a named commit come from ``signoff sim`` runs on working copies between commits 7a4b65d and 444b708. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
@@ -392,15 +392,39 @@ part and stays open until it lands.
    * - W4
      - The Verilog model has no delays and no timing checks. A design that changes A or D while WLEN is high, or raises SAE before the bit lines have split, gets the model's zero-time answer, where the tile would write a second row or read a small split.
      - medium
-     - None within this issue. The model assumes the March's 2.5 ns cycle, which the tile note states; the datasheet must give that cycle as the tile's access timing.
-     - None.
-     - open (datasheet)
+     - The datasheet gives the March's 2.5 ns cycle and its edges as the tile's only access timing, and says that setup and hold times of A and D are not characterised. The model itself still answers in zero time and checks no timing.
+     - The datasheet, sections Operating cycle and Not in this datasheet.
+     - open (the model has no timing checks)
    * - W5
      - The March's reference reads come from one transistor-level run at tt, the cycle study's, kept as a test fixture. A change of the tile that keeps the March's operations and cycle but alters a read would not reach the Verilog check until that run is repeated.
      - low
      - The check refuses a records file whose operations, order or windows differ from the present short form and cycle. The sign-off's march_errors row judges the reads of every build at every corner against the expected words, which the fixture's reads equal.
      - ``tests/test_verilog.py::test_records_that_do_not_fit_the_present_march_fail`` and ``test_fixture_is_the_present_short_march_and_read_every_word_right``.
      - closed
+   * - D1
+     - The rows write_flips_0 and write_flips_1 judge the cell 1.9 ns after WE rises, while the 2.5 ns cycle holds WE high for 1.3 ns, so they do not judge a write at the cycle.
+     - low
+     - None to the rows, which are the project's own periphery targets. The datasheet says so, and the writes at the cycle are judged by the March.
+     - The sign-off rows march_errors and march_end_state, both 0 at all five corners in the CI run at 6771704.
+     - closed
+   * - D2
+     - A sign-off folder does not record the commit at which it was run, so ``python3 -m skysizer.datasheet`` takes the commit as an argument and cannot confirm it.
+     - low
+     - The command checks what it can against the tree: the run's March sources must equal those of the committed deck, and the plotted butterfly curves and the 40 samples must give the run's read SNM figures. The commit named stays the user's word.
+     - ``tests/test_datasheet.py`` (a changed SAE edge, a curve or sample figure that differs from the run's, missing or cut files).
+     - open
+   * - D3
+     - The decoder's delay from WLEN to the far end of the word line takes 0.646 ns of the 0.8 ns from WLEN to SAE at ss 125 C (CI run at 6771704), and no row judges it. decoder_timing prints it as wlen_to_wl_ns.
+     - low
+     - None to the rows. The interval is held by the split that it leaves at SAE, which the row march_split_at_sae judges on every read of the short March.
+     - march_split_at_sae, 128.36 mV at ss 125 C against at least 97 mV, in the CI run at 6771704.
+     - closed
+   * - D4
+     - The datasheet's tables of the specification and of the timing are written from the run and tested against it, but its other figures (area, the standby split, the decoder's delay, mismatch and retention) are copied by hand from the runs that it names.
+     - low
+     - None yet. Each such figure names its run.
+     - None.
+     - open
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
 of the three was simulated here, because the tile, the sense amplifier and the

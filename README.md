@@ -33,6 +33,7 @@ The long runs have targets of their own. Their outputs are committed, so neither
 | `make address-check` | runs the one-hot address pattern (benches/tile_address.sp) on the tile's schematic and fails on a wrong read; the sign-off's addressing faults run it on patched schematics | about 2.5 min |
 | `make variants` | sizes the periphery again for the two cells of tests/cases/variants, builds each tile under build/variants/NAME with `python3 -m skysizer build --sizes FILE --periphery FILE --out DIR`, runs drc and lvs on every cell and writes reports/variants.md | about 1 min on 2 cores |
 | `make reduction-write` | runs the tile's write deck at 1 mV steps on the full and the reduced netlist at the reduction's three corners and writes that section of reports/reduction.md | about 10 min on 5 cores |
+| `make datasheet RUN=FOLDER RUN_COMMIT=C` | writes the datasheet's specification and timing tables, its plots (doc/datasheet/) and reports/datasheet_spec.md from the folder of a sign-off run (build/signoff/sram6t) made at commit C; the committed ones are from the CI run at 6771704 | seconds |
 | `make cost` | times a transient of the full and the reduced tile netlist for 5 and 20 ns, free and under `taskset -c 0,1`, one run at a time, and writes reports/tile_cost.md | about 45 min, one run at a time |
 
 ## Sign-off
@@ -50,6 +51,7 @@ The sign-off is the command `signoff`, run as `signoff run signoff/sram6t.toml`.
 | Python 3.11 with NumPy | the skysizer package |
 | SciPy | the optimiser of `make size`, installed into build/venv |
 | pytest | unit tests, installed into build/venv by `make test` |
+| matplotlib | the datasheet's plots, installed into build/venv |
 | Icarus Verilog 13 (iverilog, vvp) | the tile's Verilog model on the March and address vectors (`make verilog-check` and the unit tests) |
 | xschem 3.4.7 | opens the tile's symbol in batch mode in the unit tests |
 
@@ -69,7 +71,7 @@ The PDK is read from $PDK_ROOT (default /opt/pdk) with PDK=ihp-sg13g2.
 | rules/ | the own KLayout Python scripts of the kit's rules LU.b and wide-metal spacing |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | views/ | committed LEF of every cell and the tile's SPICE netlist, xschem symbol (views/xschem) and behavioural Verilog, held equal to the built ones by the sign-off |
-| doc/ | design notes of the bitcell, the sizing, the periphery and the tile, the own rule checks, and the design review table |
+| doc/ | design notes of the bitcell, the sizing, the periphery and the tile, the own rule checks, the design review table, and the tile's datasheet (doc/datasheet.rst) with its generated tables and plots in doc/datasheet/ |
 | reports/ | short reports of runs outside CI |
 | tests/ | unit tests, test inputs (cases/), planted faults (faults/), the import graph check and the comparison of two builds |
 
