@@ -137,13 +137,14 @@ march-sensor:
 variants: build
 	$(PYTHON) -m skysizer.variants run
 
-# the datasheet's specification table and plots from one sign-off run's folder; RUN_COMMIT names the
-# commit that the run was made at, which the folder itself does not record
+# the datasheet's tables and plots from one sign-off run's folder; RUN_COMMIT and RUN_COMMAND name the
+# commit and the command of the run, which the folder itself does not record
 RUN ?= build/signoff/sram6t
 RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+RUN_COMMAND ?= make signoff
 
 datasheet: $(PY)
-	$(PY) -m skysizer.datasheet $(RUN) --commit $(RUN_COMMIT)
+	$(PY) -m skysizer.datasheet $(RUN) --commit $(RUN_COMMIT) --run-command "$(RUN_COMMAND)"
 
 # refresh the committed views after a change that moves them
 views: build

@@ -24,9 +24,9 @@ benches, checks, views and documents, and the storage-node strap rule of
 29e3d67 leaves every netlist, GDS and deck of the committed tile unchanged (pitch
 comparison report, section Storage-node strap rule).
 
-The tables below and the plots are written by ``make datasheet
-RUN=FOLDER RUN_COMMIT=6771704`` (``python3 -m skysizer.datasheet FOLDER
---commit 6771704``), where FOLDER is build/signoff/sram6t of that run. The
+The tables below and the plots are written by ``make datasheet RUN=FOLDER
+RUN_COMMIT=6771704 RUN_COMMAND="CI=true taskset -c 0,1 bash .ci/run"``, where
+FOLDER is build/signoff/sram6t of that run. The
 limits are read from the sign-off configuration and the locked specification.
 The run's spec/values.csv is kept as a test fixture, and the unit tests fail
 when a committed table differs from it.

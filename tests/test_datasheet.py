@@ -15,6 +15,7 @@ FIXTURE = ROOT / "tests/fixtures/signoff/values_6771704.csv"
 REPORT = ROOT / "reports/datasheet_spec.md"
 FRAGMENT = ROOT / "doc/datasheet/spec_table.rst"
 TIMING = ROOT / "doc/datasheet/timing_table.rst"
+RUN_COMMAND = "CI=true taskset -c 0,1 bash .ci/run"
 
 
 def rows():
@@ -75,7 +76,7 @@ def test_report_without_table_fails():
 
 def test_fixture_rerun_gives_the_committed_tables():
     values = datasheet.read_values(FIXTURE)
-    assert datasheet.report(rows(), values, "6771704") == REPORT.read_text()
+    assert datasheet.report(rows(), values, "6771704", RUN_COMMAND) == REPORT.read_text()
     assert datasheet.fragment(datasheet.table(rows(), values), datasheet.COLUMNS, "6771704") == FRAGMENT.read_text()
     assert datasheet.fragment(datasheet.timing_table(rows(), values), datasheet.TIMING_COLUMNS,
                               "6771704") == TIMING.read_text()

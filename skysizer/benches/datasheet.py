@@ -183,13 +183,13 @@ def markdown(lines: list[list[str]]) -> list[str]:
             *(f"| {' | '.join(line)} |" for line in lines)]
 
 
-def report(rows: list[Row], values: dict[str, list[Figure]], run_commit: str) -> str:
+def report(rows: list[Row], values: dict[str, list[Figure]], run_commit: str, run_command: str) -> str:
     lines = [
         "# Datasheet specification table",
         "",
-        f"Written by `{COMMAND} RUN_FOLDER --commit {run_commit}` (skysizer/benches/datasheet.py) from "
-        f"spec/values.csv of the sign-off run at commit {run_commit}, in which a clean clone ran "
-        "`CI=true bash .ci/run` under `taskset -c 0,1` to SIGNOFF PASS. The limits are read from "
+        f"Written by `{COMMAND} RUN_FOLDER --commit {run_commit} --run-command '{run_command}'` "
+        f"(skysizer/benches/datasheet.py) from spec/values.csv of the sign-off run made by `{run_command}` at "
+        f"commit {run_commit}. The limits are read from "
         "signoff/sram6t.toml and the locked specification it includes. The worst figure is the least over "
         "the run's corners for a row with a minimum and the greatest for a row with a maximum, and the margin "
         "is its distance from the limit on the passing side. A row that the run does not give is marked so.",
@@ -319,9 +319,10 @@ def figures_of(values: dict[str, list[Figure]], row: Row) -> list[Figure]:
     return values[row.name]
 
 
-def plots(run: Path, folder: Path, rows: list[Row], values: dict[str, list[Figure]], run_commit: str) -> list[Path]:
+def plots(run: Path, folder: Path, rows: list[Row], values: dict[str, list[Figure]], run_commit: str,
+          run_command: str) -> list[Path]:
     run, folder = Path(run), Path(folder)
-    source = f"signoff run of CI=true bash .ci/run at {run_commit}"
+    source = f"sign-off of {run_command} at {run_commit}"
 
     read = named(rows, "read_snm")
     corner = worst(read, figures_of(values, read))
@@ -349,6 +350,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("run", type=Path, help="the sign-off folder of the run (build/signoff/sram6t)")
     parser.add_argument("--commit", required=True, help="the commit at which the run was made")
+    parser.add_argument("--run-command", default="make signoff", help="the command that made the run")
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--report", type=Path, default=REPORT)
     parser.add_argument("--plots", type=Path, default=PLOTS)
@@ -370,10 +372,10 @@ def main(argv=None) -> int:
                 judge(path.read_text())
                 print(f"{path} agrees with {args.run / VALUES}")
             return 0
-        text = report(rows, values, args.commit)
+        text = report(rows, values, args.commit, args.run_command)
         included = {FRAGMENT: fragment(table(rows, values), COLUMNS, args.commit),
                     TIMING_FRAGMENT: fragment(timing_table(rows, values), TIMING_COLUMNS, args.commit)}
-        written = plots(args.run, args.plots, rows, values, args.commit)
+        written = plots(args.run, args.plots, rows, values, args.commit, args.run_command)
     except (DatasheetError, datasheet_plots.PlotError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

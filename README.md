@@ -33,7 +33,7 @@ The long runs have targets of their own. Their outputs are committed, so neither
 | `make address-check` | runs the one-hot address pattern (benches/tile_address.sp) on the tile's schematic and fails on a wrong read; the sign-off's addressing faults run it on patched schematics | about 2.5 min |
 | `make variants` | sizes the periphery again for the two cells of tests/cases/variants, builds each tile under build/variants/NAME with `python3 -m skysizer build --sizes FILE --periphery FILE --out DIR`, runs drc and lvs on every cell and writes reports/variants.md | about 1 min on 2 cores |
 | `make reduction-write` | runs the tile's write deck at 1 mV steps on the full and the reduced netlist at the reduction's three corners and writes that section of reports/reduction.md | about 10 min on 5 cores |
-| `make datasheet RUN=FOLDER RUN_COMMIT=C` | writes the datasheet's specification and timing tables, its plots (doc/datasheet/) and reports/datasheet_spec.md from the folder of a sign-off run (build/signoff/sram6t) made at commit C; the committed ones are from the CI run at 6771704 | seconds |
+| `make datasheet RUN=FOLDER RUN_COMMIT=C RUN_COMMAND=CMD` | writes the datasheet's specification and timing tables, its plots (doc/datasheet/) and reports/datasheet_spec.md from the folder of a sign-off run (build/signoff/sram6t) made by CMD at commit C; the committed ones are from the CI run at 6771704 | seconds |
 | `make cost` | times a transient of the full and the reduced tile netlist for 5 and 20 ns, free and under `taskset -c 0,1`, one run at a time, and writes reports/tile_cost.md | about 45 min, one run at a time |
 
 ## Sign-off

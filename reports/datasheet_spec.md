@@ -1,6 +1,6 @@
 # Datasheet specification table
 
-Written by `python3 -m skysizer.datasheet RUN_FOLDER --commit 6771704` (skysizer/benches/datasheet.py) from spec/values.csv of the sign-off run at commit 6771704, in which a clean clone ran `CI=true bash .ci/run` under `taskset -c 0,1` to SIGNOFF PASS. The limits are read from signoff/sram6t.toml and the locked specification it includes. The worst figure is the least over the run's corners for a row with a minimum and the greatest for a row with a maximum, and the margin is its distance from the limit on the passing side. A row that the run does not give is marked so.
+Written by `python3 -m skysizer.datasheet RUN_FOLDER --commit 6771704 --run-command 'CI=true taskset -c 0,1 bash .ci/run'` (skysizer/benches/datasheet.py) from spec/values.csv of the sign-off run made by `CI=true taskset -c 0,1 bash .ci/run` at commit 6771704. The limits are read from signoff/sram6t.toml and the locked specification it includes. The worst figure is the least over the run's corners for a row with a minimum and the greatest for a row with a maximum, and the margin is its distance from the limit on the passing side. A row that the run does not give is marked so.
 
 | row | limit | worst | unit | where | margin | status |
 |---|---|---|---|---|---|---|
