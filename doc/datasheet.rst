@@ -9,8 +9,9 @@ one word line from the 4-bit address. The tile has no clock and no timing of
 its own. Every operation is timed by the four control inputs PRE_N, WLEN, WE and
 SAE, which the user drives to the cycle given below.
 
-The array has a supply of its own (VDD_CELL), so the cells can be held at a
-lower voltage than the periphery (VDD) while the tile is idle.
+The array has a supply of its own (VDD_CELL) beside the periphery's (VDD).
+Every signed-off figure is at 1.2 V on both, and only the retention search
+lowers VDD_CELL alone (section Retention).
 
 Figures and their run
 ---------------------
@@ -21,8 +22,9 @@ clean clone at commit 6771704 ran ``CI=true bash .ci/run`` under ``taskset -c
 and C extraction of the tile's layout. The circuits and the layout of the tile
 at the commit of this datasheet are the same as at 6771704. Later commits added
 benches, checks, views and documents, and the storage-node strap rule of
-29e3d67 leaves every netlist, GDS and deck of the committed tile unchanged (pitch
-comparison report, section Storage-node strap rule).
+29e3d67 leaves every netlist, GDS and deck of the committed tile unchanged
+(report Committed tile against the pitch-following periphery, section
+Storage-node strap rule).
 
 The tables below and the plots are written by ``make datasheet RUN=FOLDER
 RUN_COMMIT=6771704 RUN_COMMAND="CI=true taskset -c 0,1 bash .ci/run"``, where
@@ -158,7 +160,7 @@ triggered at a 30 mV split. A row that the named run does not give is marked
 
 .. include:: datasheet/spec_table.rst
 
-The same table is kept as the datasheet specification report. Four rows are
+The same table is kept as the report Datasheet specification table. Four rows are
 not in the named run:
 
 - retention_voltage (stretch) is measured outside the sign-off, see Retention
