@@ -157,7 +157,7 @@ ports, because the table lists them as ports of the tile (INOUT, use POWER or
 GROUND). The model reads them: a supply that is not at its level blocks
 writes and sensing. It has no delays. Q changes in zero time at the rising edge
 of SAE, so the timing that it assumes is that of the March's cycle (section
-Cycle), which the tile is verified at.
+Cycle), at which the sign-off runs the tile's March.
 
 .. list-table::
    :header-rows: 1
