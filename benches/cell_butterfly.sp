@@ -1,15 +1,17 @@
 sram6t_cell butterfly curves, hold and read
 .param vdd=1.2
+* VDD_CELL feeds the cell, VDD the word line and the bit lines
+.param vdd_cell={vdd}
 .lib cornerMOSlv.lib mos_tt
 .include ../build/spice/sram6t_cell.spice
 
 .param read=0 force_q=1
 
-vsupply vdd 0 {vdd}
+vsupply vdd_cell 0 {vdd_cell}
 vwl wl 0 {read * vdd}
 vbl bl 0 {vdd}
 vblb blb 0 {vdd}
-xdut bl blb wl vdd 0 sram6t_cell
+xdut bl blb wl vdd_cell 0 sram6t_cell
 
 * One storage node is tied to the sweep through 1 mohm and the other is left on
 * 1e15 ohm, so the sweep source alone sets the state and no nodeset is needed.
@@ -17,7 +19,7 @@ vsweep sweep 0 0
 rforce_q sweep xdut.q {force_q ? 1e-3 : 1e15}
 rforce_qb sweep xdut.qb {force_q ? 1e15 : 1e-3}
 
-.dc vsweep 0 {vdd} 1m
+.dc vsweep 0 {vdd_cell} 1m
 
 .control
 alterparam read=0

@@ -9,6 +9,7 @@ from .decks import Column, Deck, gap_measures, least_gap, states, unset_at_start
 
 COLUMN_HEAD = """
 .param vdd=1.2
+.param vdd_cell={vdd}
 .lib cornerMOSlv.lib mos_tt
 .include ../build/extracted/sram6t_cell.spice
 .include ../build/extracted/sram6t_precharge.spice
@@ -16,7 +17,7 @@ COLUMN_HEAD = """
 
 vsupply vdd_pre 0 {vdd}
 vdriver vdd_wd 0 {vdd}
-vcell vdd_cell 0 {vdd}
+vcell vdd_cell 0 {vdd_cell}
 """
 
 COLUMN_A = Column("xa", "bla", "blba")
@@ -149,13 +150,14 @@ xwda bla blba 0 we vdd_wd 0 sram6t_write_driver
 
 SENSE_HEAD = """
 .param vdd=1.2
+.param vdd_cell={vdd}
 .param split=0.08
 .lib cornerMOSlv.lib mos_tt
 .include ../build/extracted/sram6t_cell.spice
 .include ../build/extracted/sram6t_sense_amp.spice
 
 vsupply vdd 0 {vdd}
-vcell vdd_cell 0 {vdd}
+vcell vdd_cell 0 {vdd_cell}
 
 * precharge to VDD through ideal switches while pre is high
 spre_bl bl vdd pre 0 sw_pre

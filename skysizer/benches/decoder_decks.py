@@ -11,12 +11,13 @@ DECODER_ARRAY = Array()
 ADDRESS_BITS = 4
 DECODER_HEAD = """
 .param vdd=1.2
+.param vdd_cell={vdd}
 .lib cornerMOSlv.lib mos_tt
 .include ../build/extracted/sram6t_row_decoder.spice
 .include ../build/extracted/sram6t_cell.spice
 
 vdd vdd 0 {vdd}
-vcell vdd_cell 0 {vdd}
+vcell vdd_cell 0 {vdd_cell}
 """
 
 

@@ -79,7 +79,7 @@ class Package:
             "* 0 V source behind the bypass with no sensor bandwidth, because the screen judges the",
             "* simulated waveform; its peaks are those of the maximum step below.",
             f".param rbond={self.bond_ohm:g} lbond={self.bond_nh:g}n cbypass={self.bypass_ff:g}f",
-            "vsupply supply 0 {vdd}",
+            "vsupply supply 0 {vdd_cell}",
             "rbond supply bond {rbond}",
             "lbond bond pad {lbond}",
             "cbypass pad 0 {cbypass}",
@@ -323,8 +323,8 @@ def ic_lines(state: dict[int, str], per_line: int = 8) -> list[str]:
     for row in range(tiledecks.ROWS):
         for column in range(tiledecks.COLUMNS):
             one = state[row][column] == "1"
-            terms += [f"v({tiledecks.cell_node('xdut', row, column, 'q')})={'{vdd}' if one else 0}",
-                      f"v({tiledecks.cell_node('xdut', row, column, 'qb')})={0 if one else '{vdd}'}"]
+            terms += [f"v({tiledecks.cell_node('xdut', row, column, 'q')})={'{vdd_cell}' if one else 0}",
+                      f"v({tiledecks.cell_node('xdut', row, column, 'qb')})={0 if one else '{vdd_cell}'}"]
     for column in range(tiledecks.COLUMNS):
         terms += [f"v(q{column})=0", f"v(xdut.xsa{column}.qn)={{vdd}}"]
     return [".ic " + " ".join(terms[start:start + per_line]) for start in range(0, len(terms), per_line)]
@@ -409,6 +409,7 @@ def deck_text(form: str = "short", addresses=None, timing: Timing | None = None,
         title(form, addresses, kind, first, stop, len(every)),
         f"* {GENERATOR}",
         ".param vdd=1.2",
+        ".param vdd_cell={vdd}",
         ".lib cornerMOSlv.lib mos_tt",
         f".include ../build/reduced/{CELL}.spice",
         ".options klu",

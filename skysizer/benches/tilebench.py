@@ -37,9 +37,9 @@ def is_sample(seed: str) -> bool:
 
 
 def body(deck: str) -> str:
-    """The deck without its title, model library, netlist include and vdd parameter."""
+    """The deck without its title, model library, netlist include and supply parameters."""
     lines = deck.splitlines()[1:]
-    kept = [line for line in lines if not re.match(r"\s*(\.lib\s|\.include\s+\.\./build/|\.param vdd=)", line)]
+    kept = [line for line in lines if not re.match(r"\s*(\.lib\s|\.include\s+\.\./build/|\.param vdd(_cell)?=)", line)]
     return "\n".join(kept) + "\n"
 
 
@@ -60,7 +60,9 @@ def compose(deck: str, header_path: Path, netlist_path: Path) -> str:
     text = body(deck)
     if not is_hierarchical(netlist):
         text = flat_names(text)
-    return f"* tile butterfly\n{header}\n.include \"{netlist_path}\"\n{text}"
+    # VDD_CELL follows vdd unless the corner gives it
+    default = "" if re.search(r"(?m)^\.param vdd_cell=", header) else ".param vdd_cell={vdd}\n"
+    return f"* tile butterfly\n{header}\n{default}.include \"{netlist_path}\"\n{text}"
 
 
 def counts(log: str) -> dict[str, float]:
@@ -101,7 +103,7 @@ def run(folder: Path, header: Path, netlist: Path, seed: str, vdd: float) -> dic
 def main(argv=None) -> int:
     try:
         folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd = float(os.environ.get("SIGNOFF_VDD_CELL") or os.environ["SIGNOFF_VDD"])
         figures = run(Path(folder), Path(header), Path(netlist), os.environ.get("SIGNOFF_SEED", ""), vdd)
     except KeyError as missing:
         print(f"error: {missing} is not set; the sign-off sets it", file=sys.stderr)

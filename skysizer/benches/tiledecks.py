@@ -96,13 +96,20 @@ def set_nodes(instance: str, outputs: str, pattern: Pattern, supply: str, skip=(
     return found
 
 
+def start_level(level: str, cell_high: str) -> str:
+    """A holder's level as a start value: a cell's high node at cell_high, a latch's at {vdd}."""
+    if level == "0":
+        return "0"
+    return "{vdd}" if level == "v(vdd_periphery)" else cell_high
+
+
 def state_lines(instance: str, outputs: str, pattern: Pattern, supply: str, periphery: str, skip=(),
-                sweep: str = "s", per_line: int = 8, in_time: bool = False) -> list[str]:
+                sweep: str = "s", per_line: int = 8, in_time: bool = False, cell_high: str = "{vdd}") -> list[str]:
     """.nodeset lines and one holder a node, released as the sweep passes from -30 mV to 0 V,
     or in a transient over the first RELEASE_TIME."""
-    nodes = [(node, level.replace("vdd_periphery", periphery)) for node, level in
-             set_nodes(instance, outputs, pattern, supply, skip)]
-    terms = [f"v({node})={{vdd}}" if level != "0" else f"v({node})=0" for node, level in nodes]
+    found = set_nodes(instance, outputs, pattern, supply, skip)
+    terms = [f"v({node})={start_level(level, cell_high)}" for node, level in found]
+    nodes = [(node, level.replace("vdd_periphery", periphery)) for node, level in found]
     lines = [".nodeset " + " ".join(terms[start:start + per_line]) for start in range(0, len(terms), per_line)]
     grip = f"{HOLD_SIEMENS} * min(1, max(0, -v({sweep}) / {FULL_HOLD_MV / 1000:g}))"
     if in_time:
@@ -112,9 +119,10 @@ def state_lines(instance: str, outputs: str, pattern: Pattern, supply: str, peri
     return lines
 
 
-def ic_lines(instance: str, outputs: str, pattern: Pattern, skip=(), per_line: int = 8) -> list[str]:
+def ic_lines(instance: str, outputs: str, pattern: Pattern, skip=(), per_line: int = 8,
+             cell_high: str = "{vdd}") -> list[str]:
     """.ic of both storage nodes of every cell and of every output latch, for transients."""
-    terms = [f"v({node})={{vdd}}" if level != "0" else f"v({node})=0"
+    terms = [f"v({node})={start_level(level, cell_high)}"
              for node, level in set_nodes(instance, outputs, pattern, "vdd_cell", skip)]
     return [".ic " + " ".join(terms[start:start + per_line]) for start in range(0, len(terms), per_line)]
 
@@ -161,6 +169,7 @@ def flipped_count(instance: str, outputs: str, pattern: Pattern, skip=(), name: 
 
 HEAD = """
 .param vdd=1.2
+.param vdd_cell={vdd}
 .lib cornerMOSlv.lib mos_tt
 .include ../build/spice/sram6t_16x16.spice
 * KLU solves the tile's operating point about 20 times faster than the default solver
@@ -190,15 +199,15 @@ def standby() -> Deck:
 * two copies on their own supplies, one holding 0 and one holding 1; PRE_N low
 * holds the bit lines at VDD, and WLEN, WE and SAE are low
 vdd0 vdd0 0 {vdd}
-vcell0 vcell0 0 {vdd}
+vcell0 vcell0 0 {vdd_cell}
 vdd1 vdd1 0 {vdd}
-vcell1 vcell1 0 {vdd}
+vcell1 vcell1 0 {vdd_cell}
 """,
         [tile_instance("xzero", ("vdd0", "vcell0"), "qz"), tile_instance("xone", ("vdd1", "vcell1"), "qo"), ""],
         RELEASE,
         [f"vs s 0 -{RELEASE_MV}m", f".dc vs -{RELEASE_MV}m 0 {STEP_MV}m"],
-        state_lines("xzero", "qz", zero, "vcell0", "vdd0"),
-        state_lines("xone", "qo", one, "vcell1", "vdd1"),
+        state_lines("xzero", "qz", zero, "vcell0", "vdd0", cell_high="{vdd_cell}"),
+        state_lines("xone", "qo", one, "vcell1", "vdd1", cell_high="{vdd_cell}"),
         ["", ".control", "run", "let end = length(v(s)) - 1"],
         unset_count("xzero", "qz", "vcell0", "vdd0", at="end"),
         [line.replace("unset_cells", "unset_one") for line in unset_count("xone", "qo", "vcell1", "vdd1", at="end")],
@@ -289,7 +298,7 @@ def butterfly(read_only: bool = False) -> Deck:
         HEAD, SHUNT,
         f"""
 vsupply vdd 0 {{vdd}}
-vcell vdd_cell 0 {{vdd}}
+vcell vdd_cell 0 {{vdd_cell}}
 * the decoder raises WL{row} while WLEN is high; PRE_N low holds the bit lines at VDD
 """,
         sources(inputs),
@@ -301,12 +310,12 @@ rwlen_high vdd wlen {OPEN}
 rwlen_low wlen 0 {SHUT}
 
 * one storage node of the inner cell follows s through 1 mohm, the other is read
-vs s 0 pwl({settling(-20, 0)} {END} {{vdd}})
+vs s 0 pwl({settling(-20, 0)} {END} {{vdd_cell}})
 rforce_q s {q} {SHUT}
 rforce_qb s {qb} {OPEN}
 .tran {STEP} {END} 0 {STEP}
 """,
-        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,), in_time=True),
+        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,), in_time=True, cell_high="{vdd_cell}"),
         ["", ".control", "* counts pass from plot to plot in shell variables"],
         *[_sweep(index, read, force, pattern) for index, (read, force) in enumerate(runs, 1)],
         f"""
@@ -353,7 +362,7 @@ def write() -> Deck:
         HEAD, SHUNT,
         f"""
 vsupply vdd 0 {{vdd}}
-vcell vdd_cell 0 {{vdd}}
+vcell vdd_cell 0 {{vdd_cell}}
 * WL{row} high through the decoder and the write drivers off (WE low); the precharge holds
 * the bit lines at the operating point and turns off (PRE_N high) while the clamps let go,
 * because floating bit lines kept that operating point from converging at ff -40 C
@@ -366,8 +375,8 @@ vbl xdut.bl{column} 0 pwl(0 {{vdd}} {SETTLE} {{vdd}} {END} 0)
 vblb xdut.blb{column} 0 {{vdd}}
 .tran {STEP} {END} 0 {STEP}
 """,
-        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,), in_time=True),
-        [f".nodeset v({q})={{vdd}} v({qb})=0",
+        state_lines("xdut", "q", pattern, "vdd_cell", "vdd", skip=(INNER,), in_time=True, cell_high="{vdd_cell}"),
+        [f".nodeset v({q})={{vdd_cell}} v({qb})=0",
          f"bhold_inner_q 0 {q} i = {HOLD_SIEMENS} * max(0, 1 - time / {RELEASE_TIME}) * (v(vdd_cell) - v({q}))",
          f"bhold_inner_qb 0 {qb} i = {HOLD_SIEMENS} * max(0, 1 - time / {RELEASE_TIME}) * (0 - v({qb}))"],
         ["", ".control", "run", "set sweep = $curplot", *AFTER_RELEASE],

@@ -31,20 +31,30 @@ def _sized(kind: str, corner: str, w_um: float, l_um: float) -> tables.SizedDevi
 
 @dataclass(frozen=True)
 class CellAtCorner:
-    """The six devices of one cell at one corner; each may carry its own threshold shift."""
+    """The six devices of one cell at one corner; each may carry its own threshold shift.
+
+    vdd is VDD_CELL, and lines the level of the word line and the bit lines during an access
+    (VDD), which is vdd unless given.
+    """
 
     corner: str
     devices: dict = field(hash=False, compare=False)
     vdd: float = VDD
+    lines: float | None = None
+
+    @property
+    def access(self) -> float:
+        return self.vdd if self.lines is None else self.lines
 
     def shifted(self, shifts: dict[str, float]) -> "CellAtCorner":
         devices = dict(self.devices)
         for name, volts in shifts.items():
             devices[name] = devices[name].shifted(volts)
-        return CellAtCorner(self.corner, devices, self.vdd)
+        return CellAtCorner(self.corner, devices, self.vdd, self.lines)
 
 
-def cell(sizes: Sizes, corner: str, vdd: float = VDD, ignore_vsb: bool = False) -> CellAtCorner:
+def cell(sizes: Sizes, corner: str, vdd: float = VDD, ignore_vsb: bool = False,
+         lines: float | None = None) -> CellAtCorner:
     widths = {"PD": (sizes.pd_w, sizes.pd_l), "PU": (sizes.pu_w, sizes.pu_l), "PG": (sizes.pg_w, sizes.pg_l)}
     devices = {}
     for name in DEVICES:
@@ -52,7 +62,7 @@ def cell(sizes: Sizes, corner: str, vdd: float = VDD, ignore_vsb: bool = False) 
         devices[name] = _sized(kind, corner, *widths[name[:2]])
     if ignore_vsb:
         devices = {name: _without_vsb(device) if name.startswith("PG") else device for name, device in devices.items()}
-    return CellAtCorner(corner, devices, vdd)
+    return CellAtCorner(corner, devices, vdd, lines)
 
 
 def _without_vsb(device: tables.SizedDevice) -> tables.SizedDevice:
@@ -100,11 +110,11 @@ def sweep(vdd: float) -> np.ndarray:
 def butterfly(c: CellAtCorner, read: bool) -> snm.Lobes:
     """forward: QB against a forced Q (right half); reverse: Q against a forced QB (left half)."""
     vin = sweep(c.vdd)
-    word_line = c.vdd if read else 0.0
-    forward = snm.Curve(vin, transfer(c, "R", word_line, c.vdd, vin))
+    word_line = c.access if read else 0.0
+    forward = snm.Curve(vin, transfer(c, "R", word_line, c.access, vin))
     if _symmetric(c):
         return snm.lobes(forward, forward)
-    reverse = snm.Curve(vin, transfer(c, "L", word_line, c.vdd, vin))
+    reverse = snm.Curve(vin, transfer(c, "L", word_line, c.access, vin))
     return snm.lobes(forward, reverse)
 
 

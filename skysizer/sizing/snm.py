@@ -153,10 +153,16 @@ def butterfly(folder: Path, kind: str, vdd: float, release: bool = False, max_st
     return lobes(forward, reverse)
 
 
+def cell_supply(environment) -> float:
+    """VDD_CELL of a sign-off run: its own parameter where the corner sets one, else the corner's vdd."""
+    return float(environment.get("SIGNOFF_VDD_CELL") or environment.get("SIGNOFF_VDD") or "1.2")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m skysizer.snm", description="hold and read SNM from butterfly curves")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, default=None, help="supply in V (default $SIGNOFF_VDD, else 1.2)")
+    parser.add_argument("--vdd", type=float, default=None,
+                        help="the cell's supply in V (default $SIGNOFF_VDD_CELL, else $SIGNOFF_VDD, else 1.2)")
     parser.add_argument("--release", action="store_true", help="drop the rows forced below 0 V (tile benches)")
     parser.add_argument("--max-step-mv", type=float, default=MAX_STEP_V * 1e3, help="largest sweep step allowed")
     arguments = parser.parse_args(argv)
@@ -164,7 +170,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if not arguments.folder:
             raise CurveError("no run folder: give one or set SIGNOFF_DIR")
-        vdd = arguments.vdd if arguments.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        vdd = arguments.vdd if arguments.vdd is not None else cell_supply(os.environ)
         if not 0 < arguments.max_step_mv <= TILE_MAX_STEP_V * 1e3:
             raise CurveError(f"a largest step of {arguments.max_step_mv:g} mV is outside 0 to {TILE_MAX_STEP_V * 1e3:g} mV")
         figures = {kind: butterfly(Path(arguments.folder), kind, vdd, arguments.release, arguments.max_step_mv / 1e3).snm
