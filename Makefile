@@ -12,7 +12,7 @@ MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
 .PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
-	reduction reduction-write retention march march-short march-package variants rules rules-check clean
+	reduction reduction-write retention march march-short march-package crossings variants rules rules-check clean
 
 all: signoff
 
@@ -105,6 +105,11 @@ march-short: build
 # nominal run, reported in reports/march_package.md
 march-package: build
 	$(PYTHON) -m skysizer.march_package -j $(JOBS)
+
+# every block's shortest bench at the crossings of signoff/crossings.toml, and the split supply against the
+# table model, reported in reports/crossings.md; fails on a case that misses and is not listed in signoff/pending
+crossings: build $(PY)
+	$(PY) -m skysizer.crossings -j $(JOBS)
 
 # the tile of two other cell pitches (tests/cases/variants), each with its own periphery sizes, built under
 # build/variants and checked by drc and lvs, reported in reports/variants.md
