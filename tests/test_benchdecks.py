@@ -58,7 +58,7 @@ def test_every_cell_is_counted_when_unset(name):
         gaps[f"gap_{label}_v"] = instance
     assert sorted(gaps.values()) == sorted(instances)
     counted = re.search(r"(?m)^\.meas tran unset_cells param='(.*)'$", text).group(1)
-    assert sorted(re.findall(r"\((gap_[\d_]+_v) < 0\.9 \* vdd\)", counted)) == sorted(gaps)
+    assert sorted(re.findall(r"\((gap_[\d_]+_v) < 0\.9 \* vdd_cell\)", counted)) == sorted(gaps)
 
 
 def test_column_and_write_decks_count_every_cell():

@@ -236,7 +236,7 @@ def test_slice_deck_starts_from_the_state_before_it():
     text = march.deck_text("full", tuple(range(16)), T5, part=(16, 56))
     assert ", operations 17 to 56 of 192," in text.splitlines()[0]
     # element 1 has written 0101... to every row, so r5c0 starts at 0 and r5c1 at 1
-    assert "v(xdut.xr5c0.q)=0 v(xdut.xr5c0.qb)={vdd} v(xdut.xr5c1.q)={vdd} v(xdut.xr5c1.qb)=0" in text
+    assert "v(xdut.xr5c0.q)=0 v(xdut.xr5c0.qb)={vdd_cell} v(xdut.xr5c1.q)={vdd_cell} v(xdut.xr5c1.qb)=0" in text
     # at its end rows 0 to 7 have had w1 then w0: 0101...; the check counts r0c1 unless Q is high
     assert "let end_mismatch_cells = end_mismatch_cells + ((v(xdut.xr0c1.q)[last] - v(xdut.xr0c1.qb)[last]) le" in text
     assert ".tran 10p 201n 0 10p" in text

@@ -351,3 +351,10 @@ def test_write_bench_void_when_q_starts_low(tmp_path):
     text = re.sub(r"(?m)^\.nodeset.*$", ".nodeset v(xdut.q)=0 v(xdut.qb)={vdd}", (ROOT / "benches/cell_write.sp").read_text())
     values = figures(ngspice_run(text, tmp_path))
     assert values.get("margin_mv") == "failed"
+
+
+@pytest.mark.parametrize("environment, volts", [({"SIGNOFF_VDD": "1.08", "SIGNOFF_VDD_CELL": "1.2"}, 1.2),
+                                                ({"SIGNOFF_VDD": "1.2", "SIGNOFF_VDD_CELL": "1.08"}, 1.08),
+                                                ({"SIGNOFF_VDD": "1.08"}, 1.08), ({}, 1.2)])
+def test_the_curves_span_the_cell_supply(environment, volts):
+    assert snm.cell_supply(environment) == volts

@@ -68,3 +68,14 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert tilebench.main([]) == 1
     assert "is not set" in capsys.readouterr().err
+
+
+def test_vdd_cell_follows_vdd_unless_the_header_sets_it(parts, tmp_path):
+    header, flat, _ = parts
+    deck = "title\n.param vdd=1.2\n.param vdd_cell={vdd}\nvcell vdd_cell 0 {vdd_cell}\n.end\n"
+    plain = tilebench.compose(deck, header, flat)
+    assert plain.count(".param vdd_cell=") == 1 and ".param vdd_cell={vdd}" in plain
+    split = tmp_path / "split.spice"
+    split.write_text(".lib models mos_ff\n.param vdd=1.2\n.param vdd_cell=1.08\n")
+    composed = tilebench.compose(deck, split, flat)
+    assert composed.count(".param vdd_cell=") == 1 and ".param vdd_cell=1.08" in composed

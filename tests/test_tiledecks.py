@@ -213,7 +213,7 @@ def test_swept_source_breaks_every_microsecond_while_the_holders_let_go(describe
     assert len(swept) == 1
     corners = pwl_corners(swept[0])
     assert [time for time, _ in corners] == ["0"] + [f"{index}u" for index in range(1, 21)] + ["1220u"]
-    assert [value for _, value in corners] == [f"{index - 20}m" for index in range(21)] + ["{vdd}"]
+    assert [value for _, value in corners] == [f"{index - 20}m" for index in range(21)] + ["{vdd_cell}"]
 
 
 def test_write_sweep_has_no_breakpoints_in_its_release():
@@ -276,7 +276,8 @@ def test_standby_deck_sets_both_copies():
     lines = text.splitlines()
     holders = [line for line in lines if line.startswith("bhold_")]
     for instance, outputs, pattern, copy in (("xzero", "qz", "zero", 0), ("xone", "qo", "one", 1)):
-        expected = tiledecks.state_lines(instance, outputs, Pattern(pattern), f"vcell{copy}", f"vdd{copy}")
+        expected = tiledecks.state_lines(instance, outputs, Pattern(pattern), f"vcell{copy}", f"vdd{copy}",
+                                         cell_high="{vdd_cell}")
         assert all(line in lines for line in expected)
     assert len(holders) == 2 * (2 * 256 + 2 * COLUMNS)
     assert re.search(r"(?m)^\.dc vs -40m 0 10m$", text)
@@ -356,3 +357,26 @@ def test_sweeps_hold_every_cell_until_10_us_and_step_5_mv(describe):
     assert len(held) == len(set(held)) == 2 * 255 + 2 * COLUMNS + len(inner)
     assert inner == ([] if describe is not tiledecks.write else ["xdut.xr7c7.q", "xdut.xr7c7.qb"])
     assert ".tran 5u 1220u 0 5u" in lines
+
+
+# VDD_CELL apart from VDD, for the crossings
+
+VDD_CELL_SOURCE = re.compile(r"(?m)^v\w* (vdd_cell|vcell\d) 0 (\S+)$")
+
+
+@pytest.mark.parametrize("name", ["tile_standby", "tile_butterfly", "tile_butterfly_read", "tile_write", "march",
+                                  "sram6t_precharge_restore", "sram6t_write_driver_write", "sram6t_sense_amp_resolve",
+                                  "sram6t_sense_amp_hold", "row_decoder_timing", "row_decoder_function",
+                                  "cell_butterfly", "cell_write"])
+def test_every_cell_supply_follows_vdd_cell_which_defaults_to_vdd(name):
+    text = (decks.BENCHES / f"{name}.sp").read_text()
+    assert re.findall(r"(?m)^\.param vdd_cell=.*$", text) == [".param vdd_cell={vdd}"]
+    sources = VDD_CELL_SOURCE.findall(text) or re.findall(r"(?m)^v\w* (supply|vdd_cell) 0 (\S+)$", text)
+    assert sources and all(level == "{vdd_cell}" for _, level in sources)
+
+
+def test_cell_nodes_start_at_vdd_cell_and_latches_at_vdd():
+    lines = tiledecks.ic_lines("xdut", "q", Pattern("checker"), cell_high="{vdd_cell}")
+    terms = " ".join(lines).split()
+    assert "v(xdut.xr0c1.q)={vdd_cell}" in terms and "v(xdut.xsa0.qn)={vdd}" in terms
+    assert not any(term.endswith("={vdd}") and ".xr" in term for term in terms)

@@ -125,7 +125,7 @@ def _symmetric(c: CellAtCorner) -> bool:
 def _bistable(c: CellAtCorner, bit_line: float, qb_of_q: np.ndarray) -> bool:
     """True while Q high and QB low still solve the cell with BL at bit_line, WL and BLB high."""
     vin = sweep(c.vdd)
-    q_of_qb = transfer(c, "L", c.vdd, bit_line, vin)
+    q_of_qb = transfer(c, "L", c.access, bit_line, vin)
     # fixed points of Q -> QB -> Q; a stable Q-high root lies above the metastable one
     loop = np.interp(qb_of_q, vin, q_of_qb) - vin
     crossings = np.count_nonzero(np.diff(np.sign(loop)) != 0)
@@ -134,8 +134,8 @@ def _bistable(c: CellAtCorner, bit_line: float, qb_of_q: np.ndarray) -> bool:
 
 def write_margin(c: CellAtCorner) -> float:
     """Bit line voltage at which the cell holding Q high flips, by bisection on BL."""
-    high, low = c.vdd, 0.0
-    qb_of_q = transfer(c, "R", c.vdd, c.vdd, sweep(c.vdd))
+    high, low = c.access, 0.0
+    qb_of_q = transfer(c, "R", c.access, c.access, sweep(c.vdd))
     if not _bistable(c, high, qb_of_q):
         raise ModelError(f"{c.corner}: the cell does not hold its state with both bit lines high")
     if _bistable(c, low, qb_of_q):
