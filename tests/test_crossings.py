@@ -122,7 +122,7 @@ def test_a_malformed_listing_fails(name, message):
 def test_the_committed_listing_names_known_rows_and_crossings(rows, found):
     names = {crossing.name for crossing in found}
     for row, pattern in crossings.load_listed():
-        assert row in rows
+        assert row in rows or row in crossings.BENCHES
         assert any(fnmatch.fnmatchcase(name, pattern) for name in names)
 
 
@@ -157,16 +157,26 @@ def test_a_listed_case_that_is_met_fails(rows):
     assert len(problems) == 1 and "drop it" in problems[0]
 
 
+def test_a_bench_name_lists_every_row_of_the_bench(rows):
+    values = {(bench, "fs_125"): None for bench in crossings.BENCHES}
+    listed = {("column_write", "fs_125"): "the write fails"}
+    ours = [row for row in rows.values() if row.bench == "column_write"]
+    found = crossings.cases(ours + [rows["cell_read_snm"]], [crossing()], values, listed)
+    assert {case.row.name: case.status for case in found} == {
+        **{row.name: "no figure, listed" for row in ours}, "cell_read_snm": "no figure"}
+    assert len(crossings.failures(found, listed)) == 1
+
+
 def test_a_listing_that_names_no_case_fails(rows):
     _, problems = judge(rows, 130.0, {("cell_read_snm", "nokit_*"): "no such corner"})
     assert len(problems) == 1 and "names no case" in problems[0]
 
 
-def test_a_run_that_did_not_finish_fails_even_when_listed(rows):
+def test_a_run_that_did_not_finish_fails_unless_listed_as_stopping(rows):
     found, problems = judge(rows, None)
     assert [case.status for case in found] == ["no figure"] and "did not finish" in problems[0]
-    _, problems = judge(rows, None, {("cell_read_snm", "fs_125"): "below VDD"})
-    assert any("did not finish" in line for line in problems)
+    found, problems = judge(rows, None, {("cell_read_snm", "fs_125"): "the latch stalls"})
+    assert [case.status for case in found] == ["no figure, listed"] and problems == []
 
 
 def test_a_run_without_its_row_fails(rows):

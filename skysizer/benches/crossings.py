@@ -186,7 +186,10 @@ def _number(value) -> float | None:
 # listed misses
 
 def load_listed(path: Path = PENDING) -> dict[tuple[str, str], str]:
-    """(row, crossing pattern) -> reason of every pending row skysizer:crossings:miss:ROW:CROSSING."""
+    """(row, crossing pattern) -> reason of every pending row skysizer:crossings:miss:ROW:CROSSING.
+
+    ROW may name a bench, which lists every row of it, and CROSSING may hold * and ?.
+    """
     path = Path(path)
     if not path.is_file():
         raise CrossingError(f"{path}: no such file")
@@ -252,12 +255,16 @@ class Case:
     @property
     def status(self) -> str:
         if self.value is None:
-            return "no figure"
+            return "no figure, listed" if self.listed else "no figure"
         if not self.row.judged:
             return "not judged"
         if self.row.met(self.value):
             return "met"
         return "missed, listed" if self.listed else "missed"
+
+
+def names(row: Row, name: str) -> bool:
+    return name in (row.name, row.bench)
 
 
 def cases(rows: list[Row], crossings: list[Crossing], values: dict[tuple[str, str], dict | None],
@@ -271,26 +278,30 @@ def cases(rows: list[Row], crossings: list[Crossing], values: dict[tuple[str, st
             for row in (row for row in rows if row.bench == bench):
                 value = None if run is None else figure_of(run, row, crossing.name)
                 reason = next((text for (name, pattern), text in listed.items()
-                               if name == row.name and fnmatch.fnmatchcase(crossing.name, pattern)), None)
+                               if names(row, name) and fnmatch.fnmatchcase(crossing.name, pattern)), None)
                 found.append(Case(row, crossing.name, value, reason))
     return found
 
 
 def failures(found: list[Case], listed: dict[tuple[str, str], str]) -> list[str]:
     """What fails make crossings: a judged case with no figure or missed and not listed, a listed
-    case that is met, and a listed row that names no case."""
+    case that is met, and a listed row that names no case.
+
+    A bench that stops working at a crossing gives no figure, as a run that did not finish does, so
+    such a case passes only when it is listed.
+    """
     problems = []
     for case in found:
         where = f"{case.row.name} at {case.crossing}"
         if case.value is None:
-            if case.row.judged:
+            if case.row.judged and not case.listed:
                 problems.append(f"{where}: no figure; the run did not finish or printed none")
         elif case.row.judged and not case.row.met(case.value) and not case.listed:
             problems.append(f"{where}: {case.value:g} {case.row.unit}, {case.row.limit()}")
         elif case.listed and case.row.judged and case.row.met(case.value):
             problems.append(f"{where}: {case.value:g} {case.row.unit} meets the row; drop it from the pending list")
     for name, pattern in listed:
-        if not any(case.row.name == name and fnmatch.fnmatchcase(case.crossing, pattern) for case in found):
+        if not any(names(case.row, name) and fnmatch.fnmatchcase(case.crossing, pattern) for case in found):
             problems.append(f"{LISTED}{name}:{pattern} names no case")
     return problems
 

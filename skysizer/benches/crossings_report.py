@@ -41,7 +41,7 @@ def figure(value: float | None) -> str:
 
 def cell_text(case: crossings.Case) -> str:
     marks = {"met": "", "not judged": " (not judged)", "missed": " (**missed**)", "missed, listed": " (missed, listed)",
-             "no figure": ""}
+             "no figure": " (**no figure**)", "no figure, listed": " (no figure, listed)"}
     return figure(case.value) + marks[case.status]
 
 
@@ -126,7 +126,7 @@ def split_table(split) -> list[str]:
 
 
 def misses(judged) -> list[str]:
-    missed = [case for case in judged if case.status.startswith("missed") or case.status == "no figure"]
+    missed = [case for case in judged if case.status.startswith(("missed", "no figure"))]
     lines = ["", "## Misses", ""]
     if not missed:
         return lines + ["Every judged case is met."]
