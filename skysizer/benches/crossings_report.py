@@ -159,13 +159,13 @@ def cost_table(tasks, costs, jobs) -> list[str]:
 
 
 def report(command, commit, config, found, rows, judged, package, split, tasks, costs, jobs,
-           existing: Path | None = None) -> str:
+           existing: Path | None = None, note: str = "") -> str:
     config = Path(config)
     shown = config.relative_to(crossings.ROOT) if config.is_relative_to(crossings.ROOT) else config
     lines = [
         "# Crossings of the specification's ranges", "",
         f"Made by `{command}` (python3 -m skysizer.crossings) at commit {commit}. This file is written by that "
-        f"command, except the section {ANALYSIS[3:]}, which is written by hand and kept.", "",
+        f"command, except the section {ANALYSIS[3:]}, which is written by hand and kept." + (f" {note}" if note else ""), "",
         f"Every block's shortest bench ran through `signoff sim {shown} BENCH --corner CROSSING --samples 0 -j 1` "
         "on the extracted netlists, the tile's on the reduced R and C netlist, with the limits of "
         "signoff/sram6t.limits.toml and signoff/sram6t.toml. The crossings are corners of the configuration. VDD "

@@ -241,6 +241,7 @@ def main(argv=None) -> int:
     parser.add_argument("--budget-hours", type=float, default=BUDGET_HOURS)
     parser.add_argument("--fresh", action="store_true", help="run every task again, not only those without a record")
     parser.add_argument("--report-only", action="store_true", help="judge and report the runs there are, run none")
+    parser.add_argument("--note", default="", help="a sentence on how the runs were made, for the report")
     args = parser.parse_args(argv)
 
     try:
@@ -276,7 +277,8 @@ def main(argv=None) -> int:
         costs = {task: json.loads(record_path(task, args.folder).read_text())
                  for task in tasks if finished(task, args.folder)}
         text = crossings_report.report(args.command, commit, args.config, found, rows, judged, package, split,
-                                       tasks, costs, args.jobs, existing=args.out)
+                                       tasks, costs, args.jobs, existing=args.out,
+                                       note=args.note)
     except (RunError, crossings.CrossingError, cellmodel.ModelError, tables.TableError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
