@@ -112,6 +112,21 @@ in another order, so the same seed may draw other offsets for each device. That
 cause was not confirmed. The 1000 samples of ``make mc`` on the extracted
 netlist give 151.37 mV (sigma 12.40 mV), reported in the report Mismatch of the bitcell margins.
 
+Crossings
+---------
+
+``make crossings`` runs both benches at the crossings of the specification's
+ranges, with sf and fs at both temperatures, 1.08 V at ss -40 C and ff 125 C,
+and VDD_CELL and VDD split apart (crossings report). The cell is fed from
+VDD_CELL and its word line and bit lines from VDD. Hold SNM stays at 390.23 mV
+or more and the write margin at 215.63 mV or more, the latter at sf -40 C with
+VDD at 1.08 V under a 1.2 V VDD_CELL. Read SNM holds everywhere except with
+VDD_CELL at 1.08 V under a 1.2 V VDD, where it reads 82.41 mV at ff 125 C and
+70.40 mV at fs 125 C. These two cases are listed in signoff/pending, and the
+crossings report gives what a re-sized cell would take (design review,
+finding X1). The table model follows ngspice within 0.6 mV at every split
+supply, so it can hold these crossings as constraints.
+
 The write bench starts from Q high and voids the run when Q - QB at the start
 of the sweep is below half the supply. The 0.9 VDD_CELL level used elsewhere
 cannot serve here, because with the word line and BLB high the '0' node

@@ -11,7 +11,7 @@ before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
-built, findings T1 to T9 while the tile was built, and M1 to M6 while the March and the pitch-matched periphery were built. The tile's bench method was then
+built, findings T1 to T9 while the tile was built, and M1 to M6 while the March and the pitch-matched periphery were built. Findings X1 to X9 come from the crossings study (``make crossings``, crossings report). The tile's bench method was then
 reviewed by one reviewer who saw only the requirements, the architecture and the tile note,
 and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). The plan's simulation-cost change was reviewed by one reviewer who saw only the requirements, the specification and the plan (findings N1 to N6), and the rows below give how the reduced netlist answers them. Figures in rows T1 to T6 and U2 without a named commit come from ``signoff sim`` runs on working copies between commits 7a4b65d and 444b708. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
@@ -148,7 +148,7 @@ part and stays open until it lands.
      - medium
      - The optimiser holds the bitcell rows at sf and fs, -40 C and 125 C, with the same guard band. The present cell reads 130.7 mV at fs 125 C. With VDD_CELL at 1.14 V and VDD at 1.2 V it reads 111.6 mV at ff 125 C and 101.0 mV at fs 125 C, which is not held yet.
      - ``tests/test_optimise.py::test_limits_come_from_the_specification``. The split-supply case is listed as ``skysizer:crossings:study:split_supply`` in signoff/pending.
-     - closed for sf and fs, open for the split supply
+     - closed for sf and fs, open for the split supply (finding X1)
    * - V4
      - The corner rows are judged without mismatch. At ff 125 C, 200 mismatch samples of the cell then chosen gave a read SNM mean of 116.7 mV and 74.1 mV at mean minus three sigma, so most cells lie below 120 mV there.
      - low
@@ -359,6 +359,60 @@ part and stays open until it lands.
      - The bitcell plan now widens a cell whose storage-node metal would break M1.b. The narrow variant is the narrowest clean one.
      - Variants report (``make variants`` at 9ae8532); ``tests/test_layout.py::test_storage_node_metal_keeps_its_space``; ``tests/test_variants.py``.
      - open: no variant 50 nm narrower
+   * - X1
+     - With VDD_CELL at 1.08 V under a 1.2 V word line and bit lines the bitcell reads 82.41 mV at ff 125 C and 70.40 mV at fs 125 C, against at least 120 mV.
+     - high
+     - None in this study, by decision. The table model finds no cell of one gate length that clears both this case and the write margin with VDD at 1.08 V by the 10 mV guard band; the nearest (L 0.18, PD 0.60, PG 0.20 um) gives 125.8 and 207.0 mV and grows the cell to 9.46 um2, which moves the pitch (crossings report, section Analysis of the misses).
+     - ``make crossings`` at the commit named in the crossings report; the split supply against the table model in the same report; ``tests/test_crossings.py``.
+     - open, pending row skysizer:crossings:study:split_supply
+   * - X2
+     - The rows write_flips_0 and write_flips_1 ask for 1.08 V between the written cell's nodes, which no cell on a 1.08 V supply can give; the cells write and settle at 99.5 to 99.9 % of VDD_CELL.
+     - low
+     - None. The row is a limit and stays; its twelve cases are listed.
+     - ``make crossings``, crossings report.
+     - open, listed
+   * - X3
+     - The write driver's pull of BL takes 0.5087 ns at ss -40 C and 1.08 V and 0.5118 ns at fs 125 C with VDD at 1.08 V, against at most 0.5 ns.
+     - medium
+     - None yet. About 0.40 um stack devices in place of 0.36 um, by ``make periphery-size`` with the target held at 1.08 V.
+     - ``make crossings``, crossings report.
+     - open, listed
+   * - X4
+     - The far-end word line rise takes 0.2089 ns at ss -40 C and 1.08 V (0.2095 ns with VDD_CELL at 1.2 V) and 0.2049 ns at fs 125 C with VDD at 1.08 V, against at most 0.2 ns.
+     - medium
+     - None yet. About 1.95 um for the driver PMOS in place of 1.74 um.
+     - ``make crossings``, crossings report.
+     - open, listed
+   * - X5
+     - At ss -40 C with VDD at 1.08 V the sense amplifier's latch stalls with S and SB near 0.5 V, the read of 0 never resolves and the bench gives no figure. The NMOS and PMOS thresholds there add up to 1.03 V. The short March reads 10 of its 12 words wrong there, with VDD_CELL at 1.08 V and at 1.2 V.
+     - high
+     - None yet. A latch whose regeneration does not need both thresholds below the supply, a change of the drawn sense amplifier.
+     - ``make crossings``, crossings report, and a probe of the run's deck.
+     - open, listed
+   * - X6
+     - The sense amplifier resolves in 0.5025 to 0.5227 ns at three other crossings with VDD or VDD_CELL at 1.08 V, against at most 0.5 ns; at 1.2 V ss 125 C already takes 0.4915 ns.
+     - medium
+     - None yet. The latch change of X5, or a larger split at SAE.
+     - ``make crossings``, crossings report.
+     - open, listed
+   * - X7
+     - The decks fed VDD_CELL and VDD from one parameter, so no bench could run a split supply, and a swapped supply would have passed unseen.
+     - medium
+     - Every deck feeds VDD_CELL from the parameter vdd_cell, which follows vdd unless a corner sets it, and the cell states, gaps and butterfly sweeps follow VDD_CELL. The periphery decks and the bitcell's write deck printed the same figures at tt before and after (6771704 against 42f62d4, every figure equal). The split supply is compared with the table model in ``make crossings``, where a supply swapped in the decks or the model moves read SNM by over 100 mV and fails the 5 mV agreement.
+     - ``tests/test_tiledecks.py::test_every_cell_supply_follows_vdd_cell_which_defaults_to_vdd``, ``tests/test_crossings.py``, crossings report, section Split supply against the table model.
+     - closed
+   * - X8
+     - With VDD at 1.08 V and VDD_CELL at 1.2 V the column write fails at ff 125 C, sf -40 C and ss -40 C: BL stops at 0.18 to 0.25 V and the selected cell keeps its state, so the bench gives no figure. The short March on the tile writes every word at the same crossings, so the two benches disagree, and the cause was not found.
+     - high
+     - None yet. First find which bench is wrong; if the column bench stands, a stronger write path, sized against the cell's pull-up at VDD_CELL with the driver's gates at VDD, or a write assist.
+     - ``make crossings``, crossings report, and a probe of the run's deck.
+     - open, listed
+   * - X9
+     - The March deck takes the split and the Q word at 0.6 V, half of 1.2 V, whatever the corner's supply, so at 1.08 V SAE's crossing is taken late and the split reads a little high.
+     - low
+     - None. The crossings report gives the March figures at 1.08 V as the deck measures them.
+     - ``skysizer/benches/march.py``, measures.
+     - open, stated
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
 of the three was simulated here, because the tile, the sense amplifier and the

@@ -244,6 +244,41 @@ sense. The decoder's function row runs at tt alone, because its 48 ns run over
 all 16 addresses takes about 200 s a corner, and ``make periphery`` runs it at
 all five.
 
+Crossings
+---------
+
+``make crossings`` runs the precharge, write, sense and decoder timing benches
+at the crossings of the specification's ranges (crossings report). Each
+periphery cell runs from VDD, and the 16 bitcells on its lines from VDD_CELL.
+The precharge holds everywhere, at 0.358 ns or less, and the sense amplifier
+holds Q through a write everywhere. The cases that miss are listed in
+signoff/pending with the analysis in the crossings report:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - case
+     - finding
+   * - write driver
+     - BL pull of 0.509 and 0.512 ns at ss -40 C and fs 125 C with VDD at 1.08 V
+     - X3
+   * - write driver
+     - no write in the column bench at ff 125 C, sf -40 C and ss -40 C with VDD at 1.08 V under a 1.2 V VDD_CELL, where the tile's March writes every word
+     - X8
+   * - write driver
+     - written level under the 1.08 V row wherever VDD_CELL is 1.08 V, though every cell writes
+     - X2
+   * - sense amplifier
+     - the latch stalls at ss -40 C with VDD at 1.08 V, so no read of 0
+     - X5
+   * - sense amplifier
+     - resolution of 0.503 to 0.523 ns at three crossings with a supply at 1.08 V
+     - X6
+   * - row decoder
+     - word line rise of 0.205 to 0.210 ns with VDD at 1.08 V at ss -40 C and fs 125 C
+     - X4
+
 Characterisation
 ----------------
 

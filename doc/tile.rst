@@ -458,6 +458,39 @@ extraction stand for all three. In the CI run at d674657 every butterfly run
 with every cell set. The stops seen on the reduced netlist are listed in
 finding T6 of the design review.
 
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs the tile's standby, butterfly, write and short March
+benches at the crossings of the specification's ranges, beside the periphery's
+and the bitcell's (crossings report). Each deck feeds VDD_CELL from the
+parameter vdd_cell, which follows vdd unless the corner sets it, so the
+configuration signoff/crossings.toml can split the two supplies. With
+VDD_CELL at 1.2 V and VDD at 1.08 V the hold SNM equals the sign-off's at
+ff 125 C and ss -40 C (424.11 and 534.00 mV), as it must with every word line
+low.
+
+Hold SNM stays at 391.08 mV or more. Read SNM holds except with VDD_CELL at
+1.08 V under a 1.2 V VDD, where r7c7 reads 92.53 mV at ff 125 C and
+81.69 mV at fs 125 C, about 10 mV above the bitcell alone (design review,
+finding X1). The write margin holds wherever the write deck ran, at 245.25 mV
+or more, within 5 mV of the bitcell's own. At sf -40 C and fs -40 C, and at
+ss -40 C with 1.08 V, the write deck stops on a time step too small at
+xdec_row4_n, as in finding T6, and three settings of ngspice did not move the
+stop. Standby is not judged away from tt. It reaches 2.67 uA at ff 125 C and
+0.65 uA at sf 125 C, against 9.27 nA at tt, because the leakage of the lv
+devices grows steeply with temperature.
+
+The short March reads every word right and ends with every cell on its word
+at every crossing but two. At ss -40 C with VDD at 1.08 V, with VDD_CELL at
+1.08 V and at 1.2 V, the sense amplifier's latch stalls and 10 of the 12 reads
+are wrong (finding X5). The smallest split at SAE elsewhere is 100.3 mV, at
+sf -40 C with VDD at 1.08 V. With the bypass at 400 or 600 fF and the bond wire
+at 0.8 or 1.2 nH, at ss -40 C and ff 125 C, the March reads every word right,
+and the pin-current peak of an operation moves by up to 23.3 % against the
+nominal package at the same corner, the reads the most, as at tt (finding R2).
+These peaks come from the sign-off deck's 50 ps step.
+
 Cost
 ----
 

@@ -248,3 +248,20 @@ def test_the_analysis_section_is_kept(tmp_path):
     old.write_text(f"# Old\n\ntext\n\n{crossings_report.ANALYSIS}\n\nby hand\n\n## Runs\n\nold runs\n")
     assert crossings_report.kept_analysis(old) == f"{crossings_report.ANALYSIS}\n\nby hand\n"
     assert crossings_report.kept_analysis(tmp_path / "none.md") == ""
+
+
+# run records
+
+@pytest.mark.parametrize("text, done", [('{"returncode": 1, "cpu_s": 3.0}', True), ('{"cpu_s": 3.0}', False),
+                                        ('{"returncode": 0', False), (None, False)])
+def test_only_a_whole_record_counts_as_a_finished_run(tmp_path, text, done):
+    task = crossings_run.Task("cell_write", "fs_125")
+    path = crossings_run.record_path(task, tmp_path)
+    if text is not None:
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+    assert crossings_run.finished(task, tmp_path) is done
+
+
+def test_a_run_without_values_reads_as_none(tmp_path):
+    assert crossings_run.values_of(crossings_run.Task("cell_write", "fs_125"), tmp_path) is None

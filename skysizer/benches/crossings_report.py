@@ -145,9 +145,9 @@ def cost_table(tasks, costs, jobs) -> list[str]:
         spent[task.bench + (" (schematic)" if task.schematic else "")].append(record["cpu_s"])
     total = sum(record["cpu_s"] for record in costs.values())
     lines = ["", "## Runs", "",
-             f"{len(costs)} of {len(tasks)} runs have a record, {total / 3600:.2f} CPU hours in all, in a pool of "
-             f"{jobs} workers. CPU time is that of the signoff sim process and its children, which includes the "
-             "extraction of the cells that each run needs.", "",
+             f"{len(costs)} of {len(tasks)} runs have a record, {total / 3600:.2f} CPU hours in all, the last of them "
+             f"in a pool of {jobs} workers. CPU time is that of the signoff sim process and its children, which "
+             "includes the extraction of the cells that each run needs.", "",
              "| bench | runs | CPU s a run, least | CPU s a run, greatest |", "| --- | --- | --- | --- |"]
     for bench, values in spent.items():
         lines.append(f"| {bench} | {len(values)} | {min(values):.0f} | {max(values):.0f} |")
