@@ -124,7 +124,7 @@ VDD at 1.08 V under a 1.2 V VDD_CELL. Read SNM holds everywhere except with
 VDD_CELL at 1.08 V under a 1.2 V VDD, where it reads 82.41 mV at ff 125 C and
 70.40 mV at fs 125 C. These two cases are listed in signoff/pending, and the
 crossings report gives what a re-sized cell would take (design review,
-finding X1). The table model follows ngspice within 0.6 mV at every split
+finding X1). The table model follows ngspice within 0.5 mV at every split
 supply, so it can hold these crossings as constraints.
 
 The write bench starts from Q high and voids the run when Q - QB at the start
