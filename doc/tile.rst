@@ -481,8 +481,8 @@ stop. Standby is not judged away from tt. It reaches 2.67 uA at ff 125 C and
 0.65 uA at sf 125 C, against 9.27 nA at tt, because the leakage of the lv
 devices grows steeply with temperature.
 
-The short March reads every word right and ends with every cell on its word
-at every crossing but two. At ss -40 C with VDD at 1.08 V, with VDD_CELL at
+The short March reads every word right at every crossing but two, and ends
+with every cell on its word at all of them. At ss -40 C with VDD at 1.08 V, with VDD_CELL at
 1.08 V and at 1.2 V, the sense amplifier's latch stalls and 10 of the 12 reads
 are wrong (finding X5). The smallest split at SAE elsewhere is 100.3 mV, at
 sf -40 C with VDD at 1.08 V. With the bypass at 400 or 600 fF and the bond wire
