@@ -402,9 +402,9 @@ part and stays open until it lands.
      - ``tests/test_tiledecks.py::test_every_cell_supply_follows_vdd_cell_which_defaults_to_vdd``, ``tests/test_crossings.py``, crossings report, section Split supply against the table model.
      - closed
    * - X8
-     - With VDD at 1.08 V and VDD_CELL at 1.2 V the column write fails at ff 125 C, sf -40 C and ss -40 C: BL stops at 0.18 to 0.25 V and the selected cell keeps its state, so the bench gives no figure. The short March on the tile writes every word at the same crossings, so the two benches disagree, and the cause was not found.
+     - With VDD at 1.08 V and VDD_CELL at 1.2 V the column write fails at ff 125 C, sf -40 C and ss -40 C: BL stops at 0.18 to 0.25 V and the selected cell keeps its state, so the bench gives no figure. The short March on the tile writes every word there, because its decoder raises the word line after WE, by its own delay; the column bench with its word line moved 0.3 ns after WE writes too. The write with VDD below VDD_CELL therefore rests on WE leading the word line, which no row holds.
      - high
-     - None yet. First find which bench is wrong; if the column bench stands, a stronger write path, sized against the cell's pull-up at VDD_CELL with the driver's gates at VDD, or a write assist.
+     - None yet. A stronger write path, sized against the cell's pull-up at VDD_CELL with the driver's gates at VDD, or a write assist, or a row that holds WE ahead of the word line in the tile. The column bench keeps WE and the word line together, the harsher case.
      - ``make crossings``, crossings report, and a probe of the run's deck.
      - open, listed
    * - X9

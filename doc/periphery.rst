@@ -264,7 +264,7 @@ signoff/pending with the analysis in the crossings report:
      - BL pull of 0.509 and 0.512 ns at ss -40 C and fs 125 C with VDD at 1.08 V
      - X3
    * - write driver
-     - no write in the column bench at ff 125 C, sf -40 C and ss -40 C with VDD at 1.08 V under a 1.2 V VDD_CELL, where the tile's March writes every word
+     - no write in the column bench at ff 125 C, sf -40 C and ss -40 C with VDD at 1.08 V under a 1.2 V VDD_CELL, where the tile's March, whose word line rises after WE, writes every word
      - X8
    * - write driver
      - written level under the 1.08 V row wherever VDD_CELL is 1.08 V, though every cell writes

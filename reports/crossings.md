@@ -322,7 +322,7 @@ The rows write_flips_0 and write_flips_1 ask for at least 1.08 V between the wri
 
 ### Write with VDD below VDD_CELL
 
-With VDD at 1.08 V and VDD_CELL at 1.2 V the column write fails at ff 125 C, sf -40 C and ss -40 C: the bench gives no figure for any row of column_write there, because BL never falls to 10 % of VDD and the selected cell never flips. A probe of those runs puts BL at 0.25, 0.19 and 0.18 V at 2 ns, with Q of the selected cell sagging to 0.82, 1.00 and 0.94 V and QB still at 0 V. The driver's stack, with its gates at 1.08 V, balances the cell's access device (gate at 1.08 V) and pull-up (source at 1.2 V, gate at 0 V). At fs 125 C the same split writes, in 0.5118 ns. The bitcell's write margin on the DC bench, with BL swept by an ideal source, stays above its row at these crossings (215.63 mV at sf -40 C), so the cell can be written once BL goes low enough. The driver was sized with the cell's pull-up at the same supply as its own gates. A mend is a stronger write path, wider stack devices sized against a pull-up at VDD_CELL 1.2 V with the gates at 1.08 V, or a write assist, both changes of the drawn write driver within the 2.68 um column. The March on the tile, however, writes and reads every word at ff 125 C and sf -40 C with this split (no read error, no cell off its word at the end), and at ss -40 C its only errors are the sense amplifier's below. The two benches disagree, and the cause was not found in this study: the column bench holds the precharge off from the start and ends its write window at 1.9 ns, while the March precharges before each operation and feeds VDD_CELL through the package model. The cases stay listed until one bench is shown wrong.
+With VDD at 1.08 V and VDD_CELL at 1.2 V the column write fails at ff 125 C, sf -40 C and ss -40 C: the bench gives no figure for any row of column_write there, because BL never falls to 10 % of VDD and the selected cell never flips. A probe of those runs puts BL at 0.25, 0.19 and 0.18 V at 2 ns, with Q of the selected cell sagging to 0.82, 1.00 and 0.94 V and QB still at 0 V. The driver's stack, with its gates at 1.08 V, balances the cell's access device (gate at 1.08 V) and pull-up (source at 1.2 V, gate at 0 V). At fs 125 C the same split writes, in 0.5118 ns. The bitcell's write margin on the DC bench, with BL swept by an ideal source, stays above its row at these crossings (215.63 mV at sf -40 C), so the cell can be written once BL goes low enough. The driver was sized with the cell's pull-up at the same supply as its own gates. A mend is a stronger write path, wider stack devices sized against a pull-up at VDD_CELL 1.2 V with the gates at 1.08 V, or a write assist, both changes of the drawn write driver within the 2.68 um column. The March on the tile, however, writes and reads every word at ff 125 C and sf -40 C with this split (no read error, no cell off its word at the end), and at ss -40 C its only errors are the sense amplifier's below. The two differ in the order of the edges. The column bench raises the word line with WE, so the cell fights BL from VDD down and the pair settles in the state above, while in the tile the decoder raises the word line after WE, by its own delay, when BL is already low. The column bench at ff 125 C with its word line moved 0.3 ns after WE (a copy of the run's deck, not a sign-off run) writes the cell in 0.47 ns and leaves 1.1999 V across it. The write with VDD below VDD_CELL therefore works only while WE leads the word line, a timing condition that no row holds yet. The column bench keeps the harsher order, because moving its word line would weaken the sign-off's write rows, so the cases stay listed.
 
 ### Write driver pull at the slow end of the supply
 
