@@ -122,7 +122,8 @@ VDD_CELL and its word line and bit lines from VDD. Hold SNM stays at 390.23 mV
 or more and the write margin at 215.63 mV or more, the latter at sf -40 C with
 VDD at 1.08 V under a 1.2 V VDD_CELL. Read SNM holds everywhere except with
 VDD_CELL at 1.08 V under a 1.2 V VDD, where it reads 82.41 mV at ff 125 C and
-70.40 mV at fs 125 C. These two cases are listed in signoff/pending, and the
+70.40 mV at fs 125 C. These two cases are listed in signoff/crossings.misses
+and under the pending row skysizer:crossings:study:split_supply, and the
 crossings report gives what a re-sized cell would take (design review,
 finding X1). The table model follows ngspice within 0.5 mV at every split
 supply, so it can hold these crossings as constraints.

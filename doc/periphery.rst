@@ -252,7 +252,7 @@ at the crossings of the specification's ranges (crossings report). Each
 periphery cell runs from VDD, and the 16 bitcells on its lines from VDD_CELL.
 The precharge holds everywhere, at 0.358 ns or less, and the sense amplifier
 holds Q through a write everywhere. The cases that miss are listed in
-signoff/pending with the analysis in the crossings report:
+signoff/crossings.misses with the analysis in the crossings report:
 
 .. list-table::
    :header-rows: 1

@@ -106,7 +106,7 @@ def test_two_values_of_one_row_at_one_crossing_fail(rows):
 
 # listed misses
 
-def test_listed_misses_are_read_from_the_pending_rows():
+def test_listed_misses_are_read_from_their_list():
     listed = crossings.load_listed(CASES / "pending_good")
     assert listed == {("cell_read_snm", "*_cell_1v08"): "VDD_CELL below VDD",
                       ("write_pull_0", "ss_m40_1v08"): "slow and cold at 1.08 V"}

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "crossings.toml"
-PENDING = ROOT / "signoff" / "pending"
+MISSES = ROOT / "signoff" / "crossings.misses"
 LISTED = "skysizer:crossings:miss:"
 
 # each block's shortest bench, in the order of the report
@@ -185,8 +185,8 @@ def _number(value) -> float | None:
 
 # listed misses
 
-def load_listed(path: Path = PENDING) -> dict[tuple[str, str], str]:
-    """(row, crossing pattern) -> reason of every pending row skysizer:crossings:miss:ROW:CROSSING.
+def load_listed(path: Path = MISSES) -> dict[tuple[str, str], str]:
+    """(row, crossing pattern) -> reason of every listed miss skysizer:crossings:miss:ROW:CROSSING.
 
     ROW may name a bench, which lists every row of it, and CROSSING may hold * and ?.
     """
@@ -299,7 +299,7 @@ def failures(found: list[Case], listed: dict[tuple[str, str], str]) -> list[str]
         elif case.row.judged and not case.row.met(case.value) and not case.listed:
             problems.append(f"{where}: {case.value:g} {case.row.unit}, {case.row.limit()}")
         elif case.listed and case.row.judged and case.row.met(case.value):
-            problems.append(f"{where}: {case.value:g} {case.row.unit} meets the row; drop it from the pending list")
+            problems.append(f"{where}: {case.value:g} {case.row.unit} meets the row; drop it from signoff/crossings.misses")
     for name, pattern in listed:
         if not any(names(case.row, name) and fnmatch.fnmatchcase(case.crossing, pattern) for case in found):
             problems.append(f"{LISTED}{name}:{pattern} names no case")

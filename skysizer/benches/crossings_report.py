@@ -130,7 +130,7 @@ def misses(judged) -> list[str]:
     lines = ["", "## Misses", ""]
     if not missed:
         return lines + ["Every judged case is met."]
-    lines += ["| row | crossing | figure | limit | unit | listed in signoff/pending |",
+    lines += ["| row | crossing | figure | limit | unit | listed in signoff/crossings.misses |",
               "| --- | --- | --- | --- | --- | --- |"]
     for case in missed:
         listed = "yes" if case.listed else "no"

@@ -28,7 +28,7 @@ The long runs have targets of their own. Their outputs are committed, so neither
 | `make march` | runs the full March (192 operations) on the reduced tile at the five corners with the alternating and the solid background, in slices side by side, and writes reports/march.md | see the March report |
 | `make march-short` | runs the short March at tt and writes one record per operation (pin and bond-wire current peaks, quiescent current, read word) to build/march/tt/records.csv | about 8 min |
 | `make march-package` | runs the short March at tt with the bypass at 400, 500 and 600 fF and the bond wire at 0.8, 1.0 and 1.2 nH, and at a 5 ps step, against the nominal run, and writes reports/march_package.md | see its report |
-| `make crossings` | runs every block's shortest bench through `signoff sim` at the 22 crossings of signoff/crossings.toml (sf and fs at -40 C and 125 C, 1.08 V at ss -40 C and ff 125 C, VDD_CELL and VDD split apart, and the March's bypass and bond wire 20 % either side), in one pool, compares the split supply with the table model, writes reports/crossings.md and fails on a case that misses unless signoff/pending lists it | 4.1 CPU hours; 95 min on 2 cores and then 24 min on 4 for the last 14 runs (`taskset -c 4,5` and then `0,1,4,5`) |
+| `make crossings` | runs every block's shortest bench through `signoff sim` at the 22 crossings of signoff/crossings.toml (sf and fs at -40 C and 125 C, 1.08 V at ss -40 C and ff 125 C, VDD_CELL and VDD split apart, and the March's bypass and bond wire 20 % either side), in one pool, compares the split supply with the table model, writes reports/crossings.md and fails on a case that misses unless signoff/crossings.misses lists it | 4.1 CPU hours; 95 min on 2 cores and then 24 min on 4 for the last 14 runs (`taskset -c 4,5` and then `0,1,4,5`) |
 | `make variants` | sizes the periphery again for the two cells of tests/cases/variants, builds each tile under build/variants/NAME with `python3 -m skysizer build --sizes FILE --periphery FILE --out DIR`, runs drc and lvs on every cell and writes reports/variants.md | about 1 min on 2 cores |
 | `make reduction-write` | runs the tile's write deck at 1 mV steps on the full and the reduced netlist at the reduction's three corners and writes that section of reports/reduction.md | about 10 min on 5 cores |
 | `make cost` | times a transient of the full and the reduced tile netlist for 5 and 20 ns, free and under `taskset -c 0,1`, one run at a time, and writes reports/tile_cost.md | about 45 min, one run at a time |

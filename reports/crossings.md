@@ -230,7 +230,7 @@ The read SNM of the bitcell's schematic in ngspice (`signoff sim signoff/crossin
 
 ## Misses
 
-| row | crossing | figure | limit | unit | listed in signoff/pending |
+| row | crossing | figure | limit | unit | listed in signoff/crossings.misses |
 | --- | --- | --- | --- | --- | --- |
 | write_margin | sf_m40 | none | at least 200 | mV | yes |
 | write_margin | fs_m40 | none | at least 200 | mV | yes |
@@ -308,7 +308,7 @@ signoff sim exited non-zero for: write at sf_m40, standby at sf_125, write at fs
 
 ## Analysis of the misses
 
-No block was re-sized or redrawn for these cases. Each miss below is listed in signoff/pending as a row skysizer:crossings:miss:ROW:CROSSING, and the sizes that a mend would take are estimates for a decision, not runs of the sign-off.
+No block was re-sized or redrawn for these cases. Each miss below is listed in signoff/crossings.misses as a line skysizer:crossings:miss:ROW:CROSSING, and the sizes that a mend would take are estimates for a decision, not runs of the sign-off.
 
 ### Read SNM with VDD_CELL below VDD
 
