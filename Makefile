@@ -12,7 +12,7 @@ MC_SAMPLES := 1000
 MC_SIM := signoff sim $(CONFIG) cell_butterfly cell_write --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc
 
 .PHONY: all build reduced fault-build signoff test unit views tables size mc periphery periphery-size decks cost \
-	reduction reduction-write retention march march-short march-package march-sensor variants rules rules-check clean \
+	reduction reduction-write retention march march-short march-package march-sensor crossings variants rules rules-check clean \
 	screen-reference screen-check address-check verilog-check datasheet
 
 all: signoff
@@ -131,6 +131,11 @@ march-package: build
 # make march-package, reported in reports/march_sensor.md
 march-sensor:
 	$(PYTHON) -m skysizer.march_sensor
+
+# every block's shortest bench at the crossings of signoff/crossings.toml, and the split supply against the
+# table model, reported in reports/crossings.md; fails on a case that misses and is not listed in signoff/crossings.misses
+crossings: build $(PY)
+	$(PY) -m skysizer.crossings -j $(JOBS)
 
 # the tile of two other cell pitches (tests/cases/variants), each with its own periphery sizes, built under
 # build/variants and checked by drc and lvs, reported in reports/variants.md

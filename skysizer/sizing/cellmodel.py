@@ -31,20 +31,30 @@ def _sized(kind: str, corner: str, w_um: float, l_um: float) -> tables.SizedDevi
 
 @dataclass(frozen=True)
 class CellAtCorner:
-    """The six devices of one cell at one corner; each may carry its own threshold shift."""
+    """The six devices of one cell at one corner; each may carry its own threshold shift.
+
+    vdd is VDD_CELL, and lines the level of the word line and the bit lines during an access
+    (VDD), which is vdd unless given.
+    """
 
     corner: str
     devices: dict = field(hash=False, compare=False)
     vdd: float = VDD
+    lines: float | None = None
+
+    @property
+    def access(self) -> float:
+        return self.vdd if self.lines is None else self.lines
 
     def shifted(self, shifts: dict[str, float]) -> "CellAtCorner":
         devices = dict(self.devices)
         for name, volts in shifts.items():
             devices[name] = devices[name].shifted(volts)
-        return CellAtCorner(self.corner, devices, self.vdd)
+        return CellAtCorner(self.corner, devices, self.vdd, self.lines)
 
 
-def cell(sizes: Sizes, corner: str, vdd: float = VDD, ignore_vsb: bool = False) -> CellAtCorner:
+def cell(sizes: Sizes, corner: str, vdd: float = VDD, ignore_vsb: bool = False,
+         lines: float | None = None) -> CellAtCorner:
     widths = {"PD": (sizes.pd_w, sizes.pd_l), "PU": (sizes.pu_w, sizes.pu_l), "PG": (sizes.pg_w, sizes.pg_l)}
     devices = {}
     for name in DEVICES:
@@ -52,7 +62,7 @@ def cell(sizes: Sizes, corner: str, vdd: float = VDD, ignore_vsb: bool = False) 
         devices[name] = _sized(kind, corner, *widths[name[:2]])
     if ignore_vsb:
         devices = {name: _without_vsb(device) if name.startswith("PG") else device for name, device in devices.items()}
-    return CellAtCorner(corner, devices, vdd)
+    return CellAtCorner(corner, devices, vdd, lines)
 
 
 def _without_vsb(device: tables.SizedDevice) -> tables.SizedDevice:
@@ -100,11 +110,11 @@ def sweep(vdd: float) -> np.ndarray:
 def butterfly(c: CellAtCorner, read: bool) -> snm.Lobes:
     """forward: QB against a forced Q (right half); reverse: Q against a forced QB (left half)."""
     vin = sweep(c.vdd)
-    word_line = c.vdd if read else 0.0
-    forward = snm.Curve(vin, transfer(c, "R", word_line, c.vdd, vin))
+    word_line = c.access if read else 0.0
+    forward = snm.Curve(vin, transfer(c, "R", word_line, c.access, vin))
     if _symmetric(c):
         return snm.lobes(forward, forward)
-    reverse = snm.Curve(vin, transfer(c, "L", word_line, c.vdd, vin))
+    reverse = snm.Curve(vin, transfer(c, "L", word_line, c.access, vin))
     return snm.lobes(forward, reverse)
 
 
@@ -115,7 +125,7 @@ def _symmetric(c: CellAtCorner) -> bool:
 def _bistable(c: CellAtCorner, bit_line: float, qb_of_q: np.ndarray) -> bool:
     """True while Q high and QB low still solve the cell with BL at bit_line, WL and BLB high."""
     vin = sweep(c.vdd)
-    q_of_qb = transfer(c, "L", c.vdd, bit_line, vin)
+    q_of_qb = transfer(c, "L", c.access, bit_line, vin)
     # fixed points of Q -> QB -> Q; a stable Q-high root lies above the metastable one
     loop = np.interp(qb_of_q, vin, q_of_qb) - vin
     crossings = np.count_nonzero(np.diff(np.sign(loop)) != 0)
@@ -124,8 +134,8 @@ def _bistable(c: CellAtCorner, bit_line: float, qb_of_q: np.ndarray) -> bool:
 
 def write_margin(c: CellAtCorner) -> float:
     """Bit line voltage at which the cell holding Q high flips, by bisection on BL."""
-    high, low = c.vdd, 0.0
-    qb_of_q = transfer(c, "R", c.vdd, c.vdd, sweep(c.vdd))
+    high, low = c.access, 0.0
+    qb_of_q = transfer(c, "R", c.access, c.access, sweep(c.vdd))
     if not _bistable(c, high, qb_of_q):
         raise ModelError(f"{c.corner}: the cell does not hold its state with both bit lines high")
     if _bistable(c, low, qb_of_q):

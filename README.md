@@ -31,6 +31,7 @@ The long runs have targets of their own. Their outputs are committed, so neither
 | `make march-sensor` | passes the pin currents of the `make march-package` run folders through a first-order current sensor of 0.3 to 4 GHz and writes reports/march_sensor.md | seconds |
 | `make screen-reference screen-check` | keeps the tile netlist in build/reference, then runs the short March's first row on it and on the tile netlist as built now and screens the second against the first; the sign-off's fault pulldown_open_screen runs the same with the pulldown_open patch built in between | about 4 min on 2 cores |
 | `make address-check` | runs the one-hot address pattern (benches/tile_address.sp) on the tile's schematic and fails on a wrong read; the sign-off's addressing faults run it on patched schematics | about 2.5 min |
+| `make crossings` | runs every block's shortest bench through `signoff sim` at the 22 crossings of signoff/crossings.toml (sf and fs at -40 C and 125 C, 1.08 V at ss -40 C and ff 125 C, VDD_CELL and VDD split apart, and the March's bypass and bond wire 20 % either side), in one pool, compares the split supply with the table model, writes reports/crossings.md and fails on a case that misses unless signoff/crossings.misses lists it | 4.1 CPU hours; 95 min on 2 cores and then 24 min on 4 for the last 14 runs (`taskset -c 4,5` and then `0,1,4,5`) |
 | `make variants` | sizes the periphery again for the two cells of tests/cases/variants, builds each tile under build/variants/NAME with `python3 -m skysizer build --sizes FILE --periphery FILE --out DIR`, runs drc and lvs on every cell and writes reports/variants.md | about 1 min on 2 cores |
 | `make reduction-write` | runs the tile's write deck at 1 mV steps on the full and the reduced netlist at the reduction's three corners and writes that section of reports/reduction.md | about 10 min on 5 cores |
 | `make datasheet RUN=FOLDER RUN_COMMIT=C RUN_COMMAND=CMD` | writes the datasheet's specification and timing tables, its plots (doc/datasheet/) and reports/datasheet_spec.md from the folder of a sign-off run (build/signoff/sram6t) made by CMD at commit C; the committed ones are from the CI run at 6771704 | seconds |
