@@ -11,7 +11,7 @@ before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
-built, findings T1 to T9 while the tile was built, M1 to M6 while the March and the pitch-matched periphery were built, I1 and I2 while the sign-off's iDDT bench was built, W1 to W5 while the tile's xschem symbol and Verilog model were built, and D1 to D4 while the datasheet was written. Findings X1 to X9 come from the crossings study (``make crossings``, crossings report). The tile's bench method was then
+built, findings T1 to T9 while the tile was built, M1 to M6 while the March and the pitch-matched periphery were built, I1 and I2 while the sign-off's iDDT bench was built, W1 to W5 while the tile's xschem symbol and Verilog model were built, and D1 to D4 while the datasheet was written. Findings X1 to X9 come from the crossings study (``make crossings``, crossings report), and X10 from merging it. The tile's bench method was then
 reviewed by one reviewer who saw only the requirements, the architecture and the tile note,
 and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). The plan's simulation-cost change was reviewed by one reviewer who saw only the requirements, the specification and the plan (findings N1 to N6), and the rows below give how the reduced netlist answers them. Figures in rows T1 to T6 and U2 without a named commit come from ``signoff sim`` runs on working copies between commits 7a4b65d and 444b708. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
@@ -479,6 +479,12 @@ part and stays open until it lands.
      - None. The crossings report gives the March figures at 1.08 V as the deck measures them.
      - ``skysizer/benches/march.py``, measures.
      - open, stated
+   * - X10
+     - Once every deck followed vdd_cell, the standby_state_deleted patch no longer applied to the deck generator, so the faults check stopped with an error on it. No unit test applied the fault patches, and the clean-clone CI run at 9059df8 (8 cores, 49.8 min) ended SIGNOFF FAIL on that item alone.
+     - high
+     - The patch was made again against the present generator, and a unit test applies every patch of the configuration to the tree with ``patch --dry-run``.
+     - ``tests/test_fault_patches.py``, a2562ee, with a stale patch that must fail.
+     - closed
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
 of the three was simulated here, because the tile, the sense amplifier and the

@@ -11,7 +11,7 @@ skysizer sizes a low-power 6T SRAM bitcell for the IHP SG13G2 process at 1.2 V, 
 
 Both commands do their own set-up on a fresh machine of the project's kind. Further targets are `make build`, `make signoff`, `make rules`, which measures LU.b and the wide-metal spacing rules on every built layout with the own scripts in rules/ (see the rules note), and `make views`, which copies freshly built LEF and the tile's netlist, xschem symbol and Verilog model into views/ after a change that moves them. `make verilog-check` runs the committed Verilog model of the tile in Icarus Verilog on the vectors of the March and the address pattern and compares its reads with those of the transistor-level runs (see the tile note). `make build` writes every netlist, layout and LEF, the tile's symbol and Verilog model, extracts every cell with `signoff extract`, and reduces the tile's R and C extraction to the netlist that the tile's benches run on (build/reduced/sram6t_16x16.spice, see the tile note).
 
-A clean clone at 6771704 ran `CI=true bash .ci/run` green (SIGNOFF PASS, the lock not compared from a clone outside the shared folder) in 43.6 min on all 8 cores, and in 100.3 min (6016 s) under `taskset -c 0,1`, with the other six cores busy with other runs. Of the two-core run, the unit tests took 5.4 min, the spec check 65.2 min and the faults check 29.3 min. The two-core time is over the 100 min that the reduced-netlist issue allows, and the iddt bench, the address pattern and their faults, added since, are not in either figure.
+A clean clone at 6771704 ran `CI=true bash .ci/run` green (SIGNOFF PASS, the lock not compared from a clone outside the shared folder) in 43.6 min on all 8 cores, and in 100.3 min (6016 s) under `taskset -c 0,1`, with the other six cores busy with other runs. Of the two-core run, the unit tests took 5.4 min, the spec check 65.2 min and the faults check 29.3 min. The two-core time is over the 100 min that the reduced-netlist issue allows, and the iddt bench, the address pattern and their faults, added since, are not in either figure. A clean clone at 9059df8, with those and the crossings' decks, ran 49.8 min (2986 s) on all 8 cores, with the spec check at 19.7 min (the iddt bench 408 s on 6 workers) and the faults check at 24.5 min, and ended SIGNOFF FAIL because one fault patch no longer applied (design review, finding X10); its two-core time was not measured.
 
 The long runs have targets of their own. Their outputs are committed, so neither `make` nor `make test` reruns them.
 
