@@ -3,14 +3,15 @@ sram6t_sense_amp input offset by bisection of the bit line split
 .lib cornerMOSlv.lib mos_tt
 .include ../build/extracted/sram6t_sense_amp.spice
 
-* The bit lines are ideal sources behind the isolation devices, split by d about VDD.
+* The bit lines are ideal sources behind the isolation devices, split by d about VDD,
+* and PRE_N is high.
 * The bisection alters the two sources inside one control loop, so the run keeps
 * one draw of the mismatch for every step.
 vsupply vdd 0 {vdd}
 vbl bl 0 {vdd}
 vblb blb 0 {vdd}
 vsae sae 0 pulse(0 {vdd} 1n 50p 50p 2n 10n)
-xdut bl blb sae q vdd 0 sram6t_sense_amp
+xdut bl blb vdd sae q vdd 0 sram6t_sense_amp
 .ic v(q)=0 v(xdut.qn)={vdd}
 
 .control

@@ -1,4 +1,4 @@
-sram6t_sense_amp standby current with SAE low and the bit lines at VDD
+sram6t_sense_amp standby current with SAE and PRE_N low and the bit lines at VDD
 .param vdd=1.2
 .lib cornerMOSlv.lib mos_tt
 .include ../build/extracted/sram6t_sense_amp.spice
@@ -9,8 +9,9 @@ vzero vdd_zero 0 {vdd}
 vbl bl 0 {vdd}
 vblb blb 0 {vdd}
 vsae sae 0 0
-xone bl blb sae q_one vdd_one 0 sram6t_sense_amp
-xzero bl blb sae q_zero vdd_zero 0 sram6t_sense_amp
+vpre_n pre_n 0 0
+xone bl blb pre_n sae q_one vdd_one 0 sram6t_sense_amp
+xzero bl blb pre_n sae q_zero vdd_zero 0 sram6t_sense_amp
 .nodeset v(q_one)={vdd} v(xone.qn)=0 v(q_zero)=0 v(xzero.qn)={vdd}
 
 .control

@@ -11,7 +11,7 @@ before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
-built, findings T1 to T9 while the tile was built, M1 to M6 while the March and the pitch-matched periphery were built, I1 and I2 while the sign-off's iDDT bench was built, W1 to W5 while the tile's xschem symbol and Verilog model were built, and D1 to D4 while the datasheet was written. Findings X1 to X9 come from the crossings study (``make crossings``, crossings report), and X10 from merging it. The tile's bench method was then
+built, findings T1 to T9 while the tile was built, M1 to M6 while the March and the pitch-matched periphery were built, I1 and I2 while the sign-off's iDDT bench was built, W1 to W5 while the tile's xschem symbol and Verilog model were built, and D1 to D4 while the datasheet was written. Findings X1 to X9 come from the crossings study (``make crossings``, crossings report), and X10 from merging it. Finding F1 arose from reads at the slow corners, and F2 to F5 from the review of its change (latch node precharge, PRE_N to the sense amplifiers, the decoder's drive) by one reviewer who saw only the requirements, the architecture and a description of the change, and who worked the cases on schematics of its own; F6 and F7 arose while the change was characterised on the tile. The tile's bench method was then
 reviewed by one reviewer who saw only the requirements, the architecture and the tile note,
 and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). The plan's simulation-cost change was reviewed by one reviewer who saw only the requirements, the specification and the plan (findings N1 to N6), and the rows below give how the reduced netlist answers them. Figures in rows T1 to T6 and U2 without a named commit come from ``signoff sim`` runs on working copies between commits 7a4b65d and 444b708. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
@@ -485,6 +485,49 @@ part and stays open until it lands.
      - The patch was made again against the present generator, and a unit test applies every patch of the configuration to the tree with ``patch --dry-run``.
      - ``tests/test_fault_patches.py``, a2562ee, with a stale patch that must fail.
      - closed
+
+   * - F1
+     - Slow corners: reads after another word returned the old word; a latch node at 0 V pulled its bit line down when PRE_N rose.
+     - high
+     - PRE_N pull-ups on S and SB; decoder sized for its lines.
+     - Address pattern rows at every corner.
+     - closed
+   * - F2
+     - The predecoder H's NAND3 stays at 0.30/0.30 um while the 1.89 um inverter behind it loads it about 3.5 times more than before, so the word line's fall is slower than the inverter alone would give. On the reviewer's schematic the word line reached 10 % 0.548 to 0.581 ns after WLEN at ss 125 C, against 0.55 ns.
+     - medium
+     - None. A wider NAND3 narrows the inverter, because both share the width of a row slice. On the extracted tile the word line reaches 10 % 0.528 ns after WLEN at ss 125 C.
+     - Row tile_word_line_off at every corner.
+     - open, stated
+   * - F3
+     - SAE high while PRE_N is low is a DC path: the resolved latch's low node draws from its pull-up through the tail, 111 uA a column at ff -40 C on the reviewer's schematic. The cycle never overlaps the two, but no bench or model holds the order.
+     - low
+     - The periphery note and the datasheet state that SAE must be low whenever PRE_N is low.
+     - None.
+     - open, stated
+   * - F4
+     - The isolation and latch PMOS are sized to half of a pair device's current at tt; at ss 125 C and ff 125 C the share is 0.55 and 0.60 on the reviewer's schematic.
+     - low
+     - The sizing note and the size function say that the share is taken at tt. The reviewer found no effect of the wider latch PMOS on offset, hold or resolution.
+     - Rows sense_resolve_time, sense_reads and sense_holds at every corner.
+     - closed
+   * - F5
+     - The resolution row fires SAE at a 30 mV split on the bit lines, 1.7 sigma of the latch's offset, and S lags BL through the isolation device by about a third.
+     - low
+     - None. The split rows of the March and the address pattern hold the offset budget at SAE.
+     - Rows march_split_at_sae and tile_split_at_sae (at least 97 mV).
+     - open, stated
+   * - F6
+     - On the tile the word line rises in 0.205 ns at ss 125 C, against the 0.2 ns target that the periphery's row holds on 16 extracted cells (0.148 ns).
+     - low
+     - None. The target is the driver's sizing target; a wider driver widens the decoder column. The figure is printed by the address bench and given in the datasheet.
+     - Address bench, wl_rise_ns.
+     - open, stated
+   * - F7
+     - On the tile the written bit line reaches 10 % of VDD 0.529 and 0.562 ns after WE at ss 125 C and ff 125 C, against 0.393 ns at ff 125 C before this change and the 0.5 ns target that the periphery's rows hold on one column. Undoing the latch node pull-ups, the isolation width or the latch PMOS width in the reduced netlist each left it within 3 ps at ff 125 C, so it follows the earlier word line, whose selected cell fights the pull for longer.
+     - low
+     - None. WE is high for 1.3 ns, and every write of the address pattern and the March is read back right at every corner.
+     - Address bench, write_pull_ns; rows address_errors and march_errors.
+     - open, stated
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
 of the three was simulated here, because the tile, the sense amplifier and the

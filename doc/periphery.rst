@@ -28,9 +28,9 @@ tie on VDD, so that it passes the kit's latch-up rules (LU.a, LU.b) alone.
 The row decoder lies left of the array. Its word line pins are Metal2 stubs on
 the bitcells' word line tracks at the array's left edge. Each array row has a
 slice of the decoder at the row pitch, a NAND2 gate and the word line inverter,
-and the slices form one column 7.21 um wide. The address inverters and the two
+and the slices form one column 8.08 um wide. The address inverters and the two
 predecoders take ten more rows of the same column below the array, left of the
-sense amplifiers, so the cell is 7.21 um by 61.75 um. The address, predecoded
+sense amplifiers, so the cell is 8.08 um by 61.75 um. The address, predecoded
 and supply lines run vertically on Metal3 over the gates, and each gate reaches
 its line on a Metal2 track within its own row.
 
@@ -62,7 +62,10 @@ column's middle. A narrower column therefore brings the two groups closer. The
 logic devices on the read edges take the widest width, on a 10 nm step, that
 two mirrored logic columns hold, so ``make periphery-size`` narrows them with
 the column (0.42 um on the committed 2.68 um pitch, 0.39 um on 2.62 um). The
-column height of the cells does not depend on the pitch.
+isolation and latch PMOS stop where their VDD via would come within M1.b of the
+S wire (0.47 um on 2.62 um), and their pSD runs out to the edge, where it merges
+with the neighbour's. The column height of the cells does not depend on the
+pitch.
 
 The array's edges set keep-out bands for the periphery:
 
@@ -102,10 +105,10 @@ Cells
      - BL, BLB, D, WE, VDD, VSS
    * - sram6t_sense_amp
      - a cross-coupled latch on S and SB with an NMOS tail gated by SAE, PMOS isolation from BL and BLB
-       gated by SAE, buffer inverters on S and SB, and an output stage on Q: an NMOS stack of SAE and the
-       buffered S pulls Q low, a PMOS driven by the NAND2 of SAE and the buffered SB pulls it high, and a
-       keeper holds Q between senses
-     - BL, BLB, SAE, Q, VDD, VSS
+       gated by SAE, PMOS pull-ups from S and SB to VDD gated by PRE_N, buffer inverters on S and SB, and an
+       output stage on Q: an NMOS stack of SAE and the buffered S pulls Q low, a PMOS driven by the NAND2 of
+       SAE and the buffered SB pulls it high, and a keeper holds Q between senses
+     - BL, BLB, PRE_N, SAE, Q, VDD, VSS
    * - sram6t_row_decoder
      - address inverters, a 2-to-4 predecoder of A1 and A0 (NAND2 and inverter), a 2-to-4 predecoder of A3
        and A2 that takes WLEN as a third input (NAND3 and inverter), 16 NAND2 gates and 16 word line inverters
@@ -113,7 +116,15 @@ Cells
 
 The write driver pulls BL low for D = 0 and BLB low for D = 1, and releases both
 while WE is low. The sense amplifier's latch follows the bit lines while SAE is
-low and is cut from them when SAE rises. Because the latch nodes also follow the
+low and is cut from them when SAE rises. While PRE_N is low, its own pull-ups
+restore S and SB beside the precharge of the bit lines. A read leaves one latch
+node near 0 V, and through its isolation device alone that node comes back only
+after its bit line, which it pulls down again when PRE_N rises. The next read
+would then start with the last word's split. S follows BL through the isolation
+device until SAE turns it off, and the latch starts from the split that S and SB
+have reached by then, so the isolation device is as wide as the latch PMOS share
+allows. SAE must be low whenever PRE_N is low, because a resolved latch with SAE
+high draws current from the pull-ups through its low node and the tail. Because the latch nodes also follow the
 full swing of a write, Q is driven only while SAE is high, and the keeper holds
 it from one sense to the next. A cell that stores 1 keeps BL high, so Q reads 1.
 A read of 0 takes two gates after the latch (the buffer and the pull-down stack)
@@ -146,17 +157,22 @@ Every length is 0.13 um unless given. Widths are in um.
        cell's predicted write margin, by C dV / I over the series current of the NMOS tables
      - 14.673 (2.68 x 5.475)
    * - sram6t_sense_amp
-     - latch NMOS pair 0.57/0.18, tail 0.57, latch and isolation PMOS 0.30, output logic 0.42 on the read edges
-       and 0.30 elsewhere, keeper 2 x 0.30/0.18 in series, set PMOS 2 x 0.42
+     - latch NMOS pair 0.57/0.18, tail 0.57, latch and isolation PMOS 0.49, latch node pull-ups 0.42, output
+       logic 0.42 on the read edges and 0.30 elsewhere, keeper 2 x 0.30/0.18 in series, set PMOS 2 x 0.42
      - pair from an 18 mV sigma target by the Pelgrom coefficient of the mismatch tables (sqrt 2 sigma_VT);
-       tail from the tail node at firing; set PMOS at twice the pull-down current net of the keeper
-     - 55.84 (2.68 x 20.835)
+       tail from the tail node at firing; latch and isolation PMOS at the widest whose current at tt stays
+       within half of a pair device's; set PMOS at twice the pull-down current net of the keeper; each latch node
+       pull-up in the diffusion of its buffer's PMOS, at its width
+     - 57.205 (2.68 x 21.345)
    * - sram6t_row_decoder
-     - word line driver PMOS 1.74 and NMOS 0.94, row NAND2 0.44 (PMOS) and 0.47 (NMOS), predecoder inverters
-       0.60 and 0.32, other gates 0.30
-     - driver from a 30 fF word line (16 extracted cells, measured) at 0.7 of the rise target at the slower slow
-       corner, other gates by a fan-out of 4
-     - 445.22 (7.21 x 61.75)
+     - word line driver PMOS 2.31 and NMOS 1.24, row NAND2 0.58 (PMOS) and 0.62 (NMOS), predecoder inverters
+       1.89 (PMOS and NMOS), other gates 0.30
+     - driver from a 30 fF word line (16 extracted cells, measured) times 1.33 for the tile's couplings, at 0.7
+       of the rise target at the slower slow corner; row NAND2 by a fan-out of 4; predecoder inverters at the
+       widest that a predecoder row holds beside its NAND3 within the slice's width, because each predecoded
+       line carries 21 to 33 fF of Metal3 in the tile's extraction besides its four NAND2 inputs; other gates
+       at the narrowest stack
+     - 498.94 (8.08 x 61.75)
 
 Timing targets
 --------------
@@ -194,8 +210,7 @@ the specification's rows, signoff/sram6t.toml holds the timing targets above
 as rows of its own, simulated on the extracted cells with 16 extracted
 bitcells on every bit line or word line. Every bench sets every cell's state
 and counts the cells that start less than 0.9 VDD apart, and a row holds that
-count at 0. The worst values of ``signoff run signoff/sram6t.toml`` at commit
-6cbe30d are:
+count at 0. The worst values of the sign-off run named in the datasheet are:
 
 .. list-table::
    :header-rows: 1
@@ -206,11 +221,11 @@ count at 0. The worst values of ``signoff run signoff/sram6t.toml`` at commit
      - corner
    * - precharge_time
      - at most 0.5 ns
-     - 0.318 ns
+     - 0.317 ns
      - ss_125
    * - write_pull_0, write_pull_1
      - at most 0.5 ns
-     - 0.427 and 0.415 ns
+     - 0.426 and 0.415 ns
      - ss_125
    * - write_flips_0, write_flips_1
      - at least 1.08 V
@@ -218,19 +233,19 @@ count at 0. The worst values of ``signoff run signoff/sram6t.toml`` at commit
      - ss_125
    * - sense_resolve_time
      - at most 0.5 ns
-     - 0.492 ns
-     - ss_125
+     - 0.482 ns
+     - ss_m40
    * - sense_reads, sense_holds
      - pass
      - pass
      - every corner
    * - word_line_rise
      - at most 0.2 ns
-     - 0.191 ns
+     - 0.148 ns
      - ss_125
    * - word_line_low
      - at most 100 mV
-     - 4.7 mV
+     - 5.1 mV
      - ff_125
    * - decoder_function
      - no wrong line
@@ -238,11 +253,11 @@ count at 0. The worst values of ``signoff run signoff/sram6t.toml`` at commit
      - tt
 
 The sense amplifier's row triggers SAE when the bit lines are 30 mV apart, which
-puts 71 to 95 mV across them when SAE crosses half the supply. That is at or
-below the required split at every corner, so the row does not flatter the
-sense. The decoder's function row runs at tt alone, because its 48 ns run over
-all 16 addresses takes about 200 s a corner, and ``make periphery`` runs it at
-all five.
+puts 69 to 91 mV across them when SAE crosses half the supply. The required
+split is 80.1 to 82.4 mV, so at the slow corners, where the row binds, the sense
+runs below it, and at the fast corners up to 9 mV above it. The decoder's
+function row runs at tt alone, because its 48 ns run over all 16 addresses
+takes about 200 s a corner, and ``make periphery`` runs it at all five.
 
 Crossings
 ---------
@@ -282,7 +297,7 @@ signoff/crossings.misses with the analysis in the crossings report:
 Characterisation
 ----------------
 
-``make periphery`` at commit c162f00 ran every periphery bench at the five
+``make periphery`` at commit PERIPHERY_RUN ran every periphery bench at the five
 corners on the extracted cells and wrote the periphery report. Every timing
 target was met at every corner. The slowest figures are:
 
@@ -294,37 +309,41 @@ target was met at every corner. The slowest figures are:
      - ss 125 C
      - target
    * - precharge, 0 V to 95 % of VDD
-     - 0.279 ns
-     - 0.318 ns
+     - 0.278 ns
+     - 0.317 ns
      - at most 0.5 ns
    * - write, VDD to 10 % of VDD against the selected cell
-     - 0.375 ns
-     - 0.427 ns
+     - 0.374 ns
+     - 0.426 ns
      - at most 0.5 ns
    * - sense, SAE to Q at the required split
-     - 0.462 ns
-     - 0.447 ns
+     - 0.469 ns
+     - 0.460 ns
      - at most 0.5 ns
    * - word line rise at the far end, 10 % to 90 %
-     - 0.165 ns
-     - 0.191 ns
+     - 0.128 ns
+     - 0.148 ns
      - at most 0.2 ns
    * - WLEN to word line, 50 %
-     - 0.624 ns
-     - 0.646 ns
+     - 0.514 ns
+     - 0.546 ns
      -
 
+These benches load a word line or a bit line with 16 extracted bitcells alone,
+which carry less than the tile's lines. The tile's own figures are given in the
+tile note (section Address pattern).
+
 The sense amplifier's offset, from a bisection of the split in each of 200
-fixed-seed mismatch samples (seeds 1 to 200) at tt, has a mean of -5.7 mV and a
-sigma of 19.5 mV, so the required split at SAE is 89.2 mV. 40 samples at each
-other corner give required splits of 93.5 to 96.4 mV. The Pelgrom estimate of
+fixed-seed mismatch samples (seeds 1 to 200) at tt, has a mean of -0.8 mV and a
+sigma of 18.2 mV, so the required split at SAE is 80.3 mV. 40 samples at each
+other corner give required splits of 80.1 to 82.4 mV. The Pelgrom estimate of
 the pair alone is 17.9 mV.
 
 At tt with PRE_N, WE, SAE and WLEN low, the periphery's standby current is
-about 6.1 nA: 0.111 nA a column for the precharge (which carries the leakage of
-the 16 cells' access devices), 0.016 nA for the write driver, 0.117 nA for the
-sense amplifier, and 2.25 nA for the decoder. These are runs of each cell
-alone. The tile's standby bench will measure the sum.
+about 7.9 nA: 0.111 nA a column for the precharge (which carries the leakage of
+the 16 cells' access devices), 0.016 nA for the write driver, 0.142 nA for the
+sense amplifier, and 3.63 nA for the decoder. These are runs of each cell alone.
+The tile's standby bench measures the sum.
 
 The sense amplifier's first output stage missed its target at both slow
 corners. Its attempts are recorded in the sense amplifier report.

@@ -37,18 +37,23 @@ cells' Metal2 rails meet edge to edge across the columns.
      - 41.45 to 46.925
    * - sense amplifier, one a column
      - -0.175 to 42.705
-     - -20.835 to 0
+     - -21.345 to 0
    * - row decoder
-     - -7.385 to -0.175
+     - -8.255 to -0.175
      - -23.75 to 38.0
    * - supply straps on Metal3 (VDD_CELL, VSS, VDD)
      - 43.305 to 45.905
      - -23.75 to 46.925
+   * - PRE_N riser on Metal3
+     - 46.305 to 46.605
+     - -9.01 to 38.695
 
-The tile measures 53.69 um by 70.675 um (3794.5 um2) and holds 2256 devices.
+The tile measures 55.26 um by 70.675 um (3905.5 um2) and holds 2288 devices.
 Three Metal3 straps right of the array collect the supply rails of the array
 and the column cells through Via2. The control rails PRE_N, WE and SAE pass
-under the straps to pins on the right edge. The decoder's Metal3 VDD and VSS
+under the straps to pins on the right edge. PRE_N has a rail in the precharge
+and one in the sense amplifiers, and a Metal3 riser right of the straps joins
+the two through Via2, so its pin has a shape on each rail. The decoder's Metal3 VDD and VSS
 lines rise past the array into the space left of the precharge and write
 driver, where those cells' VDD and VSS rails reach them, so the decoder's
 supplies join the others there. VDD_CELL runs from its strap along the array's
@@ -327,7 +332,7 @@ netlist.
 The reduction prints the largest grounded share of any net and the largest
 removed time constant on every build, and fails the build when either lies
 outside the envelope that the comparison with the full netlist covered (3.1 %
-and 4.93 ps). The committed tile gives 3.09 % (xdec_ph3) and 4929 fs (SAE).
+and 4.93 ps). The committed tile gives 2.98 % (xdec_ph3) and 4728 fs (SAE).
 
 .. list-table::
    :header-rows: 1
@@ -814,8 +819,9 @@ precharge (0.5 ns, the precharge row's limit for a bit line from 0 V), 0.1 ns
 from PRE_N to WLEN, the time from WLEN to SAE, a SAE pulse of 0.8 ns against a
 resolution of at most 0.46 ns at the slow corners, and 0.3 ns to take the Q
 word and start the next precharge. The time from WLEN to SAE holds the
-decoder's delay to the word line, up to 0.65 ns at ss 125 C, and the growth of
-the split after it. The runs below were made with ``python3 -m skysizer.march
+decoder's delay to the word line and the growth of the split after it. The
+decoder of the runs below took up to 0.65 ns at ss 125 C, and the present one
+0.58 ns on the tile (section Address pattern). The runs below were made with ``python3 -m skysizer.march
 --form short --corner CORNER --cycle CYCLE`` on working trees over c7620eb, one
 thread a run with others sharing the machine.
 
@@ -1153,48 +1159,129 @@ Address pattern
 
 The March writes whole-word backgrounds, so a decoder that ignores an address
 bit, a word line that reaches a second row or two swapped data columns pass
-it. The address pattern (benches/tile_address.sp, written by
+it, and each of its reads on a column repeats the word of the read before. The
+address pattern (benches/tile_address.sp, written by
 skysizer/benches/address.py) writes address A with the word 1 << A (D_A high,
 every other data bit low) for A from 0 to 15, and then reads the 16 rows in the
-same order, at the March's 2.5 ns cycle and control timing. Every cell starts in
-the checkerboard, which no address's word matches, and the deck prints
-unset_cells at time zero and address_errors, the count of reads that return
-another word. The sign-off runs it on the reduced tile at tt (rows
-address_errors, at most 0, and address_cells_set). It checks wiring that no
-corner changes, and the March holds the reads at every corner, so the two-core
-CI time is spent on neither the other four corners nor on layout faults.
-
-``make address-check`` (``python3 -m skysizer.address``) runs the same deck on
-the tile's schematic and fails when a read is wrong. The faults check applies
-three schematic patches and runs it on each, because a layout fault would add
-an extraction and a tile transient each. Runs under ``taskset``, one core each,
-with the code of this change:
+same order, so that every read follows a read of another word. It runs at the
+March's 2.5 ns cycle and control timing. Every cell starts in the
+checkerboard, which no address's word matches. The deck prints unset_cells at
+time zero, address_errors (the count of reads that return another word) and
+the timing figures below, each the worst over the operations. The timing
+figures are printed only when every one of their measures found its crossing.
 
 .. list-table::
    :header-rows: 1
 
-   * - netlist
-     - address_errors
-     - wall time
-   * - schematic
-     - 0
-     - 143 s
-   * - reduced extraction
-     - 0
-     - 274 s
-   * - schematic, decoder_ignores_a0 (A0 tied to VSS)
-     - 8, the reads of the even rows
-     - 153 s
-   * - schematic, word_line_two_rows (row 1 on WL0)
-     - 1, the read of address 1
-     - 163 s
-   * - schematic, data_columns_swapped (D3 and D4 exchanged at the write drivers)
-     - 2, the reads of addresses 3 and 4
-     - 150 s
+   * - figure
+     - measured from
+     - to
+     - row
+   * - split_min_mv
+     - SAE rising through half VDD, every read and column
+     - the bit line split toward the expected bit
+     - tile_split_at_sae, at least 97 mV
+   * - precharge_ns
+     - PRE_N falling through half VDD, after every operation but the last
+     - the lowest of the 32 bit lines back at 95 % of VDD
+     - tile_precharge_time, at most 0.5 ns
+   * - wl_off_ns
+     - WLEN falling through half VDD
+     - the selected word line at 10 % of VDD
+     - tile_word_line_off, at most 0.55 ns, where PRE_N falls
+   * - wlen_to_wl_ns
+     - WLEN rising through half VDD
+     - the selected word line at half VDD
+     - printed
+   * - wl_rise_ns
+     - the selected word line at 10 % of VDD
+     - the same at 90 %
+     - printed
+   * - write_pull_ns
+     - WE rising through half VDD, every column of every write
+     - the pulled bit line at 10 % of VDD
+     - printed
+   * - resolve_ns
+     - SAE rising through half VDD
+     - every Q that the read changes at half VDD
+     - printed
 
-The wall times are of one ngspice thread at a 50 ps maximum step, and the
-patched schematics were each built by ``python3 -m skysizer build`` in a copy of
-the tree with the patch applied.
+The sign-off runs the pattern on the reduced tile at every corner, with the
+rows address_errors and address_cells_set beside those of the table. The
+printed figures are bounded on the periphery's own benches by word_line_rise,
+write_pull_0, write_pull_1 and sense_resolve_time, whose lines carry less than
+the tile's. ``signoff run signoff/sram6t.toml --only spec`` on the tree of the
+change that added the timing figures gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ff -40 C
+     - ff 125 C
+     - ss -40 C
+     - ss 125 C
+   * - address_errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - split_min_mv
+     - 580.4
+     - 867.6
+     - 744.7
+     - 317.5
+     - 249.3
+   * - precharge_ns
+     - 0.264
+     - 0.197
+     - 0.219
+     - 0.300
+     - 0.336
+   * - wl_off_ns
+     - 0.425
+     - 0.344
+     - 0.367
+     - 0.500
+     - 0.528
+   * - wlen_to_wl_ns
+     - 0.457
+     - 0.373
+     - 0.395
+     - 0.552
+     - 0.580
+   * - wl_rise_ns
+     - 0.166
+     - 0.139
+     - 0.154
+     - 0.182
+     - 0.205
+   * - write_pull_ns
+     - 0.399
+     - 0.335
+     - 0.562
+     - 0.448
+     - 0.529
+   * - resolve_ns
+     - 0.246
+     - 0.187
+     - 0.188
+     - 0.322
+     - 0.355
+
+Every read is right at every corner. The word line's rise at ss 125 C and the
+write pull at both 125 C corners lie above the periphery's targets of 0.2 and
+0.5 ns, which no row holds on the tile (design review, findings F6 and F7).
+
+``make address-check`` (``python3 -m skysizer.address``) runs the same deck on
+the tile's schematic and fails when a read is wrong. The faults check applies
+three schematic patches and runs it on each, because a layout fault would add
+an extraction and a tile transient each. The three patches read 8 (the even
+rows, decoder_ignores_a0 with A0 tied to VSS), 1 (address 1, word_line_two_rows
+with row 1 on WL0) and 2 wrong words (addresses 3 and 4,
+data_columns_swapped with D3 and D4 exchanged at the write drivers).
 
 Dynamic-current screen
 ----------------------

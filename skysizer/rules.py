@@ -13,6 +13,7 @@ CONT_POLY_ENCLOSURE = 70    # Cnt.d
 POLY_CONT_ACTIV_SPACE = 140  # Cnt.e
 CONT_GATE_SPACE = 110       # Cnt.f
 PSD_CONT_SPACE = 90         # Cnt.g1, Cnt.g2
+PSD_SPACE = 310             # pSD.b
 PSD_PMOS_ENCLOSURE = 180    # pSD.c
 PSD_TIE_ENCLOSURE = 30      # pSD.c1
 PSD_NPLUS_SPACE = 30        # pSD.d1, N+ in the N-well

@@ -47,8 +47,29 @@ def test_committed_sizes_are_the_tool_sizes():
 def test_driver_edge_is_just_inside_its_target(kind):
     width = SIZES[f"driver_{kind[0]}_w"]
     corner = row_decoder_sizing.slowest_corner(kind)
-    assert row_decoder_sizing.hand_edge_ns(kind, width, corner) <= TARGET_NS
-    assert row_decoder_sizing.hand_edge_ns(kind, width - row_decoder.WIDTH_GRID_UM, corner) > TARGET_NS
+    load = row_decoder_sizing.TILE_LOAD_RATIO * row_decoder_sizing.WORD_LINE_LOAD_FF
+    assert row_decoder_sizing.hand_edge_ns(kind, width, corner, load) <= TARGET_NS
+    assert row_decoder_sizing.hand_edge_ns(kind, width - row_decoder.WIDTH_GRID_UM, corner, load) > TARGET_NS
+
+
+def test_predecode_inverter_is_the_widest_that_its_row_holds():
+    assert SIZES["predecode_p_w"] == SIZES["predecode_n_w"]
+    row_decoder_layout.arrange(SIZES)
+    wider = SIZES["predecode_p_w"] + row_decoder.WIDTH_GRID_UM
+    with pytest.raises(ValueError, match="wider than a row slice"):
+        row_decoder_layout.arrange(SIZES | {"predecode_p_w": wider, "predecode_n_w": wider})
+
+
+def test_gates_ahead_of_the_predecode_inverters_take_the_narrowest_stack():
+    assert SIZES["gate_p_w"] == SIZES["gate_n_w"] == row_decoder.WIDTH_MIN_UM
+
+
+def test_a_slice_too_narrow_for_any_predecode_inverter_is_refused():
+    # a driver too narrow leaves the predecoder's NAND3 wider than the slice at the narrowest inverter
+    sizes = {key: value for key, value in SIZES.items() if not key.startswith("predecode")}
+    with pytest.raises(ValueError, match="no predecode inverter fits"):
+        row_decoder_sizing.predecode_width(sizes | {"driver_p_w": 0.3, "driver_n_w": 0.3, "nand_p_w": 0.3,
+                                                    "nand_n_w": 0.3})
 
 
 def test_slowest_corner_is_the_one_with_least_drive():
@@ -164,7 +185,7 @@ def test_width_is_one_slice_and_its_well_tap(drawn):
     s = {key: round(value * 1000) for key, value in SIZES.items()}
     slice_width = s["driver_p_w"] + 2 * (max(s["nand_p_w"], s["nand_n_w"]) + row_decoder_layout.COLUMN_GAP)
     bound = ROW.nwell_from_edge + 310 + slice_width + 300 + 180 + 300 + 240
-    assert bound == 7210
+    assert bound == 8080
     x0, y0, x1, y1 = drawn.bbox()
     assert x1 - x0 <= bound
     assert (x1 - x0) * (y1 - y0) / 1e6 < 0.75 * 19.425 * 38.0

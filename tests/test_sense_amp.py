@@ -78,10 +78,42 @@ def test_tail_node_agrees_with_a_hand_balance():
 
 
 def test_pmos_share_just_inside_and_just_past():
-    share = sense_amp_sizing.pmos_share(SIZES["pair_w"], SIZES["pair_l"], SIZES["pmos_w"], SIZES["pmos_l"])
+    w, l = SIZES["pair_w"], SIZES["pair_l"]
+    share = sense_amp_sizing.pmos_share(w, l, SIZES["pmos_w"], SIZES["pmos_l"])
+    assert share <= sense_amp_sizing.PMOS_SHARE_MAX
+    assert sense_amp_sizing.pmos_share(w, l, SIZES["pmos_w"] + 0.01, SIZES["pmos_l"]) > sense_amp_sizing.PMOS_SHARE_MAX
     assert sense_amp_sizing.size(share_limit=share + 0.001) == SIZES
+    assert sense_amp_sizing.size(share_limit=share - 0.001)["pmos_w"] == pytest.approx(SIZES["pmos_w"] - 0.01)
+    narrowest = sense_amp_sizing.pmos_share(w, l, sense_amp.STACK_WIDTH_UM, SIZES["pmos_l"])
     with pytest.raises(SizingError):
-        sense_amp_sizing.size(share_limit=share - 0.001)
+        sense_amp_sizing.size(share_limit=narrowest - 0.001)
+
+
+def test_pmos_share_past_the_table_scales_with_width():
+    w, l, pl = SIZES["pair_w"], SIZES["pair_l"], SIZES["pmos_l"]
+    widest = tables.WIDTHS_UM["pmos"][-1]
+    assert sense_amp_sizing.pmos_share(w, l, 2 * widest, pl) == pytest.approx(
+        2 * sense_amp_sizing.pmos_share(w, l, widest, pl), rel=1e-9)
+
+
+def test_latch_pmos_is_the_widest_that_its_column_holds():
+    from skysizer.sizing.cell_sizes import read_sizes
+    narrow = read_sizes(Path(__file__).parent / "cases" / "variants" / "narrow.toml")
+    sized = sense_amp_sizing.size(bitcell=narrow)
+    across = sense_amp_layout.Across.of(frames(narrow)[0])
+    sense_amp_layout.latch_x(round(sized["pmos_w"] * 1000), across)
+    with pytest.raises(ValueError, match="within M1.b of the S wire"):
+        sense_amp_layout.latch_x(round(sized["pmos_w"] * 1000) + 10, across)
+    # the committed column is held by the share, not the layout
+    assert sense_amp_sizing.pmos_share(SIZES["pair_w"], SIZES["pair_l"], SIZES["pmos_w"] + 0.01,
+                                       SIZES["pmos_l"]) > sense_amp_sizing.PMOS_SHARE_MAX
+    assert sized["pmos_w"] < SIZES["pmos_w"]
+
+
+def test_latch_node_precharge_shares_its_buffer_diffusion():
+    assert SIZES["precharge_w"] == SIZES["logic_w"]
+    with pytest.raises(ValueError, match="shares its buffer"):
+        sense_amp_layout.geometry(SIZES | {"precharge_w": sense_amp.STACK_WIDTH_UM})
 
 
 def test_keeper_ratio_just_inside_and_just_past():
@@ -173,10 +205,11 @@ def test_schematic_has_one_line_per_device_and_no_multiplier():
     cell = sense_amp.cell(SIZES)
     text = cell.subckt()
     assert "m=" not in text
-    assert len(cell.devices) == 26
-    assert cell.port_names() == ["BL", "BLB", "SAE", "Q", "VDD", "VSS"]
+    assert len(cell.devices) == 28
+    assert cell.port_names() == ["BL", "BLB", "PRE_N", "SAE", "Q", "VDD", "VSS"]
     layers = {port.name: port.layer for port in cell.ports}
-    assert layers == {"BL": "Metal1", "BLB": "Metal1", "SAE": "Metal2", "Q": "Metal3", "VDD": "Metal2", "VSS": "Metal2"}
+    assert layers == {"BL": "Metal1", "BLB": "Metal1", "PRE_N": "Metal2", "SAE": "Metal2", "Q": "Metal3",
+                      "VDD": "Metal2", "VSS": "Metal2"}
 
 
 def test_isolation_devices_face_their_own_bit_line():
@@ -185,6 +218,14 @@ def test_isolation_devices_face_their_own_bit_line():
     assert (devices["MIR"].source, devices["MIR"].drain) == ("BLB", "SB")
     # a low SB sets Q: the set gate takes SBN, and Q's gate takes SETN
     assert devices["MSNA"].gate == "SBN" and devices["MQNA"].gate == "SETN"
+
+
+def test_latch_nodes_are_pulled_to_vdd_while_pre_n_is_low():
+    devices = {d.name: d for d in sense_amp.cell(SIZES).devices}
+    assert (devices["MCL"].drain, devices["MCL"].gate, devices["MCL"].source) == ("S", "PRE_N", "VDD")
+    assert (devices["MCR"].drain, devices["MCR"].gate, devices["MCR"].source) == ("SB", "PRE_N", "VDD")
+    assert devices["MCL"].model == devices["MCR"].model == sense_amp.PMOS
+    assert devices["MCL"].w_um == devices["MCR"].w_um == SIZES["precharge_w"]
 
 
 def test_output_stage_sets_through_setn_and_resets_through_sn():
@@ -333,7 +374,7 @@ def test_the_mismatch_draw_holds_between_bisection_steps(netlists, tmp_path):
 def test_offset_moves_by_a_known_shift_on_bl(netlists, tmp_path):
     # 20 mV more on BL must take 20 mV off the split needed, which fixes the sign of the figure
     deck = sense_amp_sizing.OFFSET_DECK.read_text()
-    shifted = deck.replace("xdut bl blb sae", "vshift bl_pin bl 20m\nxdut bl_pin blb sae")
+    shifted = deck.replace("xdut bl blb vdd sae", "vshift bl_pin bl 20m\nxdut bl_pin blb vdd sae")
     assert shifted != deck
     plain = spicerun.run_deck(deck, tmp_path / "plain", {sense_amp.NAME: netlists[sense_amp.NAME]})
     moved = spicerun.run_deck(shifted, tmp_path / "moved", {sense_amp.NAME: netlists[sense_amp.NAME]})

@@ -110,6 +110,23 @@ def test_one_column_cell_of_each_kind_per_column(schematic, parts, kind, data):
     assert found == {column: 1 for column in range(COLUMNS)}
 
 
+def test_precharge_and_sense_amplifiers_share_pre_n(schematic, parts):
+    wired = [dict(zip(part.port_names(), nets)) for _, name, nets in schematic.instances
+             for part in (parts.precharge, parts.sense_amp) if name == part.name]
+    assert len(wired) == 2 * COLUMNS
+    assert {nets["PRE_N"] for nets in wired} == {"PRE_N"}
+
+
+def test_a_metal3_riser_joins_both_pre_n_pins(drawn):
+    metal2 = metal(drawn.layout, drawn.top, "Metal2")
+    metal3 = metal(drawn.layout, drawn.top, "Metal3")
+    via2 = metal(drawn.layout, drawn.top, "Via2")
+    rails = [metal2.interacting(db.Region(db.Box(*box))) for layer_name, box in drawn.pins["PRE_N"]]
+    assert len(rails) == 2 and rails[0].interacting(rails[1]).is_empty()
+    risers = [metal3.interacting(via2 & rail) for rail in rails]
+    assert not risers[0].is_empty() and not (risers[0] & risers[1]).is_empty()
+
+
 def test_one_decoder_on_the_address_and_word_lines(schematic, parts):
     decoders = [nets for _, name, nets in schematic.instances if name == parts.row_decoder.name]
     expected = [f"A{bit}" for bit in range(4)] + ["WLEN"] + [f"WL{row}" for row in range(ROWS)] + ["VDD", "VSS"]

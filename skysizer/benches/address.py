@@ -64,6 +64,94 @@ def measures(found, timing: march.Timing) -> list[str]:
         measured, wrong = march.read_check(index, word(address), timing)
         lines += [*measured, f"let address_errors = address_errors + (({wrong}) gt 0)"]
     lines.append('echo "address_errors = $&address_errors"')
+    return lines + timing_measures(found, timing)
+
+
+# timing figures of the tile, each the worst over the operations; TIMING names them with the sense of their worst
+TIMING = {"split_min_mv": "least", "precharge_ns": "greatest", "wlen_to_wl_ns": "greatest", "wl_rise_ns": "greatest",
+          "wl_off_ns": "greatest", "write_pull_ns": "greatest", "resolve_ns": "greatest"}
+HALF_EDGE_NS = march.EDGE_NS / 2
+
+
+def _worst(name: str, value: str) -> list[str]:
+    """Fold one measured value into its figure and count it."""
+    if TIMING[name] == "least":
+        fold = f"let {name} = {name} - ({name} - {value}) * ({value} lt {name})"
+    else:
+        fold = f"let {name} = {name} + ({value} - {name}) * ({value} gt {name})"
+    # a value that was never measured fails this line too, so the count falls short
+    return [fold, f"let measured = measured + ({value} gt -1e9)"]
+
+
+def _delay(label: str, trigger_ns: float, target: str, level: str, edge: str, after_ns: float) -> list[str]:
+    """A delay in ns from an input edge's half-supply time to a node's crossing of level after after_ns."""
+    return [f"meas tran {label} trig at={march.ns(trigger_ns)} targ {target} val=$&{level} {edge}=1 "
+            f"td={march.ns(after_ns)}", f"let {label} = 1e9 * {label}"]
+
+
+def timing_measures(found, timing: march.Timing) -> list[str]:
+    """Control lines of the tile's timing figures, printed only when every measure was taken.
+
+    A measure that finds no crossing leaves its value undefined, the fold of it fails and the count
+    falls short, so the figures are withheld and the run has none to judge.
+    """
+    lines = ["let supply = v(vdd)[0]", "let half = 0.5 * supply", "let low = 0.1 * supply",
+             "let high = 0.9 * supply", "let restored = 0.95 * supply", "let measured = 0"]
+    lines += [f"let {name} = {'1e9' if sense == 'least' else '0'}" for name, sense in TIMING.items()]
+    lines += [f"let pair{column} = v(xdut.bl{column}) - v(xdut.blb{column})" for column in range(COLUMNS)]
+    # the lowest of the 32 bit lines at every time point
+    lines.append("let lowest = v(xdut.bl0)")
+    for line in [f"{side}{column}" for column in range(COLUMNS) for side in ("bl", "blb")][1:]:
+        lines.append(f"let lowest = lowest - (lowest - v(xdut.{line})) * (v(xdut.{line}) lt lowest)")
+    expected, reads, previous = 0, 0, None
+    for index, (kind, address) in enumerate(found):
+        start = march.start_of(index, timing)
+        line = f"v(xdut.wl{address})"
+        label = f"o{index + 1}"
+        lines += _delay(f"{label}_wlen", start + timing.wlen_on + HALF_EDGE_NS, line, "half", "rise", start)
+        lines += _worst("wlen_to_wl_ns", f"{label}_wlen")
+        lines += [f"meas tran {label}_rise trig {line} val=$&low rise=1 td={march.ns(start)} "
+                  f"targ {line} val=$&high rise=1 td={march.ns(start)}", f"let {label}_rise = 1e9 * {label}_rise"]
+        lines += _worst("wl_rise_ns", f"{label}_rise")
+        lines += _delay(f"{label}_off", start + timing.wlen_off + HALF_EDGE_NS, line, "low", "fall",
+                        start + timing.wlen_off)
+        lines += _worst("wl_off_ns", f"{label}_off")
+        expected += 3
+        # the precharge that follows, up to the next operation; the last one runs past the deck's end
+        if index + 1 < len(found):
+            falls = start + timing.cycle - march.EDGE_NS
+            lines += _delay(f"{label}_pre", falls + HALF_EDGE_NS, "lowest", "restored", "rise", falls)
+            lines += _worst("precharge_ns", f"{label}_pre")
+            expected += 1
+        if kind == "write":
+            for column in range(COLUMNS):
+                pulled = f"v(xdut.{'blb' if word(address)[column] == '1' else 'bl'}{column})"
+                name = f"{label}_pull{column}"
+                lines += _delay(name, start + timing.wlen_on + HALF_EDGE_NS, pulled, "low", "fall",
+                                start + timing.wlen_on)
+                lines += _worst("write_pull_ns", name)
+                expected += 1
+            continue
+        reads += 1
+        for column in range(COLUMNS):
+            name = f"{label}_split{column}"
+            sign = "" if word(address)[column] == "1" else "-"
+            lines += [f"meas tran {name} find pair{column} when v(sae)=$&half rise={reads}",
+                      f"let {name} = {sign}1000 * {name}"]
+            lines += _worst("split_min_mv", name)
+            expected += 1
+        # Q of the read address rises and Q of the one read before falls
+        changes = [(address, "rise")] + ([(previous, "fall")] if previous is not None else [])
+        for column, edge in changes:
+            name = f"{label}_q{column}"
+            lines += _delay(name, start + timing.sae_on + HALF_EDGE_NS, f"v(q{column})", "half", edge,
+                            start + timing.sae_on)
+            lines += _worst("resolve_ns", name)
+            expected += 1
+        previous = address
+    lines.append(f"if measured eq {expected}")
+    lines += [f'  echo "{name} = ${name}"'.replace("$", "$&") for name in TIMING]
+    lines += ["else", f'  echo "timing withheld: $&measured of {expected} measures taken"', "end"]
     return lines
 
 

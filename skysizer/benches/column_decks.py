@@ -159,10 +159,11 @@ SENSE_HEAD = """
 vsupply vdd 0 {vdd}
 vcell vdd_cell 0 {vdd_cell}
 
-* precharge to VDD through ideal switches while pre is high
+* precharge to VDD through ideal switches while pre is high, and PRE_N of the latch nodes with it
 spre_bl bl vdd pre 0 sw_pre
 spre_blb blb vdd pre 0 sw_pre
 .model sw_pre sw vt={vdd/2} vh=0.05 ron=200 roff=1e12
+epre_n pre_n vdd 0 pre 1
 
 * the column: 16 extracted bitcells, even rows store 1 and odd rows 0
 """
@@ -178,7 +179,7 @@ bfire fire 0 v = {{vdd}} * v(win) / {{vdd}} * 0.5 * (1 + tanh((abs(v(bl) - v(blb
 rsae fire sae_rc 1k
 csae sae_rc 0 15f
 esae sae 0 sae_rc 0 1
-xdut bl blb sae q vdd 0 sram6t_sense_amp
+xdut bl blb pre_n sae q vdd 0 sram6t_sense_amp
 .ic v(q)=0 v(xdut.qn)={{vdd}}
 """
 

@@ -271,9 +271,11 @@ STEP = f"{SWEEP_STEP_MV}u"
 # left a cell between its states, on 20 of the 40 mismatch samples at tt. Each corner of
 # a PWL source is a breakpoint, so the swept source gets a corner every microsecond of the
 # settling time, which keeps the steps there at 1 us or less. With breakpoints every
-# microsecond there, the read sweeps of six of those samples ran clean. The write deck has
-# none: with them its run at ss 125 C stopped on a time step too small as the cell flipped
-# (760 us), and without them it ran clean at every corner.
+# microsecond there, the read sweeps of six of those samples ran clean. The write deck's swept
+# source has none: with them its run at ss 125 C stopped on a time step too small as the cell
+# flipped (760 us). Its PRE_N ramp has them, because PRE_N also lets the latch node pull-ups go
+# over the settling time, and with one straight ramp the runs at ff -40 C and ss -40 C stopped
+# on a time step too small at 6.4 and 8.5 us.
 BREAK_US = 1
 
 
@@ -284,6 +286,13 @@ def settling(first_mv: float, last_mv: float) -> str:
         value = f"{first_mv + (last_mv - first_mv) * time_us / SETTLE_US:g}m"
         points.append(f"{time_us}u {value}" if time_us else f"0 {value}")
     return " ".join(points)
+
+
+def release_ramp() -> str:
+    """PRE_N from 0 V to VDD over the settling time, with a corner every BREAK_US."""
+    points = [f"{time_us}u {{vdd*{time_us / SETTLE_US:g}}}" if time_us else "0 0"
+              for time_us in range(0, SETTLE_US + 1, BREAK_US)]
+    return f"pwl({' '.join(points)})"
 
 
 def butterfly(read_only: bool = False) -> Deck:
@@ -356,7 +365,7 @@ def _curve(index: int, read: int, force: int) -> list[str]:
 def write() -> Deck:
     row, column = INNER
     pattern = Pattern("checker")
-    inputs = {**address(row), "wlen": "{vdd}", "pre_n": f"pwl(0 0 {SETTLE} {{vdd}})"}
+    inputs = {**address(row), "wlen": "{vdd}", "pre_n": release_ramp()}
     q, qb = cell_node("xdut", row, column, "q"), cell_node("xdut", row, column, "qb")
     return Deck("tile_write", f"sram6t_16x16 write margin of cell r{row}c{column} by bit line sweep", (
         HEAD, SHUNT,

@@ -292,7 +292,7 @@ def size_periphery(name: str) -> Figures:
     chosen["precharge"] = column_sizing.precharge_size(load, cell_file)
     chosen["write_driver"] = column_sizing.write_driver_size(load, cell_file)
     wire = word_line_ff(extracted, folder(name) / "word_line")
-    chosen["row_decoder"] = row_decoder_sizing.size(wire)
+    chosen["row_decoder"] = row_decoder_sizing.size(wire, sizes)
     target.write_text(library.sizes_text(chosen, f"{name} variant: {GENERATOR}"))
 
     column_frame, row_frame = floorplan.frames(sizes)

@@ -371,6 +371,20 @@ def _left_of(gate: Gate, gate_x: int, driver_right: int, s: dict) -> int:
     return driver_right - plan_row(gate, 0, s).columns[-1].right
 
 
+def _close_implant_gaps(g: Geometry) -> None:
+    """Bridge pSD of the two rows about an odd edge where they end closer than pSD.b along x.
+
+    A wide predecode inverter ends its row's pSD beside the pSD of a right-aligned address
+    inverter in the next row. The bridge lies in the PMOS band about the edge, on field only.
+    """
+    implants = [shape.box for shape in g.shapes if shape.layer == "pSD"]
+    for left in implants:
+        for right in implants:
+            low, high = max(left[1], right[1]), min(left[3], right[3])
+            if high > low and 0 < right[0] - left[2] < r.PSD_SPACE:
+                g.add("pSD", left[2], low, right[0], high)
+
+
 def geometry(sizes: dict, bitcell: Sizes | None = None) -> Geometry:
     s = _checked(sizes)
     _, row = frames(bitcell)
@@ -381,6 +395,7 @@ def geometry(sizes: dict, bitcell: Sizes | None = None) -> Geometry:
 
     for gate in gates():
         draw_row(g, plan_row(gate, _left_of(gate, a.gate_x, a.driver_right, s), s), row, a.bus_x)
+    _close_implant_gaps(g)
 
     # supply rails
     rail_left = a.west

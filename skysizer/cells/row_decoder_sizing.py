@@ -8,12 +8,18 @@ from pathlib import Path
 import numpy as np
 
 from ..sizing import spicerun, tables
-from . import periphery
-from .row_decoder import LENGTH_UM, NAME, WIDTH_GRID_UM, WIDTH_MIN_UM
+from ..sizing.cell_sizes import Sizes
+from . import periphery, row_decoder_layout
+from .row_decoder import KEYS, LENGTH_UM, NAME, WIDTH_GRID_UM, WIDTH_MIN_UM, _checked
 
 # measured: 16 extracted sram6t_cell on one word line, bit lines at VDD, charged by
 # 10 uA in ngspice, gave 29.84 fF at ss_m40, 29.91 fF at tt and ff_125
 WORD_LINE_LOAD_FF = 30.0
+# In the tile a word line also couples to its neighbours' rows and to the bit lines, which the
+# cells alone lack. A driver sized for the cells alone rose in 0.254 ns on the tile at ss 125 C
+# (address bench) against 0.191 ns on 16 extracted cells (decoder_timing bench), so the driver
+# is sized for the cells' load times this ratio.
+TILE_LOAD_RATIO = 1.33
 # the table estimate leaves out the driver's input slope and its own drain junctions,
 # so it is held to this share of the rise target; the extracted rise at ss_m40 came out
 # 1.32 times the estimate at a share of 0.6
@@ -72,25 +78,44 @@ def _width_for(kind: str, target_ns: float, load_ff: float = WORD_LINE_LOAD_FF) 
     return _snap(device_ns / target_ns)
 
 
-def size(load_ff: float = WORD_LINE_LOAD_FF) -> dict[str, float]:
+def size(load_ff: float = WORD_LINE_LOAD_FF, bitcell: Sizes | None = None) -> dict[str, float]:
     # equal fall, so that on an address change the old word line is down by the time the new one is up
     target = RISE_SHARE * periphery.WORD_LINE_RISE_NS
-    driver_p = _width_for("pmos", target, load_ff)
-    driver_n = _width_for("nmos", target, load_ff)
-    p_share = driver_p / (driver_p + driver_n)
+    driver_p = _width_for("pmos", target, TILE_LOAD_RATIO * load_ff)
+    driver_n = _width_for("nmos", target, TILE_LOAD_RATIO * load_ff)
 
-    # fan-out rule: each stage drives FANOUT times its own input width, split as the driver
+    # fan-out rule for the row NAND2, split as the driver
     nand_p = _snap(driver_p / FANOUT)
     nand_n = _snap(2 * driver_n / FANOUT)
-    line_load = 4 * (nand_p + nand_n)
-    predecode_p = _snap(line_load / FANOUT * p_share)
-    predecode_n = _snap(line_load / FANOUT * (1 - p_share))
-    gate_load = predecode_p + predecode_n
-    gate_p = _snap(gate_load / FANOUT * p_share)
-    gate_n = _snap(3 * gate_load / FANOUT * (1 - p_share))
-    return {"driver_p_w": driver_p, "driver_n_w": driver_n, "nand_p_w": nand_p, "nand_n_w": nand_n,
-            "predecode_p_w": predecode_p, "predecode_n_w": predecode_n, "gate_p_w": gate_p, "gate_n_w": gate_n,
-            "l": LENGTH_UM}
+    sizes = {"driver_p_w": driver_p, "driver_n_w": driver_n, "nand_p_w": nand_p, "nand_n_w": nand_n,
+             "gate_p_w": WIDTH_MIN_UM, "gate_n_w": WIDTH_MIN_UM, "l": LENGTH_UM}
+    width = predecode_width(sizes, bitcell)
+    sizes |= {"predecode_p_w": width, "predecode_n_w": width}
+    return {key: sizes[key] for key in KEYS}
+
+
+def predecode_width(sizes: dict[str, float], bitcell: Sizes | None = None) -> float:
+    """The widest predecode inverter, PMOS and NMOS alike, that a predecoder H row holds beside its NAND3.
+
+    Each predecoded line carries 21 to 33 fF of Metal3 in the tile's extraction besides four NAND2
+    inputs, more than a word line, and its edges start and end every word line's. Four inputs
+    at a fan-out of 4 gave 0.60/0.32 um and 0.65 ns from WLEN to the word line at ss 125 C, with the
+    word line still high after PRE_N fell. The gates ahead of it stay at the narrowest stack, so
+    that the row's width goes to the inverter.
+    """
+    found = None
+    width = WIDTH_MIN_UM
+    while True:
+        trial = sizes | {"predecode_p_w": width, "predecode_n_w": width}
+        try:
+            row_decoder_layout.arrange(_checked(trial), bitcell)
+        except ValueError:
+            break
+        found = width
+        width = round(width + WIDTH_GRID_UM, 3)
+    if found is None:
+        raise ValueError(f"{NAME}: no predecode inverter fits beside the predecoder's NAND3")
+    return found
 
 
 

@@ -1,4 +1,5 @@
-"""Sense amplifier of one column: a latch fired by SAE, PMOS isolation from the bit lines and an output stage with a keeper."""
+"""Sense amplifier of one column: a latch fired by SAE, PMOS isolation from the bit lines, a precharge of the latch
+nodes and an output stage with a keeper."""
 
 from __future__ import annotations
 
@@ -14,7 +15,7 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 STACK_WIDTH_UM = 0.30
 
 KEYS = ("pair_w", "pair_l", "tail_w", "tail_l", "pmos_w", "pmos_l", "logic_w", "logic_l", "keeper_w", "keeper_l",
-        "restore_w", "set_fingers")
+        "restore_w", "set_fingers", "precharge_w")
 
 
 class SizingError(ValueError):
@@ -36,7 +37,7 @@ def checked(sizes: dict[str, float]) -> dict[str, float]:
         raise SizingError(f"{NAME}: the tail halves share the pair's diffusion, so tail_w must equal pair_w")
     if sizes["set_fingers"] != int(sizes["set_fingers"]):
         raise SizingError(f"{NAME}: set_fingers = {sizes['set_fingers']} is not a whole number")
-    for key in ("pmos_w", "logic_w", "keeper_w", "restore_w"):
+    for key in ("pmos_w", "logic_w", "keeper_w", "restore_w", "precharge_w"):
         if sizes[key] < STACK_WIDTH_UM:
             raise SizingError(f"{NAME}: {key} = {sizes[key]} um is narrower than a contacted stack")
     return dict(sizes)
@@ -45,6 +46,7 @@ def checked(sizes: dict[str, float]) -> dict[str, float]:
 PORTS = [
     Port("BL", "INOUT", layer="Metal1"),
     Port("BLB", "INOUT", layer="Metal1"),
+    Port("PRE_N", "INPUT", layer="Metal2"),
     Port("SAE", "INPUT", layer="Metal2"),
     Port("Q", "OUTPUT", layer="Metal3"),
     Port("VDD", "INOUT", "POWER", layer="Metal2"),
@@ -76,6 +78,10 @@ def cell(sizes: dict[str, float]) -> Cell:
         # isolation
         Device("MIL", PMOS, "S", "SAE", "BL", "VDD", mw, ml),
         Device("MIR", PMOS, "SB", "SAE", "BLB", "VDD", mw, ml),
+        # A read leaves one latch node at 0 V, and through its isolation device alone it comes back
+        # only after its bit line, which then starts the next read with the old word's split.
+        Device("MCL", PMOS, "S", "PRE_N", "VDD", "VDD", s["precharge_w"], ml),
+        Device("MCR", PMOS, "SB", "PRE_N", "VDD", "VDD", s["precharge_w"], ml),
         # buffers, equal loads on S and SB
         Device("MBNL", NMOS, "SN", "S", "VSS", "VSS", rw, ll),
         Device("MBPL", PMOS, "SN", "S", "VDD", "VDD", lw, ll),

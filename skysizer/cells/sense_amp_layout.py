@@ -17,7 +17,10 @@ def _box(g: Geometry, layer: str, x0: int, y0: int, x1: int, y1: int, net: str) 
     g.add(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), net)
 
 
-def _via1(g: Geometry, x: int, y: int, net: str, m1: int = 210, m2: bool = False, down: int = 0, up: int = 0) -> None:
+VIA1_M1 = 210              # Metal1 width of a via pad
+
+
+def _via1(g: Geometry, x: int, y: int, net: str, m1: int = VIA1_M1, m2: bool = False, down: int = 0, up: int = 0) -> None:
     """Via1 with a Metal1 pad m1 wide and 290 tall, and optionally a Metal2 pad 500 by 290.
 
     A pad that stands alone grows by down or up along y, or takes m1 = 320, to reach M1.d,
@@ -61,6 +64,9 @@ def _rail(g: Geometry, y: int, net: str, left: int, right: int) -> None:
 
 
 TRACK_PITCH = 410
+ROW_HALF = r.CONT // 2 + r.M1_ENDCAP        # half height of a contact row's Metal1
+# a VDD row between two contact rows: their Metal1 lies 510 - 130 nm away, less M1.b
+VDD_PAD_HALF = 200
 VIA1_PAD_HALF = 145
 # the S and SB risers on Metal3, either side of the SAE line
 RISER_OFFSET = 520
@@ -132,6 +138,16 @@ def logic_x(width: int, across: Across | None = None) -> int:
             a.left + r.POLY_SPACE // 2 + draw.POLY_PAD // 2 + r.POLY_CONT_ACTIV_SPACE + r.CONT // 2 + width // 2)
     if x + width // 2 + r.POLY_CONT_ACTIV_SPACE + r.CONT // 2 + draw.POLY_PAD // 2 > a.middle - r.POLY_SPACE // 2:
         raise ValueError(f"{NAME}: logic devices {width} nm wide do not fit two columns across the cell")
+    return x
+
+
+def latch_x(width: int, across: Across | None = None) -> int:
+    """x of the left isolation and latch PMOS stack, its gate pads on the pad column; its VDD row's
+    via pad must keep M1.b from the S wire on the outer side."""
+    a = _across(across)
+    x = a.pad - width // 2 - r.POLY_CONT_ACTIV_SPACE - r.CONT // 2
+    if x - VIA1_M1 // 2 - (a.wire_x + r.M1_WIDTH // 2) < r.M1_SPACE:
+        raise ValueError(f"{NAME}: a {width} nm latch PMOS stack leaves its VDD via within M1.b of the S wire")
     return x
 
 
@@ -235,7 +251,15 @@ def _gate_pair(g: Geometry, across: Across, y0: int, nets: list[dict], w: int, l
         if fingers not in (1, 2) or (fingers == 2 and kind != "nand"):
             raise ValueError(f"{NAME}: {fingers} pmos fingers on {out}, where a nand takes one or two and an inverter one")
         a_gate = Gate(net["a"], length, column.pad_side)
-        pmos = draw.stack(g, "p", column.x, y1, pmos_w, [out, a_gate, "VDD"])
+        terms = [out, a_gate, "VDD"]
+        if "precharge" in net:
+            # the input's own pull-up shares the VDD row, gate pad on the outer side
+            pull_net, pull_w = net["precharge"]
+            if pull_w != pmos_w:
+                raise ValueError(f"{NAME}: the pull-up of {net['a']} shares its buffer's diffusion, so it takes "
+                                 f"{pmos_w} nm, not {pull_w}")
+            terms += [Gate(pull_net, length, column.outer_side), net["a"]]
+        pmos = draw.stack(g, "p", column.x, y1, pmos_w, terms)
         stacks = [pmos]
         upper = pmos
         if kind == "nand":
@@ -256,10 +280,29 @@ def _gate_pair(g: Geometry, across: Across, y0: int, nets: list[dict], w: int, l
 
         # inputs, output and supplies
         a_p = [y for stack in stacks for n, _, y in stack.pads if n == net["a"]][-1]
+        pull = None
+        if "precharge" in net:
+            a_row = pmos.node_y(net["a"])[0]
+            _box(g, "Metal1", column.x, a_row - ROW_HALF, pad_x, a_row + ROW_HALF, net["a"])
+            a_p = a_row
+            # the gate pad's via rises to the height of the input's row, beside it on the outer side
+            pull = a_row
+            pad_y = [y for n, _, y in pmos.pads if n == pull_net][0]
+            pull_x = draw.pad_x(pmos, column.outer_side)
+            _link(g, pull_x, pad_y, pull, pull_net)
+            _via1(g, pull_x, pull, pull_net, down=80, up=80)
         _link(g, pad_x, a_n, a_p, net["a"])
         _link(g, column.x, nmos.node_y(out)[0], pmos.node_y(out)[0], out)
-        _via1(g, column.x, pmos.node_y("VDD")[0], "VDD", up=150 if kind == "inv" else 0)
-        rows = [stack.node_y(out)[-1] for stack in stacks]
+        if pull is None:
+            _via1(g, column.x, pmos.node_y("VDD")[0], "VDD", up=150 if kind == "inv" else 0)
+        else:
+            # rows above and below and links on both sides leave the VDD row's pad little room, so
+            # it fills the space between the two links for M1.d
+            vdd_row = pmos.node_y("VDD")[0]
+            _via1(g, column.x, vdd_row, "VDD")
+            _box(g, "Metal1", pull_x + column.toward * (VIA1_M1 // 2 + r.M1_SPACE), vdd_row - VDD_PAD_HALF,
+                 pad_x - column.toward * (r.M1_WIDTH // 2 + r.M1_SPACE), vdd_row + VDD_PAD_HALF, "VDD")
+        rows = [stack.node_y(out)[-1] for stack in stacks if stack.node_y(out)]
         if kind == "nand":
             b_n = [y for n, _, y in nmos.pads if n == net["b"]][0]
             b_p = [y for n, _, y in upper.pads if n == net["b"]][-1]
@@ -269,7 +312,8 @@ def _gate_pair(g: Geometry, across: Across, y0: int, nets: list[dict], w: int, l
                 _via2(g, column.out_x, y, out)
             _m3(g, column.out_x, rows[0], rows[-1], out)
         result.append({"column": column, "nmos": nmos, "pmos": pmos, "upper": upper, "pad_x": pad_x, "outer_x": outer_x,
-                       "stacks": stacks + ([upper] if upper not in stacks else []), "top_out": rows[-1]})
+                       "stacks": stacks + ([upper] if upper not in stacks else []), "top_out": rows[-1],
+                       "pull_rail": pull})
     vss_y = made[0][2].node_y("VSS")[0]
     vdd_y = next(item for item in result if item["pmos"])["pmos"].node_y("VDD")[0]
     _rail(g, vss_y, "VSS", across.left, across.right)
@@ -301,17 +345,24 @@ def geometry(sizes: dict[str, float], bitcell: Sizes | None = None) -> Geometry:
     logic_w, logic_l = _nm(s["logic_w"]), _nm(s["logic_l"])
     keeper_w, keeper_l = _nm(s["keeper_w"]), _nm(s["keeper_l"])
     restore_w, set_fingers = _nm(s["restore_w"]), int(s["set_fingers"])
+    precharge_w = _nm(s["precharge_w"])
     g = Geometry(NAME, (across.left, 0, across.right, 0))
     half = r.CONT // 2 + r.M1_ENDCAP
 
     # isolation and latch pmos, one stack per side on the bit line's side
     well_bottom = frame.nwell_from_edge
-    x_p = pad - pmos_w // 2 - r.POLY_CONT_ACTIV_SPACE - r.CONT // 2
+    x_p = latch_x(pmos_w, across)
     left = draw.stack(g, "p", x_p, well_bottom + r.NWELL_PMOS_ENCLOSURE, pmos_w,
                       ["BL", Gate("SAE", pmos_l, "right"), "S", Gate("SB", pmos_l, "right"), "VDD"])
     right = draw.stack(g, "p", mirror(x_p), well_bottom + r.NWELL_PMOS_ENCLOSURE, pmos_w,
                        ["BLB", Gate("SAE", pmos_l, "left"), "SB", Gate("S", pmos_l, "left"), "VDD"])
     psd = [draw.p_implant(g, [stack]) for stack in (left, right)]
+    # pSD that ends within half of pSD.b of the edge runs out to it and merges with the mirrored neighbour's
+    for x0, y0, x1, y1 in psd:
+        if x0 - across.left < r.PSD_SPACE // 2:
+            g.add("pSD", across.left, y0, x0, y1)
+        if across.right - x1 < r.PSD_SPACE // 2:
+            g.add("pSD", x1, y0, across.right, y1)
     if draw.pad_x(left, "right") != pad:
         raise ValueError(f"{NAME}: the pmos gate pads miss their column at {pad} nm")
 
@@ -422,9 +473,14 @@ def geometry(sizes: dict[str, float], bitcell: Sizes | None = None) -> Geometry:
     # output logic: buffers, set gate and reset pull-down, output stage with its keeper
     out_left, out_right = logic_x(logic_w, across) + 5, mirror(logic_x(logic_w, across) + 5)
     a_base = up5(max(ty + 250 + r.NWELL_NPLUS_SPACE, vss_2 + TRACK_PITCH - 150))
-    buffers, a = _gate_pair(g, across, a_base, [{"kind": "inv", "a": "SB", "out": "SBN", "nmos_w": restore_w},
-                                        {"kind": "inv", "a": "S", "out": "SN", "nmos_w": restore_w}],
+    pull = ("PRE_N", precharge_w)
+    buffers, a = _gate_pair(g, across, a_base, [{"kind": "inv", "a": "SB", "out": "SBN", "nmos_w": restore_w,
+                                                 "precharge": pull},
+                                                {"kind": "inv", "a": "S", "out": "SN", "nmos_w": restore_w,
+                                                 "precharge": pull}],
                             logic_w, logic_l, r.NWELL_NPLUS_SPACE + r.NWELL_PMOS_ENCLOSURE)
+    pre_rail = buffers[0]["pull_rail"]
+    draw.pin(g, "Metal2", "PRE_N", (across.left, pre_rail - 100, across.right, pre_rail + 100))
     in_track = a["vss"] + TRACK_PITCH
     out_track = in_track + 500
     drops = [_drop(item, logic_w) for item in buffers]

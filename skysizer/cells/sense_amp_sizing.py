@@ -15,7 +15,7 @@ from ..sizing.cell_sizes import Sizes
 from . import periphery
 from .floorplan import frames
 from .sense_amp import NAME, STACK_WIDTH_UM, SizingError, checked
-from .sense_amp_layout import Across, logic_x
+from .sense_amp_layout import Across, latch_x, logic_x
 
 VDD = 1.2
 
@@ -75,24 +75,50 @@ def tail_size(pair_w: float, pair_l: float, limit: float = TAIL_NODE_MAX_V) -> t
 
 def pmos_share(pair_w: float, pair_l: float, pmos_w: float, pmos_l: float, corner: str = "tt") -> float:
     t = tables.tables()
-    pmos = t["pmos"].sized(corner, pmos_w, pmos_l).channel(VDD, VDD)
+    # pmos widths past the table scale from its widest row
+    widest = tables.WIDTHS_UM["pmos"][-1]
+    pmos = t["pmos"].sized(corner, min(pmos_w, widest), pmos_l).channel(VDD, VDD) * max(1.0, pmos_w / widest)
     return float(pmos / t["nmos"].sized(corner, pair_w, pair_l).channel(VDD, VDD))
+
+
+def pmos_width(pair_w: float, pair_l: float, pmos_l: float, share_limit: float = PMOS_SHARE_MAX,
+               bitcell: Sizes | None = None) -> float:
+    """The widest isolation and latch PMOS, on a 10 nm step, whose share of the pair's current at tt
+    stays within the limit and whose stack the column holds; at the slow and fast corners the share
+    is larger.
+
+    S follows BL through the isolation device until SAE turns it off, and the latch starts from the
+    split that S and SB have reached by then. A probe of the column bench at ss -40 C, with SAE fired
+    at a 30 mV split, found S and SB 6.5 mV apart at SAE's half-supply crossing with 0.30 um devices,
+    so the isolation's resistance against the latch node sets much of the resolution time.
+    """
+    width = STACK_WIDTH_UM
+    if pmos_share(pair_w, pair_l, width, pmos_l) > share_limit:
+        raise SizingError(f"a {width} um PMOS carries {pmos_share(pair_w, pair_l, width, pmos_l):.2f} of the "
+                          f"pair's current, above {share_limit}")
+    across = Across.of(frames(bitcell)[0])
+    while pmos_share(pair_w, pair_l, round(width + 0.01, 3), pmos_l) <= share_limit:
+        try:
+            latch_x(int(round((width + 0.01) * 1000)), across)
+        except ValueError:
+            break
+        width = round(width + 0.01, 3)
+    return width
 
 
 def size(sigma_mv: float = OFFSET_SIGMA_MV, tail_limit: float = TAIL_NODE_MAX_V,
          share_limit: float = PMOS_SHARE_MAX, keeper_limit: float = KEEPER_RATIO_MIN,
          bitcell: Sizes | None = None) -> dict[str, float]:
     """Sizes in um: the pair from the offset target, the tail from the tail node, the isolation
-    and latch PMOS at the narrowest stack, the logic on either read edge at the widest that fits,
+    and latch PMOS at the widest within their share, the logic on either read edge at the widest that fits,
     with the set PMOS in fingers of it, and the logic that only restores or holds at the narrowest
-    stack. The keeper is the narrowest and longest of the tables, checked against the pull-down.
+    stack. Each latch node's precharge shares the diffusion of its buffer's PMOS and takes its
+    width. The keeper is the narrowest and longest of the tables, checked against the pull-down.
     All but the pair and the keeper are at the shortest length."""
     pair_w, pair_l = pair_size(sigma_mv)
     tail_w, tail_l = tail_size(pair_w, pair_l, tail_limit)
-    pmos_w, pmos_l = STACK_WIDTH_UM, tables.LENGTHS_UM[0]
-    share = pmos_share(pair_w, pair_l, pmos_w, pmos_l)
-    if share > share_limit:
-        raise SizingError(f"a {pmos_w} um PMOS carries {share:.2f} of the pair's current, above {share_limit}")
+    pmos_l = tables.LENGTHS_UM[0]
+    pmos_w = pmos_width(pair_w, pair_l, pmos_l, share_limit, bitcell)
     logic_w, logic_l = logic_width(bitcell), tables.LENGTHS_UM[0]
     keeper_w, keeper_l = STACK_WIDTH_UM, tables.LENGTHS_UM[-1]
     ratio = min(keeper_ratio(logic_w, logic_l, keeper_w, keeper_l, corner.name) for corner in tables.specification_corners())
@@ -101,7 +127,8 @@ def size(sigma_mv: float = OFFSET_SIGMA_MV, tail_limit: float = TAIL_NODE_MAX_V,
     return {"pair_w": pair_w, "pair_l": pair_l, "tail_w": tail_w, "tail_l": tail_l,
             "pmos_w": pmos_w, "pmos_l": pmos_l, "logic_w": logic_w, "logic_l": logic_l,
             "keeper_w": keeper_w, "keeper_l": keeper_l, "restore_w": STACK_WIDTH_UM,
-            "set_fingers": set_fingers(logic_w, logic_l, keeper_w, keeper_l)}
+            "set_fingers": set_fingers(logic_w, logic_l, keeper_w, keeper_l),
+            "precharge_w": logic_w}
 
 
 def set_fingers(logic_w: float, logic_l: float, keeper_w: float, keeper_l: float,
@@ -337,7 +364,7 @@ def characterise(folder: Path, jobs: int) -> tuple[list[periphery.Figure], list[
         raise periphery.PeripheryError(f"{NAME}: the output latch lost its state in the standby run")
     standby = spicerun.figure(log, "standby_na")
     figure("standby_na", typical.name, standby, "nA")
-    notes.append(f"Standby is SAE low with both bit lines at VDD, the larger of the Q = 1 and Q = 0 operating points; "
+    notes.append(f"Standby is SAE and PRE_N low with both bit lines at VDD, the larger of the Q = 1 and Q = 0 operating points; "
                  f"the table estimate (off devices, floating tail, NMOS gate current) is "
                  f"{standby_estimate_na(s):.3f} nA against {standby:.3f} nA simulated.")
     return figures, notes

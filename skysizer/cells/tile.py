@@ -9,9 +9,10 @@ left of the array, as the floorplan draws it.
 The cells' Metal2 rails run edge to edge and join across the columns. On the
 right of the array, three Metal3 straps (VDD_CELL, VSS, VDD) collect the
 supply rails through Via2, and the control rails (PRE_N, WE, SAE) pass under
-the straps to pins on the tile's right edge. The decoder's Metal3 supply lines
-rise past the array into the space left of the precharge and write driver,
-where the column cells' VDD and VSS rails reach them. The address lines A2 and
+the straps to pins on the tile's right edge. A Metal3 riser beyond the straps
+joins the PRE_N rails of the precharge and the sense amplifiers. The decoder's
+Metal3 supply lines rise past the array into the space left of the precharge
+and write driver, where the column cells' VDD and VSS rails reach them. The address lines A2 and
 A3 and WLEN rise to pins on the top edge; A0 and A1 keep their pins on the
 decoder's bottom edge; D leaves at the top and Q at the bottom.
 """
@@ -39,6 +40,10 @@ STRAP_GAP = 600             # array edge to the first strap
 STRAP_WIDTH = 600
 STRAP_SPACE = 400
 STRAPS = ("VDD_CELL", "VSS", "VDD")
+# PRE_N reaches both the precharge above the array and the sense amplifiers below it, so its
+# two rails are joined by a Metal3 riser right of the straps
+RISER = "PRE_N"
+RISER_WIDTH = 300
 PIN_LENGTH = 400            # pin stubs at the tile's edges
 EDGE_MARGIN = 400           # last strap to the tile's right edge
 VIA2 = 190
@@ -103,14 +108,14 @@ def cell(p: Parts | None = None) -> Cell:
         bl, blb = f"BL{column}", f"BLB{column}"
         instances.append((f"pre{column}", p.precharge.name, [bl, blb, "PRE_N", "VDD"]))
         instances.append((f"wd{column}", p.write_driver.name, [bl, blb, f"D{column}", "WE", "VDD", "VSS"]))
-        instances.append((f"sa{column}", p.sense_amp.name, [bl, blb, "SAE", f"Q{column}", "VDD", "VSS"]))
+        instances.append((f"sa{column}", p.sense_amp.name, [bl, blb, "PRE_N", "SAE", f"Q{column}", "VDD", "VSS"]))
     address = [f"A{bit}" for bit in range(ADDRESS_BITS)]
     instances.append(("dec", p.row_decoder.name, address + ["WLEN"] + [f"WL{row}" for row in range(ROWS)] + ["VDD", "VSS"]))
     expected = {
         p.bitcell.name: ["BL", "BLB", "WL", "VDD_CELL", "VSS"],
         p.precharge.name: ["BL", "BLB", "PRE_N", "VDD"],
         p.write_driver.name: ["BL", "BLB", "D", "WE", "VDD", "VSS"],
-        p.sense_amp.name: ["BL", "BLB", "SAE", "Q", "VDD", "VSS"],
+        p.sense_amp.name: ["BL", "BLB", "PRE_N", "SAE", "Q", "VDD", "VSS"],
         p.row_decoder.name: address + ["WLEN"] + [f"WL{row}" for row in range(ROWS)] + ["VDD", "VSS"],
     }
     for part in p.all():
@@ -186,7 +191,8 @@ def draw(p: Parts | None = None) -> TileLayout:
     tile_bottom = min(-heights["sense_amp"], decoder.bbox()[1])
     straps_left = array_right + STRAP_GAP
     strap_x = {net: straps_left + index * (STRAP_WIDTH + STRAP_SPACE) for index, net in enumerate(STRAPS)}
-    tile_right = strap_x[STRAPS[-1]] + STRAP_WIDTH + EDGE_MARGIN
+    riser_x = strap_x[STRAPS[-1]] + STRAP_WIDTH + STRAP_SPACE
+    tile_right = riser_x + RISER_WIDTH + EDGE_MARGIN
 
     def pin(net, layer, box):
         pins.setdefault(net, []).append((layer, box))
@@ -219,6 +225,14 @@ def draw(p: Parts | None = None) -> TileLayout:
         else:
             g.add("Metal2", array_right, low, tile_right, high, net)
             pin(net, "Metal2", (tile_right - PIN_LENGTH, low, tile_right, high))
+    joined = sorted((low + high) // 2 for net, low, high in rails if net == RISER)
+    if len(joined) != 2:
+        raise ValueError(f"{RISER} has {len(joined)} rails, where the riser joins the precharge's and the sense "
+                         f"amplifier's")
+    g.add("Metal3", riser_x, joined[0] - VIA2 // 2 - VIA_ENDCAP, riser_x + RISER_WIDTH,
+          joined[-1] + VIA2 // 2 + VIA_ENDCAP, RISER)
+    for centre in joined:
+        via2(riser_x + RISER_WIDTH // 2, centre, RISER)
 
     # the decoder's supply lines up to the column cells' rails above the array
     lines = {shape.net: shape.box for shape in decoder.shapes if shape.layer == "Metal3"}

@@ -4,16 +4,16 @@ DIVIDERCHAR "/" ;
 
 MACRO sram6t_16x16
   CLASS BLOCK ;
-  ORIGIN 7.385 23.750 ;
-  FOREIGN sram6t_16x16 -7.385 -23.750 ;
-  SIZE 53.690 BY 70.675 ;
+  ORIGIN 8.255 23.750 ;
+  FOREIGN sram6t_16x16 -8.255 -23.750 ;
+  SIZE 55.260 BY 70.675 ;
   SYMMETRY X Y ;
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT -7.340 -23.750 -7.140 -23.350 ;
+        RECT -8.210 -23.750 -8.010 -23.350 ;
     END
   END A0
   PIN A1
@@ -21,7 +21,7 @@ MACRO sram6t_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT -6.930 -23.750 -6.730 -23.350 ;
+        RECT -7.800 -23.750 -7.600 -23.350 ;
     END
   END A1
   PIN A2
@@ -29,7 +29,7 @@ MACRO sram6t_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT -7.340 46.525 -7.140 46.925 ;
+        RECT -8.210 46.525 -8.010 46.925 ;
     END
   END A2
   PIN A3
@@ -37,7 +37,7 @@ MACRO sram6t_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT -6.930 46.525 -6.730 46.925 ;
+        RECT -7.800 46.525 -7.600 46.925 ;
     END
   END A3
   PIN D0
@@ -301,7 +301,8 @@ MACRO sram6t_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 45.905 38.450 46.305 38.650 ;
+        RECT 46.605 38.450 47.005 38.650 ;
+        RECT 46.605 -8.965 47.005 -8.765 ;
     END
   END PRE_N
   PIN WLEN
@@ -309,7 +310,7 @@ MACRO sram6t_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT -5.700 46.525 -5.500 46.925 ;
+        RECT -6.570 46.525 -6.370 46.925 ;
     END
   END WLEN
   PIN WE
@@ -317,7 +318,7 @@ MACRO sram6t_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 45.905 46.620 46.305 46.820 ;
+        RECT 46.605 46.620 47.005 46.820 ;
     END
   END WE
   PIN SAE
@@ -325,7 +326,7 @@ MACRO sram6t_16x16
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 45.905 -11.070 46.305 -10.870 ;
+        RECT 46.605 -11.580 47.005 -11.380 ;
     END
   END SAE
   PIN VDD
@@ -354,30 +355,34 @@ MACRO sram6t_16x16
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT -7.385 -23.750 46.305 46.925 ;
+      RECT -8.255 -23.750 47.005 46.925 ;
     LAYER Metal2 ;
-      RECT -7.385 -23.750 46.305 -11.280 ;
-      RECT -7.385 -11.280 45.695 -11.070 ;
-      RECT -7.385 -11.070 45.905 -10.870 ;
-      RECT -7.385 -10.870 45.695 -10.660 ;
-      RECT -7.385 -10.660 46.305 38.240 ;
-      RECT -7.385 38.240 45.695 38.450 ;
-      RECT -7.385 38.450 45.905 38.650 ;
-      RECT -7.385 38.650 45.695 38.860 ;
-      RECT -7.385 38.860 46.305 46.410 ;
-      RECT -7.385 46.410 45.695 46.620 ;
-      RECT -7.385 46.620 45.905 46.820 ;
-      RECT -7.385 46.820 45.695 46.925 ;
+      RECT -8.255 -23.750 47.005 -11.790 ;
+      RECT -8.255 -11.790 46.395 -11.580 ;
+      RECT -8.255 -11.580 46.605 -11.380 ;
+      RECT -8.255 -11.380 46.395 -11.170 ;
+      RECT -8.255 -11.170 47.005 -9.175 ;
+      RECT -8.255 -9.175 46.395 -8.965 ;
+      RECT -8.255 -8.965 46.605 -8.765 ;
+      RECT -8.255 -8.765 46.395 -8.555 ;
+      RECT -8.255 -8.555 47.005 38.240 ;
+      RECT -8.255 38.240 46.395 38.450 ;
+      RECT -8.255 38.450 46.605 38.650 ;
+      RECT -8.255 38.650 46.395 38.860 ;
+      RECT -8.255 38.860 47.005 46.410 ;
+      RECT -8.255 46.410 46.395 46.620 ;
+      RECT -8.255 46.620 46.605 46.820 ;
+      RECT -8.255 46.820 46.395 46.925 ;
     LAYER Metal3 ;
-      RECT -7.385 -23.140 43.095 46.315 ;
-      RECT -7.340 -23.350 -7.140 -23.140 ;
-      RECT -7.340 46.315 -7.140 46.525 ;
-      RECT -6.930 -23.350 -6.730 -23.140 ;
-      RECT -6.930 46.315 -6.730 46.525 ;
-      RECT -6.520 -23.750 0.190 -23.140 ;
-      RECT -6.520 46.315 -5.910 46.925 ;
-      RECT -5.700 46.315 -5.500 46.525 ;
-      RECT -5.290 46.315 1.100 46.925 ;
+      RECT -8.255 -23.140 43.095 46.315 ;
+      RECT -8.210 -23.350 -8.010 -23.140 ;
+      RECT -8.210 46.315 -8.010 46.525 ;
+      RECT -7.800 -23.350 -7.600 -23.140 ;
+      RECT -7.800 46.315 -7.600 46.525 ;
+      RECT -7.390 -23.750 0.190 -23.140 ;
+      RECT -7.390 46.315 -6.780 46.925 ;
+      RECT -6.570 46.315 -6.370 46.525 ;
+      RECT -6.160 46.315 1.100 46.925 ;
       RECT 0.400 -23.350 0.600 -23.140 ;
       RECT 0.810 -23.750 4.200 -23.140 ;
       RECT 1.310 46.315 1.510 46.525 ;
@@ -442,7 +447,7 @@ MACRO sram6t_16x16
       RECT 41.430 46.315 43.095 46.925 ;
       RECT 41.930 -23.350 42.130 -23.140 ;
       RECT 42.340 -23.750 43.095 -23.140 ;
-      RECT 46.115 -23.750 46.305 46.925 ;
+      RECT 46.115 -23.750 47.005 46.925 ;
   END
 END sram6t_16x16
 

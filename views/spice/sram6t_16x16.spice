@@ -24,15 +24,17 @@ XDR VSS D MIDR VSS sg13_lv_nmos w=0.360u l=0.130u ng=1
 XWER MIDR WE BLB VSS sg13_lv_nmos w=0.360u l=0.130u ng=1
 .ends sram6t_write_driver
 
-.subckt sram6t_sense_amp BL BLB SAE Q VDD VSS
+.subckt sram6t_sense_amp BL BLB PRE_N SAE Q VDD VSS
 XMNL S SB TAIL VSS sg13_lv_nmos w=0.570u l=0.180u ng=1
 XMNR SB S TAIL VSS sg13_lv_nmos w=0.570u l=0.180u ng=1
 XMTL TAIL SAE VSS VSS sg13_lv_nmos w=0.570u l=0.130u ng=1
 XMTR TAIL SAE VSS VSS sg13_lv_nmos w=0.570u l=0.130u ng=1
-XMPL S SB VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
-XMPR SB S VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
-XMIL S SAE BL VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
-XMIR SB SAE BLB VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
+XMPL S SB VDD VDD sg13_lv_pmos w=0.490u l=0.130u ng=1
+XMPR SB S VDD VDD sg13_lv_pmos w=0.490u l=0.130u ng=1
+XMIL S SAE BL VDD sg13_lv_pmos w=0.490u l=0.130u ng=1
+XMIR SB SAE BLB VDD sg13_lv_pmos w=0.490u l=0.130u ng=1
+XMCL S PRE_N VDD VDD sg13_lv_pmos w=0.420u l=0.130u ng=1
+XMCR SB PRE_N VDD VDD sg13_lv_pmos w=0.420u l=0.130u ng=1
 XMBNL SN S VSS VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
 XMBPL SN S VDD VDD sg13_lv_pmos w=0.420u l=0.130u ng=1
 XMBNR SBN SB VSS VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
@@ -66,154 +68,154 @@ Xpl0_p0 pl0_n A1B VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xpl0_n0 pl0_s1 A1B VSS VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
 Xpl0_p1 pl0_n A0B VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xpl0_n1 pl0_n A0B pl0_s1 VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
-Xpl0_dp PL0 pl0_n VDD VDD sg13_lv_pmos w=0.600u l=0.130u ng=1
-Xpl0_dn PL0 pl0_n VSS VSS sg13_lv_nmos w=0.320u l=0.130u ng=1
+Xpl0_dp PL0 pl0_n VDD VDD sg13_lv_pmos w=1.890u l=0.130u ng=1
+Xpl0_dn PL0 pl0_n VSS VSS sg13_lv_nmos w=1.890u l=0.130u ng=1
 Xpl1_p0 pl1_n A1B VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xpl1_n0 pl1_s1 A1B VSS VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
 Xpl1_p1 pl1_n A0 VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xpl1_n1 pl1_n A0 pl1_s1 VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
-Xpl1_dp PL1 pl1_n VDD VDD sg13_lv_pmos w=0.600u l=0.130u ng=1
-Xpl1_dn PL1 pl1_n VSS VSS sg13_lv_nmos w=0.320u l=0.130u ng=1
+Xpl1_dp PL1 pl1_n VDD VDD sg13_lv_pmos w=1.890u l=0.130u ng=1
+Xpl1_dn PL1 pl1_n VSS VSS sg13_lv_nmos w=1.890u l=0.130u ng=1
 Xpl2_p0 pl2_n A1 VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xpl2_n0 pl2_s1 A1 VSS VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
 Xpl2_p1 pl2_n A0B VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xpl2_n1 pl2_n A0B pl2_s1 VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
-Xpl2_dp PL2 pl2_n VDD VDD sg13_lv_pmos w=0.600u l=0.130u ng=1
-Xpl2_dn PL2 pl2_n VSS VSS sg13_lv_nmos w=0.320u l=0.130u ng=1
+Xpl2_dp PL2 pl2_n VDD VDD sg13_lv_pmos w=1.890u l=0.130u ng=1
+Xpl2_dn PL2 pl2_n VSS VSS sg13_lv_nmos w=1.890u l=0.130u ng=1
 Xpl3_p0 pl3_n A1 VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xpl3_n0 pl3_s1 A1 VSS VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
 Xpl3_p1 pl3_n A0 VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xpl3_n1 pl3_n A0 pl3_s1 VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
-Xpl3_dp PL3 pl3_n VDD VDD sg13_lv_pmos w=0.600u l=0.130u ng=1
-Xpl3_dn PL3 pl3_n VSS VSS sg13_lv_nmos w=0.320u l=0.130u ng=1
+Xpl3_dp PL3 pl3_n VDD VDD sg13_lv_pmos w=1.890u l=0.130u ng=1
+Xpl3_dn PL3 pl3_n VSS VSS sg13_lv_nmos w=1.890u l=0.130u ng=1
 Xph0_p0 ph0_n A3B VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xph0_n0 ph0_s1 A3B VSS VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
 Xph0_p1 ph0_n A2B VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xph0_n1 ph0_s2 A2B ph0_s1 VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
 Xph0_p2 ph0_n WLEN VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xph0_n2 ph0_n WLEN ph0_s2 VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
-Xph0_dp PH0 ph0_n VDD VDD sg13_lv_pmos w=0.600u l=0.130u ng=1
-Xph0_dn PH0 ph0_n VSS VSS sg13_lv_nmos w=0.320u l=0.130u ng=1
+Xph0_dp PH0 ph0_n VDD VDD sg13_lv_pmos w=1.890u l=0.130u ng=1
+Xph0_dn PH0 ph0_n VSS VSS sg13_lv_nmos w=1.890u l=0.130u ng=1
 Xph1_p0 ph1_n A3B VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xph1_n0 ph1_s1 A3B VSS VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
 Xph1_p1 ph1_n A2 VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xph1_n1 ph1_s2 A2 ph1_s1 VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
 Xph1_p2 ph1_n WLEN VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xph1_n2 ph1_n WLEN ph1_s2 VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
-Xph1_dp PH1 ph1_n VDD VDD sg13_lv_pmos w=0.600u l=0.130u ng=1
-Xph1_dn PH1 ph1_n VSS VSS sg13_lv_nmos w=0.320u l=0.130u ng=1
+Xph1_dp PH1 ph1_n VDD VDD sg13_lv_pmos w=1.890u l=0.130u ng=1
+Xph1_dn PH1 ph1_n VSS VSS sg13_lv_nmos w=1.890u l=0.130u ng=1
 Xph2_p0 ph2_n A3 VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xph2_n0 ph2_s1 A3 VSS VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
 Xph2_p1 ph2_n A2B VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xph2_n1 ph2_s2 A2B ph2_s1 VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
 Xph2_p2 ph2_n WLEN VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xph2_n2 ph2_n WLEN ph2_s2 VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
-Xph2_dp PH2 ph2_n VDD VDD sg13_lv_pmos w=0.600u l=0.130u ng=1
-Xph2_dn PH2 ph2_n VSS VSS sg13_lv_nmos w=0.320u l=0.130u ng=1
+Xph2_dp PH2 ph2_n VDD VDD sg13_lv_pmos w=1.890u l=0.130u ng=1
+Xph2_dn PH2 ph2_n VSS VSS sg13_lv_nmos w=1.890u l=0.130u ng=1
 Xph3_p0 ph3_n A3 VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xph3_n0 ph3_s1 A3 VSS VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
 Xph3_p1 ph3_n A2 VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xph3_n1 ph3_s2 A2 ph3_s1 VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
 Xph3_p2 ph3_n WLEN VDD VDD sg13_lv_pmos w=0.300u l=0.130u ng=1
 Xph3_n2 ph3_n WLEN ph3_s2 VSS sg13_lv_nmos w=0.300u l=0.130u ng=1
-Xph3_dp PH3 ph3_n VDD VDD sg13_lv_pmos w=0.600u l=0.130u ng=1
-Xph3_dn PH3 ph3_n VSS VSS sg13_lv_nmos w=0.320u l=0.130u ng=1
-Xrow0_p0 row0_n PL0 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow0_n0 row0_s1 PL0 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow0_p1 row0_n PH0 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow0_n1 row0_n PH0 row0_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow0_dp WL0 row0_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow0_dn WL0 row0_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow1_p0 row1_n PL1 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow1_n0 row1_s1 PL1 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow1_p1 row1_n PH0 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow1_n1 row1_n PH0 row1_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow1_dp WL1 row1_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow1_dn WL1 row1_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow2_p0 row2_n PL2 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow2_n0 row2_s1 PL2 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow2_p1 row2_n PH0 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow2_n1 row2_n PH0 row2_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow2_dp WL2 row2_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow2_dn WL2 row2_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow3_p0 row3_n PL3 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow3_n0 row3_s1 PL3 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow3_p1 row3_n PH0 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow3_n1 row3_n PH0 row3_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow3_dp WL3 row3_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow3_dn WL3 row3_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow4_p0 row4_n PL0 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow4_n0 row4_s1 PL0 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow4_p1 row4_n PH1 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow4_n1 row4_n PH1 row4_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow4_dp WL4 row4_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow4_dn WL4 row4_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow5_p0 row5_n PL1 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow5_n0 row5_s1 PL1 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow5_p1 row5_n PH1 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow5_n1 row5_n PH1 row5_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow5_dp WL5 row5_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow5_dn WL5 row5_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow6_p0 row6_n PL2 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow6_n0 row6_s1 PL2 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow6_p1 row6_n PH1 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow6_n1 row6_n PH1 row6_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow6_dp WL6 row6_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow6_dn WL6 row6_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow7_p0 row7_n PL3 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow7_n0 row7_s1 PL3 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow7_p1 row7_n PH1 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow7_n1 row7_n PH1 row7_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow7_dp WL7 row7_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow7_dn WL7 row7_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow8_p0 row8_n PL0 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow8_n0 row8_s1 PL0 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow8_p1 row8_n PH2 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow8_n1 row8_n PH2 row8_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow8_dp WL8 row8_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow8_dn WL8 row8_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow9_p0 row9_n PL1 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow9_n0 row9_s1 PL1 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow9_p1 row9_n PH2 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow9_n1 row9_n PH2 row9_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow9_dp WL9 row9_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow9_dn WL9 row9_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow10_p0 row10_n PL2 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow10_n0 row10_s1 PL2 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow10_p1 row10_n PH2 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow10_n1 row10_n PH2 row10_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow10_dp WL10 row10_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow10_dn WL10 row10_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow11_p0 row11_n PL3 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow11_n0 row11_s1 PL3 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow11_p1 row11_n PH2 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow11_n1 row11_n PH2 row11_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow11_dp WL11 row11_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow11_dn WL11 row11_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow12_p0 row12_n PL0 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow12_n0 row12_s1 PL0 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow12_p1 row12_n PH3 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow12_n1 row12_n PH3 row12_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow12_dp WL12 row12_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow12_dn WL12 row12_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow13_p0 row13_n PL1 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow13_n0 row13_s1 PL1 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow13_p1 row13_n PH3 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow13_n1 row13_n PH3 row13_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow13_dp WL13 row13_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow13_dn WL13 row13_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow14_p0 row14_n PL2 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow14_n0 row14_s1 PL2 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow14_p1 row14_n PH3 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow14_n1 row14_n PH3 row14_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow14_dp WL14 row14_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow14_dn WL14 row14_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
-Xrow15_p0 row15_n PL3 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow15_n0 row15_s1 PL3 VSS VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow15_p1 row15_n PH3 VDD VDD sg13_lv_pmos w=0.440u l=0.130u ng=1
-Xrow15_n1 row15_n PH3 row15_s1 VSS sg13_lv_nmos w=0.470u l=0.130u ng=1
-Xrow15_dp WL15 row15_n VDD VDD sg13_lv_pmos w=1.740u l=0.130u ng=1
-Xrow15_dn WL15 row15_n VSS VSS sg13_lv_nmos w=0.940u l=0.130u ng=1
+Xph3_dp PH3 ph3_n VDD VDD sg13_lv_pmos w=1.890u l=0.130u ng=1
+Xph3_dn PH3 ph3_n VSS VSS sg13_lv_nmos w=1.890u l=0.130u ng=1
+Xrow0_p0 row0_n PL0 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow0_n0 row0_s1 PL0 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow0_p1 row0_n PH0 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow0_n1 row0_n PH0 row0_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow0_dp WL0 row0_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow0_dn WL0 row0_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow1_p0 row1_n PL1 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow1_n0 row1_s1 PL1 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow1_p1 row1_n PH0 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow1_n1 row1_n PH0 row1_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow1_dp WL1 row1_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow1_dn WL1 row1_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow2_p0 row2_n PL2 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow2_n0 row2_s1 PL2 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow2_p1 row2_n PH0 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow2_n1 row2_n PH0 row2_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow2_dp WL2 row2_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow2_dn WL2 row2_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow3_p0 row3_n PL3 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow3_n0 row3_s1 PL3 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow3_p1 row3_n PH0 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow3_n1 row3_n PH0 row3_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow3_dp WL3 row3_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow3_dn WL3 row3_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow4_p0 row4_n PL0 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow4_n0 row4_s1 PL0 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow4_p1 row4_n PH1 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow4_n1 row4_n PH1 row4_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow4_dp WL4 row4_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow4_dn WL4 row4_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow5_p0 row5_n PL1 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow5_n0 row5_s1 PL1 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow5_p1 row5_n PH1 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow5_n1 row5_n PH1 row5_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow5_dp WL5 row5_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow5_dn WL5 row5_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow6_p0 row6_n PL2 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow6_n0 row6_s1 PL2 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow6_p1 row6_n PH1 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow6_n1 row6_n PH1 row6_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow6_dp WL6 row6_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow6_dn WL6 row6_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow7_p0 row7_n PL3 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow7_n0 row7_s1 PL3 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow7_p1 row7_n PH1 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow7_n1 row7_n PH1 row7_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow7_dp WL7 row7_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow7_dn WL7 row7_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow8_p0 row8_n PL0 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow8_n0 row8_s1 PL0 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow8_p1 row8_n PH2 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow8_n1 row8_n PH2 row8_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow8_dp WL8 row8_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow8_dn WL8 row8_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow9_p0 row9_n PL1 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow9_n0 row9_s1 PL1 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow9_p1 row9_n PH2 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow9_n1 row9_n PH2 row9_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow9_dp WL9 row9_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow9_dn WL9 row9_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow10_p0 row10_n PL2 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow10_n0 row10_s1 PL2 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow10_p1 row10_n PH2 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow10_n1 row10_n PH2 row10_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow10_dp WL10 row10_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow10_dn WL10 row10_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow11_p0 row11_n PL3 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow11_n0 row11_s1 PL3 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow11_p1 row11_n PH2 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow11_n1 row11_n PH2 row11_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow11_dp WL11 row11_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow11_dn WL11 row11_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow12_p0 row12_n PL0 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow12_n0 row12_s1 PL0 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow12_p1 row12_n PH3 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow12_n1 row12_n PH3 row12_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow12_dp WL12 row12_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow12_dn WL12 row12_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow13_p0 row13_n PL1 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow13_n0 row13_s1 PL1 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow13_p1 row13_n PH3 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow13_n1 row13_n PH3 row13_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow13_dp WL13 row13_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow13_dn WL13 row13_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow14_p0 row14_n PL2 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow14_n0 row14_s1 PL2 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow14_p1 row14_n PH3 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow14_n1 row14_n PH3 row14_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow14_dp WL14 row14_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow14_dn WL14 row14_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
+Xrow15_p0 row15_n PL3 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow15_n0 row15_s1 PL3 VSS VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow15_p1 row15_n PH3 VDD VDD sg13_lv_pmos w=0.580u l=0.130u ng=1
+Xrow15_n1 row15_n PH3 row15_s1 VSS sg13_lv_nmos w=0.620u l=0.130u ng=1
+Xrow15_dp WL15 row15_n VDD VDD sg13_lv_pmos w=2.310u l=0.130u ng=1
+Xrow15_dn WL15 row15_n VSS VSS sg13_lv_nmos w=1.240u l=0.130u ng=1
 .ends sram6t_row_decoder
 
 .subckt sram6t_16x16 A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PRE_N WLEN WE SAE VDD VDD_CELL VSS
@@ -475,51 +477,51 @@ Xr15c14 BL14 BLB14 WL15 VDD_CELL VSS sram6t_cell
 Xr15c15 BL15 BLB15 WL15 VDD_CELL VSS sram6t_cell
 Xpre0 BL0 BLB0 PRE_N VDD sram6t_precharge
 Xwd0 BL0 BLB0 D0 WE VDD VSS sram6t_write_driver
-Xsa0 BL0 BLB0 SAE Q0 VDD VSS sram6t_sense_amp
+Xsa0 BL0 BLB0 PRE_N SAE Q0 VDD VSS sram6t_sense_amp
 Xpre1 BL1 BLB1 PRE_N VDD sram6t_precharge
 Xwd1 BL1 BLB1 D1 WE VDD VSS sram6t_write_driver
-Xsa1 BL1 BLB1 SAE Q1 VDD VSS sram6t_sense_amp
+Xsa1 BL1 BLB1 PRE_N SAE Q1 VDD VSS sram6t_sense_amp
 Xpre2 BL2 BLB2 PRE_N VDD sram6t_precharge
 Xwd2 BL2 BLB2 D2 WE VDD VSS sram6t_write_driver
-Xsa2 BL2 BLB2 SAE Q2 VDD VSS sram6t_sense_amp
+Xsa2 BL2 BLB2 PRE_N SAE Q2 VDD VSS sram6t_sense_amp
 Xpre3 BL3 BLB3 PRE_N VDD sram6t_precharge
 Xwd3 BL3 BLB3 D3 WE VDD VSS sram6t_write_driver
-Xsa3 BL3 BLB3 SAE Q3 VDD VSS sram6t_sense_amp
+Xsa3 BL3 BLB3 PRE_N SAE Q3 VDD VSS sram6t_sense_amp
 Xpre4 BL4 BLB4 PRE_N VDD sram6t_precharge
 Xwd4 BL4 BLB4 D4 WE VDD VSS sram6t_write_driver
-Xsa4 BL4 BLB4 SAE Q4 VDD VSS sram6t_sense_amp
+Xsa4 BL4 BLB4 PRE_N SAE Q4 VDD VSS sram6t_sense_amp
 Xpre5 BL5 BLB5 PRE_N VDD sram6t_precharge
 Xwd5 BL5 BLB5 D5 WE VDD VSS sram6t_write_driver
-Xsa5 BL5 BLB5 SAE Q5 VDD VSS sram6t_sense_amp
+Xsa5 BL5 BLB5 PRE_N SAE Q5 VDD VSS sram6t_sense_amp
 Xpre6 BL6 BLB6 PRE_N VDD sram6t_precharge
 Xwd6 BL6 BLB6 D6 WE VDD VSS sram6t_write_driver
-Xsa6 BL6 BLB6 SAE Q6 VDD VSS sram6t_sense_amp
+Xsa6 BL6 BLB6 PRE_N SAE Q6 VDD VSS sram6t_sense_amp
 Xpre7 BL7 BLB7 PRE_N VDD sram6t_precharge
 Xwd7 BL7 BLB7 D7 WE VDD VSS sram6t_write_driver
-Xsa7 BL7 BLB7 SAE Q7 VDD VSS sram6t_sense_amp
+Xsa7 BL7 BLB7 PRE_N SAE Q7 VDD VSS sram6t_sense_amp
 Xpre8 BL8 BLB8 PRE_N VDD sram6t_precharge
 Xwd8 BL8 BLB8 D8 WE VDD VSS sram6t_write_driver
-Xsa8 BL8 BLB8 SAE Q8 VDD VSS sram6t_sense_amp
+Xsa8 BL8 BLB8 PRE_N SAE Q8 VDD VSS sram6t_sense_amp
 Xpre9 BL9 BLB9 PRE_N VDD sram6t_precharge
 Xwd9 BL9 BLB9 D9 WE VDD VSS sram6t_write_driver
-Xsa9 BL9 BLB9 SAE Q9 VDD VSS sram6t_sense_amp
+Xsa9 BL9 BLB9 PRE_N SAE Q9 VDD VSS sram6t_sense_amp
 Xpre10 BL10 BLB10 PRE_N VDD sram6t_precharge
 Xwd10 BL10 BLB10 D10 WE VDD VSS sram6t_write_driver
-Xsa10 BL10 BLB10 SAE Q10 VDD VSS sram6t_sense_amp
+Xsa10 BL10 BLB10 PRE_N SAE Q10 VDD VSS sram6t_sense_amp
 Xpre11 BL11 BLB11 PRE_N VDD sram6t_precharge
 Xwd11 BL11 BLB11 D11 WE VDD VSS sram6t_write_driver
-Xsa11 BL11 BLB11 SAE Q11 VDD VSS sram6t_sense_amp
+Xsa11 BL11 BLB11 PRE_N SAE Q11 VDD VSS sram6t_sense_amp
 Xpre12 BL12 BLB12 PRE_N VDD sram6t_precharge
 Xwd12 BL12 BLB12 D12 WE VDD VSS sram6t_write_driver
-Xsa12 BL12 BLB12 SAE Q12 VDD VSS sram6t_sense_amp
+Xsa12 BL12 BLB12 PRE_N SAE Q12 VDD VSS sram6t_sense_amp
 Xpre13 BL13 BLB13 PRE_N VDD sram6t_precharge
 Xwd13 BL13 BLB13 D13 WE VDD VSS sram6t_write_driver
-Xsa13 BL13 BLB13 SAE Q13 VDD VSS sram6t_sense_amp
+Xsa13 BL13 BLB13 PRE_N SAE Q13 VDD VSS sram6t_sense_amp
 Xpre14 BL14 BLB14 PRE_N VDD sram6t_precharge
 Xwd14 BL14 BLB14 D14 WE VDD VSS sram6t_write_driver
-Xsa14 BL14 BLB14 SAE Q14 VDD VSS sram6t_sense_amp
+Xsa14 BL14 BLB14 PRE_N SAE Q14 VDD VSS sram6t_sense_amp
 Xpre15 BL15 BLB15 PRE_N VDD sram6t_precharge
 Xwd15 BL15 BLB15 D15 WE VDD VSS sram6t_write_driver
-Xsa15 BL15 BLB15 SAE Q15 VDD VSS sram6t_sense_amp
+Xsa15 BL15 BLB15 PRE_N SAE Q15 VDD VSS sram6t_sense_amp
 Xdec A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS sram6t_row_decoder
 .ends sram6t_16x16

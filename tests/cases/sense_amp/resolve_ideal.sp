@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 vbl bl 0 {vdd - split}
 vblb blb 0 {vdd}
 vsae sae 0 pwl(0 0 1n 0 1.041n {vdd})
-xdut bl blb sae q vdd 0 sram6t_sense_amp
+xdut bl blb vdd sae q vdd 0 sram6t_sense_amp
 .ic v(q)={vdd} v(xdut.qn)=0
 
 .tran 2p 2n
