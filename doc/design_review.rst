@@ -11,7 +11,7 @@ before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
-built, findings T1 to T9 while the tile was built, M1 to M6 while the March and the pitch-matched periphery were built, I1 and I2 while the sign-off's iDDT bench was built, W1 to W5 while the tile's xschem symbol and Verilog model were built, and D1 to D4 while the datasheet was written. Findings X1 to X9 come from the crossings study (``make crossings``, crossings report), and X10 from merging it. Finding F1 arose from reads at the slow corners, and F2 to F5 from the review of its change (latch node precharge, PRE_N to the sense amplifiers, the decoder's drive) by one reviewer who saw only the requirements, the architecture and a description of the change, and who worked the cases on schematics of its own; F6 and F7 arose while the change was characterised on the tile. The tile's bench method was then
+built, findings T1 to T9 while the tile was built, M1 to M6 while the March and the pitch-matched periphery were built, I1 and I2 while the sign-off's iDDT bench was built, W1 to W5 while the tile's xschem symbol and Verilog model were built and W6 from a model case that the tile did not follow, and D1 to D4 while the datasheet was written. Findings X1 to X9 come from the crossings study (``make crossings``, crossings report), and X10 from merging it. Finding F1 arose from reads at the slow corners, and F2 to F5 from the review of its change (latch node precharge, PRE_N to the sense amplifiers, the decoder's drive) by one reviewer who saw only the requirements, the architecture and a description of the change, and who worked the cases on schematics of its own; F6 and F7 arose while the change was characterised on the tile. The tile's bench method was then
 reviewed by one reviewer who saw only the requirements, the architecture and the tile note,
 and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). The plan's simulation-cost change was reviewed by one reviewer who saw only the requirements, the specification and the plan (findings N1 to N6), and the rows below give how the reduced netlist answers them. Figures in rows T1 to T6 and U2 without a named commit come from ``signoff sim`` runs on working copies between commits 7a4b65d and 444b708. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
@@ -400,6 +400,12 @@ part and stays open until it lands.
      - low
      - The check refuses a records file whose operations, order or windows differ from the present short form and cycle. The sign-off's march_errors row judges the reads of every build at every corner against the expected words, which the fixture's reads equal.
      - ``tests/test_verilog.py::test_records_that_do_not_fit_the_present_march_fail`` and ``test_fixture_is_the_present_short_march_and_read_every_word_right``.
+     - closed
+   * - W6
+     - The model wrote with PRE_N low and followed D changed mid-write, where the tile keeps its word or stores a mix.
+     - low
+     - Such writes, and address or PRE_N changes mid-write, leave the rows unknown.
+     - ``tests/test_verilog.py``, rules testbench.
      - closed
    * - D1
      - The rows write_flips_0 and write_flips_1 judge the cell 1.9 ns after WE rises, while the 2.5 ns cycle holds WE high for 1.3 ns, so they do not judge a write at the cycle.

@@ -169,8 +169,13 @@ Cycle), at which the sign-off runs the tile's March.
 
    * - condition
      - effect
-   * - WLEN and WE high, supplies at their levels
-     - the addressed row takes the word on D, and follows D while both stay high
+   * - WLEN and WE rise with PRE_N high, supplies at their levels
+     - the addressed row takes the word on D
+   * - WLEN and WE rise with PRE_N low
+     - the addressed row is unknown, because the precharge holds the bit lines against the write drivers
+   * - D, the address or PRE_N changes while WLEN and WE are high
+     - the addressed row is unknown, and after an address change the row addressed before it too, because
+       a bit line that the write pulled low stays low until the next precharge
    * - SAE rises with WLEN and PRE_N high, supplies at their levels
      - Q takes the addressed row and holds it until SAE rises again
    * - SAE rises with WLEN low or PRE_N low

@@ -67,6 +67,12 @@ def test_model_rules_outside_the_march_cycle(tmp_path):
         "read_while_writing": f"{0x4444:016b}",
         "unknown_read_address": unknown,
         "unknown_address": unknown,
+        "written_with_precharge_on": unknown,
+        "data_changed_while_writing": unknown,
+        "address_left_while_writing": unknown,
+        "address_reached_while_writing": unknown,
+        "precharge_on_while_writing": unknown,
+        "written_again": f"{0x9999:016b}",
     }
 
 
@@ -181,7 +187,9 @@ def test_model_that_ignores_the_address_fails(tmp_path, capsys):
 
 def test_a_q_known_before_the_first_sense_fails(tmp_path):
     model = tmp_path / MODEL.name
-    model.write_text(MODEL.read_text().replace("initial sensed = {16{1'bx}};", "initial sensed = 16'd0;"))
+    text = MODEL.read_text()
+    model.write_text(text.replace("    sensed = {16{1'bx}};\n    writing", "    sensed = 16'd0;\n    writing"))
+    assert model.read_text() != text
     references = verilog_bench.read_records(verilog_bench.RECORDS)
     found = verilog_bench.simulate(model, verilog_bench.testbench_path("march"), tmp_path / "run", len(references))
     assert verilog_bench.compare(found, references) == [
@@ -259,8 +267,9 @@ def test_a_compiler_warning_fails(tmp_path):
 
 def test_a_model_that_hangs_the_simulation_is_cut_off(tmp_path):
     model = tmp_path / MODEL.name
-    model.write_text(MODEL.read_text().replace("  initial sensed", "  reg spin = 1'b0;\n  always @(spin) spin <= ~spin;\n\n"
-                                               "  initial sensed"))
+    text = MODEL.read_text()
+    model.write_text(text.replace("  initial begin", "  reg spin = 1'b0;\n  always @(spin) spin <= ~spin;\n\n  initial begin"))
+    assert model.read_text() != text
     with pytest.raises(verilog_bench.VerilogError, match="vvp ran past 2 s"):
         verilog_bench.simulate(model, verilog_bench.testbench_path("march"), tmp_path / "run", 24, timeout_s=2)
 

@@ -21,8 +21,13 @@ BODY = """\
 
   wire powered = VDD === 1'b1 && VDD_CELL === 1'b1 && VSS === 1'b0;
   wire write = WLEN & WE;
+  reg writing;
+  reg [{address_top}:0] target;
 
-  initial sensed = {{{width}{{1'bx}}}};
+  initial begin
+    sensed = {{{width}{{1'bx}}}};
+    writing = 1'b0;
+  end
 
   // the array loses its state when VDD_CELL leaves its level
   always @(VDD_CELL or VSS)
@@ -30,17 +35,26 @@ BODY = """\
       for (row = 0; row <= {rows_top}; row = row + 1)
         memory[row] = {{{width}{{1'bx}}}};
 
-  // write: the selected row follows D for as long as WLEN and WE are both high
-  always @(write or address or data or powered)
+  // write: the selected row takes D as WLEN and WE rise with the precharge off. The precharge
+  // holds the bit lines against the write drivers, and a bit line pulled low is not restored
+  // until the next precharge, so a write with PRE_N low, or a change of D, the address or PRE_N
+  // while WLEN and WE are high, leaves the rows written unknown.
+  always @(write or address or data or PRE_N or powered) begin
     if (powered && write !== 1'b0) begin
-      if (^address === 1'bx)
+      if (^address === 1'bx || (writing && ^target === 1'bx))
         for (row = 0; row <= {rows_top}; row = row + 1)
           memory[row] = {{{width}{{1'bx}}}};
-      else if (write === 1'b1)
+      else if (write === 1'b1 && !writing && PRE_N === 1'b1)
         memory[address] = data;
-      else
+      else begin
         memory[address] = {{{width}{{1'bx}}}};
+        if (writing)
+          memory[target] = {{{width}{{1'bx}}}};
+      end
     end
+    writing = powered && write === 1'b1;
+    target = address;
+  end
 
   // read: the sense amplifiers take the selected row when SAE rises and hold it until the next rise.
   // Without a raised word line or with the precharge on, the bit lines carry no split, so the

@@ -71,6 +71,35 @@ module model_rules_tb;
     a = 4'bx000; d = 16'h0000; #1 pre_n = 1; #1 wlen = 1; we = 1; #1 wlen = 0; we = 0; #1 pre_n = 0; #1;
     read(9);
     $display("unknown_address %b", q);
+
+    // two writes that the extracted tile does not complete, on the datasheet's edges (ns into the cycle)
+    write(5, 16'h1e2d);
+    a = 5; d = 16'h8421; #0.6 wlen = 1; we = 1; #1.3 wlen = 0; we = 0; #0.6;
+    read(5);
+    $display("written_with_precharge_on %b", q);
+
+    write(2, 16'h1e2d);
+    a = 2; d = 16'h8421; #0.5 pre_n = 1; #0.1 wlen = 1; we = 1; #0.6 d = 16'h0ff0; #0.7 wlen = 0; we = 0;
+    #0.55 pre_n = 0; #0.05;
+    read(2);
+    $display("data_changed_while_writing %b", q);
+
+    write(10, 16'h1111);
+    write(11, 16'h2222);
+    a = 10; d = 16'h3333; #1 pre_n = 1; #1 wlen = 1; we = 1; #1 a = 11; #1 wlen = 0; we = 0; #1 pre_n = 0; #1;
+    read(10);
+    $display("address_left_while_writing %b", q);
+    read(11);
+    $display("address_reached_while_writing %b", q);
+
+    write(12, 16'h6666);
+    a = 12; d = 16'h7777; #1 pre_n = 1; #1 wlen = 1; we = 1; #1 pre_n = 0; #1 wlen = 0; we = 0; #1;
+    read(12);
+    $display("precharge_on_while_writing %b", q);
+
+    write(12, 16'h9999);
+    read(12);
+    $display("written_again %b", q);
     $finish;
   end
 endmodule
