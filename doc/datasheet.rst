@@ -17,18 +17,18 @@ Figures and their run
 ---------------------
 
 Unless a figure names another run, it comes from the sign-off run in which a
-clean clone at commit 6771704 ran ``CI=true bash .ci/run`` under ``taskset -c
-0,1`` and ended with SIGNOFF PASS. In that run every bench ran on the reduced R
-and C extraction of the tile's layout. The circuits and the layout of the tile
-at the commit of this datasheet are the same as at 6771704. Later commits added
-benches, checks, views and documents, and the storage-node strap rule of
-29e3d67 leaves every netlist, GDS and deck of the committed tile unchanged
-(report Committed tile against the pitch-following periphery, section
-Storage-node strap rule).
+clean clone at commit 34af0bc ran ``make signoff`` on all 8 cores. Its spec
+check passed every row on the reduced R and C extraction of the tile's layout.
+It ended SIGNOFF FAIL on three addressing faults of its faults check, because
+the project's own ``make address-check`` stopped on ngspice's errors of the
+address pattern's timing measures (design review, finding F8), which a later
+commit mended without touching a deck or a circuit. The circuits and the layout of the tile at the commit of
+this datasheet are the same as at 34af0bc. Later commits changed the
+behavioural Verilog model and the documents.
 
 The tables below and the plots are written by ``make datasheet RUN=FOLDER
-RUN_COMMIT=6771704 RUN_COMMAND="CI=true taskset -c 0,1 bash .ci/run"``, where
-FOLDER is build/signoff/sram6t of that run. The
+RUN_COMMIT=34af0bc RUN_COMMAND="make signoff"``, where FOLDER is
+build/signoff/sram6t of that run. The
 limits are read from the sign-off configuration and the locked specification.
 The run's spec/values.csv is kept as a test fixture, and the unit tests fail
 when a committed table differs from it.
@@ -119,30 +119,49 @@ Q0 to Q15 change only after SAE rises and keep the word through the writes and
 precharges that follow, until the next read. The cycle was chosen at both slow
 corners on the short March (tile note, section Cycle).
 
+The reads are specified with Q0 to Q15 unloaded and SAE driven by the
+testbench's 50 ps ramp, as the sign-off ran them. A load on Q or a slower SAE
+edge lies outside the specification. SAE must be low whenever PRE_N is low,
+because a resolved sense amplifier with SAE high draws current from its latch
+node pull-ups.
+
 Timing
 ------
 
 The table gives each interval of the cycle against the sign-off row that bounds
-it, at the row's slowest corner in the named run. Every slowest figure lies at
-ss 125 C. The spare is the interval less the figure.
+it, at the row's slowest corner in the named run. The spare is the interval less
+the figure.
 
 .. include:: datasheet/timing_table.rst
 
-The rows are run on the extracted periphery cells with 16 extracted bitcells on
-every bit line or word line (periphery note, section Sign-off rows).
-precharge_time starts from a bit line at 0 V, as a write leaves it, and ends at
-95 % of VDD. The write rows end when the pulled bit line reaches 10 % of VDD
-against a selected cell that holds the other value. sense_resolve_time runs from
-SAE to Q at half VDD with SAE triggered at a split of 30 mV.
+The rows tile_precharge_time and tile_word_line_off are measured on the tile,
+over every operation of the one-hot address pattern at every corner (tile note,
+section Address pattern). tile_precharge_time runs from PRE_N falling to the
+lowest of the 32 bit lines back at 95 % of VDD, and tile_word_line_off from
+WLEN falling to the selected word line at 10 % of VDD, which must come before
+PRE_N falls. The other rows run on the extracted periphery cells with 16
+extracted bitcells alone on every bit line or word line, which carry less than
+the tile's lines (periphery note, section Sign-off rows). The write rows end
+when the pulled bit line reaches 10 % of VDD against a selected cell that holds
+the other value, and sense_resolve_time runs from SAE to Q at half VDD with SAE
+triggered at a split of 30 mV.
+
+The address pattern prints the same intervals on the tile without judging them.
+At ss 125 C the word line reaches half supply 0.580 ns after WLEN and rises
+from 10 to 90 % in 0.205 ns, SAE takes Q to half supply in 0.355 ns at the
+tile's split, and the pulled bit line reaches 10 % of VDD 0.529 ns after WE. At
+ff 125 C that pull takes 0.560 ns (wlen_to_wl_ns, wl_rise_ns, resolve_ns and
+write_pull_ns of the address runs). The word line's rise and the write pull
+therefore lie above the periphery's targets of 0.2 and 0.5 ns on the tile
+(design review, findings F6 and F7), and every write is still read back right.
 
 The 0.8 ns from WLEN to SAE holds the decoder's delay to the word line and the
-growth of the bit line split after it. In the named run the decoder took 0.646
-ns from WLEN to the far end of the word line at half supply at ss 125 C
-(wlen_to_wl_ns of the decoder_timing run, which is printed but not judged), and
-the word line then rises from 10 to 90 % in 0.191 ns. The smallest split at SAE
-over every read of the short March was 128.36 mV at ss 125 C (row
-march_split_at_sae), against at most 96.4 mV that the sense amplifier needs at
-any corner (its offset's mean plus three sigma plus 25 mV).
+growth of the bit line split after it. The smallest split at SAE was 248.59 mV
+at ss 125 C over every read of the address pattern, each read following a read
+of another word (row tile_split_at_sae), and 275.12 mV over every read of the
+short March (row march_split_at_sae), against at most 82.4 mV that the sense
+amplifier needs at any corner (its offset's mean plus three sigma plus 25 mV,
+``make periphery`` at 34af0bc).
 
 Note that the write rows write_flips_0 and write_flips_1 judge the cell 1.9 ns
 after WE rises, while WE is high for 1.3 ns in the cycle. The writes at the
@@ -160,19 +179,16 @@ triggered at a 30 mV split. A row that the named run does not give is marked
 
 .. include:: datasheet/spec_table.rst
 
-The same table is kept as the report Datasheet specification table. Four rows are
-not in the named run:
+The same table is kept as the report Datasheet specification table. The
+stretch row retention_voltage is measured outside the sign-off (section
+Retention below). The stretch rows bitcell_area_stretch (6 um2), missed by 1.89
+um2, and iddt_coverage, 0 % at tt, stay in the pending list.
 
-- retention_voltage (stretch) is measured outside the sign-off, see Retention
-  below.
-- iddt_coverage (stretch) and the rows address_errors and address_cells_set
-  were added to the sign-off after 6771704. The iDDT screen gave 0 % coverage
-  at tt and stays a pending row, and the one-hot address pattern read every
-  word correctly on the reduced tile at tt (tile note, sections iDDT bench and
-  Address pattern).
-
-The stretch row bitcell_area_stretch (6 um2) is missed by 1.89 um2 and stays in
-the pending list.
+The read SNM rows hold the bit lines through the tile's own precharge devices
+and, through the isolation devices, the sense amplifiers' latch node pull-ups,
+with PRE_N low. These sag under the read current of the raised row, so the
+read SNM lies above that of the usual definition, in which the bit lines are
+held at VDD.
 
 Area
 ----
@@ -184,8 +200,8 @@ Area
      - size
      - area
    * - tile, bounding box
-     - 53.69 um by 70.675 um
-     - 3794.54 um2
+     - 55.26 um by 70.675 um
+     - 3905.5 um2
    * - bitcell, bounding box
      - 2.68 um by 2.945 um
      - 7.8926 um2
@@ -196,7 +212,7 @@ Area
 The areas are those of the named run's lvs check. The bitcell's bounding box
 includes its half ties, their pSD and the N-well around its top tie, which
 reach 0.18 um below and 0.39 um above the pitch (bitcell note). The array of 256
-cells takes 1629.4 um2, 43 % of the tile.
+cells takes 1629.4 um2, 42 % of the tile.
 
 Standby current
 ---------------
@@ -213,14 +229,14 @@ and gives the larger current.
      - current at tt
      - per bit (256 bits)
    * - tile, VDD and VDD_CELL
-     - 9.27 nA
-     - 36.2 pA
+     - 10.89 nA
+     - 42.5 pA
    * - array, VDD_CELL
      - 2.50 nA
      - 9.76 pA
    * - periphery, VDD
-     - 6.77 nA
-     - 26.5 pA
+     - 8.39 nA
+     - 32.8 pA
 
 The limit is 100 nA for the tile. The split between array and periphery is
 printed by the same run (cell_na and periphery_na of the standby run). No
@@ -230,8 +246,9 @@ Retention
 ---------
 
 The lowest VDD_CELL at which the tile still holds both states was found by
-``make retention`` (``signoff sim signoff/retention.toml retention`` at each
-corner in turn) at 6a0018f on the reduced netlist, with the periphery at 1.2 V.
+``make retention`` (``signoff sim signoff/retention.toml retention`` at the
+five corners on 8 cores) in the clean clone at 34af0bc on the reduced netlist,
+with the periphery at 1.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -286,13 +303,13 @@ the bitcell margins). Sigma has N - 1 in its denominator.
      - 360.64 mV
 
 No sample fell below a per-sample limit. In the named run the sign-off's 40
-samples of the inner cell r7c7 inside the tile gave a read SNM from 158.12 to
-220.69 mV, with a mean of 200.81 mV and 163.11 mV at the mean less three sigma
+samples of the inner cell r7c7 inside the tile gave a read SNM from 162.30 to
+217.35 mV, with a mean of 191.13 mV and 151.76 mV at the mean less three sigma
 (row read_snm_3sigma, at least 30 mV). The histogram is given under Plots.
 
 The sense amplifier's offset, from 200 seeds at tt (``make periphery`` at
-c162f00), has a mean of -5.7 mV and a sigma of 19.5 mV (periphery note,
-section Characterisation).
+34af0bc), has a mean of -0.8 mV and a sigma of 18.2 mV (periphery note, section
+Characterisation).
 
 Plots
 -----
@@ -300,7 +317,9 @@ Plots
 .. figure:: datasheet/butterfly.png
 
    Hold and read butterfly curves of r7c7 inside the tile at ff 125 C, the
-   corner of the least read SNM (151.52 mV). Sign-off run at 6771704,
+   corner of the least read SNM (146.91 mV), with the bit lines held through
+   the tile's precharge devices, which sag under the read current, so the read
+   curve lies above that of bit lines held at VDD. Sign-off run at 34af0bc,
    spec/butterfly/ff_125, swept in 5 mV steps. The plot's script recomputes
    both SNM figures from the curves and fails unless the read SNM equals the
    run's figure.
@@ -308,7 +327,7 @@ Plots
 .. figure:: datasheet/march_window.png
 
    The short March at tt, w1 and then r1 of element 2 on row 0, at the 2.5 ns
-   cycle. Sign-off run at 6771704, spec/march/tt/march.txt, 50 ps maximum
+   cycle. Sign-off run at 34af0bc, spec/march/tt/march.txt, 50 ps maximum
    step. The control lines are drawn from the testbench's edges and not from
    the simulation. The script fails unless the run's address, data and control
    sources equal those of the committed March deck. The pin current is that of
@@ -317,7 +336,7 @@ Plots
 .. figure:: datasheet/read_snm_samples.png
 
    Read SNM of r7c7 inside the tile over the 40 mismatch samples at tt.
-   Sign-off run at 6771704, spec/butterfly/tt_sample_1 to 40. The script fails
+   Sign-off run at 34af0bc, spec/butterfly/tt_sample_1 to 40. The script fails
    unless the mean less three sigma of the samples equals the run's figure.
 
 Not in this datasheet

@@ -11,7 +11,7 @@ before the crossings were held). The periphery design was reviewed by one
 reviewer who saw only the requirements, the architecture and the periphery
 design note, and who worked the cases on schematics of its own with sizes it
 chose (findings P1 to P4). Findings E1 to E3 arose while the periphery was
-built, findings T1 to T9 while the tile was built, M1 to M6 while the March and the pitch-matched periphery were built, I1 and I2 while the sign-off's iDDT bench was built, W1 to W5 while the tile's xschem symbol and Verilog model were built and W6 from a model case that the tile did not follow, and D1 to D4 while the datasheet was written. Findings X1 to X9 come from the crossings study (``make crossings``, crossings report), and X10 from merging it. Finding F1 arose from reads at the slow corners, and F2 to F5 from the review of its change (latch node precharge, PRE_N to the sense amplifiers, the decoder's drive) by one reviewer who saw only the requirements, the architecture and a description of the change, and who worked the cases on schematics of its own; F6 and F7 arose while the change was characterised on the tile. The tile's bench method was then
+built, findings T1 to T9 while the tile was built, M1 to M6 while the March and the pitch-matched periphery were built, I1 and I2 while the sign-off's iDDT bench was built, W1 to W5 while the tile's xschem symbol and Verilog model were built and W6 from a model case that the tile did not follow, and D1 to D4 while the datasheet was written, D5 from a reading of it against the tile. Findings X1 to X9 come from the crossings study (``make crossings``, crossings report), and X10 from merging it. Finding F1 arose from reads at the slow corners, and F2 to F5 from the review of its change (latch node precharge, PRE_N to the sense amplifiers, the decoder's drive) by one reviewer who saw only the requirements, the architecture and a description of the change, and who worked the cases on schematics of its own; F6 to F8 arose while the change was characterised on the tile. The tile's bench method was then
 reviewed by one reviewer who saw only the requirements, the architecture and the tile note,
 and who worked the cases on a single bitcell of the plan's budget sizes (findings U1 to U6). The plan's simulation-cost change was reviewed by one reviewer who saw only the requirements, the specification and the plan (findings N1 to N6), and the rows below give how the reduced netlist answers them. Figures in rows T1 to T6 and U2 without a named commit come from ``signoff sim`` runs on working copies between commits 7a4b65d and 444b708. Each row gives the failing case, its severity, the fix and
 the test or run that covers it. A row whose part is not built yet names that
@@ -431,6 +431,12 @@ part and stays open until it lands.
      - None yet. Each such figure names its run.
      - None.
      - open
+   * - D5
+     - The datasheet stated read SNM, timing and reads without their conditions: sagging precharge, periphery lines lighter than the tile's, no Q load or SAE edge.
+     - medium
+     - Each figure states its condition; precharge and word line off come from the tile.
+     - ``tests/test_datasheet.py``.
+     - closed
    * - X1
      - With VDD_CELL at 1.08 V under a 1.2 V word line and bit lines the bitcell reads 82.41 mV at ff 125 C and 70.40 mV at fs 125 C, against at least 120 mV.
      - high
@@ -534,6 +540,13 @@ part and stays open until it lands.
      - None. WE is high for 1.3 ns, and every write of the address pattern and the March is read back right at every corner.
      - Address bench, write_pull_ns; rows address_errors and march_errors.
      - open, stated
+
+   * - F8
+     - On a patched schematic with wrong reads, timing measures of the address pattern find no crossing and ngspice reports errors, so ``make address-check`` stopped with an error instead of reporting the wrong reads, and the faults check failed on all three addressing faults (``make signoff`` at 34af0bc).
+     - high
+     - The project's own run tolerates errors of the timing measures alone and still requires the reads and the set count.
+     - ``tests/test_address.py`` (timing errors pass, any other error or a missing read fails); the faults check.
+     - closed
 
 The rules behind C1 to C3 are written out in the tile requirements note. None
 of the three was simulated here, because the tile, the sense amplifier and the

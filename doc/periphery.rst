@@ -263,7 +263,9 @@ Crossings
 ---------
 
 ``make crossings`` runs the precharge, write, sense and decoder timing benches
-at the crossings of the specification's ranges (crossings report). Each
+at the crossings of the specification's ranges (crossings report). The runs
+were made on the sense amplifier and the decoder before the change of finding
+F1 (design review) and were not repeated on the present cells. Each
 periphery cell runs from VDD, and the 16 bitcells on its lines from VDD_CELL.
 The precharge holds everywhere, at 0.358 ns or less, and the sense amplifier
 holds Q through a write everywhere. The cases that miss are listed in
@@ -297,7 +299,7 @@ signoff/crossings.misses with the analysis in the crossings report:
 Characterisation
 ----------------
 
-``make periphery`` at commit PERIPHERY_RUN ran every periphery bench at the five
+``make periphery`` at commit 34af0bc ran every periphery bench at the five
 corners on the extracted cells and wrote the periphery report. Every timing
 target was met at every corner. The slowest figures are:
 

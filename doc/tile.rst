@@ -435,7 +435,9 @@ onto the extracted netlist. The inner cell is r7c7.
      - total_na (the larger copy), cell_na, periphery_na, unset_cells
    * - butterfly
      - r7c7 forced through 1 mohm; hold with WLEN low, read with A = 7 and WLEN high so that the decoder
-       raises WL7; PRE_N low holds the bit lines at VDD
+       raises WL7; PRE_N low holds the bit lines through the tile's precharge devices and, through the
+       isolation devices, the sense amplifiers' latch node pull-ups, which sag under the read current of the
+       raised row, so the read SNM lies above that of bit lines held at VDD
      - hold_snm_mv, read_snm_mv, unset_cells, flipped_cells
    * - write
      - r7c7 holds 1, WL7 raised by the decoder, precharge and write drivers off, BL7 swept down from VDD
@@ -551,9 +553,9 @@ deck's own models and netlist, and computes the SNM with skysizer.sizing.snm.
 Results
 -------
 
-The tile's rows come from the clean-clone CI run at d674657
-(``CI=true taskset -c 2-7 bash .ci/run``) on the reduced netlist, except the
-retention voltage, whose run is named in the table.
+The tile's rows come from the sign-off run that the datasheet names (a clean
+clone at 34af0bc, ``make signoff``) on the reduced netlist, except the retention
+voltage, whose run is named in the table.
 
 .. list-table::
    :header-rows: 1
@@ -565,40 +567,43 @@ retention voltage, whose run is named in the table.
    * - hold_snm
      - at least 300 mV
      - tt 488.98, ff_125 424.11, ff_m40 477.54, ss_125 485.45, ss_m40 534.00 mV
-     - CI at d674657
+     - 34af0bc
    * - read_snm
      - at least 120 mV
-     - tt 209.02, ff_125 151.52, ff_m40 214.22, ss_125 194.83, ss_m40 240.10 mV
-     - CI at d674657
+     - tt 205.32, ff_125 146.91, ff_m40 210.16, ss_125 191.55, ss_m40 237.45 mV
+     - 34af0bc
    * - read_snm_3sigma
      - at least 30 mV
-     - 163.11 mV at the mean less three sigma of 40 samples at tt (158.12 to
-       220.69 mV a sample)
-     - CI at d674657
+     - 151.76 mV at the mean less three sigma of 40 samples at tt (162.30 to
+       217.35 mV a sample)
+     - 34af0bc
    * - write_margin
      - at least 200 mV
-     - tt 432.50, ff_125 503.12, ff_m40 420.78, ss_125 458.12, ss_m40 387.50 mV,
+     - tt 430.16, ff_125 500.16, ff_m40 420.16, ss_125 455.16, ss_m40 388.60 mV,
        with no cell unset or flipped
-     - CI at d674657; the same figures by ``signoff sim signoff/sram6t.toml write`` at 59f4615
+     - 34af0bc
    * - standby_current
      - at most 100 nA
-     - 9.27 nA at tt (cells 2.50, periphery 6.77 nA), with no cell unset
-     - CI at d674657
+     - 10.89 nA at tt (cells 2.50, periphery 8.39 nA), with no cell unset
+     - 34af0bc
    * - retention_voltage (stretch)
      - at most 600 mV
      - 100 mV at tt, ff_m40 and ss_m40, 120 mV at ss_125 and ff_125
-     - ``make retention`` (``signoff sim signoff/retention.toml retention``, one corner at a time) at 6a0018f
+     - ``make retention`` (``signoff sim signoff/retention.toml retention --corner tt,ff_m40,ff_125,ss_m40,ss_125 -j 8``) in the clean clone at 34af0bc
 
 In CI at 6a0018f the write run at ss 125 C stopped on a time step too small at
 760 us, as the cell flipped, with the release breakpoints then in the write
-deck (finding T6). The write deck has had none since 7aa38f4, and every tile
-run of the sign-off converged in CI at d674657.
+deck's swept source (finding T6). That source has had none since 7aa38f4. Its
+PRE_N ramp has had them since the sense amplifiers' latch node pull-ups follow
+PRE_N, because with one straight ramp the runs at ff -40 C and ss -40 C stopped
+at 6.4 and 8.5 us. Every tile run of the sign-off converged in the run at
+34af0bc.
 
 At tt the standby agrees with the hand figure of 256 cells times the
-single-cell leakage plus the periphery (10.34 nA) within 6.4 % on the
-schematic (``tests/test_standby.py``). Retention at tt, ff_m40 and ss_m40 lies
-at the search's lower end: r7c7 still held 10.22, 19.17 and 10.04 mV of hold SNM
-at 100 mV. Each corner took 2 to 13 minutes on one core.
+single-cell leakage plus the periphery (12.12 nA against 11.37 nA) within 6.2 %
+on the schematic (``tests/test_standby.py`` on the circuit of 34af0bc). Retention at tt, ff_m40 and ss_m40 lies
+at the search's lower end: r7c7 still held 10.22, 19.17 and 10.06 mV of hold SNM
+at 100 mV.
 
 Convergence
 ~~~~~~~~~~~
@@ -606,7 +611,7 @@ Convergence
 Three ``signoff extract`` runs of the same layout reduce to byte-identical
 netlists (reduction report, section Three extractions), and a rerun of one
 deck on one netlist repeats its result exactly, so the sign-off runs on one
-extraction stand for all three. In the CI run at d674657 every butterfly run
+extraction stand for all three. In the run at 34af0bc every butterfly run
 (five corners and 40 samples), every write run and the standby run converged
 with every cell set. The stops seen on the reduced netlist are listed in
 finding T6 of the design review.
@@ -616,7 +621,8 @@ Crossings
 
 ``make crossings`` runs the tile's standby, butterfly, write and short March
 benches at the crossings of the specification's ranges, beside the periphery's
-and the bitcell's (crossings report). Each deck feeds VDD_CELL from the
+and the bitcell's (crossings report). The runs were made on the tile before the
+change of finding F1 and were not repeated on the present tile. Each deck feeds VDD_CELL from the
 parameter vdd_cell, which follows vdd unless the corner sets it, so the
 configuration signoff/crossings.toml can split the two supplies. With
 VDD_CELL at 1.2 V and VDD at 1.08 V the hold SNM equals the sign-off's at
@@ -914,7 +920,9 @@ slice starts. The alternating slices ran from 008bbff and the solid ones from
 e9fbd85 (the deck is the same in both), each with ``taskset -c 3-7 python3 -m
 skysizer.march_full -j 5 --background BACKGROUND``, and the March report was
 written from their kept summaries at 871d15b. The 60 slices took 9.6 CPU
-hours.
+hours. They ran on the tile before the sense amplifiers' latch node pull-ups
+and the decoder's present sizes (design review, finding F1), and were not
+repeated on the present tile.
 
 .. list-table::
    :header-rows: 1

@@ -144,3 +144,30 @@ def test_each_read_times_the_q_that_rises_and_the_q_that_falls():
     q4 = next(line for line in lines if line.startswith("meas tran o22_q4 "))
     assert "v(q5)" in q5 and "rise=1" in q5 and "v(q4)" in q4 and "fall=1" in q4
     assert not any(line.startswith("meas tran o17_q") and "fall=1" in line for line in lines)
+
+
+TIMING_FAILURES = """Error: measure  o17_pre  trig(TARG) : out of interval
+Error: RHS "1e9 * o17_pre" invalid
+Error: RHS "measured + (o17_pre gt -1e9)" invalid
+Error: RHS "write_pull_ns + (o4_pull3 - write_pull_ns) * (o4_pull3 gt write_pull_ns)" invalid
+timing withheld: 668 of 670 measures taken
+"""
+
+
+def test_a_run_whose_timing_measures_failed_still_gives_its_reads(tmp_path):
+    log = "unset_cells = 0\naddress_errors = 8\n" + TIMING_FAILURES
+    assert address.reads_of(log, tmp_path) == (0, 8)
+
+
+def test_any_other_error_of_the_run_fails(tmp_path):
+    log = "unset_cells = 0\naddress_errors = 0\n" + TIMING_FAILURES + "Error: measure  q17_3  when : out of interval\n"
+    with pytest.raises(address.AddressError, match="q17_3"):
+        address.reads_of(log, tmp_path)
+    with pytest.raises(address.AddressError, match="Timestep too small"):
+        address.reads_of("Error: doAnalyses: TRAN:  Timestep too small\naddress_errors = 0\nunset_cells = 0\n", tmp_path)
+
+
+@pytest.mark.parametrize("log", ["unset_cells = 0\n", "address_errors = 0\n", "unset_cells = 0\naddress_errors = x\n"])
+def test_a_log_without_its_reads_fails(tmp_path, log):
+    with pytest.raises(address.AddressError):
+        address.reads_of(log, tmp_path)

@@ -11,11 +11,11 @@ from skysizer.benches.datasheet_plots import PlotError
 from skysizer.sizing import snm
 
 ROOT = Path(__file__).resolve().parents[1]
-FIXTURE = ROOT / "tests/fixtures/signoff/values_6771704.csv"
+FIXTURE = ROOT / "tests/fixtures/signoff/values_34af0bc.csv"
 REPORT = ROOT / "reports/datasheet_spec.md"
 FRAGMENT = ROOT / "doc/datasheet/spec_table.rst"
 TIMING = ROOT / "doc/datasheet/timing_table.rst"
-RUN_COMMAND = "CI=true taskset -c 0,1 bash .ci/run"
+RUN_COMMAND = "make signoff"
 
 
 def rows():
@@ -38,7 +38,7 @@ def test_committed_table_gives_the_run(path, kind):
 
 @pytest.mark.parametrize("path, kind", [(REPORT, "markdown"), (FRAGMENT, "fragment")])
 def test_changed_figure_fails(tmp_path, path, kind):
-    values = edited(tmp_path, lambda lines: [line.replace("read_snm,ff_125,151.52", "read_snm,ff_125,150.52")
+    values = edited(tmp_path, lambda lines: [line.replace("read_snm,ff_125,146.91", "read_snm,ff_125,145.91")
                                              for line in lines])
     with pytest.raises(DatasheetError, match="row read_snm"):
         datasheet.check(path.read_text(), rows(), values, kind)
@@ -58,7 +58,7 @@ def test_figure_of_unknown_row_fails(tmp_path):
 
 
 def test_edited_report_fails():
-    text = REPORT.read_text().replace("| 9.2701 |", "| 9.2702 |")
+    text = REPORT.read_text().replace("| 10.891 |", "| 10.892 |")
     with pytest.raises(DatasheetError, match="standby_current"):
         datasheet.check(text, rows(), datasheet.read_values(FIXTURE))
 
@@ -76,18 +76,18 @@ def test_report_without_table_fails():
 
 def test_fixture_rerun_gives_the_committed_tables():
     values = datasheet.read_values(FIXTURE)
-    assert datasheet.report(rows(), values, "6771704", RUN_COMMAND) == REPORT.read_text()
-    assert datasheet.fragment(datasheet.table(rows(), values), datasheet.COLUMNS, "6771704") == FRAGMENT.read_text()
+    assert datasheet.report(rows(), values, "34af0bc", RUN_COMMAND) == REPORT.read_text()
+    assert datasheet.fragment(datasheet.table(rows(), values), datasheet.COLUMNS, "34af0bc") == FRAGMENT.read_text()
     assert datasheet.fragment(datasheet.timing_table(rows(), values), datasheet.TIMING_COLUMNS,
-                              "6771704") == TIMING.read_text()
+                              "34af0bc") == TIMING.read_text()
 
 
 def test_committed_timing_table_gives_the_run():
     datasheet.check_timing(TIMING.read_text(), rows(), datasheet.read_values(FIXTURE))
 
 
-@pytest.mark.parametrize("line, changed", [("precharge_time,ss_125,0.316972", "precharge_time,ss_125,0.326972"),
-                                           ("precharge_time,ss_125,0.316972", "precharge_time,ss_125,0.0")])
+@pytest.mark.parametrize("line, changed", [("tile_precharge_time,ss_125,0.335695", "tile_precharge_time,ss_125,0.345695"),
+                                           ("tile_precharge_time,ss_125,0.335695", "tile_precharge_time,ss_125,0.0")])
 def test_changed_timing_figure_fails(tmp_path, line, changed):
     values = edited(tmp_path, lambda lines: [text.replace(line, changed) for text in lines])
     with pytest.raises(DatasheetError, match="PRE_N low"):
@@ -103,6 +103,7 @@ def test_missing_timing_figure_fails(tmp_path):
 def test_timing_interval_of_the_cycle():
     spans = {label: span for label, span, _ in datasheet.intervals(march.TIMINGS["2.5"])}
     assert spans["PRE_N low (precharge)"] == pytest.approx(0.55)
+    assert spans["WLEN falling to PRE_N falling (word line off)"] == pytest.approx(0.55)
     assert spans["WE high (write of 0)"] == pytest.approx(1.3)
     assert spans["SAE to Q taken (sense)"] == pytest.approx(1.0)
 
@@ -217,10 +218,10 @@ def test_check_command_on_the_fixture(tmp_path):
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     shutil.copy(FIXTURE, run / "spec/values.csv")
-    assert datasheet.main([str(run), "--commit", "6771704", "--check"]) == 0
-    (run / "spec/values.csv").write_text(FIXTURE.read_text().replace("write_margin,ss_m40,387.5",
-                                                                     "write_margin,ss_m40,386.5"))
-    assert datasheet.main([str(run), "--commit", "6771704", "--check"]) == 1
+    assert datasheet.main([str(run), "--commit", "34af0bc", "--check"]) == 0
+    (run / "spec/values.csv").write_text(FIXTURE.read_text().replace("write_margin,ss_m40,388.599",
+                                                                     "write_margin,ss_m40,387.599"))
+    assert datasheet.main([str(run), "--commit", "34af0bc", "--check"]) == 1
 
 
 def test_command_refuses_a_bad_commit(tmp_path):

@@ -14,6 +14,7 @@ when a read is wrong; the faults check runs it on the schematic of patched copie
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -207,7 +208,22 @@ def run(netlist: Path, corner: str, folder: Path) -> tuple[int, int]:
     if ".subckt sram6t_cell" not in netlist.read_text().lower():
         text = tiledecks.flat_nodes(text)
     process, temp = spicerun.process_of(corner)
-    log = spicerun.run_deck(text, folder, {march.CELL: netlist}, process=process, temp=temp, timeout_s=TIMEOUT_S)
+    log = spicerun.run_deck(text, folder, {march.CELL: netlist}, process=process, temp=temp, timeout_s=TIMEOUT_S,
+                            check=False)
+    return reads_of(log, folder)
+
+
+# A read that goes wrong can leave a timing measure without its crossing, and ngspice reports each
+# such measure and every line that uses it as an error; the timing figures are then withheld.
+TIMING_LABEL = re.compile(r"\bo\d+_(wlen|rise|off|pre|pull\d+|split\d+|q\d+)\b")
+
+
+def reads_of(log: str, folder: Path) -> tuple[int, int]:
+    """(unset cells, wrong reads) of a run's log, which may carry errors of the timing measures alone."""
+    other = [line.strip() for line in log.splitlines()
+             if re.match(r"(?i)^\s*error", line) and not TIMING_LABEL.search(line)]
+    if other:
+        raise AddressError(f"{folder}: ngspice reported {other[0]}")
     try:
         unset = spicerun.figure(log, "unset_cells")
         errors = spicerun.figure(log, "address_errors")

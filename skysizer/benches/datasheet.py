@@ -208,7 +208,9 @@ def intervals(timing: march.Timing) -> list[tuple[str, float, str]]:
     # WE is high exactly while WLEN is
     write = timing.wlen_off - timing.wlen_on
     return [
-        ("PRE_N low (precharge)", timing.precharge + march.EDGE_NS, "precharge_time"),
+        ("PRE_N low (precharge)", timing.precharge + march.EDGE_NS, "tile_precharge_time"),
+        ("WLEN falling to PRE_N falling (word line off)", timing.cycle - march.EDGE_NS - timing.wlen_off,
+         "tile_word_line_off"),
         ("WE high (write of 0)", write, "write_pull_0"),
         ("WE high (write of 1)", write, "write_pull_1"),
         ("WLEN high (word line rise)", write, "word_line_rise"),

@@ -216,7 +216,8 @@ def _gate_pair(g: Geometry, across: Across, y0: int, nets: list[dict], w: int, l
     Each column holds a kind, 'inv', 'nand' or 'pull' (the NMOS stack of a nand with no PMOS),
     its nets a, b (nand and pull) and out, and optionally the widths nmos_w and pmos_w, a count
     of pmos_fingers on a, and an upper PMOS stack of upper_gates series gates on b with its own
-    upper width and length. w is the width that places the columns.
+    upper width and length. An inverter may take precharge, a (net, width) pair: a PMOS from a to
+    VDD gated by that net, in the inverter's PMOS diffusion. w is the width that places the columns.
     Returns the drawn stacks and the rows.
     """
     columns = [_Column(logic_x(w, across), "right"), _Column(across.mirror(logic_x(w, across)), "left")]

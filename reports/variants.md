@@ -1,6 +1,6 @@
 # Cell pitch variants
 
-Made by `make variants` at commit 29e3d67. Each variant's sizes file names its rule on its first line. Every view of a variant is built under build/variants/NAME/ from its own sizes file and its own periphery sizes, and `signoff run build/variants/NAME/signoff.toml --only drc,lvs` judges every cell. The sign-off's other checks, the benches and the rows of the specification were not run on the variants.
+Made by `make variants` at commit 34af0bc. Each variant's sizes file names its rule on its first line. Every view of a variant is built under build/variants/NAME/ from its own sizes file and its own periphery sizes, and `signoff run build/variants/NAME/signoff.toml --only drc,lvs` judges every cell. The sign-off's other checks, the benches and the rows of the specification were not run on the variants.
 
 | variant | pd_w / pg_w / pu_w, L (um) | pitch (nm) | row height (nm) | rule |
 | --- | --- | --- | --- | --- |
@@ -41,18 +41,22 @@ Periphery sizes that differ from data/periphery.toml (widths in um):
 | wide | precharge | load_ff | 12.596 | 11.623 |
 | wide | write_driver | load_ff | 12.533 | 11.566 |
 | wide | sense_amp | logic_w | 0.42 | 0.44 |
-| wide | row_decoder | driver_p_w | 1.74 | 1.54 |
-| wide | row_decoder | driver_n_w | 0.94 | 0.83 |
-| wide | row_decoder | nand_p_w | 0.44 | 0.39 |
-| wide | row_decoder | nand_n_w | 0.47 | 0.42 |
-| wide | row_decoder | predecode_p_w | 0.6 | 0.53 |
-| wide | row_decoder | predecode_n_w | 0.32 | 0.3 |
+| wide | sense_amp | precharge_w | 0.42 | 0.44 |
+| wide | row_decoder | driver_p_w | 2.31 | 2.05 |
+| wide | row_decoder | driver_n_w | 1.24 | 1.1 |
+| wide | row_decoder | nand_p_w | 0.58 | 0.52 |
+| wide | row_decoder | nand_n_w | 0.62 | 0.55 |
+| wide | row_decoder | predecode_p_w | 1.89 | 1.49 |
+| wide | row_decoder | predecode_n_w | 1.89 | 1.49 |
 | narrow | precharge | load_ff | 12.596 | 12.862 |
 | narrow | write_driver | driver_w | 0.36 | 0.45 |
 | narrow | write_driver | load_ff | 12.533 | 12.8 |
+| narrow | sense_amp | pmos_w | 0.49 | 0.47 |
 | narrow | sense_amp | logic_w | 0.42 | 0.39 |
-| narrow | row_decoder | driver_p_w | 1.74 | 1.73 |
-| narrow | row_decoder | driver_n_w | 0.94 | 0.93 |
+| narrow | sense_amp | precharge_w | 0.42 | 0.39 |
+| narrow | row_decoder | driver_p_w | 2.31 | 2.3 |
+| narrow | row_decoder | predecode_p_w | 1.89 | 1.88 |
+| narrow | row_decoder | predecode_n_w | 1.89 | 1.88 |
 
 ## Result
 
